@@ -1,0 +1,103 @@
+"""Measure `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of one arc.
+
+One deck per (arc, netlist, process): the models load once and the body steps through
+every (supply, input transition, load) point with `alter`, one `tran` each.  The input
+pin sees a rising then a falling ramp, so one transient gives both output edges.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit.thresholds import Thresholds
+from .arcs import Arc, Point, node_of
+from .ngspice import numbers
+
+#: Tables this module fills, in the order echoed per point.
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Window:
+    """How long the output may take to settle; checked, never assumed."""
+
+    max_transition: float  # the header's default_max_transition, seconds
+    load_max: float  # largest load of the grid, farads
+    vdd_nominal: float
+
+    def settle(self, ramp: float, point: Point) -> float:
+        scale = (self.vdd_nominal / point.vdd) ** 2
+        return ramp + 0.5e-9 + 4.0 * self.max_transition * scale * point.load / self.load_max
+
+
+def _meas_delay(tag, arc, th, vdd, in_edge):
+    out_edge = arc.output_edge(in_edge)
+    vin = (th.input_rise if in_edge == "rise" else th.input_fall) * vdd
+    vout = (th.output_rise if out_edge == "rise" else th.output_fall) * vdd
+    return (f"meas tran {tag} trig v({node_of(arc.related_pin)}) val={vin:.6g} {in_edge}=1 "
+            f"targ v({node_of(arc.pin)}) val={vout:.6g} {out_edge}=1")
+
+
+def _meas_transition(tag, arc, th, vdd, out_edge):
+    if out_edge == "rise":
+        first, second = th.slew_lower_rise * vdd, th.slew_upper_rise * vdd
+    else:
+        first, second = th.slew_upper_fall * vdd, th.slew_lower_fall * vdd
+    out = node_of(arc.pin)
+    return (f"meas tran {tag} trig v({out}) val={first:.6g} {out_edge}=1 "
+            f"targ v({out}) val={second:.6g} {out_edge}=1")
+
+
+def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
+    lines = []
+    out = node_of(arc.pin)
+    for k, p in enumerate(points):
+        r_up = th.ramp_time(p.transition, "rise")
+        r_dn = th.ramp_time(p.transition, "fall")
+        w = window.settle(max(r_up, r_dn), p)
+        t1 = 0.05e-9
+        t2 = t1 + r_up + w
+        t3 = t2 + r_dn + w
+        tmax = max(0.1e-12, min(r_up, r_dn, 0.02e-9 + p.load * 0.5e-9 / window.load_max) / 40)
+        lines += [
+            f"* point {k}: vdd={p.vdd:g} transition={p.transition:.6g} load={p.load:.6g}",
+            f"alter vpwr dc = {p.vdd:.6g}",
+            f"alter cload = {p.load:.6g}",
+            f"alter @vin[pwl] = [ 0 0 {t1:.6g} 0 {t1 + r_up:.6g} {p.vdd:.6g} {t2:.6g} {p.vdd:.6g} "
+            f"{t2 + r_dn:.6g} 0 ]",
+            f"tran {tmax:.4g} {t3 + 10e-12:.6g} 0 {tmax:.4g}",
+        ]
+        # the edge of the output that follows the input's rise, then its fall
+        e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
+        meas = {
+            f"cell_{e1}": _meas_delay(f"d_{e1}", arc, th, p.vdd, "rise"),
+            f"cell_{e2}": _meas_delay(f"d_{e2}", arc, th, p.vdd, "fall"),
+            f"{e1}_transition": _meas_transition(f"t_{e1}", arc, th, p.vdd, e1),
+            f"{e2}_transition": _meas_transition(f"t_{e2}", arc, th, p.vdd, e2),
+        }
+        lines += [meas[q] for q in QUANTITIES]
+        lines.append(f"meas tran v_mid find v({out}) at={t2:.6g}")
+        lines.append(f"meas tran v_end find v({out}) at={t3:.6g}")
+        tags = ["d_rise", "d_fall", "t_rise", "t_fall", "v_mid", "v_end"]
+        lines.append("echo PCRES p%d " % k + " ".join(f"$&{t}" for t in tags))
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def collect(results, deck: Path | str, arc: Arc, points: list[Point], th: Thresholds):
+    """{quantity: [value per point]}; a point whose output did not settle is an error."""
+    from .ngspice import SimulationError
+
+    table = {q: [] for q in QUANTITIES}
+    e1 = arc.output_edge("rise")
+    for k, p in enumerate(points):
+        d_rise, d_fall, t_rise, t_fall, v_mid, v_end = numbers(results, f"p{k}", deck, 6)
+        want_mid = p.vdd if e1 == "rise" else 0.0
+        if abs(v_mid - want_mid) > 0.02 * p.vdd or abs(v_end - (p.vdd - want_mid)) > 0.02 * p.vdd:
+            raise SimulationError(f"deck {deck}: output of point p{k} did not settle "
+                                  f"(v={v_mid:.3g}/{v_end:.3g} V at vdd={p.vdd:g})")
+        table["cell_rise"].append(d_rise)
+        table["cell_fall"].append(d_fall)
+        table["rise_transition"].append(th.transition_from_measured(t_rise))
+        table["fall_transition"].append(th.transition_from_measured(t_fall))
+    return table

@@ -1,0 +1,50 @@
+"""Run one ngspice deck in its own run folder and collect tagged result lines."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+RESULT = re.compile(r"^PCRES\s+(\S+)\s+(.*)$")
+
+
+class SimulationError(RuntimeError):
+    """A deck failed or a measurement is missing; the message names the deck."""
+
+
+def run_deck(deck_text: str, run_dir: Path, name: str) -> dict[str, list[str]]:
+    """Write `name`.sp in `run_dir`, run ngspice on it, return {tag: fields} from PCRES lines."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    tmp = deck.with_suffix(".sp.tmp")
+    tmp.write_text(deck_text)
+    os.replace(tmp, deck)
+    log = run_dir / f"{name}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=fh,
+                              stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} on deck {deck} (log {log})")
+    results: dict[str, list[str]] = {}
+    for line in text.splitlines():
+        m = RESULT.match(line.strip())
+        if m:
+            results[m.group(1)] = m.group(2).split()
+    return results
+
+
+def numbers(results: dict[str, list[str]], tag: str, deck: Path | str, count: int) -> list[float]:
+    """The `count` numbers echoed under `tag`; a missing or failed measure names the deck."""
+    fields = results.get(tag)
+    if fields is None or len(fields) != count:
+        raise SimulationError(f"deck {deck}: no result line for point {tag}")
+    out = []
+    for i, f in enumerate(fields):
+        try:
+            out.append(float(f))
+        except ValueError:
+            raise SimulationError(f"deck {deck}: measurement {i} of point {tag} failed ({f!r})") from None
+    return out

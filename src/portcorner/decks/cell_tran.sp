@@ -1,0 +1,22 @@
+* portcorner transient deck: ${cell} ${related_pin} -> ${pin} (${measurement})
+* netlist: ${netlist_kind}; model section ${section}; temperature ${temperature} C
+* points: ${n_points}; supplies: ${supplies}
+.lib "${model_lib}" ${section}
+.include "${netlist}"
+.temp ${temperature}
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18
+
+Vpwr vpwr 0 dc ${vdd0}
+Vgnd vgnd 0 dc 0
+Vin ${related_node} 0 pwl(0 0 1 0)
+${side_sources}
+Xdut ${ports} ${cell}
+Cload ${out_node} 0 1f
+
+.control
+set num_threads=1
+set noaskquit
+${body}
+quit
+.endc
+.end

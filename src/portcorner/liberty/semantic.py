@@ -1,0 +1,107 @@
+"""Semantic comparison of Liberty trees, for round-trip checks.
+
+Numbers compare as floats, strings as strings (quoted or bare alike),
+expressions by their text without spaces; order of children is kept.
+Quoted number lists (index_1, values rows) that differ as text are
+compared element-wise as floats, so reformatting does not count.
+"""
+
+from __future__ import annotations
+
+from typing import Iterator
+
+from .tree import (ComplexAttribute, Define, DefineGroup, Expression, Group, Number,
+                   SimpleAttribute, float_list)
+
+
+def _value_key(value):
+    if isinstance(value, Number):
+        return ("number", float(value))
+    if isinstance(value, Expression):
+        return ("expression", "".join(value.split()))
+    return ("string", str(value))
+
+
+def _values_equal(a, b) -> bool:
+    if isinstance(a, Number) and isinstance(b, Number):
+        return float(a) == float(b)
+    ka, kb = _value_key(a), _value_key(b)
+    if ka == kb:
+        return True
+    if ka[0] == kb[0] == "string":
+        try:
+            fa, fb = float_list(ka[1]), float_list(kb[1])
+        except ValueError:
+            return False
+        return fa.shape == fb.shape and bool((fa == fb).all())
+    return False
+
+
+def _node_key(node):
+    if isinstance(node, Group):
+        return ("group", node.kind)
+    if isinstance(node, SimpleAttribute):
+        return ("simple", node.name)
+    if isinstance(node, ComplexAttribute):
+        return ("complex", node.name)
+    if isinstance(node, Define):
+        return ("define", node.attribute_name, node.group_kind, node.value_type)
+    if isinstance(node, DefineGroup):
+        return ("define_group", node.group_kind, node.parent_kind)
+    raise TypeError(f"not a Liberty node: {node!r}")
+
+
+def _args_equal(a: list, b: list) -> bool:
+    return len(a) == len(b) and all(_values_equal(x, y) for x, y in zip(a, b))
+
+
+def _where(path: str, node) -> str:
+    label = node.kind if isinstance(node, Group) else getattr(node, "name", "?")
+    args = getattr(node, "args", None)
+    if args:
+        label += "(" + ",".join(str(x) for x in args) + ")"
+    return f"{path}/{label}" if path else label
+
+
+def differences(a, b, path: str = "") -> Iterator[str]:
+    """Yield a description of each semantic difference, depth first."""
+    if _node_key(a) != _node_key(b):
+        yield f"{_where(path, a)}: {_node_key(a)} vs {_node_key(b)}"
+        return
+    if isinstance(a, SimpleAttribute):
+        if not _values_equal(a.value, b.value):
+            yield f"{_where(path, a)}: {a.value!r} vs {b.value!r}"
+        return
+    if isinstance(a, ComplexAttribute):
+        if not _args_equal(a.values, b.values):
+            yield f"{_where(path, a)}: {a.values!r} vs {b.values!r}"
+        return
+    if not isinstance(a, Group):
+        return
+    here = _where(path, a)
+    if not _args_equal(a.args, b.args):
+        yield f"{here}: args {a.args!r} vs {b.args!r}"
+        return
+    if len(a.children) != len(b.children):
+        yield f"{here}: {len(a.children)} vs {len(b.children)} children"
+    for x, y in zip(a.children, b.children):
+        yield from differences(x, y, here)
+
+
+def semantic_equal(a, b) -> bool:
+    """True when two trees say the same thing (see module docstring)."""
+    for _ in differences(a, b):
+        return False
+    return True
+
+
+def canonical(node):
+    """Hashable nested-tuple form of a tree (numbers as floats)."""
+    if isinstance(node, Group):
+        return (node.kind, tuple(_value_key(v) for v in node.args),
+                tuple(canonical(c) for c in node.children))
+    if isinstance(node, SimpleAttribute):
+        return ("simple", node.name, _value_key(node.value))
+    if isinstance(node, ComplexAttribute):
+        return ("complex", node.name, tuple(_value_key(v) for v in node.values))
+    return _node_key(node)

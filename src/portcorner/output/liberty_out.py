@@ -1,0 +1,114 @@
+"""Write one Liberty library per cell per corner from a scale run.
+
+The header is the shipped one's (units, thresholds, templates, defines) with the new
+corner's `operating_conditions`, nominal values and `voltage_map`s; shipped tables of
+any kind (wire loads, driver waveforms, power) are left out.  Cells carry their
+interface (pins, pg_pins, function) and only numbers we measured: tables, pin
+capacitances, the grid's largest load as `max_capacitance`, and the LEF area.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ..kit import Corner, Header
+from ..liberty import ComplexAttribute, Group, Library, Number, Quoted, SimpleAttribute
+from ..liberty.tree import format_list, make_group
+
+#: Header groups and attributes that hold shipped tables or refer to them.
+DROP_GROUPS = {"wire_load", "wire_load_selection", "normalized_driver_waveform",
+               "power_lut_template", "operating_conditions", "cell"}
+DROP_ATTRIBUTES = {"default_wire_load", "default_wire_load_mode", "default_wire_load_selection",
+                   "default_operating_conditions", "nom_voltage", "nom_temperature", "comment",
+                   "default_cell_leakage_power", "default_leakage_power_density"}
+#: Voltage maps at the supply; the rest are grounds (0).
+SUPPLY_PG_TYPES = {"primary_power", "nwell", "backup_power", "internal_power"}
+
+QUANTITY_ORDER = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+
+
+def _attr(name, value):
+    if isinstance(value, str):
+        value = Quoted(value)
+    elif isinstance(value, (int, float, np.floating)):
+        value = Number(float(value))
+    return SimpleAttribute(name, value)
+
+
+def corner_header(header: Header, corner: Corner, comment: str) -> Library:
+    """The shipped header, re-stated for `corner`."""
+    src = header.library
+    children = []
+    for child in src.header():
+        if isinstance(child, Group) and child.kind in DROP_GROUPS:
+            continue
+        if isinstance(child, SimpleAttribute) and child.name in DROP_ATTRIBUTES:
+            continue
+        if isinstance(child, ComplexAttribute) and child.name == "voltage_map":
+            name = str(child.values[0])
+            supply = float(child.values[1]) != 0.0
+            child = ComplexAttribute("voltage_map", [Quoted(name), Number(corner.voltage if supply else 0.0)])
+        children.append(child.copy() if hasattr(child, "copy") else child)
+    # keep templates only if a table refers to them; lu_table_template stays (del_1_7_7 etc.)
+    lib = Library("library", [Quoted(f"{header.library.name.split('__')[0]}__{corner.name}")],
+                  children)
+    lib.children.insert(0, _attr("comment", comment))
+    idx = next(i for i, c in enumerate(lib.children)
+               if isinstance(c, Group) and c.kind == "lu_table_template")
+    oc = make_group("operating_conditions", [Quoted(corner.name)], [
+        _attr("voltage", corner.voltage),
+        _attr("process", 1.0),
+        _attr("temperature", corner.temperature),
+        _attr("tree_type", "balanced_tree"),
+    ])
+    extra = [_attr("default_operating_conditions", corner.name),
+             _attr("nom_voltage", corner.voltage),
+             _attr("nom_temperature", corner.temperature),
+             oc]
+    lib.children[idx:idx] = extra
+    return lib
+
+
+def _table(kind: str, template: str, index_1, index_2, values) -> Group:
+    return make_group(kind, [Quoted(template)], [
+        ComplexAttribute("index_1", [format_list(index_1)]),
+        ComplexAttribute("index_2", [format_list(index_2)]),
+        ComplexAttribute("values", [format_list(row) for row in np.asarray(values)]),
+    ])
+
+
+def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, arcs: list,
+               index_1, index_2, template: str) -> Group:
+    """`arcs`: [(Arc, {quantity: table})]; `pins_caps`: {pin: (rise, fall)} in Liberty units."""
+    shipped = header.cell(cell_name)
+    children = [_attr("area", area)]
+    footprint = shipped.get("cell_footprint")
+    if footprint is not None:
+        children.append(_attr("cell_footprint", str(footprint)))
+    for pg in shipped.pg_pins():
+        keep = [c.copy() for c in pg.attributes if isinstance(c, SimpleAttribute)]
+        children.append(make_group("pg_pin", pg.args, keep))
+    for pin in shipped.pins():
+        attrs = [_attr("direction", pin.direction)]
+        for name in ("related_ground_pin", "related_power_pin"):
+            if pin.get(name) is not None:
+                attrs.append(_attr(name, str(pin.get(name))))
+        if pin.direction == "input":
+            rise, fall = pins_caps[pin.name]
+            attrs += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
+                      _attr("fall_capacitance", fall),
+                      _attr("max_transition", float(index_1[-1]))]
+        else:
+            if pin.function:
+                attrs.append(_attr("function", pin.function))
+            attrs.append(_attr("max_capacitance", float(index_2[-1])))
+            attrs.append(_attr("max_transition", float(index_1[-1])))
+            for arc, tables in arcs:
+                if arc.pin != pin.name:
+                    continue
+                timing = [_attr("related_pin", arc.related_pin),
+                          _attr("timing_sense", arc.timing_sense),
+                          _attr("timing_type", arc.timing_type)]
+                timing += [_table(q, template, index_1, index_2, tables[q]) for q in QUANTITY_ORDER]
+                attrs.append(make_group("timing", [], timing))
+        children.append(make_group("pin", pin.args, attrs))
+    return make_group("cell", [Quoted(cell_name)], children)
