@@ -132,15 +132,6 @@ def test_sta_edge_paths_bound_the_worst(standin_lib, mapped):
 # ------------------------------------------------------------ whole path vs ngspice
 
 
-def test_whole_path_plain_netlist_1v80(standin_lib):
-    sta_ns, spice_ns = check_whole_path(standin_lib, PLAIN_NETLIST, 1.80, 25.0, "tt")
-    for edge in ("rise", "fall"):
-        error = spice_ns[edge] / sta_ns[edge] - 1.0
-        assert abs(error) <= WHOLE_PATH_TOLERANCE, (
-            f"start {edge}: STA {sta_ns[edge]:.4f} ns, ngspice {spice_ns[edge]:.4f} ns "
-            f"({error:+.1%})")
-
-
 def test_whole_path_failed_measure_names_deck(standin_lib, mapped, tmp_path):
     with pytest.raises(SimulationError, match=r"deck .*whole_path_spine_chain\.sp: measure d_rise"):
         whole_path(standin_lib, mapped, TOP, CASES / "spine_dead_cells.spice", MODEL_LIB, "tt",

@@ -72,5 +72,17 @@ def roundtrip(file):
     click.echo(f"{file}: round trip equal")
 
 
+@main.command()
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/spine.md"), show_default=True)
+@click.option("--demo-seconds", type=float, default=None, help="measured wall time of `make demo`")
+@click.option("--ci-seconds", type=float, default=None, help="measured wall time of `.ci/run`")
+def report(work, out, demo_seconds, ci_seconds):
+    """Measure the spine's figures and write them to OUT."""
+    from .report import spine_report
+
+    click.echo(spine_report(work, out, demo_seconds, ci_seconds))
+
+
 if __name__ == "__main__":
     main()

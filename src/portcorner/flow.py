@@ -30,8 +30,10 @@ from .model.scale import ArcModel, build_model
 #: Supplies sampled for the fit (the target is added); 1.80 V is left out on purpose, so
 #: the kit's own tt_025C_1v80 is a held-out check.
 DEFAULT_SUPPLIES = (1.30, 1.50, 1.70, 1.95)
-#: Grid positions (of 7) sampled along index_1 and index_2: corners and two between.
-SUBGRID = (0, 2, 4, 6)
+#: Grid positions (of 7) sampled along index_1 and index_2: the corners and three between,
+#: dense enough around the middle, where input and output edges overlap and the
+#: correction surface bends (4 positions left 2 of 1568 held-out points at 5.6 %).
+SUBGRID = (0, 2, 3, 4, 6)
 #: The demo's cells: inv_8 is the spine; nand2_1 and buf_1 let Yosys map a design.
 SPINE_CELLS = ("inv_8", "nand2_1", "buf_1")
 #: The kit corner whose header (units, thresholds, templates, grids) we derive from.
@@ -194,14 +196,14 @@ def prepare(library: str, cells, corner: Corner, netlist_kind: str, workdir: Pat
     run = ScaleRun(library, corner, netlist_kind, header, sup)
     for c in cells:
         name = full_name(library, c)
-        run.cells[name] = cell_spec(library, header, name, netlist_kind, Path(workdir))
+        run.cells[name] = cell_spec(library, header, name, netlist_kind, Path(workdir).resolve())
     return run
 
 
 def scale(library: str, cells, corner: Corner, netlist_kind: str, workdir: Path,
           supplies=DEFAULT_SUPPLIES, rows=SUBGRID, cols=SUBGRID) -> ScaleRun:
     """Sample, fit and build every arc's model; tables come from `tables_at`."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()  # decks run in their own folders and name files absolutely
     run = prepare(library, cells, corner, netlist_kind, workdir, supplies)
     jobs = plan_jobs(run, workdir, run.supplies, rows, cols, "sample", True)
     results = run_all(run_job, jobs)
@@ -260,7 +262,7 @@ def capacitance_at(run: ScaleRun, cell: str, pin: str, vdd: float) -> tuple[floa
 def direct_tables(run: ScaleRun, workdir: Path, vdd: float, rows=None, cols=None) -> dict:
     """Direct ngspice at `vdd` on the full grid (or given rows/cols): the held-out truth.
     Returns {arc name: {quantity: 7x7 array in Liberty units}} with NaN where not run."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     out = {}
     first = next(iter(run.cells.values()))
     rows = list(range(len(first.index_1))) if rows is None else list(rows)

@@ -28,12 +28,14 @@ def _softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def drive_current(vgs, vds, vth, k, alpha, n, vt):
-    """EKV drain current (forward minus reverse), vgs/vds >= 0 for the device's own polarity."""
+def drive_current(vgs, vds, vth, k, alpha, n, vt, lam=0.0):
+    """EKV drain current (forward minus reverse), vgs/vds >= 0 for the device's own polarity;
+    `lam` is channel-length modulation, which sets the gain where input and output
+    edges overlap (slow inputs)."""
     scale = alpha * n * vt
     fwd = _softplus((vgs - vth) / scale) ** alpha
     rev = _softplus((vgs - vth - n * vds) / scale) ** alpha
-    return k * (fwd - rev)
+    return k * (fwd - rev) * (1.0 + lam * vds)
 
 
 @dataclass
@@ -46,16 +48,24 @@ class StageParams:
 
 @dataclass
 class ArcParams:
-    """Shared device parameters and one StageParams per inverting stage."""
+    """Device parameters per polarity (the pull-down nfet and pull-up pfet differ in
+    threshold, slope and alpha) and one StageParams per inverting stage."""
 
     vth_n: float
     vth_p: float
-    n: float
-    alpha: float
+    n_n: float
+    n_p: float
+    alpha_n: float
+    alpha_p: float
+    lam_n: float
+    lam_p: float
     stages: list[StageParams]
 
+    SHARED = 8
+
     def vector(self) -> np.ndarray:
-        out = [self.vth_n, self.vth_p, np.log(self.n - 1.0 + 1e-9), np.log(self.alpha)]
+        out = [self.vth_n, self.vth_p, np.log(self.n_n - 1.0), np.log(self.n_p - 1.0),
+               np.log(self.alpha_n), np.log(self.alpha_p), np.log(self.lam_n), np.log(self.lam_p)]
         for s in self.stages:
             out += [np.log(s.k_n), np.log(s.k_p), np.log(s.c_node), np.log(s.c_miller)]
         return np.array(out)
@@ -64,8 +74,10 @@ class ArcParams:
     def from_vector(cls, v: np.ndarray, n_stages: int) -> "ArcParams":
         """`v` may be 2-D (parameters x columns): every field is then a row of values, so
         one simulation evaluates many parameter sets (finite-difference Jacobians)."""
-        stages = [StageParams(*np.exp(v[4 + 4 * i: 8 + 4 * i])) for i in range(n_stages)]
-        return cls(v[0], v[1], 1.0 + np.exp(v[2]), np.exp(v[3]), stages)
+        k = cls.SHARED
+        stages = [StageParams(*np.exp(v[k + 4 * i: k + 4 + 4 * i])) for i in range(n_stages)]
+        return cls(v[0], v[1], 1.0 + np.exp(v[2]), 1.0 + np.exp(v[3]), np.exp(v[4]), np.exp(v[5]),
+                   np.exp(v[6]), np.exp(v[7]), stages)
 
     @classmethod
     def initial(cls, n_stages: int, load_max: float, vth: float = 0.45) -> "ArcParams":
@@ -75,7 +87,7 @@ class ArcParams:
         last = StageParams(2.0 * load_max / f, 2.0 * load_max / f, 0.02 * load_max + 0.002,
                            0.01 * load_max + 0.001)
         inner = StageParams(0.04 / f, 0.04 / f, 0.01, 0.002)
-        return cls(vth, vth, n, alpha, [inner] * (n_stages - 1) + [last])
+        return cls(vth, vth, n, n, alpha, alpha, 0.1, 0.1, [inner] * (n_stages - 1) + [last])
 
 
 @dataclass(frozen=True)
@@ -121,8 +133,8 @@ def _simulate(params: ArcParams, transition, load, vdd, input_edge: str, edges: 
 
     # per-point settle estimate from the weakest last-stage drive at this supply
     last = params.stages[-1]
-    i_min = np.minimum(drive_current(vdd, vdd, params.vth_n, last.k_n, params.alpha, params.n, vt),
-                       drive_current(vdd, vdd, params.vth_p, last.k_p, params.alpha, params.n, vt))
+    i_min = np.minimum(drive_current(vdd, vdd, params.vth_n, last.k_n, params.alpha_n, params.n_n, vt),
+                       drive_current(vdd, vdd, params.vth_p, last.k_p, params.alpha_p, params.n_p, vt))
     tau = (load + last.c_node + last.c_miller) * vdd / np.maximum(i_min, 1e-12)
     inner = sum(s.c_node * 2.0 for s in params.stages[:-1]) * vdd / np.maximum(i_min, 1e-12)
     t_end = 0.01 + ramp * 1.05 + 6.0 * tau + 6.0 * inner + 0.02
@@ -158,8 +170,10 @@ def _simulate(params: ArcParams, transition, load, vdd, input_edge: str, edges: 
             dgate = gate - prev_inputs[j]
 
             def net(vo):
-                i_n = drive_current(gate, vo, params.vth_n, st.k_n, params.alpha, params.n, vt)
-                i_p = drive_current(vdd - gate, vdd - vo, params.vth_p, st.k_p, params.alpha, params.n, vt)
+                i_n = drive_current(gate, vo, params.vth_n, st.k_n, params.alpha_n, params.n_n, vt,
+                                    params.lam_n)
+                i_p = drive_current(vdd - gate, vdd - vo, params.vth_p, st.k_p, params.alpha_p,
+                                    params.n_p, vt, params.lam_p)
                 return i_p - i_n
 
             f0 = net(v)

@@ -86,8 +86,9 @@ def fit_arc(sample: Sample, timing_sense: str, edges: Edges, temperature_c: floa
         lo = np.full(x0.size, -np.inf)
         hi = np.full(x0.size, np.inf)
         lo[:2], hi[:2] = 0.05, 1.2
-        lo[2], hi[2] = np.log(0.05), np.log(2.0)  # n in 1.05 .. 3
-        lo[3], hi[3] = np.log(1.0), np.log(2.5)  # alpha in 1 .. 2.5
+        lo[2:4], hi[2:4] = np.log(0.05), np.log(2.0)  # n in 1.05 .. 3
+        lo[4:6], hi[4:6] = np.log(1.0), np.log(2.5)  # alpha in 1 .. 2.5
+        lo[6:8], hi[6:8] = np.log(1e-3), np.log(3.0)  # channel-length modulation, 1/V
         x0 = np.clip(x0, lo + 1e-6, hi - 1e-6)
         sol = least_squares(fun, x0, jac=jac, bounds=(lo, hi), method="trf", x_scale="jac",
                             max_nfev=max_nfev)

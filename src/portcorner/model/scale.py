@@ -4,7 +4,7 @@ The macro-model carries the physics (drive current vs supply, slew/load interpla
 what it misses is a smooth surface over (input transition, load, supply), measured at
 the sample points: a ratio for transitions, and for delays a difference normalised by
 the event's own time scale (input transition + output transition), which stays finite
-where a delay crosses zero.  The surface is a least-squares quadratic in supply at each
+where a delay crosses zero.  The surface is a least-squares cubic in supply at each
 sampled grid point, then monotone cubic (PCHIP, no overshoot) in log(transition) and log(load).
 """
 from __future__ import annotations
@@ -32,7 +32,7 @@ class ArcModel:
     index_2: np.ndarray  # sampled loads, pF
     supplies: np.ndarray  # sampled supplies, V
     correction: dict[str, np.ndarray] = field(default_factory=dict)  # q -> (nV, n1, n2)
-    supply_degree: int = 2
+    supply_degree: int = 3
 
     def base(self, transition, load, vdd) -> dict[str, np.ndarray]:
         return predict(self.params, n_stages_for(self.timing_sense), transition, load, vdd,
