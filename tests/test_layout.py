@@ -70,7 +70,7 @@ def test_missing_cell_is_a_clear_error(tmp_path):
 
 
 def test_unknown_library_and_kind(tmp_path):
-    with pytest.raises(LayoutError, match="unknown library 'nokit'"):
+    with pytest.raises(LayoutError, match="nokit: unknown library .nokit."):
         plain_netlist("nokit", "nokit__inv_1")
     with pytest.raises(LayoutError, match="netlist kind 'rc'"):
         cell_netlist(HD, INV8, "rc", tmp_path)

@@ -88,6 +88,16 @@ def test_small_case_round_trip(small, tmp_path):
     assert [p.name for p in tmp_path.iterdir()] == ["small.lib"]
 
 
+def test_write_over_size_limit_keeps_the_old_file(small, tmp_path):
+    out = write_file(small, tmp_path / "small.lib")
+    before = out.read_text()
+    small.cell("inv").set_attribute("area", 5.0)
+    with pytest.raises(ValueError, match=r"small\.lib: \d+ bytes, over the limit of 100 bytes"):
+        write_file(small, out, max_bytes=100)
+    assert out.read_text() == before
+    assert [p.name for p in tmp_path.iterdir()] == ["small.lib"]
+
+
 def test_semantic_equal_sees_changes(small):
     other = small.copy()
     assert semantic_equal(small, other)

@@ -48,25 +48,48 @@ def _meas_transition(tag, arc, th, vdd, out_edge):
             f"targ v({out}) val={second:.6g} {out_edge}=1")
 
 
-def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
-    lines = []
-    out = node_of(arc.pin)
-    for k, p in enumerate(points):
+@dataclass(frozen=True)
+class Pulse:
+    """The input's rising then falling ramp for one point, and the transient that holds it."""
+
+    t1: float  # rise starts
+    t2: float  # fall starts (the output has settled after the rise)
+    t3: float  # the output has settled after the fall
+    r_up: float
+    r_dn: float
+    tmax: float
+
+    @classmethod
+    def at(cls, p: Point, th: Thresholds, window: Window, output_step: bool = True) -> "Pulse":
+        """`output_step`: also bound the time step by the output's edge (delay decks)."""
         r_up = th.ramp_time(p.transition, "rise")
         r_dn = th.ramp_time(p.transition, "fall")
         w = window.settle(max(r_up, r_dn), p)
         t1 = 0.05e-9
         t2 = t1 + r_up + w
-        t3 = t2 + r_dn + w
-        tmax = max(0.1e-12, min(r_up, r_dn, 0.02e-9 + p.load * 0.5e-9 / window.load_max) / 40)
-        lines += [
-            f"* point {k}: vdd={p.vdd:g} transition={p.transition:.6g} load={p.load:.6g}",
+        edge = 0.02e-9 + p.load * 0.5e-9 / window.load_max if output_step else r_up
+        tmax = max(0.1e-12, min(r_up, r_dn, edge) / 40)
+        return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax)
+
+    def stimulus(self, p: Point) -> list[str]:
+        """`alter` the supply, load and input ramp, then run the transient."""
+        return [
             f"alter vpwr dc = {p.vdd:.6g}",
             f"alter cload = {p.load:.6g}",
-            f"alter @vin[pwl] = [ 0 0 {t1:.6g} 0 {t1 + r_up:.6g} {p.vdd:.6g} {t2:.6g} {p.vdd:.6g} "
-            f"{t2 + r_dn:.6g} 0 ]",
-            f"tran {tmax:.4g} {t3 + 10e-12:.6g} 0 {tmax:.4g}",
+            f"alter @vin[pwl] = [ 0 0 {self.t1:.6g} 0 {self.t1 + self.r_up:.6g} {p.vdd:.6g} "
+            f"{self.t2:.6g} {p.vdd:.6g} {self.t2 + self.r_dn:.6g} 0 ]",
+            f"tran {self.tmax:.4g} {self.t3 + 10e-12:.6g} 0 {self.tmax:.4g}",
         ]
+
+
+def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
+    lines = []
+    out = node_of(arc.pin)
+    for k, p in enumerate(points):
+        pulse = Pulse.at(p, th, window)
+        t2, t3 = pulse.t2, pulse.t3
+        lines.append(f"* point {k}: vdd={p.vdd:g} transition={p.transition:.6g} load={p.load:.6g}")
+        lines += pulse.stimulus(p)
         # the edge of the output that follows the input's rise, then its fall
         e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
         meas = {

@@ -17,6 +17,7 @@ class Kit:
     liberty_dir: Path
     gds: Path
     spice: Path | None  # the plain (schematic) netlist, if the kit ships one for ngspice
+    cdl: Path  # the schematic netlist for LVS (the only one hdll ships)
     model_lib: Path  # ngspice model library with process sections (tt, ff, ss, ...)
     lef: Path  # cell abstracts: SIZE gives each cell's area
 
@@ -58,14 +59,15 @@ def find_kit(library: str) -> Kit:
     if library == "sky130_fd_sc_hd":
         base = root / "sky130A" / "libs.ref" / library
         kit = Kit(library, base, base / "lib", base / "gds" / f"{library}.gds",
-                  base / "spice" / f"{library}.spice", _sky130_models(root),
+                  base / "spice" / f"{library}.spice", base / "cdl" / f"{library}.cdl",
+                  _sky130_models(root),
                   base / "lef" / f"{library}.lef")
     elif library == "sky130_fd_sc_hdll":
         base = root / library
         kit = Kit(library, base, base / "nldm", base / "gds" / f"{library}.gds", None,
-                  _sky130_models(root), base / "lef" / f"{library}_merged.lef")
+                  base / "cdl" / f"{library}.cdl", _sky130_models(root), base / "lef" / f"{library}_merged.lef")
     else:
-        raise KitError(f"nokit: no kit for library {library!r} on this machine (under {root})")
+        raise KitError(f"nokit: unknown library {library!r}: no kit for it on this machine (under {root})")
     for path in (kit.liberty_dir, kit.gds, kit.model_lib, kit.lef):
         if not path.exists():
             raise KitError(f"nokit: {library} is incomplete under {root}: {path} is missing")

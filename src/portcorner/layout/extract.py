@@ -19,7 +19,8 @@ from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 
-LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+from ..kit.pdk import KitError, find_kit
+
 NETLIST_KINDS = ("extracted", "plain")
 
 
@@ -27,38 +28,27 @@ class LayoutError(RuntimeError):
     """Extraction or netlist lookup failed; the message names the cell and the file."""
 
 
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set (expected e.g. /opt/pdk)")
-    return Path(root)
-
-
-def _check_library(library: str) -> None:
-    if library not in LIBRARIES:
-        raise LayoutError(f"unknown library {library!r}; expected one of {', '.join(LIBRARIES)}")
+def _kit(library: str):
+    """The kit, where the kit module finds it; a missing one is a LayoutError saying nokit."""
+    try:
+        return find_kit(library)
+    except KitError as exc:
+        raise LayoutError(str(exc)) from None
 
 
 def library_gds(library: str) -> Path:
     """The kit's GDS for a library, where the kit lays it."""
-    _check_library(library)
-    root = pdk_root()
-    if library == "sky130_fd_sc_hd":
-        return root / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-    return root / "sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds"
+    return _kit(library).gds
 
 
 def library_plain_netlist(library: str) -> Path:
     """The kit's transistor netlist (hd: ngspice .spice; hdll: only a CDL exists)."""
-    _check_library(library)
-    root = pdk_root()
-    if library == "sky130_fd_sc_hd":
-        return root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    return root / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"
+    kit = _kit(library)
+    return kit.spice if kit.spice is not None else kit.cdl
 
 
 def magicrc() -> Path:
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    return _kit("sky130_fd_sc_hd").root.parents[1] / "libs.tech/magic/sky130A.magicrc"
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)

@@ -64,10 +64,16 @@ def _umask() -> int:
     return mask
 
 
-def write_file(lib: Group, path: str | os.PathLike) -> Path:
-    """Write to a temporary name beside `path`, then rename over it."""
+def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None) -> Path:
+    """Write to a temporary name beside `path`, then rename over it.
+
+    A text of `max_bytes` or more is refused before anything is written, so a file
+    over a size limit never replaces a good one."""
     path = Path(path)
     text = write_text(lib)
+    size = len(text.encode("utf-8"))
+    if max_bytes is not None and size >= max_bytes:
+        raise ValueError(f"{path}: {size} bytes, over the limit of {max_bytes} bytes; not written")
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent or ".")
     try:
         with os.fdopen(fd, "w", encoding="utf-8") as f:

@@ -8,7 +8,7 @@ from ..flow import ScaleRun, capacitance_at, tables_at
 from ..liberty import Library, merge, parse_file, write_file
 from .liberty_out import cell_group, corner_header
 
-#: The brief's limit on any Liberty file we write.
+#: The brief's limit on any Liberty file we write (50 KB); a larger one is refused unwritten.
 MAX_BYTES = 50 * 1024
 
 
@@ -38,22 +38,12 @@ def write_run(run: ScaleRun, out_dir: Path, rows, cols) -> tuple[list[Path], Pat
     comment = run_comment(run, rows, cols)
     paths = []
     for cell in run.cells:
-        path = write_file(cell_library(run, cell, comment), out_dir / f"{cell}.lib")
-        check_size(path)
-        paths.append(path)
+        paths.append(write_file(cell_library(run, cell, comment), out_dir / f"{cell}.lib",
+                                MAX_BYTES))
     merged = merge_files(paths, out_dir / f"{run.library}__{run.corner.name}.lib")
     return paths, merged
 
 
 def merge_files(paths, out: Path) -> Path:
     libs = [parse_file(p) for p in paths]
-    merged = merge(libs)
-    path = write_file(merged, out)
-    check_size(path)
-    return path
-
-
-def check_size(path: Path) -> None:
-    size = Path(path).stat().st_size
-    if size >= MAX_BYTES:
-        raise ValueError(f"{path}: {size} bytes, over the 50 KB limit for a written Liberty file")
+    return write_file(merge(libs), out, MAX_BYTES)
