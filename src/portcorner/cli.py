@@ -77,11 +77,13 @@ def roundtrip(file):
 @click.option("--out", type=click.Path(path_type=Path), default=Path("reports/spine.md"), show_default=True)
 @click.option("--demo-seconds", type=float, default=None, help="measured wall time of `make demo`")
 @click.option("--ci-seconds", type=float, default=None, help="measured wall time of `.ci/run`")
-def report(work, out, demo_seconds, ci_seconds):
+@click.option("--ci2-seconds", type=float, default=None,
+              help="measured wall time of `.ci/run` held to 2 cores")
+def report(work, out, demo_seconds, ci_seconds, ci2_seconds):
     """Measure the spine's figures and write them to OUT."""
     from .report import spine_report
 
-    click.echo(spine_report(work, out, demo_seconds, ci_seconds))
+    click.echo(spine_report(work, out, demo_seconds, ci_seconds, ci2_seconds))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,12 @@ from .output.write import write_run
 from .validate import held_out_errors, kit_comparison
 
 
-def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_seconds: float | None) -> str:
+def _seconds(value: float | None) -> str:
+    return "not measured" if value is None else f"{value:.0f} s ({value / 60:.1f} min)"
+
+
+def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_seconds: float | None,
+                 ci2_seconds: float | None = None) -> str:
     from .kit import find_kit
     from .signoff.whole_path import whole_path
     from .signoff.yosys_map import map_design
@@ -65,10 +70,12 @@ def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_second
                      f"{100 * (wp.sta_ns[e] / wp.spice_ns[e] - 1):+.1f} % |")
     lines.append("")
     lines += ["## Wall time", ""]
-    lines.append(f"- Demo (`make demo`, from an empty work folder): "
-                 f"{'not measured' if demo_seconds is None else f'{demo_seconds:.0f} s'}.")
-    lines.append(f"- `.ci/run` on a clean clone: "
-                 f"{'not measured' if ci_seconds is None else f'{ci_seconds:.0f} s'}.")
+    lines.append(f"- Demo (`make demo` on a clean clone, empty work folder, "
+                 f"{len(os.sched_getaffinity(0))} cores): {_seconds(demo_seconds)}.")
+    lines.append(f"- `.ci/run` on a clean clone, {len(os.sched_getaffinity(0))} cores: "
+                 f"{_seconds(ci_seconds)}.")
+    lines.append(f"- `.ci/run` on a clean clone held to 2 cores (`taskset -c 0,1`, CI's smallest "
+                 f"machine; the pool sizes itself from the affinity): {_seconds(ci2_seconds)}.")
     lines.append("")
     text = "\n".join(lines)
     out.parent.mkdir(parents=True, exist_ok=True)

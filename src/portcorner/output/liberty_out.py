@@ -54,11 +54,16 @@ def corner_header(header: Header, corner: Corner, comment: str) -> Library:
     lib.children.insert(0, _attr("comment", comment))
     idx = next(i for i, c in enumerate(lib.children)
                if isinstance(c, Group) and c.kind == "lu_table_template")
+    # process and tree_type are the shipped corner's; voltage and temperature are ours
+    shipped_oc = src.subgroup("operating_conditions", str(src.get("default_operating_conditions")))
+    if shipped_oc is None:
+        raise ValueError(f"{src.filename}: no operating_conditions group for its "
+                         "default_operating_conditions")
     oc = make_group("operating_conditions", [Quoted(corner.name)], [
         _attr("voltage", corner.voltage),
-        _attr("process", 1.0),
+        shipped_oc.attribute("process").copy(),
         _attr("temperature", corner.temperature),
-        _attr("tree_type", "balanced_tree"),
+        shipped_oc.attribute("tree_type").copy(),
     ])
     extra = [_attr("default_operating_conditions", corner.name),
              _attr("nom_voltage", corner.voltage),
