@@ -22,10 +22,11 @@ def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_second
     from .signoff.yosys_map import map_design
 
     target = Corner.parse("tt_025C_1v50")
+    cores = len(os.sched_getaffinity(0))
     run = scale("sky130_fd_sc_hd", SPINE_CELLS, target, "extracted", workdir)
     plain = scale("sky130_fd_sc_hd", SPINE_CELLS, target, "plain", workdir)
     lines = ["# Spine report: hd inv_8, nand2_1, buf_1 at tt_025C_1v50", ""]
-    lines += [f"Machine: {len(os.sched_getaffinity(0))} cores (`nproc`). Netlist: Magic-extracted "
+    lines += [f"Machine: {cores} cores (`nproc`). Netlist: Magic-extracted "
               f"(C only) unless said. Sample: grid positions {SUBGRID} x {SUBGRID} at "
               f"{', '.join(f'{v:g}' for v in run.supplies)} V.", ""]
     lines += ["## Sample size", "",
@@ -71,8 +72,8 @@ def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_second
     lines.append("")
     lines += ["## Wall time", ""]
     lines.append(f"- Demo (`make demo` on a clean clone, empty work folder, "
-                 f"{len(os.sched_getaffinity(0))} cores): {_seconds(demo_seconds)}.")
-    lines.append(f"- `.ci/run` on a clean clone, {len(os.sched_getaffinity(0))} cores: "
+                 f"{cores} cores): {_seconds(demo_seconds)}.")
+    lines.append(f"- `.ci/run` on a clean clone, {cores} cores: "
                  f"{_seconds(ci_seconds)}.")
     lines.append(f"- `.ci/run` on a clean clone held to 2 cores (`taskset -c 0,1`, CI's smallest "
                  f"machine; the pool sizes itself from the affinity): {_seconds(ci2_seconds)}.")

@@ -65,10 +65,9 @@ def _pct(lib: Library, name: str) -> float:
     return float(value) / 100.0
 
 
-@lru_cache(maxsize=4)
-def read_header(path: Path) -> Header:
-    lib = parse_file(path)
-    th = Thresholds(
+def thresholds_of(lib: Library) -> Thresholds:
+    """The header's threshold percentages as fractions of the supply, and its slew derate."""
+    return Thresholds(
         input_rise=_pct(lib, "input_threshold_pct_rise"),
         input_fall=_pct(lib, "input_threshold_pct_fall"),
         output_rise=_pct(lib, "output_threshold_pct_rise"),
@@ -79,16 +78,25 @@ def read_header(path: Path) -> Header:
         slew_upper_fall=_pct(lib, "slew_upper_threshold_pct_fall"),
         slew_derate=float(lib.get("slew_derate_from_library", 1.0)),
     )
+
+
+def capacitance_unit_of(lib: Library) -> float:
+    """Farads per Liberty capacitance unit, from `capacitive_load_unit`."""
     cap = lib.complex_attribute("capacitive_load_unit")
     if cap is None:
-        raise HeaderError(f"{path}: header has no capacitive_load_unit")
-    cap_unit = float(cap.values[0]) * unit_scale(str(cap.values[1]), "f")
+        raise HeaderError(f"{lib.filename}: header has no capacitive_load_unit")
+    return float(cap.values[0]) * unit_scale(str(cap.values[1]), "f")
+
+
+@lru_cache(maxsize=4)
+def read_header(path: Path) -> Header:
+    lib = parse_file(path)
     return Header(
         library=lib,
         path=Path(path),
-        thresholds=th,
+        thresholds=thresholds_of(lib),
         time_unit=unit_scale(lib.get("time_unit"), "s"),
-        capacitance_unit=cap_unit,
+        capacitance_unit=capacitance_unit_of(lib),
         voltage_unit=unit_scale(lib.get("voltage_unit"), "V"),
         nom_voltage=float(lib.get("nom_voltage")),
         nom_temperature=float(lib.get("nom_temperature")),

@@ -17,14 +17,12 @@ from ..char.deck import Process
 from ..char.pool import run_all
 from ..flow import DeckJob, run_job
 from ..kit import Corner, find_kit
-from ..kit.header import unit_scale
-from ..kit.thresholds import Thresholds
+from ..kit.header import capacitance_unit_of, thresholds_of, unit_scale
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
 from ..liberty import parse_file
+from ..validate import ABS_BOUND_NS, REL_BOUND
 
-REL_BOUND = 0.05
-ABS_BOUND_S = 2e-12
 #: Interior grid positions checked per arc (none of them in the fit's sample).
 CHECK_POINTS = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))
 
@@ -40,17 +38,8 @@ class Violation:
         return f"{self.where}: {self.quantity} in file {self.table:.4g} vs ngspice {self.ngspice:.4g} (SI)"
 
 
-def _thresholds(lib) -> Thresholds:
-    pct = lambda n: float(lib.get(n)) / 100.0  # noqa: E731
-    return Thresholds(pct("input_threshold_pct_rise"), pct("input_threshold_pct_fall"),
-                      pct("output_threshold_pct_rise"), pct("output_threshold_pct_fall"),
-                      pct("slew_lower_threshold_pct_rise"), pct("slew_upper_threshold_pct_rise"),
-                      pct("slew_lower_threshold_pct_fall"), pct("slew_upper_threshold_pct_fall"),
-                      float(lib.get("slew_derate_from_library", 1.0)))
-
-
 def _bad(table: float, truth: float) -> bool:
-    return abs(table - truth) > max(REL_BOUND * abs(truth), ABS_BOUND_S)
+    return abs(table - truth) > max(REL_BOUND * abs(truth), ABS_BOUND_NS / 1e9)
 
 
 def check_liberty(path: Path, netlist_kind: str, workdir: Path,
@@ -62,12 +51,11 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     corner = Corner.parse(corner_name)
     kit = find_kit(library)
     t_unit = unit_scale(lib.get("time_unit"), "s")
-    cap = lib.complex_attribute("capacitive_load_unit")
-    c_unit = float(cap.values[0]) * unit_scale(str(cap.values[1]), "f")
+    c_unit = capacitance_unit_of(lib)
     oc = lib.subgroup("operating_conditions", str(lib.get("default_operating_conditions")))
     vdd = float(oc.get("voltage")) * unit_scale(lib.get("voltage_unit"), "V")
     temperature = float(oc.get("temperature"))
-    th = _thresholds(lib)
+    th = thresholds_of(lib)
     process = Process(kit.model_lib, corner.section, temperature)
     jobs, expect = [], []
     for cell in lib.cells():

@@ -18,6 +18,7 @@ from string import Template
 
 from ..char.logic import evaluate, parse_function
 from ..char.ngspice import SimulationError, run_deck
+from ..kit.header import thresholds_of
 from ..kit.thresholds import Thresholds
 from ..liberty import Library, parse_file
 from . import sta
@@ -46,25 +47,6 @@ class WholePath:
     sta_ns: dict[str, float]
     spice_ns: dict[str, float]
     deck: Path
-
-
-def thresholds_of(library: Library) -> Thresholds:
-    """The header's threshold percentages as fractions of the supply."""
-    def pct(name):
-        value = library.get(name)
-        if value is None:
-            raise PathError(f"{library.filename}: library header has no {name}")
-        return float(value) / 100.0
-
-    return Thresholds(
-        input_rise=pct("input_threshold_pct_rise"), input_fall=pct("input_threshold_pct_fall"),
-        output_rise=pct("output_threshold_pct_rise"),
-        output_fall=pct("output_threshold_pct_fall"),
-        slew_lower_rise=pct("slew_lower_threshold_pct_rise"),
-        slew_upper_rise=pct("slew_upper_threshold_pct_rise"),
-        slew_lower_fall=pct("slew_lower_threshold_pct_fall"),
-        slew_upper_fall=pct("slew_upper_threshold_pct_fall"),
-        slew_derate=float(library.get("slew_derate_from_library", 1.0)))
 
 
 def subckt_ports(netlist: Path, cells: set[str]) -> dict[str, list[str]]:
