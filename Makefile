@@ -1,23 +1,29 @@
-# portcorner: set-up, the demo, the tests, and merging per-cell Liberty of a corner.
+# portcorner: set-up, the demo, the tests, the corners report, merging per-cell Liberty.
 PYTHON ?= python3
 LIBRARY ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v50
 WORK ?= build/work
+MODELS ?= build/models
 OUT ?= build/$(LIBRARY)/$(CORNER)
 SAMPLE ?= samples/$(LIBRARY)/$(CORNER)
 
-.PHONY: install demo sample merge test
+.PHONY: install demo sample merge test corners
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-# The main job on the embedded default: hd inv_8, nand2_1, buf_1 at tt, 25 C, 1.50 V.
+# The main job on the embedded default: hd inv_8, nand2_1, buf_1 fitted in tt (once),
+# then written at tt, 25 C, 1.50 V from the saved models.
 demo: install
-	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --out $(OUT)
+	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --models $(MODELS) --out $(OUT)
 
 # Regenerate the committed sample (small per-cell and merged files).
 sample: install
-	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --out $(SAMPLE)
+	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --models $(MODELS) --out $(SAMPLE)
+
+# Every cell, section and netlist of the corners report, measured afresh into reports/corners.md.
+corners: install
+	$(PYTHON) -m portcorner.cli corners --work $(WORK) --models build/models-corners --out reports/corners.md
 
 # Merge the per-cell files of one corner in $(OUT) into $(OUT)/$(LIBRARY)__$(CORNER).lib.
 merge:

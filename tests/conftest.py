@@ -45,3 +45,17 @@ def workdir() -> Path:
     path = Path(os.environ.get("PORTCORNER_WORK", ROOT / "build" / "work"))
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+@pytest.fixture(scope="session")
+def models(tmp_path_factory) -> Path:
+    """Saved models, written afresh in every test session."""
+    return tmp_path_factory.mktemp("models")
+
+
+@pytest.fixture(scope="session")
+def fitted(workdir, models):
+    """hd inv_8, nand2_1 and buf_1 fitted in tt on the extracted netlist."""
+    from portcorner.flow import SPINE_CELLS, fit
+
+    return fit("sky130_fd_sc_hd", SPINE_CELLS, "tt", "extracted", workdir, models)

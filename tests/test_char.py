@@ -7,7 +7,8 @@ import pytest
 
 from portcorner.char import delay
 from portcorner.char.arcs import Arc, CellPins, Point, combinational_arcs
-from portcorner.char.deck import Process, fill
+from portcorner.char.deck import Process
+from portcorner.char.job import DeckJob, run_job
 from portcorner.char.logic import FunctionError, sensitise
 from portcorner.char.ngspice import SimulationError, numbers, run_deck
 from portcorner.kit import find_kit
@@ -41,21 +42,55 @@ def test_failed_deck_is_named(tmp_path):
         run_deck("* broken\n.include /nonexistent/file.spice\n.end\n", tmp_path, "broken")
 
 
-def test_failed_measurement_is_named_not_defaulted(tmp_path):
-    """A load so large the output cannot settle in the window: an error, never a value."""
-    kit = find_kit("sky130_fd_sc_hd")
-    arc = Arc("sky130_fd_sc_hd__inv_8", "Y", "A", "negative_unate")
-    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    netlist = tmp_path / "inv.spice"
+KIT_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+INV = Arc("sky130_fd_sc_hd__inv_8", "Y", "A", "negative_unate")
+
+
+def _inv_job(tmp_path, points, window, name):
     from portcorner.layout import plain_netlist
-    netlist.write_text(plain_netlist("sky130_fd_sc_hd", arc.cell))
-    points = [Point(1.5, 0, 0, 10e-12, 1e-9)]  # 1 nF
-    window = delay.Window(1e-10, 1.0, 1.8)  # a window meant for loads far below 1 nF
-    text = fill(arc, ports, netlist, "plain", Process(kit.model_lib, "tt", 25.0),
-                delay.body(arc, points, TH, window), "delay", [1.5], 1)
-    results = run_deck(text, tmp_path, "unsettled")
-    with pytest.raises(SimulationError, match="unsettled"):
-        delay.collect(results, tmp_path / "unsettled.sp", arc, points, TH)
+
+    kit = find_kit("sky130_fd_sc_hd")
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(plain_netlist("sky130_fd_sc_hd", INV.cell))
+    return DeckJob(INV, tuple(KIT_PORTS), netlist, "plain", Process(kit.model_lib, "tt"), TH,
+                   window, tuple(points), tmp_path / name, name)
+
+
+def test_unsettled_point_is_run_again_with_a_longer_window(tmp_path):
+    """A window far too short for the load: the point is re-run until it settles, and its
+    values equal those of a run whose window was long enough from the start."""
+    points = [Point(1.5, 0, 0, 20e-12, 0.5e-12, 25.0)]
+    short = delay.Window(1e-12, 100e-12, 1.8)  # a 100 fF guess for a 0.5 pF load
+    retried = run_job(_inv_job(tmp_path, points, short, "short"))
+    assert retried["stretch"][0] > 1.0
+    long = delay.Window(1e-12, 100e-12, 1.8, stretch=retried["stretch"][0] * 4)
+    direct = run_job(_inv_job(tmp_path, points, long, "long"))
+    for q in delay.QUANTITIES:
+        assert retried["tables"][q][0] == pytest.approx(direct["tables"][q][0], rel=0.01), q
+
+
+def test_point_that_never_settles_is_an_error_naming_deck_and_point(tmp_path):
+    """A 1 uF load: no window of the count settles it; the error names deck, point, level."""
+    points = [Point(1.5, 0, 0, 10e-12, 1e-6, 25.0)]
+    window = delay.Window(1e-12, 1e-6, 1.8)  # a window sized for a 1 ps edge
+    with pytest.raises(SimulationError, match=r"never\.settle.* p0 did not settle after 3 longer "
+                                              r"windows.*output at .* V then"):
+        run_job(_inv_job(tmp_path, points, window, "never.settle"))
+
+
+def test_option_temp_in_one_process_equals_separate_processes(tmp_path):
+    """`option temp` inside the loop changes temperature without a reload: the same
+    points in one deck and in one deck per temperature agree."""
+    window = delay.Window(1.5e-9, 0.1e-12 * 1000, 1.8)
+    temps = (-40.0, 25.0, 125.0)
+    together = [Point(1.6, 0, 0, 50e-12, 20e-15, t) for t in temps]
+    one = run_job(_inv_job(tmp_path, together, window, "together"))
+    fall = one["tables"]["cell_fall"]
+    assert fall[0] != pytest.approx(fall[2], rel=0.01)  # temperature does act
+    for k, t in enumerate(temps):
+        alone = run_job(_inv_job(tmp_path, [together[k]], window, f"alone{k}"))
+        for q in delay.QUANTITIES:
+            assert one["tables"][q][k] == pytest.approx(alone["tables"][q][0], rel=1e-3, abs=1e-14), (t, q)
 
 
 def test_missing_result_line_names_deck():

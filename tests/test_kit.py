@@ -65,3 +65,37 @@ def test_area_from_lef_matches_the_kits_area(header):
 def test_hdll_kit_is_found():
     kit = find_kit("sky130_fd_sc_hdll")
     assert "tt_025C_1v80" in kit.shipped_corners()
+
+
+def test_reading_only_some_cells_equals_the_whole_file(header):
+    """The fast read (header plus the cells asked for) keeps every value of those cells and
+    the header, and a syntax error still names the file's own line."""
+    from portcorner.liberty.semantic import canonical
+
+    names = ("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1")
+    part = read_header(header.path, names)
+    assert [c.name for c in part.library.cells()] == list(names)
+    for n in names:
+        assert canonical(part.cell(n)) == canonical(header.cell(n))
+    assert canonical(type(header.library)("library", header.library.args, part.library.header())) == \
+        canonical(type(header.library)("library", header.library.args, header.library.header()))
+    from portcorner.kit.header import cells_text
+
+    text = 'library (x) {\n  a : 1 ;\n  cell (p) {\n    area : 1 ;\n  }\n  cell (q) {\n    area : ;\n  }\n}\n'
+    kept = cells_text(text, ("p",))
+    assert kept.count("\n") == text.count("\n") and "cell (q)" not in kept and "cell (p)" in kept
+    assert cells_text(text, ("q",)).splitlines()[6].strip() == "area : ;"  # line 7 stays line 7
+
+
+def test_nearest_shipped_corner_of_a_section():
+    from portcorner.kit.corner import nearest
+
+    shipped = find_kit("sky130_fd_sc_hd").corners()
+    assert nearest(Corner.parse("ss_n40C_1v30"), shipped).name == "ss_n40C_1v28"
+    assert nearest(Corner.parse("ss_090C_1v50"), shipped).name == "ss_100C_1v40"
+    assert nearest(Corner.parse("tt_060C_1v20"), shipped).name in ("tt_025C_1v80", "tt_100C_1v80")
+    assert nearest(Corner.parse("ff_000C_1v60"), shipped).name == "ff_n40C_1v56"
+    for c in shipped:  # a shipped corner is its own nearest
+        assert nearest(c, shipped) == c
+    with pytest.raises(CornerError, match="no shipped corner of section sf"):
+        nearest(Corner.parse("sf_025C_1v80"), shipped)

@@ -1,13 +1,53 @@
-"""Command line: `portcorner scale`, `portcorner merge`, `portcorner roundtrip`."""
+"""Command line: `portcorner fit`, `scale`, `merge`, `roundtrip`, `report`.
+
+A user error (bad corner, unknown cell, unsupported cell kind, target outside the fitted
+box, a failed deck, unreadable input) prints one line and exits 2, never a traceback;
+a check that fails exits 1.
+"""
 from __future__ import annotations
 
+import functools
 import sys
 import time
 from pathlib import Path
 
 import click
 
-from .flow import DEFAULT_SUPPLIES, SPINE_CELLS, SUBGRID
+from .flow import MODEL_DIR, SPINE_CELLS
+
+#: Exit status of a user error (bad input); 1 is a check that failed.
+USAGE_ERROR = 2
+
+
+def _user_errors():
+    from .char.ngspice import SimulationError
+    from .flow import FlowError
+    from .kit import CornerError, HeaderError, KitError
+    from .layout import LayoutError
+    from .liberty import LibertySyntaxError
+    from .model.store import ModelFileError
+
+    return (FlowError, CornerError, HeaderError, KitError, LayoutError, SimulationError,
+            LibertySyntaxError, ModelFileError, OSError, ValueError)
+
+
+def one_line_errors(func):
+    """Turn a user error into one line on stderr and exit 2."""
+
+    @functools.wraps(func)
+    def wrapper(*args, **kwargs):
+        try:
+            return func(*args, **kwargs)
+        except _user_errors() as exc:
+            msg = " ".join(str(exc).split()) or type(exc).__name__
+            click.echo(f"portcorner: error: {msg}", err=True)
+            sys.exit(USAGE_ERROR)
+
+    return wrapper
+
+
+def _cells(text: str) -> list[str]:
+    return [c.strip() for c in text.split(",") if c.strip()]
 
 
 @click.group()
@@ -19,37 +59,69 @@ def main():
 @click.option("--library", default="sky130_fd_sc_hd", show_default=True)
 @click.option("--cells", default=",".join(SPINE_CELLS), show_default=True,
               help="comma-separated cell names (with or without the library prefix)")
-@click.option("--target", default="tt_025C_1v50", show_default=True, help="corner to write")
+@click.option("--section", type=click.Choice(["tt", "ss", "ff"]), default="tt", show_default=True,
+              help="model section of the kit's model library")
 @click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
               default="extracted", show_default=True)
-@click.option("--supplies", default=",".join(f"{v:g}" for v in DEFAULT_SUPPLIES),
-              show_default=True, help="sampled supplies, V (the target is added)")
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build"), show_default=True,
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True,
               help="run folders and netlists")
+@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True,
+              help="where the fitted models are saved")
+@one_line_errors
+def fit(library, cells, section, netlist_kind, work, models):
+    """Sample every arc of CELLS over supply x temperature x grid in one model section,
+    fit each arc's model and save it as JSON."""
+    from .flow import fit as run_fit
+
+    t0 = time.time()
+    run = run_fit(library, _cells(cells), section, netlist_kind, work, models)
+    for name, path in run.paths.items():
+        click.echo(f"saved {path} ({run.transients[name]} transients, "
+                   f"fit {run.fit_seconds[name]:.1f} s CPU)")
+    click.echo(f"{sum(run.transients.values())} transients in {len(run.paths)} model loads; "
+               f"{time.time() - t0:.0f} s")
+
+
+@main.command()
+@click.option("--library", default="sky130_fd_sc_hd", show_default=True)
+@click.option("--cells", default=",".join(SPINE_CELLS), show_default=True,
+              help="comma-separated cell names (with or without the library prefix)")
+@click.option("--target", default="tt_025C_1v50", show_default=True,
+              help="corner to write, e.g. ss_n40C_1v30 (section, temperature, supply)")
+@click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
+              default="extracted", show_default=True)
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True,
+              help="run folders and netlists (used only if a model must be fitted first)")
+@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True,
+              help="saved models; missing ones are fitted first")
 @click.option("--out", type=click.Path(path_type=Path), default=None,
-              help="output folder [default: <work>/<library>/<target>]")
-def scale(library, cells, target, netlist_kind, supplies, work, out):
-    """Sample, fit an EKV macro-model per arc, and write Liberty at TARGET."""
-    from .flow import scale as run_scale
-    from .kit import Corner
+              help="output folder [default: build/<library>/<target>]")
+@click.option("--fit/--no-fit", "fit_missing", default=True, show_default=True,
+              help="fit first where a model is missing, or refuse")
+@one_line_errors
+def scale(library, cells, target, netlist_kind, work, models, out, fit_missing):
+    """Write Liberty at TARGET from the saved models (no ngspice run when they exist).
+
+    A target outside the fitted box (1.20-1.95 V, -40..125 C, the section's grids) is
+    refused and nothing is written."""
+    from .flow import check_box, load_models, parse_target
     from .output.write import write_run
 
     t0 = time.time()
-    corner = Corner.parse(target)
-    run = run_scale(library, [c.strip() for c in cells.split(",") if c.strip()], corner,
-                    netlist_kind, work, [float(v) for v in supplies.split(",")])
-    out = out or work / library / corner.name
-    paths, merged = write_run(run, out, SUBGRID, SUBGRID)
+    corner = parse_target(target)
+    run = load_models(library, _cells(cells), corner, netlist_kind, work, models, fit_missing)
+    check_box(run)
+    out = out or Path("build") / library / corner.name
+    paths, merged = write_run(run, out)
     for p in paths + [merged]:
         click.echo(f"wrote {p} ({p.stat().st_size} bytes)")
-    click.echo(f"{run.transients_sampled} transients in {run.model_loads} model loads "
-               f"(a full 7x7 at the target alone: {run.transients_full_grid()}); "
-               f"{time.time() - t0:.0f} s")
+    click.echo(f"grids from the shipped {run.reference.name}; {time.time() - t0:.1f} s")
 
 
 @main.command()
 @click.argument("out", type=click.Path(path_type=Path))
 @click.argument("files", nargs=-1, required=True, type=click.Path(exists=True, path_type=Path))
+@one_line_errors
 def merge(out, files):
     """Merge per-cell Liberty files of one corner into OUT."""
     from .output.write import merge_files
@@ -59,6 +131,7 @@ def merge(out, files):
 
 @main.command()
 @click.argument("file", type=click.Path(exists=True, path_type=Path))
+@one_line_errors
 def roundtrip(file):
     """Parse, write, parse FILE; exit 1 if the semantic trees differ."""
     from .liberty import differences, parse_file, parse_text, write_text
@@ -74,16 +147,17 @@ def roundtrip(file):
 
 @main.command()
 @click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
-@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/spine.md"), show_default=True)
-@click.option("--demo-seconds", type=float, default=None, help="measured wall time of `make demo`")
-@click.option("--ci-seconds", type=float, default=None, help="measured wall time of `.ci/run`")
-@click.option("--ci2-seconds", type=float, default=None,
-              help="measured wall time of `.ci/run` held to 2 cores")
-def report(work, out, demo_seconds, ci_seconds, ci2_seconds):
-    """Measure the spine's figures and write them to OUT."""
-    from .report import spine_report
+@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/corners.md"),
+              show_default=True)
+@click.option("--full/--ci", default=True, show_default=True,
+              help="every cell, section and netlist, or CI's fixed part")
+@one_line_errors
+def corners(work, models, out, full):
+    """Measure the fitted model's figures and write them to OUT."""
+    from .report import corners_report
 
-    click.echo(spine_report(work, out, demo_seconds, ci_seconds, ci2_seconds))
+    click.echo(corners_report(work, models, out, full))
 
 
 if __name__ == "__main__":

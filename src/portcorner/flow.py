@@ -1,280 +1,413 @@
-"""`portcorner scale`: sample with ngspice, fit each arc, fill its grids at the target.
+"""`portcorner fit` and `portcorner scale`: sample once, then write any corner in the box.
 
-Stages, each in its own package: kit (header, grids), layout (netlists), char (decks,
-ngspice, measurements), model (EKV fit and fill), output (Liberty).  This module only
-plans the runs and passes results between the stages.
+`fit` runs one ngspice process per (arc, model section) over a fixed tensor sample
+(transition positions x load positions x supply nodes x temperature nodes), builds each
+arc's model (`model.arc`) and saves it as JSON (`model.store`).  `scale` reads the saved
+models, takes grids, thresholds and `max_transition` from the shipped corner of the same
+section nearest the target, and writes Liberty; it runs no ngspice when the models exist.
+Stages live in their own packages (kit, layout, char, model, output); this module plans
+the runs and passes results between them.
 """
 from __future__ import annotations
 
 import hashlib
-import json
 import os
+import subprocess
+import time
 from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
-from .char import capacitance, delay
+from . import __version__, spec
+from .char import delay
 from .char.arcs import Arc, CellPins, Point, combinational_arcs
-from .char.deck import Process, fill
-from .char.ngspice import run_deck
+from .char.deck import Process
+from .char.job import DeckJob, run_job
 from .char.pool import run_all
 from .kit import Corner, Header, find_kit, read_header
+from .kit.corner import CornerError, nearest
 from .kit.lef import cell_area
 from .layout import cell_netlist
 from .layout.extract import subckt_ports
-from .model.ekv import Edges
-from .model.fit import QUANTITIES, Sample
-from .model.scale import ArcModel, build_model
+from .model import store
+from .model.arc import EDGES, QUANTITIES, ArcModel, Box, build
 
-#: Supplies sampled for the fit (the target is added); 1.80 V is left out on purpose, so
-#: the kit's own tt_025C_1v80 is a held-out check.
-DEFAULT_SUPPLIES = (1.30, 1.50, 1.70, 1.95)
-#: Grid positions (of 7) sampled along index_1 and index_2: the corners and three between,
-#: dense enough around the middle, where input and output edges overlap and the
-#: correction surface bends (4 positions left 2 of 1568 held-out points at 5.6 %).
-SUBGRID = (0, 2, 3, 4, 6)
+#: The sample, fixed by count: supply nodes and temperature nodes just outside the box
+#: (1.20-1.95 V, -40..125 C) and never at a shipped corner's (V, T), so every shipped
+#: corner is a held-out check; input transitions and loads geometric over every grid the
+#: section's shipped corners use, as few as keep neighbours within TRANSITION_STEP and
+#: LOAD_STEP of each other (measured: a load step of 5.8 left ss points 7 % off at a
+#: node, 4.6 held tt within the bound).
+SAMPLE_SUPPLIES = (1.18, 1.32, 1.48, 1.64, 1.81, 1.98)
+SAMPLE_TEMPERATURES = (-45.0, -3.0, 40.0, 85.0, 130.0)
+TRANSITION_STEP = 2.75
+LOAD_STEP = 4.0
+#: Where on the written grid the pin capacitance is taken: the input transition and
+#: load of this (index_1, index_2) position (the middle of the 7x7 grid).
+CAPACITANCE_POSITION = (3, 3)
 #: The demo's cells: inv_8 is the spine; nand2_1 and buf_1 let Yosys map a design.
 SPINE_CELLS = ("inv_8", "nand2_1", "buf_1")
-#: The kit corner whose header (units, thresholds, templates, grids) we derive from.
-REFERENCE_CORNER = "tt_025C_1v80"
+MODEL_DIR = Path("models")
 
 
-@dataclass
-class CellSpec:
-    """What we need of a cell: pins and arcs from its shipped interface, grids, area."""
-
-    name: str
-    pins: CellPins
-    arcs: list[Arc]
-    index_1: np.ndarray  # Liberty time units
-    index_2: np.ndarray  # Liberty capacitance units
-    template: str
-    area: float
-    netlist: Path
-
-
-@dataclass
-class ArcResult:
-    arc: Arc
-    model: ArcModel
-    sample: Sample
-    capacitance: dict[float, tuple[float, float]]  # vdd -> (rise, fall) in pF
-
-
-@dataclass
-class ScaleRun:
-    library: str
-    corner: Corner
-    netlist_kind: str
-    header: Header
-    supplies: tuple[float, ...]
-    cells: dict[str, CellSpec] = field(default_factory=dict)
-    arcs: dict[str, ArcResult] = field(default_factory=dict)
-    transients_sampled: int = 0
-    model_loads: int = 0
-
-    def transients_full_grid(self) -> int:
-        """A 7x7 characterisation at the target alone: one transient per grid point and arc
-        (each of our transients gives both output edges)."""
-        return sum(len(c.index_1) * len(c.index_2) * len(c.arcs) for c in self.cells.values())
+class FlowError(ValueError):
+    """A user error (unknown cell, corner outside the box, cell kind not supported...):
+    one line that names what is wrong."""
 
 
 def full_name(library: str, cell: str) -> str:
     return cell if cell.startswith(library + "__") else f"{library}__{cell}"
 
 
-def cell_spec(library: str, header: Header, name: str, netlist_kind: str, workdir: Path) -> CellSpec:
+def sample_box(transitions: np.ndarray, loads: np.ndarray) -> Box:
+    return Box(spec.SUPPLY_BOX, spec.TEMPERATURE_BOX, (float(transitions[0]), float(transitions[-1])),
+               (float(loads[0]), float(loads[-1])))
+
+
+# ------------------------------------------------------------------ what the kit says
+
+
+@dataclass
+class CellSpec:
+    """A cell's interface (pins, arcs) from its shipped Liberty, the index range of the
+    section's shipped grids, its area and its netlist."""
+
+    name: str
+    pins: CellPins
+    arcs: list[Arc]
+    transition_range: tuple[float, float]  # ns, over the section's shipped grids
+    load_range: tuple[float, float]  # pF
+    area: float
+    netlist: Path
+
+
+def section_headers(library: str, section: str, cells: tuple[str, ...]) -> list[tuple[Corner, Header]]:
+    """Every shipped corner of a model section, read for `cells` only."""
     kit = find_kit(library)
-    cell = header.cell(name)
+    corners = kit.corners(section)
+    if not corners:
+        raise FlowError(f"{library} ships no corner of model section {section!r} "
+                        f"(it ships {', '.join(kit.shipped_corners())})")
+    return [(c, read_header(kit.liberty(c.name), cells)) for c in corners]
+
+
+def _check_cell(header: Header, name: str) -> None:
+    cell = header.library.cell(name)
+    if cell is None:
+        raise FlowError(f"unknown cell {name}: not in {header.path}")
+    if cell.ff() is not None or cell.latch() is not None or cell.get("is_level_shifter"):
+        raise FlowError(f"cell {name} is sequential: this kind is not yet supported "
+                        "(combinational cells only)")
+    if not any(p.function for p in cell.output_pins()):
+        raise FlowError(f"cell {name} has no output with a function: not yet supported")
+
+
+def cell_spec(library: str, name: str, section: str, netlist_kind: str, workdir: Path) -> CellSpec:
+    headers = section_headers(library, section, (name,))
+    first = headers[0][1]
+    _check_cell(first, name)
+    cell = first.cell(name)
     netlist = cell_netlist(library, name, netlist_kind, workdir / "netlists" / netlist_kind)
     ports = subckt_ports(netlist.read_text())
     outputs = {p.name: p.function for p in cell.output_pins() if p.function}
     pins = CellPins(name, ports, [p.name for p in cell.input_pins()], outputs)
-    index_1, index_2, template = header.delay_grid(name)
-    return CellSpec(name, pins, combinational_arcs(pins), index_1, index_2, template,
-                    cell_area(kit.lef, name), netlist)
+    t_lo, t_hi, c_lo, c_hi = np.inf, 0.0, np.inf, 0.0
+    for _, h in headers:
+        i1, i2, _ = h.delay_grid(name)
+        t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
+        t_lo, t_hi = min(t_lo, i1[0] * t_ns), max(t_hi, i1[-1] * t_ns)
+        c_lo, c_hi = min(c_lo, i2[0] * c_pf), max(c_hi, i2[-1] * c_pf)
+    return CellSpec(name, pins, combinational_arcs(pins), (float(t_lo), float(t_hi)),
+                    (float(c_lo), float(c_hi)), cell_area(find_kit(library).lef, name), netlist)
+
+
+def positions(lo: float, hi: float, step: float) -> np.ndarray:
+    """Geometric positions from lo to hi, neighbours at most `step` apart."""
+    count = int(np.ceil(np.log(hi / lo) / np.log(step) - 1e-9)) + 1
+    return np.geomspace(lo, hi, max(count, 2))
+
+
+def transition_positions(cell: "CellSpec") -> np.ndarray:
+    return positions(*cell.transition_range, TRANSITION_STEP)
+
+
+def load_positions(cell: "CellSpec") -> np.ndarray:
+    return positions(*cell.load_range, LOAD_STEP)
+
+
+# ------------------------------------------------------------------ provenance
+
+
+def sha256_of(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+@lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL).stdout
+    except OSError:
+        return "unknown (ngspice not on PATH)"
+    line = next((l for l in out.splitlines() if "ngspice-" in l), out.strip()[:80])
+    return line.strip(" *")
+
+
+def deck_hashes() -> dict[str, str]:
+    decks = resources.files("portcorner.decks")
+    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in decks.iterdir()
+            if p.name.endswith(".sp")}
+
+
+def arc_record(arc: Arc) -> dict:
+    return {"cell": arc.cell, "pin": arc.pin, "related_pin": arc.related_pin,
+            "timing_sense": arc.timing_sense, "timing_type": arc.timing_type,
+            "side_inputs": dict(arc.side_inputs)}
+
+
+def model_path(models_dir: Path, library: str, section: str, netlist_kind: str, arc: Arc) -> Path:
+    return (Path(models_dir) / library / section / netlist_kind
+            / f"{arc.cell}.{arc.related_pin}.{arc.pin}.json")
+
+
+# ------------------------------------------------------------------ fit
 
 
 @dataclass
-class DeckJob:
-    """One ngspice process: one arc, its sample points (all supplies), one model load."""
-
-    arc: Arc
-    ports: list[str]
-    netlist: Path
+class FitRun:
+    library: str
+    section: str
     netlist_kind: str
-    process: Process
-    thresholds: object
-    window: delay.Window
-    points: list[Point]
-    cap_points: list[Point]
-    run_dir: Path
-    name: str
+    cells: dict[str, CellSpec] = field(default_factory=dict)
+    models: dict[str, ArcModel] = field(default_factory=dict)  # arc name -> model
+    paths: dict[str, Path] = field(default_factory=dict)
+    transients: dict[str, int] = field(default_factory=dict)  # arc name -> count
+    fit_seconds: dict[str, float] = field(default_factory=dict)
 
 
-def deck_text(job: DeckJob) -> str:
-    body = delay.body(job.arc, job.points, job.thresholds, job.window)
-    if job.cap_points:
-        body += "\n" + capacitance.body(job.arc, job.cap_points, job.thresholds, job.window)
-    supplies = sorted({p.vdd for p in job.points + job.cap_points})
-    return fill(job.arc, job.ports, job.netlist, job.netlist_kind, job.process, body,
-                "delay, transition, capacitance", supplies, len(job.points) + len(job.cap_points))
+def sample_points(spec_: CellSpec) -> list[Point]:
+    s, c = transition_positions(spec_), load_positions(spec_)
+    return [Point(v, i, j, float(s[i]) * 1e-9, float(c[j]) * 1e-12, t)
+            for v in SAMPLE_SUPPLIES for t in SAMPLE_TEMPERATURES
+            for i in range(s.size) for j in range(c.size)]
 
 
-def run_job(job: DeckJob):
-    """Run (or reuse, when the very same deck already ran) one deck; returns its tables."""
-    text = deck_text(job)
-    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    cache = job.run_dir / f"{job.name}.{digest}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())
-    results = run_deck(text, job.run_dir, job.name)
-    deck = job.run_dir / f"{job.name}.sp"
-    out = {
-        "tables": delay.collect(results, deck, job.arc, job.points, job.thresholds),
-        "capacitance": capacitance.collect(results, deck, job.cap_points),
-    }
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_text(json.dumps(out))
-    os.replace(tmp, cache)
-    return out
+def _window(library: str, section: str, cell: CellSpec) -> delay.Window:
+    headers = section_headers(library, section, (cell.name,))
+    max_tr = max(h.default_max_transition * h.time_unit for _, h in headers)
+    return delay.Window(max_tr, cell.load_range[1] * 1e-12, max(h.nom_voltage for _, h in headers))
 
 
-def _points(index_1, index_2, supplies, rows, cols, time_unit, cap_unit) -> list[Point]:
-    return [Point(float(v), i, j, float(index_1[i]) * time_unit, float(index_2[j]) * cap_unit)
-            for v in supplies for i in rows for j in cols]
+def _thresholds(library: str, section: str, cell: str):
+    """The section's thresholds and derate; every shipped corner of it must agree."""
+    headers = section_headers(library, section, (cell,))
+    first = headers[0][1].thresholds
+    for corner, h in headers[1:]:
+        if h.thresholds != first:
+            raise FlowError(f"{h.path}: thresholds differ from those of {headers[0][1].path}; "
+                            "one sample cannot serve both")
+    return first
 
 
-def plan_jobs(run: ScaleRun, workdir: Path, supplies, rows, cols, purpose: str,
-              with_capacitance: bool) -> list[DeckJob]:
-    kit = find_kit(run.library)
-    h = run.header
-    process = Process(kit.model_lib, run.corner.section, run.corner.temperature)
-    jobs = []
-    for spec in run.cells.values():
-        window = delay.Window(h.default_max_transition * h.time_unit,
-                              float(spec.index_2[-1]) * h.capacitance_unit, h.nom_voltage)
-        measured_pins = set()
-        for arc in spec.arcs:
-            points = _points(spec.index_1, spec.index_2, supplies, rows, cols, h.time_unit,
-                             h.capacitance_unit)
-            cap_points = []
-            if with_capacitance and arc.related_pin not in measured_pins:
-                measured_pins.add(arc.related_pin)
-                mid_i, mid_j = len(spec.index_1) // 2, len(spec.index_2) // 2
-                cap_points = _points(spec.index_1, spec.index_2, supplies, [mid_i], [mid_j],
-                                     h.time_unit, h.capacitance_unit)
-            name = f"{arc.cell}.{arc.related_pin}.{arc.pin}.{purpose}"
-            run_dir = workdir / "runs" / run.corner.name / run.netlist_kind / name
-            jobs.append(DeckJob(arc, spec.pins.ports, spec.netlist, run.netlist_kind, process,
-                                h.thresholds, window, points, cap_points, run_dir, name))
-    return jobs
+def _build_one(args) -> tuple[ArcModel, float]:
+    arc, cell, points, result = args
+    t0 = time.process_time()
+    s, c = transition_positions(cell), load_positions(cell)
+    shape = (len(SAMPLE_SUPPLIES), len(SAMPLE_TEMPERATURES), s.size, c.size)
+    values = {q: np.array(result["tables"][q]).reshape(shape) / 1e-9 for q in QUANTITIES}
+    caps = np.array(result["capacitance"]).reshape(shape + (2,)) / 1e-12
+    iv = int(np.argmin(np.abs(np.array(SAMPLE_SUPPLIES) - np.median(SAMPLE_SUPPLIES))))
+    it = int(np.argmin(np.abs(np.array(SAMPLE_TEMPERATURES) - np.median(SAMPLE_TEMPERATURES))))
+    model = build(arc.timing_sense, sample_box(s, c), SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES,
+                  (SAMPLE_SUPPLIES[iv], SAMPLE_TEMPERATURES[it]), s, c, np.arange(s.size),
+                  np.arange(c.size),
+                  {q: values[q][iv, it] for q in QUANTITIES}, values,
+                  {"rise": caps[..., 0], "fall": caps[..., 1]})
+    return model, time.process_time() - t0
 
 
-def edges_of(header: Header) -> Edges:
-    th = header.thresholds
-    if abs(th.slew_lower_rise - th.slew_lower_fall) > 1e-9 or abs(th.slew_upper_rise - th.slew_upper_fall) > 1e-9:
-        raise ValueError(f"{header.path}: rise and fall slew thresholds differ; the macro-model "
-                         "takes one pair")
-    return Edges(th.input_rise, th.input_fall, th.output_rise, th.output_fall,
-                 th.slew_lower_rise, th.slew_upper_rise, th.slew_derate)
-
-
-def _fit_one(args):
-    sample, index_1, index_2, supplies, sense, edges, temperature = args
-    return build_model(sample, index_1, index_2, supplies, sense, edges, temperature)
-
-
-def prepare(library: str, cells, corner: Corner, netlist_kind: str, workdir: Path,
-            supplies=DEFAULT_SUPPLIES) -> ScaleRun:
+def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path) -> tuple[FitRun, list[DeckJob]]:
     kit = find_kit(library)
-    header = read_header(kit.liberty(REFERENCE_CORNER))
-    sup = tuple(sorted({round(float(v), 4) for v in supplies} | {round(corner.voltage, 4)}))
-    if not (sup[0] <= corner.voltage <= sup[-1]):
-        raise ValueError(f"target {corner.voltage} V lies outside the sampled supplies {sup}")
-    run = ScaleRun(library, corner, netlist_kind, header, sup)
+    run = FitRun(library, section, netlist_kind)
+    jobs = []
     for c in cells:
         name = full_name(library, c)
-        run.cells[name] = cell_spec(library, header, name, netlist_kind, Path(workdir).resolve())
-    return run
+        cs = cell_spec(library, name, section, netlist_kind, workdir)
+        run.cells[name] = cs
+        th = _thresholds(library, section, name)
+        window = _window(library, section, cs)
+        points = tuple(sample_points(cs))
+        for arc in cs.arcs:
+            deck = f"{arc.cell}.{arc.related_pin}.{arc.pin}.fit"
+            jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, netlist_kind,
+                                Process(kit.model_lib, section), th, window, points,
+                                workdir / "runs" / library / section / netlist_kind / deck, deck))
+    return run, jobs
 
 
-def scale(library: str, cells, corner: Corner, netlist_kind: str, workdir: Path,
-          supplies=DEFAULT_SUPPLIES, rows=SUBGRID, cols=SUBGRID) -> ScaleRun:
-    """Sample, fit and build every arc's model; tables come from `tables_at`."""
+def _save(run: FitRun, jobs: list[DeckJob], results: list[dict], built, models_dir: Path) -> None:
+    kit = find_kit(run.library)
+    design = {"supplies_v": list(SAMPLE_SUPPLIES), "temperatures_c": list(SAMPLE_TEMPERATURES),
+              "transition_step": TRANSITION_STEP, "load_step": LOAD_STEP,
+              "spacing": "geometric over the section's grids",
+              "capacitance": "input charge over each edge / supply at every sample point"}
+    for job, result, (model, seconds) in zip(jobs, results, built):
+        cs = run.cells[job.arc.cell]
+        prov = {"portcorner": __version__, "kit": run.library, "kit_root": str(kit.root),
+                "positions": [int(model.transitions.size), int(model.loads.size)],
+                "model_file": str(kit.model_lib), "section": run.section,
+                "netlist_kind": run.netlist_kind, "netlist": str(cs.netlist),
+                "netlist_sha256": sha256_of(cs.netlist), "ngspice": ngspice_version(),
+                "sample": design, "transients": job.transients,
+                "settle_retries": int(sum(1 for s in result["stretch"] if s > 1)),
+                "decks": deck_hashes(), "fit_cpu_seconds": round(seconds, 3),
+                "shipped_corners": [c.name for c in kit.corners(run.section)]}
+        path = store.save(model_path(models_dir, run.library, run.section, run.netlist_kind, job.arc),
+                          model, arc_record(job.arc), prov)
+        run.models[job.arc.name] = model
+        run.paths[job.arc.name] = path
+        run.transients[job.arc.name] = job.transients
+        run.fit_seconds[job.arc.name] = seconds
+
+
+def fit_many(requests, workdir: Path, models_dir: Path = MODEL_DIR) -> list[FitRun]:
+    """fit() for several (library, cells, section, netlist kind) at once: every deck of
+    every request shares one pool, so the cores stay busy."""
     workdir = Path(workdir).resolve()  # decks run in their own folders and name files absolutely
-    run = prepare(library, cells, corner, netlist_kind, workdir, supplies)
-    jobs = plan_jobs(run, workdir, run.supplies, rows, cols, "sample", True)
-    results = run_all(run_job, jobs)
-    run.model_loads = len(jobs)
-    run.transients_sampled = sum(len(j.points) + len(j.cap_points) for j in jobs)
-    h = run.header
-    t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
-    edges = edges_of(h)
-    fit_args, samples = [], []
-    for job, res in zip(jobs, results):
-        spec = run.cells[job.arc.cell]
-        s = Sample(np.array([p.transition / 1e-9 for p in job.points]),
-                   np.array([p.load / 1e-12 for p in job.points]),
-                   np.array([p.vdd for p in job.points]),
-                   {q: np.array(res["tables"][q]) / 1e-9 for q in QUANTITIES})
-        samples.append(s)
-        fit_args.append((s, spec.index_1[list(rows)] * t_ns, spec.index_2[list(cols)] * c_pf,
-                         run.supplies, job.arc.timing_sense, edges, corner.temperature))
-    models = run_all(_fit_one, fit_args)
-    caps: dict[str, dict[float, tuple[float, float]]] = {}
-    for job, res in zip(jobs, results):
-        if job.cap_points:
-            caps[job.arc.related_pin + "@" + job.arc.cell] = {
-                p.vdd: (r / 1e-12, f / 1e-12) for p, (r, f) in zip(job.cap_points, res["capacitance"])}
-    for job, model, s in zip(jobs, models, samples):
-        run.arcs[job.arc.name] = ArcResult(job.arc, model, s,
-                                           caps[job.arc.related_pin + "@" + job.arc.cell])
-    return run
+    plans = [_plan(library, cells, section, kind, workdir) for library, cells, section, kind in requests]
+    pairs = [(run, j) for run, js in plans for j in js]
+    results = run_all(run_job, [j for _, j in pairs])
+    built = run_all(_build_one, [(j.arc, run.cells[j.arc.cell], j.points, r)
+                                 for (run, j), r in zip(pairs, results)])
+    k = 0
+    for run, js in plans:
+        _save(run, js, results[k:k + len(js)], built[k:k + len(js)], models_dir)
+        k += len(js)
+    return [run for run, _ in plans]
 
 
-def tables_at(run: ScaleRun, arc_name: str, vdd: float) -> dict[str, np.ndarray]:
-    """The arc's four tables on its cell's full grid at `vdd`, in Liberty units."""
-    res = run.arcs[arc_name]
-    spec = run.cells[res.arc.cell]
+def fit(library: str, cells, section: str, netlist_kind: str, workdir: Path,
+        models_dir: Path = MODEL_DIR) -> FitRun:
+    """Sample every arc of `cells` in one model section, fit, save one JSON per arc."""
+    return fit_many([(library, tuple(cells), section, netlist_kind)], workdir, models_dir)[0]
+
+
+# ------------------------------------------------------------------ scale
+
+
+@dataclass
+class ScaleRun:
+    """What `scale` writes from: saved models, the target and its reference corner."""
+
+    library: str
+    corner: Corner
+    netlist_kind: str
+    reference: Corner  # the shipped corner whose header and grids are used
+    header: Header
+    cells: list[str]
+    arcs: dict[str, list[tuple[Arc, ArcModel]]]  # cell -> arcs with models
+    provenance: dict[str, dict]  # arc name -> the saved record's provenance
+
+    def grid(self, cell: str) -> tuple[np.ndarray, np.ndarray, str]:
+        return self.header.delay_grid(cell)
+
+
+def arcs_of(header: Header, library: str, name: str) -> list[Arc]:
+    """The cell's arcs from its shipped interface (pins and `function`)."""
+    _check_cell(header, name)
+    cell = header.cell(name)
+    inputs = [p.name for p in cell.input_pins()]
+    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
+    return combinational_arcs(CellPins(name, [], inputs, outputs))
+
+
+def parse_target(target: str) -> Corner:
+    try:
+        return Corner.parse(target)
+    except CornerError as exc:
+        raise FlowError(str(exc)) from None
+
+
+def _check_vt(corner: Corner) -> None:
+    from .model.arc import OutsideBox
+
+    box = Box(spec.SUPPLY_BOX, spec.TEMPERATURE_BOX, (0.0, np.inf), (0.0, np.inf))
+    try:
+        box.check(corner.voltage, corner.temperature)
+    except OutsideBox as exc:
+        raise FlowError(f"target {corner.name}: {exc}; nothing written") from None
+
+
+def reference_corner(library: str, corner: Corner) -> Corner:
+    try:
+        return nearest(corner, find_kit(library).corners())
+    except CornerError as exc:
+        raise FlowError(f"{library}: {exc}") from None
+
+
+def load_models(library: str, cells, corner: Corner, netlist_kind: str, workdir: Path,
+                models_dir: Path = MODEL_DIR, fit_missing: bool = True) -> ScaleRun:
+    """Everything `scale` needs; fits first (ngspice) only where a model is missing.
+    A target outside the box is refused before any fit or read."""
+    _check_vt(corner)
+    names = tuple(full_name(library, c) for c in cells)
+    reference = reference_corner(library, corner)
+    header = read_header(find_kit(library).liberty(reference.name), names)
+    wanted = {n: arcs_of(header, library, n) for n in names}
+    missing = [n for n, arcs in wanted.items()
+               if any(not model_path(models_dir, library, corner.section, netlist_kind, a).exists()
+                      for a in arcs)]
+    if missing and fit_missing:
+        fit(library, missing, corner.section, netlist_kind, workdir, models_dir)
+    arcs, prov = {}, {}
+    for n, arc_list in wanted.items():
+        arcs[n] = []
+        for a in arc_list:
+            path = model_path(models_dir, library, corner.section, netlist_kind, a)
+            if not path.exists():
+                raise FlowError(f"no saved model for {a.name} in section {corner.section} "
+                                f"({netlist_kind}): {path}; run `portcorner fit` first")
+            model, record = store.load(path)
+            arcs[n].append((a, model))
+            prov[a.name] = record["provenance"]
+    return ScaleRun(library, corner, netlist_kind, reference, header, list(names), arcs, prov)
+
+
+def check_box(run: ScaleRun) -> None:
+    """Refuse, before anything is written, a target any model would extrapolate to."""
+    from .model.arc import OutsideBox
+
+    for cell, arc_models in run.arcs.items():
+        i1, i2, _ = run.grid(cell)
+        t_ns, c_pf = run.header.time_unit / 1e-9, run.header.capacitance_unit / 1e-12
+        for arc, model in arc_models:
+            try:
+                model.box.check(run.corner.voltage, run.corner.temperature, i1 * t_ns, i2 * c_pf)
+            except OutsideBox as exc:
+                raise FlowError(f"target {run.corner.name} ({arc.name}): {exc}; nothing written") from None
+
+
+def tables_at(run: ScaleRun, cell: str, arc: Arc, model: ArcModel) -> dict[str, np.ndarray]:
+    """The arc's four tables on the reference corner's grid at the target, Liberty units."""
+    i1, i2, _ = run.grid(cell)
     h = run.header
     t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
-    tabs = res.model.tables(spec.index_1 * t_ns, spec.index_2 * c_pf, vdd)
+    tabs = model.tables(i1 * t_ns, i2 * c_pf, run.corner.voltage, run.corner.temperature)
     return {q: v / t_ns for q, v in tabs.items()}
 
 
-def capacitance_at(run: ScaleRun, cell: str, pin: str, vdd: float) -> tuple[float, float]:
-    """(rise, fall) input capacitance in Liberty units: quadratic in supply over the sample."""
-    for res in run.arcs.values():
-        if res.arc.cell == cell and res.arc.related_pin == pin:
-            vs = np.array(sorted(res.capacitance))
-            deg = min(2, len(vs) - 1)
-            c_pf = run.header.capacitance_unit / 1e-12
-            out = []
-            for k in (0, 1):
-                ys = np.array([res.capacitance[v][k] for v in vs])
-                out.append(float(np.polyval(np.polyfit(vs, ys, deg), vdd)) / c_pf)
-            return out[0], out[1]
-    raise KeyError(f"{cell}: no arc from pin {pin}, so no capacitance measured")
-
-
-def direct_tables(run: ScaleRun, workdir: Path, vdd: float, rows=None, cols=None) -> dict:
-    """Direct ngspice at `vdd` on the full grid (or given rows/cols): the held-out truth.
-    Returns {arc name: {quantity: 7x7 array in Liberty units}} with NaN where not run."""
-    workdir = Path(workdir).resolve()
-    out = {}
-    first = next(iter(run.cells.values()))
-    rows = list(range(len(first.index_1))) if rows is None else list(rows)
-    cols = list(range(len(first.index_2))) if cols is None else list(cols)
-    jobs = plan_jobs(run, workdir, [vdd], rows, cols, f"direct_{vdd:g}", False)
-    results = run_all(run_job, jobs)
-    h = run.header
-    for job, res in zip(jobs, results):
-        spec = run.cells[job.arc.cell]
-        tabs = {q: np.full((len(spec.index_1), len(spec.index_2)), np.nan) for q in QUANTITIES}
-        for k, p in enumerate(job.points):
-            for q in QUANTITIES:
-                tabs[q][p.i1, p.i2] = res["tables"][q][k] / h.time_unit
-        out[job.arc.name] = tabs
-    return out
+def capacitance_at(run: ScaleRun, cell: str, pin: str) -> tuple[float, float]:
+    """(rise, fall) input capacitance of `pin` in Liberty units, at the reference grid's
+    CAPACITANCE_POSITION (input transition, load)."""
+    i1, i2, _ = run.grid(cell)
+    t_ns, c_pf = run.header.time_unit / 1e-9, run.header.capacitance_unit / 1e-12
+    a, b = CAPACITANCE_POSITION
+    for arc, model in run.arcs[cell]:
+        if arc.related_pin == pin:
+            r, f = model.pin_capacitance(float(i1[a]) * t_ns, float(i2[b]) * c_pf,
+                                         run.corner.voltage, run.corner.temperature)
+            return r / c_pf, f / c_pf
+    raise FlowError(f"{cell}: no arc from pin {pin}, so no capacitance measured")

@@ -1,86 +1,144 @@
-"""reports/spine.md: the spine's measured figures, written from a fresh measurement."""
+"""reports/corners.md: the fitted models' figures, measured afresh by `make corners`."""
 from __future__ import annotations
 
 import os
-import tempfile
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from .flow import SPINE_CELLS, SUBGRID, scale
-from .kit import Corner
-from .output.write import write_run
-from .validate import held_out_errors, kit_comparison
+from . import spec
+from .flow import (LOAD_STEP, SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, SPINE_CELLS, TRANSITION_STEP,
+                   fit_many, load_models)
+from .kit import Corner, find_kit
+from .validate import HELD_OUT_VT, beyond_box, direct, held_out, kit_comparison
+
+HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 
 
-def _seconds(value: float | None) -> str:
-    return "not measured" if value is None else f"{value:.0f} s ({value / 60:.1f} min)"
+@dataclass(frozen=True)
+class Fitted:
+    """One (library, cells, netlist kind) the report fits in every section."""
+
+    library: str
+    cells: tuple[str, ...]
+    netlist_kind: str
 
 
-def spine_report(workdir: Path, out: Path, demo_seconds: float | None, ci_seconds: float | None,
-                 ci2_seconds: float | None = None) -> str:
-    from .kit import find_kit
-    from .signoff.whole_path import whole_path
-    from .signoff.yosys_map import map_design
+#: Everything `make corners` measures, and the fixed part CI measures.
+FULL = (Fitted(HD, SPINE_CELLS, "extracted"), Fitted(HD, SPINE_CELLS, "plain"),
+        Fitted(HDLL, ("inv_8",), "extracted"))
+SECTIONS = ("tt", "ss", "ff")
+#: Supplies below the box at tt, 25 C, where the report measures how far the bound holds.
+BELOW_BOX = (1.10, 1.00, 0.90)
 
-    target = Corner.parse("tt_025C_1v50")
-    cores = len(os.sched_getaffinity(0))
-    run = scale("sky130_fd_sc_hd", SPINE_CELLS, target, "extracted", workdir)
-    plain = scale("sky130_fd_sc_hd", SPINE_CELLS, target, "plain", workdir)
-    lines = ["# Spine report: hd inv_8, nand2_1, buf_1 at tt_025C_1v50", ""]
-    lines += [f"Machine: {cores} cores (`nproc`). Netlist: Magic-extracted "
-              f"(C only) unless said. Sample: grid positions {SUBGRID} x {SUBGRID} at "
-              f"{', '.join(f'{v:g}' for v in run.supplies)} V.", ""]
-    lines += ["## Sample size", "",
-              f"- Transients sampled: {run.transients_sampled} (of which "
-              f"{run.transients_sampled - len(run.arcs) * len(SUBGRID) ** 2 * len(run.supplies)} "
-              f"for input capacitance), in {run.model_loads} model loads (one ngspice process per arc).",
-              f"- A full 7x7 characterisation at the target alone: {run.transients_full_grid()} transients "
-              f"(one per grid point and arc; each gives both output edges). The sample serves any "
-              f"target from {min(run.supplies):g} to {max(run.supplies):g} V.", ""]
-    lines += ["## Held out vs direct ngspice (bound max(5 %, 2 ps))", "",
-              "Worst relative error counts only points whose error exceeds 2 ps.", "",
-              "| arc | quantity | supply | points | worst % | worst ps | misses |",
+
+def _pct(x: float) -> str:
+    return f"{100 * x:.1f} %"
+
+
+def _write(out: Path, text: str) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+
+
+def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) -> str:
+    workdir = Path(workdir).resolve()
+    fitted = FULL if full else FULL[:1]
+    sections = SECTIONS if full else ("tt",)
+    lines = ["# Corners: one fit per (cell, model section) serves every corner in the box", "",
+             f"Machine: {len(os.sched_getaffinity(0))} cores. Box: {spec.SUPPLY_BOX[0]:g}-"
+             f"{spec.SUPPLY_BOX[1]:g} V, {spec.TEMPERATURE_BOX[0]:g}..{spec.TEMPERATURE_BOX[1]:g} C. "
+             "Written by `make corners` (`portcorner corners`); every figure measured in that run.", "",
+             "## Sample design", "",
+             f"- Per arc and section, one ngspice process (models loaded once, `option temp` "
+             f"between points): input transitions x loads, geometric over every grid the "
+             f"section's shipped corners use, neighbours at most x{TRANSITION_STEP:g} (transition) "
+             f"and x{LOAD_STEP:g} (load) apart, at supplies "
+             f"{', '.join(f'{v:g}' for v in SAMPLE_SUPPLIES)} V and temperatures "
+             f"{', '.join(f'{t:g}' for t in SAMPLE_TEMPERATURES)} C. Each transient gives both "
+             "output edges and the input pin's charge; counts per arc below.",
+             "- No sample point lies at a shipped corner's (V, T): every shipped corner is held out.",
+             ""]
+    requests = [(f.library, f.cells, section, f.netlist_kind) for f in fitted for section in sections]
+    t0 = time.time()
+    fits = fit_many(requests, workdir, models)
+    fit_wall = time.time() - t0
+    fit_rows = []
+    for r in fits:
+        for name in r.paths:
+            m = r.models[name]
+            fit_rows.append(f"| {r.library.split('_')[-1]} | {name.split('__', 1)[1]} | {r.section} | "
+                            f"{r.netlist_kind} | {m.transitions.size}x{m.loads.size} | "
+                            f"{r.transients[name]} | {r.fit_seconds[name]:.2f} |")
+    lines += ["## Transients and fit CPU per arc", "",
+              "| lib | arc | section | netlist | positions | transients | fit CPU s |",
               "|---|---|---|---|---|---|---|"]
-    for vdd, what in ((target.voltage, "interior"), (1.80, "unsampled")):
-        for h in held_out_errors(run, workdir, vdd, range(7), range(7)):
-            lines.append(f"| {h.arc.split('__', 1)[1]} | {h.quantity} | {vdd:.2f} V {what} | "
-                         f"{h.points} | {100 * h.worst_rel:.1f} | {h.worst_abs_ps:.1f} | {h.misses} |")
+    lines += fit_rows + ["", f"All fits above: {sum(sum(r.transients.values()) for r in fits)} "
+                         f"transients, {fit_wall / 60:.1f} min wall on the machine's cores "
+                         "(one pool; decks already run are reused).", ""]
+
+    lines += ["## Held out against direct ngspice (bound max(5 %, 2 ps); capacitance 5 %)", "",
+              "All 49 points of the reference corner's grid, per arc and quantity, at (V, T) the "
+              "sample never saw. Worst % counts points whose error exceeds 2 ps.", "",
+              "| lib | netlist | target | arc | quantity | worst % | worst ps | misses |",
+              "|---|---|---|---|---|---|---|---|"]
+    misses_total = 0
+    for f in fitted:
+        for section in sections:
+            for v, t in HELD_OUT_VT:
+                run = load_models(f.library, f.cells, Corner(section, t, v), f.netlist_kind,
+                                  workdir, models, fit_missing=False)
+                for h in held_out(run, direct(run, workdir)):
+                    misses_total += h.misses
+                    lines.append(f"| {f.library.split('_')[-1]} | {f.netlist_kind} | {h.corner} | "
+                                 f"{h.arc.split('__', 1)[1]} | {h.quantity} | {100 * h.worst_rel:.1f} | "
+                                 f"{h.worst_abs_ps:.1f} | {h.misses} |")
+    lines += ["", f"Points outside the bound, all rows: {misses_total}.", ""]
+
+    lines += ["## Leave one corner out: against every shipped corner", "",
+              "Ours: tables from the saved models at the shipped corner's (V, T) on its own grid. "
+              "Direct: ngspice at that corner, same grid, no model. Median relative error against "
+              f"the shipped tables (bound extracted {_pct(spec.KIT_MEDIAN['extracted'])}, plain "
+              f"{_pct(spec.KIT_MEDIAN['plain'])}).", "",
+              "| lib | corner | ours extracted | direct extracted | ours plain | direct plain |",
+              "|---|---|---|---|---|---|"]
+    for library in (HD, HDLL):
+        kinds = [f for f in fitted if f.library == library]
+        if not kinds:
+            continue
+        for corner in find_kit(library).corners():
+            if corner.section not in sections:
+                continue
+            cells = []
+            for kind in ("extracted", "plain"):
+                f = next((x for x in kinds if x.netlist_kind == kind), None)
+                if f is None:
+                    cells += ["-", "-"]
+                    continue
+                run = load_models(library, f.cells, corner, kind, workdir, models, fit_missing=False)
+                ours = kit_comparison(run)
+                d = direct(run, workdir)
+                theirs = kit_comparison(run, {a: x.tables for a, x in d.items()})
+                bound = spec.KIT_MEDIAN[kind]
+                flag = "" if ours.median_rel <= bound else " (over)"
+                cells += [_pct(ours.median_rel) + flag, _pct(theirs.median_rel)]
+            lines.append(f"| {library.split('_')[-1]} | {corner.name} | " + " | ".join(cells) + " |")
     lines.append("")
-    lines += ["## Against the kit (tt_025C_1v80 regenerated with 1.80 V left out of the sample)", "",
-              "| netlist | points | median | cell_rise | cell_fall | rise_transition | fall_transition |",
-              "|---|---|---|---|---|---|---|"]
-    for r in (run, plain):
-        k = kit_comparison(r)
-        q = k.per_quantity
-        lines.append(f"| {k.netlist_kind} | {k.points} | {100 * k.median_rel:.1f} % | "
-                     f"{100 * q['cell_rise']:.1f} % | {100 * q['cell_fall']:.1f} % | "
-                     f"{100 * q['rise_transition']:.1f} % | {100 * q['fall_transition']:.1f} % |")
-    lines.append("")
-    with tempfile.TemporaryDirectory(prefix="pc_report_") as tmp:
-        tmp = Path(tmp)
-        _, merged = write_run(run, tmp / "lib", SUBGRID, SUBGRID)
-        cells = tmp / "cells.spice"
-        cells.write_text("\n".join(s.netlist.read_text() for s in run.cells.values()))
-        design = Path(__file__).resolve().parents[2] / "tests" / "cases" / "spine_chain.v"
-        mapped = map_design(design, "spine_chain", merged, tmp / "spine_chain.v")
-        wp = whole_path(merged, mapped, "spine_chain", cells, find_kit("sky130_fd_sc_hd").model_lib,
-                        target.section, target.temperature, target.voltage, 0.1, 0.01, tmp / "wp")
-    lines += ["## Whole path (spine_chain mapped by Yosys, 0.1 ns input transition, 0.01 pF load)", "",
-              "| start edge | OpenSTA ns | ngspice ns | error |", "|---|---|---|---|"]
-    for e in ("rise", "fall"):
-        lines.append(f"| {e} | {wp.sta_ns[e]:.4f} | {wp.spice_ns[e]:.4f} | "
-                     f"{100 * (wp.sta_ns[e] / wp.spice_ns[e] - 1):+.1f} % |")
-    lines.append("")
-    lines += ["## Wall time", ""]
-    lines.append(f"- Demo (`make demo` on a clean clone, empty work folder, "
-                 f"{cores} cores): {_seconds(demo_seconds)}.")
-    lines.append(f"- `.ci/run` on a clean clone, {cores} cores: "
-                 f"{_seconds(ci_seconds)}.")
-    lines.append(f"- `.ci/run` on a clean clone held to 2 cores (`taskset -c 0,1`, CI's smallest "
-                 f"machine; the pool sizes itself from the affinity): {_seconds(ci2_seconds)}.")
+
+    lines += ["## Below the box (tt, 25 C; the model refuses these targets)", "",
+              "The saved hd extracted models evaluated below 1.20 V for this measurement only.", "",
+              "| supply | worst % | worst ps | points outside max(5 %, 2 ps) |", "|---|---|---|---|"]
+    base = load_models(HD, FULL[0].cells, Corner("tt", 25.0, 1.20), "extracted", workdir, models,
+                       fit_missing=False)
+    for v in BELOW_BOX:
+        run = beyond_box(base, v)
+        rows = [h for h in held_out(run, direct(run, workdir)) if not h.quantity.endswith("capacitance")]
+        worst = max(rows, key=lambda h: h.worst_rel)
+        lines.append(f"| {v:.2f} V | {100 * worst.worst_rel:.1f} | {max(h.worst_abs_ps for h in rows):.1f} | "
+                     f"{sum(h.misses for h in rows)} of {sum(h.points for h in rows)} |")
     lines.append("")
     text = "\n".join(lines)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp_out = out.with_suffix(".tmp")
-    tmp_out.write_text(text)
-    os.replace(tmp_out, out)
+    _write(Path(out), text)
     return text

@@ -32,13 +32,15 @@ class Arc:
 
 @dataclass(frozen=True)
 class Point:
-    """One transient: supply, input transition (index_1) and load (index_2), SI units."""
+    """One transient: supply, input transition (index_1), load (index_2) and temperature,
+    SI units (temperature in C).  i1/i2 are grid positions, -1 where the point is off-grid."""
 
     vdd: float
     i1: int
     i2: int
     transition: float
     load: float
+    temperature: float
 
 
 @dataclass

@@ -15,11 +15,10 @@ def template(name: str) -> Template:
 
 @dataclass(frozen=True)
 class Process:
-    """Where the models are and which section/temperature to load."""
+    """Where the models are and which section to load (temperature is per point)."""
 
     model_lib: Path
     section: str
-    temperature: float
 
 
 def side_sources(arc: Arc) -> str:
@@ -32,7 +31,11 @@ def side_sources(arc: Arc) -> str:
 
 
 def fill(arc: Arc, ports: list[str], netlist: Path, netlist_kind: str, process: Process,
-         body: str, measurement: str, supplies: list[float], n_points: int) -> str:
+         body: str, measurement: str, points: list) -> str:
+    """The deck for `points` (each with its own supply and temperature: the models load
+    once, `alter` and `option temp` move between points)."""
+    supplies = sorted({p.vdd for p in points})
+    temperatures = sorted({p.temperature for p in points})
     return template("cell_tran.sp").substitute(
         cell=arc.cell,
         related_pin=arc.related_pin,
@@ -41,11 +44,12 @@ def fill(arc: Arc, ports: list[str], netlist: Path, netlist_kind: str, process: 
         netlist=str(netlist),
         netlist_kind=netlist_kind,
         section=process.section,
-        temperature=f"{process.temperature:g}",
+        temperatures=" ".join(f"{t:g}" for t in temperatures),
+        temperature=f"{points[0].temperature:g}",
         model_lib=str(process.model_lib),
-        n_points=n_points,
+        n_points=len(points),
         supplies=" ".join(f"{v:g}" for v in supplies),
-        vdd0=f"{supplies[0]:g}",
+        vdd0=f"{points[0].vdd:g}",
         related_node=node_of(arc.related_pin),
         side_sources=side_sources(arc),
         ports=" ".join(node_of(p) for p in ports),

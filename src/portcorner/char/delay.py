@@ -10,24 +10,47 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit.thresholds import Thresholds
+from . import capacitance
 from .arcs import Arc, Point, node_of
-from .ngspice import numbers
+from .ngspice import MISSING, SimulationError, numbers
 
 #: Tables this module fills, in the order echoed per point.
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+#: How often a point whose output did not settle is run again, each time with a window
+#: SETTLE_STRETCH times longer, before it is an error that names the deck.
+SETTLE_TRIES = 3
+SETTLE_STRETCH = 4.0
+
+
 @dataclass(frozen=True)
 class Window:
-    """How long the output may take to settle; checked, never assumed."""
+    """How long the output may take to settle: a first guess that is checked, never assumed
+    (a point that did not settle runs again with `stretch` raised)."""
 
     max_transition: float  # the header's default_max_transition, seconds
     load_max: float  # largest load of the grid, farads
     vdd_nominal: float
+    stretch: float = 1.0
+
+    def slowdown(self, point: Point) -> float:
+        """How much slower than at the nominal supply a point's output may be: the square
+        of the gate overdrive ratio, with 0.5 V standing for a threshold (a guess that
+        only sizes the window; settling is checked)."""
+        return ((self.vdd_nominal - 0.5) / max(point.vdd - 0.5, 0.1)) ** 2
+
+    def output_edge(self, point: Point) -> float:
+        """A guess at the output edge's duration: the header's max_transition at the
+        grid's largest load, scaled with load and supply."""
+        return (0.02e-9 + self.max_transition * point.load / self.load_max) * self.slowdown(point)
 
     def settle(self, ramp: float, point: Point) -> float:
-        scale = (self.vdd_nominal / point.vdd) ** 2
-        return ramp + 0.5e-9 + 4.0 * self.max_transition * scale * point.load / self.load_max
+        return self.stretch * (ramp + 0.5e-9 + 6.0 * self.output_edge(point))
+
+    def longer(self) -> "Window":
+        return Window(self.max_transition, self.load_max, self.vdd_nominal,
+                      self.stretch * SETTLE_STRETCH)
 
 
 def _meas_delay(tag, arc, th, vdd, in_edge):
@@ -60,20 +83,20 @@ class Pulse:
     tmax: float
 
     @classmethod
-    def at(cls, p: Point, th: Thresholds, window: Window, output_step: bool = True) -> "Pulse":
-        """`output_step`: also bound the time step by the output's edge (delay decks)."""
+    def at(cls, p: Point, th: Thresholds, window: Window) -> "Pulse":
         r_up = th.ramp_time(p.transition, "rise")
         r_dn = th.ramp_time(p.transition, "fall")
         w = window.settle(max(r_up, r_dn), p)
         t1 = 0.05e-9
         t2 = t1 + r_up + w
-        edge = 0.02e-9 + p.load * 0.5e-9 / window.load_max if output_step else r_up
-        tmax = max(0.1e-12, min(r_up, r_dn, edge) / 40)
+        # the step resolves the output's edge (40 steps); the ramp's corners are breakpoints
+        tmax = max(0.1e-12, window.output_edge(p) / 40)
         return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax)
 
     def stimulus(self, p: Point) -> list[str]:
         """`alter` the supply, load and input ramp, then run the transient."""
         return [
+            f"option temp = {p.temperature:.6g}",
             f"alter vpwr dc = {p.vdd:.6g}",
             f"alter cload = {p.load:.6g}",
             f"alter @vin[pwl] = [ 0 0 {self.t1:.6g} 0 {self.t1 + self.r_up:.6g} {p.vdd:.6g} "
@@ -88,7 +111,8 @@ def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
     for k, p in enumerate(points):
         pulse = Pulse.at(p, th, window)
         t2, t3 = pulse.t2, pulse.t3
-        lines.append(f"* point {k}: vdd={p.vdd:g} transition={p.transition:.6g} load={p.load:.6g}")
+        lines.append(f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
+                     f"transition={p.transition:.6g} load={p.load:.6g}")
         lines += pulse.stimulus(p)
         # the edge of the output that follows the input's rise, then its fall
         e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
@@ -98,27 +122,53 @@ def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
             f"{e1}_transition": _meas_transition(f"t_{e1}", arc, th, p.vdd, e1),
             f"{e2}_transition": _meas_transition(f"t_{e2}", arc, th, p.vdd, e2),
         }
+        tags = ["d_rise", "d_fall", "t_rise", "t_fall", "v_mid", "v_end"]
+        lines += [f"let {t} = {MISSING:g}" for t in tags]
         lines += [meas[q] for q in QUANTITIES]
         lines.append(f"meas tran v_mid find v({out}) at={t2:.6g}")
         lines.append(f"meas tran v_end find v({out}) at={t3:.6g}")
-        tags = ["d_rise", "d_fall", "t_rise", "t_fall", "v_mid", "v_end"]
         lines.append("echo PCRES p%d " % k + " ".join(f"$&{t}" for t in tags))
+        lines += capacitance.measures(k, pulse.t1, t2, t3)
         lines.append("destroy all")
     return "\n".join(lines)
 
 
-def collect(results, deck: Path | str, arc: Arc, points: list[Point], th: Thresholds):
-    """{quantity: [value per point]}; a point whose output did not settle is an error."""
-    from .ngspice import SimulationError
-
-    table = {q: [] for q in QUANTITIES}
+def unsettled(results, deck: Path | str, arc: Arc, points: list[Point]) -> dict[int, str]:
+    """{point index: what was seen} for points whose output had not reached the rail
+    (within 2 % of the supply) before the input's next edge or the end of the run."""
+    out = {}
     e1 = arc.output_edge("rise")
     for k, p in enumerate(points):
-        d_rise, d_fall, t_rise, t_fall, v_mid, v_end = numbers(results, f"p{k}", deck, 6)
+        v_mid, v_end = _settle_levels(results, deck, k)
         want_mid = p.vdd if e1 == "rise" else 0.0
         if abs(v_mid - want_mid) > 0.02 * p.vdd or abs(v_end - (p.vdd - want_mid)) > 0.02 * p.vdd:
-            raise SimulationError(f"deck {deck}: output of point p{k} did not settle "
-                                  f"(v={v_mid:.3g}/{v_end:.3g} V at vdd={p.vdd:g})")
+            out[k] = (f"output at {v_mid:.3g} V then {v_end:.3g} V, expected {want_mid:.3g} V then "
+                      f"{p.vdd - want_mid:.3g} V (vdd={p.vdd:g} V, temp={p.temperature:g} C, "
+                      f"transition={p.transition:.4g} s, load={p.load:.4g} F)")
+    return out
+
+
+def _settle_levels(results, deck, k):
+    """The two settle probes of point k (a failed delay measure is judged after these)."""
+    fields = results.get(f"p{k}")
+    if fields is None or len(fields) != 6:
+        raise SimulationError(f"deck {deck}: no result line for point p{k}")
+    try:
+        return float(fields[4]), float(fields[5])
+    except ValueError:
+        raise SimulationError(f"deck {deck}: settle probe of point p{k} failed") from None
+
+
+def collect(results, deck: Path | str, arc: Arc, points: list[Point], th: Thresholds):
+    """{quantity: [value per point]}; a point whose output did not settle is an error
+    (callers run such points again with a longer window first: `unsettled`)."""
+    table = {q: [] for q in QUANTITIES}
+    bad = unsettled(results, deck, arc, points)
+    if bad:
+        k = min(bad)
+        raise SimulationError(f"deck {deck}: output of point p{k} did not settle: {bad[k]}")
+    for k, p in enumerate(points):
+        d_rise, d_fall, t_rise, t_fall, v_mid, v_end = numbers(results, f"p{k}", deck, 6)
         table["cell_rise"].append(d_rise)
         table["cell_fall"].append(d_fall)
         table["rise_transition"].append(th.transition_from_measured(t_rise))

@@ -7,6 +7,9 @@ import subprocess
 from pathlib import Path
 
 RESULT = re.compile(r"^PCRES\s+(\S+)\s+(.*)$")
+#: What a deck sets each measured vector to before its `meas`: a `meas` that fails leaves
+#: it, so a failure is read as such and never as a number.
+MISSING = -1e30
 
 
 class SimulationError(RuntimeError):
@@ -44,7 +47,10 @@ def numbers(results: dict[str, list[str]], tag: str, deck: Path | str, count: in
     out = []
     for i, f in enumerate(fields):
         try:
-            out.append(float(f))
+            value = float(f)
         except ValueError:
-            raise SimulationError(f"deck {deck}: measurement {i} of point {tag} failed ({f!r})") from None
+            value = MISSING
+        if value <= MISSING / 10:
+            raise SimulationError(f"deck {deck}: measurement {i} of point {tag} failed ({f!r})")
+        out.append(value)
     return out

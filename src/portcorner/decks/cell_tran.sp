@@ -1,6 +1,6 @@
 * portcorner transient deck: ${cell} ${related_pin} -> ${pin} (${measurement})
-* netlist: ${netlist_kind}; model section ${section}; temperature ${temperature} C
-* points: ${n_points}; supplies: ${supplies}
+* netlist: ${netlist_kind}; model section ${section}
+* points: ${n_points}; supplies: ${supplies} V; temperatures: ${temperatures} C
 .lib "${model_lib}" ${section}
 .include "${netlist}"
 .temp ${temperature}

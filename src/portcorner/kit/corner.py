@@ -38,3 +38,25 @@ class Corner:
 
     def at_voltage(self, voltage: float) -> "Corner":
         return Corner(self.process, self.temperature, voltage)
+
+
+#: Spans of the fitted (supply, temperature) box; they weigh supply against temperature
+#: when the nearest shipped corner is chosen (a step of the whole box in either counts
+#: the same).
+SUPPLY_SPAN = 0.75  # V: 1.20 .. 1.95
+TEMPERATURE_SPAN = 165.0  # C: -40 .. 125
+
+
+def distance(a: Corner, b: Corner) -> float:
+    """How far apart two corners of one section are, in box spans."""
+    return float(((a.voltage - b.voltage) / SUPPLY_SPAN) ** 2
+                 + ((a.temperature - b.temperature) / TEMPERATURE_SPAN) ** 2) ** 0.5
+
+
+def nearest(target: Corner, shipped: list[Corner]) -> Corner:
+    """The shipped corner of the target's section nearest in (V, T); ties go to the
+    first in name order, so the choice never depends on the order given."""
+    same = sorted((c for c in shipped if c.section == target.section), key=lambda c: c.name)
+    if not same:
+        raise CornerError(f"no shipped corner of section {target.section} to take grids from")
+    return min(same, key=lambda c: distance(target, c))

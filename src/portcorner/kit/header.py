@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..liberty import Library, parse_file
+from ..liberty import Library, parse_file, parse_text
+from ..liberty.parser import read_text
 from .thresholds import Thresholds
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
@@ -88,9 +89,34 @@ def capacitance_unit_of(lib: Library) -> float:
     return float(cap.values[0]) * unit_scale(str(cap.values[1]), "f")
 
 
-@lru_cache(maxsize=4)
-def read_header(path: Path) -> Header:
-    lib = parse_file(path)
+_CELL = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)', re.M)
+
+
+def cells_text(text: str, cells) -> str:
+    """`text` with every top-level cell group not in `cells` blanked to its newlines, so
+    the parse is fast and a syntax error still names the file's own line."""
+    marks = list(_CELL.finditer(text))
+    if not marks:
+        return text
+    end = text.rstrip().rfind("}")
+    keep = set(cells)
+    parts = [text[:marks[0].start()]]
+    for m, nxt in zip(marks, marks[1:] + [None]):
+        stop = nxt.start() if nxt is not None else end
+        chunk = text[m.start():stop]
+        parts.append(chunk if m.group(1) in keep else "\n" * chunk.count("\n"))
+    parts.append(text[end:])
+    return "".join(parts)
+
+
+@lru_cache(maxsize=64)
+def read_header(path: Path, cells: tuple[str, ...] | None = None) -> Header:
+    """The shipped file's header; with `cells`, only those cells are read (the others are
+    skipped unparsed: a whole kit file takes seconds, a header and a cell milliseconds)."""
+    if cells is None:
+        lib = parse_file(path)
+    else:
+        lib = parse_text(cells_text(read_text(path), cells), filename=str(path))
     return Header(
         library=lib,
         path=Path(path),

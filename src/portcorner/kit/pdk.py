@@ -29,6 +29,13 @@ class Kit:
                 return path
         raise KitError(f"nokit: {self.library} ships no Liberty for corner {corner} in {self.liberty_dir}")
 
+    def corners(self, section: str | None = None):
+        """The shipped corners as Corner values (of one model section, if given)."""
+        from .corner import Corner
+
+        out = [Corner.parse(name) for name in self.shipped_corners()]
+        return [c for c in out if section is None or c.section == section]
+
     def shipped_corners(self) -> list[str]:
         out = []
         for p in sorted(self.liberty_dir.glob(f"{self.library}__*.lib*")):

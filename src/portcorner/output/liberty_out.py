@@ -81,9 +81,27 @@ def _table(kind: str, template: str, index_1, index_2, values) -> Group:
     ])
 
 
+def max_capacitance(arcs_tables: list[dict], index_2, max_transition: float) -> float:
+    """The README's rule: the largest load at which the output transition after the
+    fastest input (index_1[0]), rise or fall, worst over the pin's arcs, is still within
+    `max_transition`; linear between grid loads, and the grid's last load at most."""
+    index_2 = np.asarray(index_2, float)
+    worst = np.max([np.maximum(t["rise_transition"][0], t["fall_transition"][0])
+                    for t in arcs_tables], axis=0)
+    over = np.nonzero(worst > max_transition)[0]
+    if over.size == 0:
+        return float(index_2[-1])
+    j = int(over[0])
+    if j == 0:
+        return float(index_2[0])
+    frac = (max_transition - worst[j - 1]) / (worst[j] - worst[j - 1])
+    return float(index_2[j - 1] + frac * (index_2[j] - index_2[j - 1]))
+
+
 def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, arcs: list,
-               index_1, index_2, template: str) -> Group:
-    """`arcs`: [(Arc, {quantity: table})]; `pins_caps`: {pin: (rise, fall)} in Liberty units."""
+               index_1, index_2, template: str, max_transition: float) -> Group:
+    """`arcs`: [(Arc, {quantity: table})]; `pins_caps`: {pin: (rise, fall)} in Liberty units;
+    `max_transition`: the reference corner's, for every pin."""
     shipped = header.cell(cell_name)
     children = [_attr("area", area)]
     footprint = shipped.get("cell_footprint")
@@ -101,12 +119,13 @@ def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, arc
             rise, fall = pins_caps[pin.name]
             attrs += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
                       _attr("fall_capacitance", fall),
-                      _attr("max_transition", float(index_1[-1]))]
+                      _attr("max_transition", max_transition)]
         else:
             if pin.function:
                 attrs.append(_attr("function", pin.function))
-            attrs.append(_attr("max_capacitance", float(index_2[-1])))
-            attrs.append(_attr("max_transition", float(index_1[-1])))
+            mine = [tables for arc, tables in arcs if arc.pin == pin.name]
+            attrs.append(_attr("max_capacitance", max_capacitance(mine, index_2, max_transition)))
+            attrs.append(_attr("max_transition", max_transition))
             for arc, tables in arcs:
                 if arc.pin != pin.name:
                     continue

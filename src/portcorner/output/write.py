@@ -3,47 +3,59 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import __version__
-from ..flow import ScaleRun, capacitance_at, tables_at
+import numpy as np
+
+from .. import __version__, spec
+from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, tables_at)
+from ..kit import find_kit
+from ..kit.lef import cell_area
 from ..liberty import Library, merge, parse_file, write_file
 from .liberty_out import cell_group, corner_header
 
-#: The brief's limit on any Liberty file we write (50 KB); a larger one is refused unwritten.
-MAX_BYTES = 50 * 1024
+#: The brief's limit on a per-cell per-corner Liberty file; a larger one is refused unwritten.
+MAX_BYTES = spec.MAX_CELL_FILE_BYTES
 
 
-def run_comment(run: ScaleRun, rows, cols) -> str:
-    return (f"portcorner {__version__}: every number from our ngspice runs; netlist "
-            f"{run.netlist_kind}; sample grid positions {tuple(rows)} x {tuple(cols)} at supplies "
-            f"{', '.join(f'{v:g}' for v in run.supplies)} V: {run.transients_sampled} transients in "
-            f"{run.model_loads} model loads; EKV macro-model per arc with a measured correction surface")
+def run_comment(run: ScaleRun) -> str:
+    """Provenance in the file: model section with netlist kind and parasitics (the
+    corner-RC pair), the reference corner, and the sample the models came from."""
+    first = next(iter(run.provenance.values()))
+    parasitics = "Magic C-only extraction" if run.netlist_kind == "extracted" else "none (schematic)"
+    transients = sum(p["transients"] for p in run.provenance.values())
+    return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
+            f"models with no new run; model section {run.corner.section} with netlist "
+            f"{run.netlist_kind}, parasitics {parasitics}; grids, thresholds and max_transition "
+            f"from the shipped {run.reference.name}; sample {first['positions'][0]}x"
+            f"{first['positions'][1]} transition x load positions at supplies "
+            f"{', '.join(f'{v:g}' for v in SAMPLE_SUPPLIES)} V and temperatures "
+            f"{', '.join(f'{t:g}' for t in SAMPLE_TEMPERATURES)} C ({transients} transients in "
+            f"{len(run.provenance)} model loads); {first['ngspice']}")
 
 
 def cell_library(run: ScaleRun, cell: str, comment: str) -> Library:
-    spec = run.cells[cell]
+    i1, i2, template = run.grid(cell)
     lib = corner_header(run.header, run.corner, comment)
-    v = run.corner.voltage
-    arcs = [(res.arc, tables_at(run, name, v)) for name, res in run.arcs.items()
-            if res.arc.cell == cell]
-    caps = {pin: capacitance_at(run, cell, pin, v) for pin in spec.pins.inputs}
-    lib.children.append(cell_group(run.header, cell, spec.area, caps, arcs, spec.index_1,
-                                   spec.index_2, spec.template))
+    arcs = [(arc, tables_at(run, cell, arc, model)) for arc, model in run.arcs[cell]]
+    shipped = run.header.cell(cell)
+    caps = {p.name: capacitance_at(run, cell, p.name) for p in shipped.input_pins()}
+    area = cell_area(find_kit(run.library).lef, cell)
+    max_tr = float(run.header.default_max_transition)
+    lib.children.append(cell_group(run.header, cell, area, caps, arcs, i1, i2, template, max_tr))
     return lib
 
 
-def write_run(run: ScaleRun, out_dir: Path, rows, cols) -> tuple[list[Path], Path]:
-    """Write <out_dir>/<cell>.lib per cell and <out_dir>/<library>__<corner>.lib merged."""
+def write_run(run: ScaleRun, out_dir: Path) -> tuple[list[Path], Path]:
+    """Write <out_dir>/<cell>.lib per cell (each under 50 KB) and
+    <out_dir>/<library>__<corner>.lib merged, cells in the order given."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    comment = run_comment(run, rows, cols)
-    paths = []
-    for cell in run.cells:
-        paths.append(write_file(cell_library(run, cell, comment), out_dir / f"{cell}.lib",
-                                MAX_BYTES))
-    merged = merge_files(paths, out_dir / f"{run.library}__{run.corner.name}.lib")
+    comment = run_comment(run)
+    libs = [cell_library(run, cell, comment) for cell in run.cells]
+    paths = [write_file(lib, out_dir / f"{cell}.lib", MAX_BYTES) for lib, cell in zip(libs, run.cells)]
+    merged = write_file(merge(libs), out_dir / f"{run.library}__{run.corner.name}.lib")
     return paths, merged
 
 
 def merge_files(paths, out: Path) -> Path:
     libs = [parse_file(p) for p in paths]
-    return write_file(merge(libs), out, MAX_BYTES)
+    return write_file(merge(libs), out)

@@ -11,20 +11,21 @@ from pathlib import Path
 
 import numpy as np
 
-from ..char import capacitance, delay
+from .. import spec
+from ..char import delay
 from ..char.arcs import Arc, Point
 from ..char.deck import Process
+from ..char.job import DeckJob, run_job
 from ..char.pool import run_all
-from ..flow import DeckJob, run_job
 from ..kit import Corner, find_kit
 from ..kit.header import capacitance_unit_of, thresholds_of, unit_scale
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
 from ..liberty import parse_file
-from ..validate import ABS_BOUND_NS, REL_BOUND
 
-#: Interior grid positions checked per arc (none of them in the fit's sample).
+#: Interior grid positions checked per arc; the pin capacitance is checked at (3, 3).
 CHECK_POINTS = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))
+CAPACITANCE_POINT = 1  # index of (3, 3) in CHECK_POINTS
 
 
 @dataclass
@@ -39,7 +40,8 @@ class Violation:
 
 
 def _bad(table: float, truth: float) -> bool:
-    return abs(table - truth) > max(REL_BOUND * abs(truth), ABS_BOUND_NS / 1e9)
+    """Outside max(5 %, 2 ps); both in seconds."""
+    return not spec.within_held_out(table * 1e9, truth * 1e9)
 
 
 def check_liberty(path: Path, netlist_kind: str, workdir: Path,
@@ -56,7 +58,7 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     vdd = float(oc.get("voltage")) * unit_scale(lib.get("voltage_unit"), "V")
     temperature = float(oc.get("temperature"))
     th = thresholds_of(lib)
-    process = Process(kit.model_lib, corner.section, temperature)
+    process = Process(kit.model_lib, corner.section)
     jobs, expect = [], []
     for cell in lib.cells():
         netlist = cell_netlist(library, cell.name, netlist_kind, Path(workdir) / "netlists" / netlist_kind)
@@ -69,30 +71,29 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
                 arc = Arc(cell.name, pin.name, timing.related_pin, timing.timing_sense, side)
                 t = timing.table("cell_rise")
                 i1, i2 = np.asarray(t.index_1), np.asarray(t.index_2)
-                pts = [Point(vdd, i, j, float(i1[i]) * t_unit, float(i2[j]) * c_unit) for i, j in points]
-                cap_pts = []
-                if arc.related_pin not in capped:
-                    capped.add(arc.related_pin)
-                    cap_pts = [Point(vdd, 3, 3, float(i1[3]) * t_unit, float(i2[3]) * c_unit)]
+                pts = [Point(vdd, i, j, float(i1[i]) * t_unit, float(i2[j]) * c_unit, temperature)
+                       for i, j in points]
                 window = delay.Window(float(i1[-1]) * t_unit, float(i2[-1]) * c_unit, vdd)
                 name = f"{arc.cell}.{arc.related_pin}.{arc.pin}.verify"
-                jobs.append(DeckJob(arc, ports, netlist, netlist_kind, process, th, window, pts,
-                                    cap_pts, Path(workdir) / "verify" / Path(path).stem / name, name))
-                expect.append((cell, pin, timing, pts))
+                jobs.append(DeckJob(arc, tuple(ports), netlist, netlist_kind, process, th, window,
+                                    tuple(pts), Path(workdir) / "verify" / Path(path).stem / name, name))
+                expect.append((cell, pin, timing, pts, arc.related_pin not in capped))
+                capped.add(arc.related_pin)
     results = run_all(run_job, jobs)
     out = []
-    for job, (cell, pin, timing, pts), res in zip(jobs, expect, results):
+    for job, (cell, pin, timing, pts, check_cap), res in zip(jobs, expect, results):
         for q, values in res["tables"].items():
             table = timing.table(q).values
             for p, truth in zip(pts, values):
                 got = float(table[p.i1, p.i2]) * t_unit
                 if _bad(got, truth):
                     out.append(Violation(f"{path}: {job.arc.name} at index ({p.i1},{p.i2})", q, got, truth))
-        for (rise, fall) in res["capacitance"]:
+        if check_cap:
+            rise, fall = res["capacitance"][CAPACITANCE_POINT]
             pin_in = cell.pin(job.arc.related_pin)
             for q, truth in (("rise_capacitance", rise), ("fall_capacitance", fall)):
                 got = float(pin_in.get(q)) * c_unit
-                if abs(got - truth) > REL_BOUND * abs(truth):
+                if abs(got - truth) > spec.CAPACITANCE_REL * abs(truth):
                     out.append(Violation(f"{path}: {cell.name} pin {pin_in.name}", q, got, truth))
     return out
 

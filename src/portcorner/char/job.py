@@ -1,0 +1,91 @@
+"""One ngspice process: one arc's points (any supplies and temperatures), one model load.
+
+A point whose output did not settle is run again, in a deck of its own with a window
+`SETTLE_STRETCH` times longer, at most `SETTLE_TRIES` times; only then is it an error that
+names the deck, the point and what was seen.  Results are cached by the deck's text.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from ..kit.thresholds import Thresholds
+from . import capacitance, delay
+from .arcs import Arc, Point
+from .deck import Process, fill
+from .ngspice import SimulationError, run_deck
+
+
+@dataclass(frozen=True)
+class DeckJob:
+    arc: Arc
+    ports: tuple[str, ...]
+    netlist: Path
+    netlist_kind: str
+    process: Process
+    thresholds: Thresholds
+    window: delay.Window
+    points: tuple[Point, ...]
+    run_dir: Path
+    name: str
+
+    @property
+    def transients(self) -> int:
+        return len(self.points)
+
+
+def deck_text(job: DeckJob) -> str:
+    return fill(job.arc, list(job.ports), job.netlist, job.netlist_kind, job.process,
+                delay.body(job.arc, list(job.points), job.thresholds, job.window),
+                "delay, transition, input charge", list(job.points))
+
+
+def _run_once(job: DeckJob) -> tuple[dict, Path]:
+    """Run (or reuse, when the very same deck already ran) one deck: its raw result lines."""
+    text = deck_text(job)
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    deck = job.run_dir / f"{job.name}.sp"
+    cache = job.run_dir / f"{job.name}.{digest}.json"
+    if cache.exists():
+        return json.loads(cache.read_text()), deck
+    results = run_deck(text, job.run_dir, job.name)
+    job.run_dir.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_suffix(".tmp")
+    tmp.write_text(json.dumps(results))
+    os.replace(tmp, cache)
+    return results, deck
+
+
+def run_job(job: DeckJob) -> dict:
+    """{"tables": {quantity: [per point]}, "capacitance": [(rise, fall) per point],
+    "stretch": [window stretch per point]} in SI units; every point settled (re-run with
+    a longer window where needed)."""
+    results, deck = _run_once(job)
+    points = list(job.points)
+    stretch = [job.window.stretch] * len(points)
+    bad = delay.unsettled(results, deck, job.arc, points) if points else {}
+    window = job.window
+    tries = 0
+    while bad:
+        if tries == delay.SETTLE_TRIES:
+            k = min(bad)
+            raise SimulationError(f"deck {deck}: output of point p{k} did not settle after "
+                                  f"{tries} longer windows (x{window.stretch:g}): {bad[k]}")
+        tries += 1
+        window = window.longer()
+        idx = sorted(bad)
+        retry = replace(job, window=window, points=tuple(points[k] for k in idx),
+                        name=f"{job.name}.settle{tries}")
+        res2, deck2 = _run_once(retry)
+        still = delay.unsettled(res2, deck2, job.arc, list(retry.points))
+        for n, k in enumerate(idx):
+            if n not in still:
+                results[f"p{k}"], results[f"q{k}"] = res2[f"p{n}"], res2[f"q{n}"]
+                stretch[k] = window.stretch
+        bad = {idx[n]: what for n, what in still.items()}
+    return {"tables": delay.collect(results, deck, job.arc, points, job.thresholds),
+            "capacitance": capacitance.collect(results, deck, points),
+            "stretch": stretch}

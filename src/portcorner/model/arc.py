@@ -1,0 +1,167 @@
+"""One timing arc's model over (input transition, load, supply, temperature).
+
+Each output edge has an EKV time scale tau_e(V, T) (reference 000, eq. 2; `ekv`),
+fitted to that edge's load-dominated transition at the sampled (V, T) nodes.  Every
+table value divided by its edge's tau is nearly flat in (V, T): what is left is the
+shape that the drive current does not explain (threshold-to-supply ratio, the slew
+term).  That normalised value is measured on a tensor sample (transition positions x
+load positions x supply nodes x temperature nodes) and interpolated: a polynomial
+through the nodes in supply and in temperature, then a modified Akima cubic in
+transition and in load over the positions.  At a sample point
+the model returns the measured value exactly; anywhere else it interpolates, and
+outside the sampled box it refuses.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import Akima1DInterpolator
+
+from .ekv import TimeScale, fit_time_scale
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGES = ("rise", "fall")
+
+
+class OutsideBox(ValueError):
+    """A value asked of a model outside the box its sample spans."""
+
+
+def edge_of(quantity: str) -> str:
+    return "rise" if "rise" in quantity else "fall"
+
+
+def lagrange_weights(nodes, x: float) -> np.ndarray:
+    nodes = np.asarray(nodes, float)
+    w = np.ones(nodes.size)
+    for k in range(nodes.size):
+        for m in range(nodes.size):
+            if m != k:
+                w[k] *= (x - nodes[m]) / (nodes[k] - nodes[m])
+    return w
+
+
+@dataclass
+class Box:
+    """What a model was sampled over; a target outside it is refused, never extrapolated."""
+
+    supply: tuple[float, float]  # V
+    temperature: tuple[float, float]  # C
+    transition: tuple[float, float]  # ns
+    load: tuple[float, float]  # pF
+
+    def check(self, vdd: float, temperature: float, transitions=(), loads=()) -> None:
+        tol = 1e-9
+        for what, value, (lo, hi), unit in (("supply", vdd, self.supply, "V"),
+                                            ("temperature", temperature, self.temperature, "C")):
+            if not lo - tol <= value <= hi + tol:
+                raise OutsideBox(f"{what} {value:g} {unit} is outside the fitted box "
+                                 f"{self.describe()}")
+        for what, values, (lo, hi), unit in (("input transition", transitions, self.transition, "ns"),
+                                             ("load", loads, self.load, "pF")):
+            for value in values:
+                if not lo * (1 - 1e-6) <= value <= hi * (1 + 1e-6):
+                    raise OutsideBox(f"{what} {value:g} {unit} is outside the fitted box "
+                                     f"{self.describe()}")
+
+    def describe(self) -> str:
+        grid = "" if not np.isfinite(self.transition[1]) else (
+            f", transition {self.transition[0]:g}..{self.transition[1]:g} ns, "
+            f"load {self.load[0]:g}..{self.load[1]:g} pF")
+        return (f"[{self.supply[0]:g}..{self.supply[1]:g} V, {self.temperature[0]:g}.."
+                f"{self.temperature[1]:g} C{grid}]")
+
+
+@dataclass
+class ArcModel:
+    """Fitted model of one arc.
+
+    z = value / tau_edge(V, T) is measured on all `transitions` x `loads` positions at one
+    centre node (V0, T0) and on the coarse positions (a subset) at every node of the
+    `supplies` x `temperatures` grid.  z(s, C, V, T) = A(s, C) + B(s, C, V, T): A
+    interpolates the centre over the fine positions; B interpolates, over the coarse
+    positions, the polynomial through the nodes of each node's departure from A."""
+
+    timing_sense: str
+    box: Box
+    supplies: np.ndarray  # supply nodes, V
+    temperatures: np.ndarray  # temperature nodes, C
+    centre: tuple[float, float]  # (V0, T0), one of the nodes
+    transitions: np.ndarray  # fine transition positions, ns
+    loads: np.ndarray  # fine load positions, pF
+    coarse_1: np.ndarray  # indices into transitions sampled at every node
+    coarse_2: np.ndarray  # indices into loads sampled at every node
+    time_scales: dict[str, TimeScale]  # edge -> tau
+    at_centre: dict[str, np.ndarray]  # quantity -> z (n1, n2) at the centre
+    at_nodes: dict[str, np.ndarray]  # quantity -> z (nV, nT, nc1, nc2)
+    capacitance: dict[str, np.ndarray] = field(default_factory=dict)  # rise/fall -> (nV, nT, nc1, nc2), pF
+
+    def _at_vt(self, array: np.ndarray, vdd: float, temperature: float) -> np.ndarray:
+        """Polynomial through the (V, T) nodes of `array` (nV, nT, ...) at one (V, T)."""
+        wv = lagrange_weights(self.supplies, vdd)
+        wt = lagrange_weights(self.temperatures, temperature)
+        return np.einsum("a,b,ab...->...", wv, wt, array)
+
+    @staticmethod
+    def _on(x1, x2, z, index_1, index_2) -> np.ndarray:
+        """z on positions x1 x x2 interpolated onto index_1 x index_2: modified Akima
+        (local, no overshoot at the knee where input slew and load trade places) on linear
+        axes, as delays and transitions are near affine in load and in input transition.
+        Measured on hd tt at three held-out (V, T): 0 of 1,764 grid points outside
+        max(5 %, 2 ps), where PCHIP left 5 and log axes 60."""
+        rows = Akima1DInterpolator(x2, z, axis=1, method="makima")(index_2)
+        return Akima1DInterpolator(x1, rows, axis=0, method="makima")(index_1)
+
+    def normalised(self, q: str, index_1, index_2, vdd: float, temperature: float) -> np.ndarray:
+        c1, c2 = self.transitions[self.coarse_1], self.loads[self.coarse_2]
+        centre_on_coarse = self.at_centre[q][np.ix_(self.coarse_1, self.coarse_2)]
+        departure = self._at_vt(self.at_nodes[q] - centre_on_coarse, vdd, temperature)
+        return (self._on(self.transitions, self.loads, self.at_centre[q], index_1, index_2)
+                + self._on(c1, c2, departure, index_1, index_2))
+
+    def tables(self, index_1, index_2, vdd: float, temperature: float) -> dict[str, np.ndarray]:
+        """The four tables on index_1 x index_2 (ns, pF) at (vdd, temperature), in ns."""
+        index_1 = np.asarray(index_1, float)
+        index_2 = np.asarray(index_2, float)
+        self.box.check(vdd, temperature, index_1, index_2)
+        return {q: self.normalised(q, index_1, index_2, vdd, temperature)
+                * float(self.time_scales[edge_of(q)].tau(vdd, temperature)) for q in QUANTITIES}
+
+    def pin_capacitance(self, transition: float, load: float, vdd: float,
+                        temperature: float) -> tuple[float, float]:
+        """(rise, fall) input capacitance of the related pin (pF) with that input transition
+        (ns) and load (pF): the input charge depends a little on both (Miller)."""
+        self.box.check(vdd, temperature, [transition], [load])
+        c1, c2 = self.transitions[self.coarse_1], self.loads[self.coarse_2]
+        return tuple(float(self._on(c1, c2, self._at_vt(self.capacitance[e], vdd, temperature),
+                                    np.array([transition]), np.array([load]))[0, 0]) for e in EDGES)
+
+
+def build(timing_sense: str, box: Box, supplies, temperatures, centre, transitions, loads,
+          coarse_1, coarse_2, at_centre: dict[str, np.ndarray], at_nodes: dict[str, np.ndarray],
+          capacitance: dict[str, np.ndarray]) -> ArcModel:
+    """`at_centre[q]`: (n1, n2) ngspice values in ns at the centre node; `at_nodes[q]`:
+    (nV, nT, nc1, nc2) on the coarse positions at every node; `capacitance[e]`: the same
+    positions' pin capacitance in pF."""
+    supplies = np.asarray(supplies, float)
+    temperatures = np.asarray(temperatures, float)
+    coarse_1, coarse_2 = np.asarray(coarse_1, int), np.asarray(coarse_2, int)
+    vv, tt = np.meshgrid(supplies, temperatures, indexing="ij")
+    iv = int(np.argmin(np.abs(supplies - centre[0])))
+    it = int(np.argmin(np.abs(temperatures - centre[1])))
+    scales = {}
+    for e in EDGES:
+        # the largest load at the fastest input: the edge the drive current alone sets
+        y = at_nodes[f"{e}_transition"][:, :, 0, -1]
+        scales[e] = fit_time_scale(vv.ravel(), tt.ravel(), y.ravel())
+    z_centre, z_nodes = {}, {}
+    for q in QUANTITIES:
+        ts = scales[edge_of(q)]
+        z_centre[q] = np.asarray(at_centre[q], float) / float(ts.tau(*centre))
+        z_nodes[q] = np.asarray(at_nodes[q], float) / ts.tau(vv, tt)[:, :, None, None]
+        # the centre node's coarse values are the centre's own: one truth per point
+        z_nodes[q][iv, it] = z_centre[q][np.ix_(coarse_1, coarse_2)]
+    return ArcModel(timing_sense, box, supplies, temperatures, (float(supplies[iv]), float(temperatures[it])),
+                    np.asarray(transitions, float), np.asarray(loads, float), coarse_1, coarse_2,
+                    scales, z_centre, z_nodes, {e: np.asarray(capacitance[e], float) for e in EDGES})

@@ -1,0 +1,24 @@
+"""Every bound the user gave, in one place (the README states the same values)."""
+from __future__ import annotations
+
+#: Held out against direct ngspice: a value passes within max(REL, ABS) of the truth.
+HELD_OUT_REL = 0.05
+HELD_OUT_ABS_NS = 0.002
+#: Pin capacitance held out against direct ngspice.
+CAPACITANCE_REL = 0.05
+#: Median relative error against the kit's shipped tables, per netlist kind.
+KIT_MEDIAN = {"extracted": 0.10, "plain": 0.25}
+#: Whole path in OpenSTA against transistor-level ngspice.
+WHOLE_PATH_REL = 0.10
+#: Largest per-cell per-corner Liberty file, and largest committed sample file.
+MAX_CELL_FILE_BYTES = 50 * 1024
+#: The (supply, temperature) box a fit must serve.
+SUPPLY_BOX = (1.20, 1.95)  # V
+TEMPERATURE_BOX = (-40.0, 125.0)  # C
+#: CI's budget on a 2-core machine.
+CI_MINUTES = 60
+
+
+def within_held_out(model: float, truth: float) -> bool:
+    """max(5 %, 2 ps) on a delay or transition in ns."""
+    return abs(model - truth) <= max(HELD_OUT_REL * abs(truth), HELD_OUT_ABS_NS)

@@ -9,7 +9,8 @@ reference to measure that error against.
 ## Set-up and use (fresh machine)
 
 Install, then run the main job on the embedded default: hd `inv_8`, `nand2_1` and `buf_1`
-at `tt_025C_1v50` (tt models, 25 C, 1.50 V). The output goes to
+fitted once in the tt model section, then written at `tt_025C_1v50` (tt models, 25 C,
+1.50 V) from the saved models. The models go to `build/models/`, the Liberty to
 `build/sky130_fd_sc_hd/tt_025C_1v50/`.
 
     make demo
@@ -23,59 +24,105 @@ Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`
 The dependencies are pinned in `pyproject.toml`: `lark`, `numpy`, `scipy`, `click` and
 `pytest`.
 
+## Commands
+
+Fit once per (cells, model section, netlist kind); the sample covers the whole box
+(1.20-1.95 V, -40..125 C, every grid the section's shipped corners use):
+
+    portcorner fit --library sky130_fd_sc_hd --cells inv_8,nand2_1,buf_1 --section tt --netlist extracted
+    portcorner fit --library sky130_fd_sc_hdll --cells inv_8 --section ss
+
+Then write any corner in the box, with no ngspice run:
+
+    portcorner scale --library sky130_fd_sc_hd --cells inv_8,nand2_1 --target ss_n20C_1v30
+    portcorner scale --target tt_110C_1v62 --no-fit      # refuse, rather than fit, if a model is missing
+
+`scale` fits first where a saved model is missing (unless `--no-fit`). A target outside
+the box, or (with `--no-fit`) of a section that was not fitted, is refused with one line
+that names the box, and nothing is written. Every user error (bad corner name, unknown
+cell, a cell kind not yet supported such as a flip-flop, a failed deck, an unreadable
+model) is one line on stderr and exit 2; a check that fails is exit 1.
+
 Other commands:
 
-- `portcorner scale --library L --cells inv_8,... --target tt_025C_1v50 --netlist extracted|plain`
-- `make merge OUT=dir CORNER=...`: merges the per-cell files of one corner into one library.
-- `portcorner roundtrip FILE`
+- `portcorner merge OUT FILE...`, `make merge OUT=dir CORNER=...`: per-cell files of one
+  corner into one library.
+- `portcorner roundtrip FILE`: exit 0 equal, 1 differs, 2 bad input.
 - `make sample`: regenerates the committed sample in `samples/`.
+- `make corners`: fits every cell, section and netlist of the corners report and rewrites
+  `reports/corners.md` (held out, leave one corner out, below the box).
 
 ## How a corner is made
 
-1. **Kit** (`portcorner.kit`). The kit's own Liberty header supplies the thresholds,
-   `slew_derate_from_library`, units, templates and each cell's index grids. The area
-   comes from the kit's LEF, and the models from `libs.tech/combined/sky130.lib.spice`.
-   Nothing is typed in. An unknown kit or a missing `$PDK_ROOT` raises an error that
-   says `nokit`.
+1. **Kit** (`portcorner.kit`). The shipped Liberty headers supply the thresholds,
+   `slew_derate_from_library`, units, templates, each cell's index grids,
+   `default_max_transition`, `process` and `tree_type`; only the header and the cells
+   asked for are parsed. The area comes from the kit's LEF, and the models from
+   `libs.tech/combined/sky130.lib.spice`. Nothing is typed in. An unknown kit or a missing
+   `$PDK_ROOT` raises an error that says `nokit`.
 2. **Layout** (`portcorner.layout`). Magic extracts each cell from the kit GDS: C-only
    parasitics, `cthresh 0`, keeping `ad/as/pd/ps`, ports in the kit's order.
-   `--netlist plain` uses the kit's schematic netlist instead.
-3. **Characterisation** (`portcorner.char`, decks in `portcorner/decks/`). There is one
-   ngspice process per arc, with `set num_threads=1`. It loads the models once and
-   steps through every (supply, input transition, load) point with `alter`. The ramp
-   follows the header's slew thresholds and derate. It measures `cell_rise`,
-   `cell_fall`, `rise_transition`, `fall_transition` and the input pin's
-   `rise_capacitance`/`fall_capacitance`. A missing measurement, or an output that
-   did not settle, is an error that names the deck.
-4. **Model** (`portcorner.model`). Each arc gets an EKV macro-model: a chain of
-   inverting stages whose devices carry reference 000's eq. 2 current,
-   k·ln^α(1+exp((Vgs−Vth)/(α·n·V_T))). It has a per-polarity Vth, n, α and
-   channel-length modulation, plus a Miller coupling. It is solved as an ODE for each
-   ramp and fitted by least squares on a sparse sample: grid positions
-   (0,2,3,4,6)² at 1.30, 1.50, 1.70 and 1.95 V. 1.80 V is left out on purpose, so the
-   kit's own corner is a held-out check. A smooth correction surface, measured at the
-   sample points, absorbs what the macro-model misses. The fitted model then fills the
-   full 7×7 grids at the target.
-5. **Output** (`portcorner.output`). Writes one Liberty per cell per corner, and a merged
-   one. The header is derived from the shipped header with the new
-   `operating_conditions`. It leaves out every shipped table (wire loads, driver
-   waveforms, power).
+   `--netlist plain` uses the kit's schematic netlist instead (hd only: hdll ships a CDL).
+3. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
+   (arc, model section), `set num_threads=1`, models loaded once; `alter` moves the
+   supply, load and ramp and `option temp` the temperature between points. The sample is
+   fixed by count: 6 input transitions x 6 loads (geometric, spanning every grid of the
+   section's shipped corners: ss runs slews to 10 ns) at supplies 1.18, 1.32, 1.48, 1.64,
+   1.81, 1.98 V and temperatures -45, 10, 65, 130 C: 864 transients per arc and section.
+   No sample point lies at a shipped corner's (V, T), so every shipped corner is a
+   held-out check. Each transient gives both output edges and the input pin's charge.
+   The ramp follows the header's slew thresholds and derate. Settling is checked, never
+   assumed: a point whose output has not reached the rail before the next edge runs
+   again with a window 4 times longer, at most 3 times; then it is an error that names
+   the deck, the point and the levels seen. A failed measurement is an error too, never
+   a default.
+4. **Model** (`portcorner.model`). Each output edge of an arc gets an EKV time scale
+   tau(V, T) = V / I(V, T), with I the drive current of reference 000's eq. 2,
+   k(T) ln^alpha(1 + exp((V - Vth(T)) / (alpha n V_T))), V_T = kT/q, a threshold linear
+   in T and a drive factor falling as (T/T0)^-mu; it is fitted to the edge's
+   load-dominated transition at the sampled nodes, one per edge, so rise and fall may
+   have opposite temperature coefficients. Every sampled value divided by its edge's tau
+   is then interpolated: a polynomial through the supply and temperature nodes, then a
+   modified Akima cubic over the transitions and loads. The saved model (JSON, one per
+   arc) holds the time scales, the normalised sample, the box it is valid in, and its
+   provenance (kit, model file, section, netlist kind and hash, ngspice version, sample
+   design, deck hashes, transient count, fit CPU time).
+5. **Output** (`portcorner.output`). Grids, thresholds, derate, `max_transition`,
+   `process` and `tree_type` come from the shipped corner of the target's section nearest
+   in (V, T) (distance in box spans: dV / 0.75 V and dT / 165 C), named in the file's
+   `comment` together with the model section, netlist kind and parasitics. One Liberty
+   per cell per corner (each under 50 KB) and a merged one. Shipped tables of any kind
+   (wire loads, driver waveforms, power) are left out.
+   - `max_capacitance` (rule): the largest load at which the output transition after the
+     fastest input (`index_1[0]`), rise or fall, worst over the pin's arcs, is still
+     within `max_transition`; linear between grid loads, at most the grid's last load.
+   - Pin `rise_capacitance`/`fall_capacitance`: the input source's charge over each edge
+     divided by the supply, at the grid's middle input transition and load (index 3, 3);
+     `capacitance` is their mean.
 
 ## Sign-off (each a test)
 
-- OpenSTA reads every written file with no error and no warning.
-- Yosys maps `tests/cases/spine_chain.v` onto the written library, and OpenSTA times it.
-- Scaled tables are checked against direct ngspice at points the fit never saw, with a
-  bound of max(5 %, 2 ps).
-- The whole path in OpenSTA is checked against ngspice of the mapped netlist, within
-  10 %.
-- At 1.80 V our tables are compared with the shipped `tt_025C_1v80` (median; extracted
-  ≤ 10 %, plain ≤ 25 %).
-- A planted capacitance-unit fault is caught as values out of tolerance on an arc.
-- Every written file round-trips and stays under 50 KB.
+The user's bounds are in `portcorner/spec.py`: held out max(5 %, 2 ps), capacitance 5 %,
+kit median 10 % extracted and 25 % plain, whole path 10 %, 50 KB per per-cell file, the
+box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
 
-Figures not yet met are listed in `tests/unmet.toml`, and CI prints the list after
-every run. The measured numbers are in `reports/spine.md`.
+- Held out against direct ngspice at three (V, T) the sample never saw (1.22 V -35 C,
+  1.56 V 50 C, 1.93 V 120 C), all 49 points of the reference grid, every arc and quantity.
+- Leave one corner out: at every shipped corner of a fitted section, our tables on that
+  corner's own grid against the shipped ones (median per corner); where one misses, direct
+  ngspice against the shipped table too.
+- `scale` from saved models runs with ngspice absent from `PATH`.
+- OpenSTA reads every written file with no error and no warning; Yosys maps
+  `tests/cases/spine_chain.v` onto the written library and OpenSTA times it; the whole
+  path in OpenSTA is within 10 % of ngspice of the mapped netlist.
+- An independent simulation of the written file through its own units, thresholds and
+  operating conditions passes, and a planted capacitance-unit fault is caught by value.
+- Every written file round-trips and every per-cell file stays under 50 KB.
+
+CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
+plain), hdll inv_8 in tt, hd inv_8 in ss, with their held-out and leave-one-corner-out
+checks. Figures not yet met are listed in `tests/unmet.toml`, and CI prints the list after
+every run. The measured numbers are in `reports/corners.md`.
 
 ## Packages
 
