@@ -22,7 +22,7 @@ def pytest_runtest_logreport(report):
 
 def pytest_sessionfinish(session, exitstatus):
     listed = {r["test"] for r in unmet.rows()}
-    stray = [(n, k) for n, k in _yielded if n.split("::")[-1].split("[")[0] not in listed]
+    stray = [(n, k) for n, k in _yielded if n.split("::")[-1] not in listed]
     if stray:
         for nodeid, kind in stray:
             print(f"\n{kind} without a row in tests/unmet.toml: {nodeid}")

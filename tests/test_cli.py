@@ -125,3 +125,20 @@ def test_roundtrip_differs_is_exit_1_and_bad_input_exit_2(tmp_path):
     one_line_exit_2(portcorner("roundtrip", bad), str(bad))
     good = ROOT / "tests" / "cases" / "liberty_small.lib"
     assert portcorner("roundtrip", good).returncode == 0
+
+
+def test_verify_passes_a_written_file_and_fails_a_faulty_one(scale_args, workdir, tmp_path):
+    """`verify` is a check: 0 on a good file, 1 (not 2) on values out of tolerance."""
+    from portcorner.liberty import parse_file, write_file
+
+    assert portcorner("scale", "--target", "tt_040C_1v70", *scale_args).returncode == 0
+    good = tmp_path / "out" / "sky130_fd_sc_hd__inv_8.lib"
+    proc = portcorner("verify", good, "--work", workdir)
+    assert proc.returncode == 0, proc.stderr
+    lib = parse_file(good)
+    timing = lib.cells()[0].pin("Y").timings()[0]
+    table = timing.table("cell_fall")
+    table.values = table.values * 1.2
+    bad = write_file(lib, tmp_path / "faulty.lib")
+    proc = portcorner("verify", bad, "--work", workdir)
+    assert proc.returncode == 1 and "cell_fall" in proc.stderr and "Traceback" not in proc.stderr

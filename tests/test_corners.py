@@ -65,7 +65,7 @@ def test_held_out_vt_pairs_are_unsampled_and_span_the_box():
 
 @pytest.mark.parametrize("key", list(CI_FITS))
 @pytest.mark.parametrize("vt", HELD_OUT_VT, ids=lambda vt: f"{vt[0]:g}V_{vt[1]:g}C")
-def test_held_out_against_direct_ngspice(key, vt, ci_fits, workdir, models):
+def test_held_out_against_direct_ngspice(key, vt, ci_fits, workdir, models, request):
     library, cells, section, kind = CI_FITS[key]
     run = load_models(library, cells, Corner(section, vt[1], vt[0]), kind, workdir, models,
                       fit_missing=False)
@@ -73,7 +73,7 @@ def test_held_out_against_direct_ngspice(key, vt, ci_fits, workdir, models):
     assert len(rows) == 6 * sum(len(a) for a in run.arcs.values())
     misses = sum(r.misses for r in rows)
     worst = max(rows, key=lambda r: r.worst_rel)
-    unmet.figure("test_held_out_against_direct_ngspice", misses == 0,
+    unmet.figure(request.node.name, misses == 0,
                  f"{misses} points outside; worst {worst.worst_rel:.1%} ({worst.arc} {worst.quantity} "
                  f"at {worst.corner}, {kind})", "max(5 %, 2 ps); capacitance 5 %")
 
@@ -87,7 +87,7 @@ def _loco_cases():
 
 
 @pytest.mark.parametrize("key,corner", _loco_cases())
-def test_leave_one_corner_out_against_the_kit(key, corner, ci_fits, workdir, models):
+def test_leave_one_corner_out_against_the_kit(key, corner, ci_fits, workdir, models, request):
     library, cells, section, kind = CI_FITS[key]
     run = load_models(library, cells, Corner.parse(corner), kind, workdir, models, fit_missing=False)
     assert run.reference.name == corner  # its own grid
@@ -97,8 +97,7 @@ def test_leave_one_corner_out_against_the_kit(key, corner, ci_fits, workdir, mod
         d = direct(run, workdir)
         theirs = kit_comparison(run, {a: x.tables for a, x in d.items()})
         measured += f"; direct ngspice against the kit {theirs.median_rel:.1%}"
-    unmet.figure("test_leave_one_corner_out_against_the_kit",
-                 ours.median_rel <= spec.KIT_MEDIAN[kind], measured,
+    unmet.figure(request.node.name, ours.median_rel <= spec.KIT_MEDIAN[kind], measured,
                  f"{spec.KIT_MEDIAN[kind]:.0%}")
 
 

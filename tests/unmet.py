@@ -26,7 +26,8 @@ def row_for(test: str) -> dict | None:
 
 def figure(test: str, ok: bool, measured: str, bound: str) -> None:
     """Pass if `ok`; xfail only if the list holds this test's row; fail otherwise.
-    A met figure whose row is still listed fails, so the row is removed."""
+    A met figure whose row is still listed fails, so the row is removed.  `test` is the
+    test's name as pytest shows it, with its parameters (`request.node.name`)."""
     row = row_for(test)
     if ok and row is not None:
         pytest.fail(f"{test}: figure now met ({measured}, bound {bound}); remove its row from {UNMET_FILE.name}")

@@ -1,4 +1,4 @@
-"""Command line: `portcorner fit`, `scale`, `merge`, `roundtrip`, `report`.
+"""Command line: `portcorner fit`, `scale`, `verify`, `corners`, `merge`, `roundtrip`.
 
 A user error (bad corner, unknown cell, unsupported cell kind, target outside the fitted
 box, a failed deck, unreadable input) prints one line and exits 2, never a traceback;
@@ -55,18 +55,27 @@ def main():
     """Liberty for sky130 standard cells at new corners, from our own ngspice runs."""
 
 
+def cell_options(func):
+    """--library, --cells, --netlist, --work and --models, shared by fit and scale."""
+    for option in reversed([
+        click.option("--library", default="sky130_fd_sc_hd", show_default=True),
+        click.option("--cells", default=",".join(SPINE_CELLS), show_default=True,
+                     help="comma-separated cell names (with or without the library prefix)"),
+        click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
+                     default="extracted", show_default=True),
+        click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"),
+                     show_default=True, help="run folders and netlists"),
+        click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR,
+                     show_default=True, help="saved models"),
+    ]):
+        func = option(func)
+    return func
+
+
 @main.command()
-@click.option("--library", default="sky130_fd_sc_hd", show_default=True)
-@click.option("--cells", default=",".join(SPINE_CELLS), show_default=True,
-              help="comma-separated cell names (with or without the library prefix)")
+@cell_options
 @click.option("--section", type=click.Choice(["tt", "ss", "ff"]), default="tt", show_default=True,
               help="model section of the kit's model library")
-@click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
-              default="extracted", show_default=True)
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True,
-              help="run folders and netlists")
-@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True,
-              help="where the fitted models are saved")
 @one_line_errors
 def fit(library, cells, section, netlist_kind, work, models):
     """Sample every arc of CELLS over supply x temperature x grid in one model section,
@@ -83,17 +92,9 @@ def fit(library, cells, section, netlist_kind, work, models):
 
 
 @main.command()
-@click.option("--library", default="sky130_fd_sc_hd", show_default=True)
-@click.option("--cells", default=",".join(SPINE_CELLS), show_default=True,
-              help="comma-separated cell names (with or without the library prefix)")
+@cell_options
 @click.option("--target", default="tt_025C_1v50", show_default=True,
               help="corner to write, e.g. ss_n40C_1v30 (section, temperature, supply)")
-@click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
-              default="extracted", show_default=True)
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True,
-              help="run folders and netlists (used only if a model must be fitted first)")
-@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True,
-              help="saved models; missing ones are fitted first")
 @click.option("--out", type=click.Path(path_type=Path), default=None,
               help="output folder [default: build/<library>/<target>]")
 @click.option("--fit/--no-fit", "fit_missing", default=True, show_default=True,
@@ -143,6 +144,27 @@ def roundtrip(file):
         click.echo(f"{file}: round trip differs: {diff}", err=True)
         sys.exit(1)
     click.echo(f"{file}: round trip equal")
+
+
+@main.command()
+@click.argument("file", type=click.Path(exists=True, path_type=Path))
+@click.option("--netlist", "netlist_kind", type=click.Choice(["extracted", "plain"]),
+              default="extracted", show_default=True)
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
+@one_line_errors
+def verify(file, netlist_kind, work):
+    """Simulate FILE's arcs and pins afresh in ngspice, through the file's own units,
+    thresholds and operating conditions; exit 1 if any value is outside max(5 %, 2 ps)
+    (capacitance 5 %)."""
+    from .signoff.verify import check_liberty
+
+    violations = check_liberty(file, netlist_kind, work)
+    for v in violations:
+        click.echo(str(v), err=True)
+    if violations:
+        click.echo(f"{file}: {len(violations)} values out of tolerance", err=True)
+        sys.exit(1)
+    click.echo(f"{file}: every checked value within tolerance")
 
 
 @main.command()

@@ -50,7 +50,7 @@ LOAD_STEP = 4.0
 CAPACITANCE_POSITION = (3, 3)
 #: The demo's cells: inv_8 is the spine; nand2_1 and buf_1 let Yosys map a design.
 SPINE_CELLS = ("inv_8", "nand2_1", "buf_1")
-MODEL_DIR = Path("models")
+MODEL_DIR = Path("build/models")
 
 
 class FlowError(ValueError):

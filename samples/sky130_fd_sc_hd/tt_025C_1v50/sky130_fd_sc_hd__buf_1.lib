@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs; netlist extracted; sample grid positions (0, 2, 3, 4, 6) x (0, 2, 3, 4, 6) at supplies 1.3, 1.5, 1.7, 1.95 V: 416 transients in 4 model loads; EKV macro-model per arc with a measured correction surface";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (4500 transients in 4 model loads); ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0021564167;
-            rise_capacitance : 0.0021558251;
-            fall_capacitance : 0.0021570084;
+            capacitance : 0.0021573546;
+            rise_capacitance : 0.0021562991;
+            fall_capacitance : 0.0021584101;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -119,7 +119,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.1300150000;
+            max_capacitance : 0.0759874919;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -128,46 +128,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.1021390000, 0.1089773811, 0.1231830000, 0.1526660000, 0.2196480000, 0.3771569783, 0.8024050000", \
-                        "0.1096556364, 0.1163901661, 0.1304700398, 0.1597072161, 0.2259713963, 0.3891297151, 0.8086568784", \
-                        "0.1226030000, 0.1293993611, 0.1436120000, 0.1731140000, 0.2400890000, 0.4051742172, 0.8229180000", \
-                        "0.1589530000, 0.1657790382, 0.1799240000, 0.2095110000, 0.2765800000, 0.4408991487, 0.8595400000", \
-                        "0.2433910000, 0.2502939193, 0.2647280000, 0.2945810000, 0.3618510000, 0.5281130029, 0.9450940000", \
-                        "0.3988084644, 0.4075964743, 0.4252685983, 0.4583725762, 0.5284834448, 0.6946012790, 1.1215019205", \
-                        "0.6735540000, 0.6856444255, 0.7085850000, 0.7483510000, 0.8225910000, 0.9912339364, 1.4091100000");
+                    values("0.1021197427, 0.1090162794, 0.1231215788, 0.1526449142, 0.2200115929, 0.3853286183, 0.8031526635", \
+                        "0.1077980998, 0.1146723030, 0.1287665078, 0.1582889343, 0.2256621817, 0.3909709463, 0.8087481365", \
+                        "0.1226244569, 0.1294707250, 0.1435421485, 0.1730690312, 0.2404661853, 0.4057745024, 0.8235619433", \
+                        "0.1594774992, 0.1663129753, 0.1803785133, 0.2099091645, 0.2773329742, 0.4426770739, 0.8604890255", \
+                        "0.2401837941, 0.2472160341, 0.2617492905, 0.2918796344, 0.3597902687, 0.5252545104, 0.9430653128", \
+                        "0.3994493402, 0.4081997974, 0.4251500605, 0.4580316913, 0.5280648710, 0.6936249417, 1.1112293254", \
+                        "0.6733938654, 0.6857165255, 0.7084023482, 0.7475668357, 0.8228956088, 0.9906374015, 1.4085897876");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0755961000, 0.0870720364, 0.1156190000, 0.1841610000, 0.3547270000, 0.7844766249, 1.8701000000", \
-                        "0.0820285817, 0.0935885653, 0.1218607134, 0.1908220075, 0.3604222295, 0.7912371813, 1.8917404310", \
-                        "0.0942423000, 0.1058791373, 0.1339430000, 0.2027570000, 0.3737050000, 0.8065233901, 1.8891700000", \
-                        "0.1233910000, 0.1351175169, 0.1628430000, 0.2317320000, 0.4030900000, 0.8291025284, 1.9189900000", \
-                        "0.1726750000, 0.1843056721, 0.2125260000, 0.2815780000, 0.4530540000, 0.8863746751, 1.9696100000", \
-                        "0.2493543329, 0.2601081490, 0.2878998847, 0.3557578054, 0.5329135799, 0.9675665043, 2.0850914457", \
-                        "0.3614640000, 0.3762968563, 0.4063950000, 0.4752440000, 0.6465710000, 1.0866879320, 2.1645700000");
+                    values("0.0755973897, 0.0874061518, 0.1156265446, 0.1842766702, 0.3548616367, 0.7845847187, 1.8701990092", \
+                        "0.0812082154, 0.0929557607, 0.1211667289, 0.1899022412, 0.3606071048, 0.7903051404, 1.8758966955", \
+                        "0.0945598651, 0.1061639091, 0.1342862827, 0.2031346645, 0.3741592478, 0.8039910856, 1.8896026069", \
+                        "0.1227245945, 0.1342741454, 0.1623069911, 0.2311859591, 0.4025819558, 0.8328121859, 1.9185199057", \
+                        "0.1718382700, 0.1836033775, 0.2117196817, 0.2805415767, 0.4521914500, 0.8828567351, 1.9687322676", \
+                        "0.2473509722, 0.2596275903, 0.2882528466, 0.3574870768, 0.5293057472, 0.9600801281, 2.0463002305", \
+                        "0.3613957082, 0.3759983327, 0.4062298568, 0.4760348762, 0.6466653318, 1.0779280093, 2.1644974335");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0222946000, 0.0278393300, 0.0409904000, 0.0732739000, 0.1570010000, 0.3757528572, 0.9294310000", \
-                        "0.0222330059, 0.0278443001, 0.0409793856, 0.0732905465, 0.1570649320, 0.3758774082, 0.9300171071", \
-                        "0.0223190000, 0.0278615509, 0.0410166000, 0.0732863000, 0.1570070000, 0.3758708894, 0.9294330000", \
-                        "0.0224210000, 0.0280125763, 0.0411104000, 0.0733209000, 0.1570190000, 0.3760285016, 0.9294420000", \
-                        "0.0239646000, 0.0292162808, 0.0419603000, 0.0737267000, 0.1571170000, 0.3759969882, 0.9294920000", \
-                        "0.0339983520, 0.0395797861, 0.0516131861, 0.0817394071, 0.1629138911, 0.3781235903, 0.9293844208", \
-                        "0.0527266000, 0.0580529415, 0.0709011000, 0.0981003000, 0.1715430000, 0.3860605063, 0.9317120000");
+                    values("0.0223206649, 0.0278575626, 0.0410280286, 0.0735451787, 0.1572723371, 0.3754062509, 0.9308800952", \
+                        "0.0223187049, 0.0278621082, 0.0410441790, 0.0735562642, 0.1572727145, 0.3754124091, 0.9307386692", \
+                        "0.0223378835, 0.0278868453, 0.0410648452, 0.0735697883, 0.1573010962, 0.3754100316, 0.9309206823", \
+                        "0.0223562340, 0.0279031618, 0.0410592926, 0.0735492128, 0.1572965416, 0.3754140597, 0.9311198167", \
+                        "0.0240898562, 0.0294696702, 0.0423263829, 0.0742268032, 0.1573256903, 0.3754108956, 0.9311111411", \
+                        "0.0334811645, 0.0386521212, 0.0508701580, 0.0812586054, 0.1612462943, 0.3758330848, 0.9311296568", \
+                        "0.0527631076, 0.0586787360, 0.0707866775, 0.0988420201, 0.1725220798, 0.3805938303, 0.9333279587");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0349035000, 0.0494405357, 0.0867651000, 0.1812710000, 0.4201530000, 1.0236686826, 2.5484100000", \
-                        "0.0349498876, 0.0493643917, 0.0867765382, 0.1812583167, 0.4202337863, 1.0235447180, 2.5489378514", \
-                        "0.0349265000, 0.0493036392, 0.0867697000, 0.1812740000, 0.4201570000, 1.0239321644, 2.5484100000", \
-                        "0.0351864000, 0.0493350677, 0.0867972000, 0.1812750000, 0.4201570000, 1.0236364402, 2.5484100000", \
-                        "0.0372518000, 0.0511394073, 0.0881151000, 0.1818530000, 0.4201590000, 1.0237730404, 2.5484300000", \
-                        "0.0421232326, 0.0548744191, 0.0897030641, 0.1837117609, 0.4224422269, 1.0243978995, 2.5481777278", \
-                        "0.0569133000, 0.0659304835, 0.0979146000, 0.1858370000, 0.4226710000, 1.0267833673, 2.5489100000");
+                    values("0.0349062961, 0.0495237243, 0.0867781559, 0.1812706295, 0.4202327049, 1.0238761727, 2.5488718689", \
+                        "0.0349131099, 0.0495253868, 0.0867706335, 0.1812625866, 0.4202420272, 1.0239038884, 2.5487888835", \
+                        "0.0349244362, 0.0495329610, 0.0867692592, 0.1812554748, 0.4202426746, 1.0238972944, 2.5488430544", \
+                        "0.0353384560, 0.0498427423, 0.0869267798, 0.1812635674, 0.4202000977, 1.0238614531, 2.5488539713", \
+                        "0.0374049424, 0.0514268906, 0.0878403945, 0.1815464524, 0.4201850949, 1.0238200008, 2.5488330057", \
+                        "0.0421592723, 0.0551307628, 0.0903191571, 0.1826794767, 0.4211810646, 1.0239514351, 2.5488583650", \
+                        "0.0569336577, 0.0676997276, 0.0983044354, 0.1853270064, 0.4210434863, 1.0257711292, 2.5494737729");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs; netlist extracted; sample grid positions (0, 2, 3, 4, 6) x (0, 2, 3, 4, 6) at supplies 1.3, 1.5, 1.7, 1.95 V: 416 transients in 4 model loads; EKV macro-model per arc with a measured correction surface";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (4500 transients in 4 model loads); ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0183477375;
-            rise_capacitance : 0.0183407567;
-            fall_capacitance : 0.0183547183;
+            capacitance : 0.0183509120;
+            rise_capacitance : 0.0183525846;
+            fall_capacitance : 0.0183492393;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -119,7 +119,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A)";
-            max_capacitance : 1.0354700000;
+            max_capacitance : 0.7643681453;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -128,46 +128,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0136592000, 0.0143561516, 0.0170998000, 0.0259074000, 0.0562233000, 0.1630101105, 0.5473720000", \
-                        "0.0199194935, 0.0205892699, 0.0231238911, 0.0315782015, 0.0620847594, 0.1691284167, 0.5536219914", \
-                        "0.0285270000, 0.0298954216, 0.0342112000, 0.0450804000, 0.0756340000, 0.1825793280, 0.5669490000", \
-                        "0.0425520000, 0.0448448392, 0.0519099000, 0.0697645000, 0.1072070000, 0.2139609748, 0.5984450000", \
-                        "0.0620624000, 0.0660365772, 0.0780144000, 0.1077920000, 0.1686320000, 0.2886657359, 0.6712130000", \
-                        "0.0835359273, 0.0907241112, 0.1122162289, 0.1635323178, 0.2643953059, 0.4479858726, 0.8413798790", \
-                        "0.0883881000, 0.1014079271, 0.1407160000, 0.2335850000, 0.4086830000, 0.7073598198, 1.2306200000");
+                    values("0.0136509611, 0.0144333937, 0.0170968282, 0.0259085766, 0.0562210636, 0.1637998071, 0.5475121427", \
+                        "0.0193438894, 0.0202363295, 0.0228919959, 0.0316606231, 0.0620611136, 0.1696611386, 0.5534660849", \
+                        "0.0285216342, 0.0298848426, 0.0340520323, 0.0452205939, 0.0757501867, 0.1832773605, 0.5670627073", \
+                        "0.0422622629, 0.0446081381, 0.0517830245, 0.0695638926, 0.1070714289, 0.2149482966, 0.5985283694", \
+                        "0.0609773467, 0.0648323848, 0.0766770226, 0.1066816421, 0.1675588548, 0.2881637230, 0.6733613623", \
+                        "0.0832250802, 0.0902179188, 0.1111587423, 0.1619140021, 0.2630745809, 0.4439946991, 0.8495521877", \
+                        "0.0883503943, 0.1015101398, 0.1407054276, 0.2338067281, 0.4094653412, 0.7106283256, 1.2402282265");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0264553000, 0.0283680008, 0.0359540000, 0.0601061000, 0.1419020000, 0.4263956357, 1.4581700000", \
-                        "0.0329569698, 0.0348826844, 0.0419648875, 0.0659229521, 0.1485425095, 0.4346149302, 1.4660190336", \
-                        "0.0485968000, 0.0505209252, 0.0573689000, 0.0811525000, 0.1636830000, 0.4516840466, 1.4813800000", \
-                        "0.0812573000, 0.0842135015, 0.0936690000, 0.1181040000, 0.2001690000, 0.4903249733, 1.5187400000", \
-                        "0.1380860000, 0.1435875849, 0.1595210000, 0.1993100000, 0.2863790000, 0.5760426890, 1.6050100000", \
-                        "0.2380122904, 0.2478678024, 0.2752998217, 0.3432265867, 0.4799831351, 0.7763996983, 1.8060925582", \
-                        "0.4111180000, 0.4284756162, 0.4795190000, 0.6024620000, 0.8374080000, 1.2414493956, 2.2666700000");
+                    values("0.0264295842, 0.0285934576, 0.0359412355, 0.0600994974, 0.1418908659, 0.4302618035, 1.4582922134", \
+                        "0.0326647044, 0.0347240051, 0.0418629086, 0.0659903261, 0.1482919294, 0.4370802692, 1.4652742651", \
+                        "0.0489175464, 0.0509104070, 0.0575221735, 0.0811027405, 0.1635581630, 0.4529001575, 1.4814220563", \
+                        "0.0812518288, 0.0842376407, 0.0928896365, 0.1185357527, 0.2000213972, 0.4897260357, 1.5187324981", \
+                        "0.1371868481, 0.1425414730, 0.1588868092, 0.1984884866, 0.2870210142, 0.5755415312, 1.6049389720", \
+                        "0.2367526753, 0.2462033648, 0.2745798079, 0.3437336517, 0.4777543733, 0.7753234504, 1.8061629723", \
+                        "0.4109926616, 0.4281268089, 0.4794125081, 0.6027427015, 0.8387709931, 1.2386128901, 2.2868972440");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0060527100, 0.0069157595, 0.0100362000, 0.0211749000, 0.0609651000, 0.2029312410, 0.7102510000", \
-                        "0.0067512729, 0.0073249835, 0.0097925043, 0.0211007940, 0.0609934647, 0.2032346461, 0.7098374550", \
-                        "0.0117108000, 0.0125689495, 0.0152726000, 0.0235247000, 0.0609801000, 0.2032119541, 0.7102530000", \
-                        "0.0208644000, 0.0222190461, 0.0262157000, 0.0369231000, 0.0665250000, 0.2025073704, 0.7102650000", \
-                        "0.0392013000, 0.0412775331, 0.0474330000, 0.0633832000, 0.0988501000, 0.2101395088, 0.7103140000", \
-                        "0.0769596452, 0.0801361531, 0.0896723863, 0.1135477004, 0.1652518053, 0.2766810260, 0.7126976795", \
-                        "0.1527300000, 0.1587334664, 0.1753310000, 0.2140670000, 0.2923840000, 0.4531621994, 0.8087780000");
+                    values("0.0060820603, 0.0069430649, 0.0100789337, 0.0212605957, 0.0611499775, 0.2036392322, 0.7125087560", \
+                        "0.0070803402, 0.0077472883, 0.0103708644, 0.0210444036, 0.0611563923, 0.2035736750, 0.7123159991", \
+                        "0.0115303010, 0.0122993040, 0.0149105506, 0.0240942940, 0.0612391728, 0.2036372178, 0.7122151308", \
+                        "0.0209544884, 0.0222540608, 0.0262225958, 0.0362090803, 0.0666377395, 0.2038425856, 0.7113640243", \
+                        "0.0391772469, 0.0412336887, 0.0474786614, 0.0636390548, 0.0969055081, 0.2099168216, 0.7093689360", \
+                        "0.0763946508, 0.0796980438, 0.0895433577, 0.1139183498, 0.1668510498, 0.2702374907, 0.7166614591", \
+                        "0.1525322199, 0.1583757624, 0.1752167687, 0.2141702693, 0.2928070513, 0.4497965742, 0.8225793517");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0172665000, 0.0197487082, 0.0286684000, 0.0604637000, 0.1739550000, 0.5792010745, 2.0256200000", \
-                        "0.0172104793, 0.0197200601, 0.0286742585, 0.0604694767, 0.1739709546, 0.5791468782, 2.0257478595", \
-                        "0.0182823000, 0.0203974328, 0.0286714000, 0.0604655000, 0.1739590000, 0.5792294103, 2.0256200000", \
-                        "0.0301718000, 0.0323404062, 0.0375554000, 0.0627833000, 0.1739590000, 0.5794473914, 2.0256200000", \
-                        "0.0540812000, 0.0569257319, 0.0657929000, 0.0887084000, 0.1781810000, 0.5784871890, 2.0256400000", \
-                        "0.1013740259, 0.1054431098, 0.1190607488, 0.1542402819, 0.2321571127, 0.5818330970, 2.0256445448", \
-                        "0.1944730000, 0.2020368290, 0.2256300000, 0.2812060000, 0.3948380000, 0.6713689077, 2.0256500000");
+                    values("0.0172792177, 0.0197718149, 0.0286776387, 0.0604783630, 0.1740167299, 0.5792809675, 2.0262250987", \
+                        "0.0170864819, 0.0196158181, 0.0286736052, 0.0604857875, 0.1740201404, 0.5792785793, 2.0262973417", \
+                        "0.0189109942, 0.0210147376, 0.0289125552, 0.0604361000, 0.1740246835, 0.5793015940, 2.0263055830", \
+                        "0.0294276744, 0.0311645866, 0.0374078632, 0.0630978462, 0.1739677950, 0.5793330528, 2.0263187929", \
+                        "0.0544197986, 0.0574171050, 0.0658930741, 0.0875287943, 0.1785972135, 0.5794085869, 2.0257715764", \
+                        "0.1011782921, 0.1058315862, 0.1199365045, 0.1555160587, 0.2295845337, 0.5829686329, 2.0224506329", \
+                        "0.1940754224, 0.2020515644, 0.2255210793, 0.2815082128, 0.3951569271, 0.6645288406, 2.0229047403");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs; netlist extracted; sample grid positions (0, 2, 3, 4, 6) x (0, 2, 3, 4, 6) at supplies 1.3, 1.5, 1.7, 1.95 V: 416 transients in 4 model loads; EKV macro-model per arc with a measured correction surface";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (4500 transients in 4 model loads); ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -109,18 +109,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0023825302;
-            rise_capacitance : 0.0023825516;
-            fall_capacitance : 0.0023825088;
+            capacitance : 0.0023843695;
+            rise_capacitance : 0.0023834442;
+            fall_capacitance : 0.0023852947;
             max_transition : 1.5000000000;
         }
         pin ("B") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0023069613;
-            rise_capacitance : 0.0023208923;
-            fall_capacitance : 0.0022930304;
+            capacitance : 0.0023088818;
+            rise_capacitance : 0.0023218486;
+            fall_capacitance : 0.0022959149;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -128,7 +128,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.1666360000;
+            max_capacitance : 0.0941224945;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -137,46 +137,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0299132000, 0.0363382398, 0.0521699000, 0.0938534000, 0.2031760000, 0.4911206612, 1.2480200000", \
-                        "0.0345338949, 0.0408016584, 0.0572525177, 0.0991875625, 0.2086747717, 0.4964852058, 1.2538507495", \
-                        "0.0466724000, 0.0530314137, 0.0694589000, 0.1115350000, 0.2210900000, 0.5088324571, 1.2661100000", \
-                        "0.0690818000, 0.0782747239, 0.0981211000, 0.1404450000, 0.2502020000, 0.5370976750, 1.2953500000", \
-                        "0.1019840000, 0.1167068982, 0.1481560000, 0.2060420000, 0.3177550000, 0.6036720555, 1.3628500000", \
-                        "0.1460646727, 0.1705841715, 0.2217404012, 0.3126998288, 0.4726297771, 0.7627883107, 1.5213114229", \
-                        "0.1911670000, 0.2341460434, 0.3207600000, 0.4730960000, 0.7214650000, 1.1244076090, 1.8802800000");
+                    values("0.0299114670, 0.0361387401, 0.0521670277, 0.0938667333, 0.2031873358, 0.4908081470, 1.2480472776", \
+                        "0.0347617673, 0.0410852810, 0.0572723654, 0.0991535054, 0.2085722867, 0.4962188472, 1.2534868613", \
+                        "0.0469167324, 0.0535825243, 0.0698393547, 0.1115864841, 0.2210792750, 0.5088210179, 1.2661296802", \
+                        "0.0688836348, 0.0774467231, 0.0973075601, 0.1412338283, 0.2506453003, 0.5380011603, 1.2953529735", \
+                        "0.1005669126, 0.1159697370, 0.1469439197, 0.2029401893, 0.3191178784, 0.6059688668, 1.3630057308", \
+                        "0.1448466174, 0.1697386208, 0.2197649970, 0.3100593994, 0.4635871595, 0.7620551866, 1.5213518610", \
+                        "0.1910665425, 0.2347759804, 0.3209582751, 0.4709668679, 0.7121851372, 1.1191722010, 1.8984063535");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0419112000, 0.0512502834, 0.0762793000, 0.1394320000, 0.3042450000, 0.7373203332, 1.8773700000", \
-                        "0.0484806066, 0.0577241135, 0.0825507793, 0.1462150251, 0.3113964509, 0.7446111517, 1.8833891961", \
-                        "0.0626452000, 0.0722538445, 0.0973801000, 0.1614460000, 0.3270700000, 0.7607632594, 1.9008900000", \
-                        "0.0994802000, 0.1090167810, 0.1336410000, 0.1976480000, 0.3638240000, 0.7972713274, 1.9383700000", \
-                        "0.1692910000, 0.1856142423, 0.2186220000, 0.2833540000, 0.4493590000, 0.8837260817, 2.0247900000", \
-                        "0.2944587909, 0.3223754167, 0.3775389923, 0.4753422568, 0.6490695494, 1.0835951609, 2.2270816306", \
-                        "0.5101130000, 0.5608786482, 0.6597740000, 0.8299380000, 1.0962100000, 1.5484105476, 2.6862100000");
+                    values("0.0418933017, 0.0516426809, 0.0762405136, 0.1394516625, 0.3042799927, 0.7373676368, 1.8774439361", \
+                        "0.0476310076, 0.0574857382, 0.0824114597, 0.1460859239, 0.3112631802, 0.7444756092, 1.8846166558", \
+                        "0.0627585381, 0.0723947902, 0.0973680768, 0.1613531069, 0.3270952312, 0.7606472285, 1.9008776424", \
+                        "0.0987559650, 0.1092213963, 0.1338674761, 0.1981525094, 0.3636110408, 0.7978238719, 1.9383188874", \
+                        "0.1687462414, 0.1852683293, 0.2165199661, 0.2848915937, 0.4503262564, 0.8837572215, 2.0246927925", \
+                        "0.2915383786, 0.3201770947, 0.3766871006, 0.4692271296, 0.6522397112, 1.0831037276, 2.2245765953", \
+                        "0.5099637381, 0.5610955796, 0.6601447410, 0.8266933988, 1.0849028919, 1.5475005486, 2.6944015983");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0232035000, 0.0310037505, 0.0519613000, 0.1067720000, 0.2510390000, 0.6306981863, 1.6310100000", \
-                        "0.0228576721, 0.0308098829, 0.0519964668, 0.1067666509, 0.2510957322, 0.6310463431, 1.6313910540", \
-                        "0.0248002000, 0.0315232061, 0.0519466000, 0.1067770000, 0.2510490000, 0.6312599607, 1.6310100000", \
-                        "0.0368830000, 0.0442709152, 0.0590519000, 0.1077260000, 0.2510470000, 0.6313965376, 1.6310200000", \
-                        "0.0613222000, 0.0703966540, 0.0898969000, 0.1305960000, 0.2544080000, 0.6301294243, 1.6310400000", \
-                        "0.1076988763, 0.1208111781, 0.1500005530, 0.2072272032, 0.3111975146, 0.6334274938, 1.6291413033", \
-                        "0.2021150000, 0.2223468947, 0.2645640000, 0.3425460000, 0.4835330000, 0.7496983333, 1.6385200000");
+                    values("0.0232176438, 0.0311470438, 0.0519916841, 0.1068322335, 0.2511944666, 0.6313150510, 1.6320969221", \
+                        "0.0229939141, 0.0310584380, 0.0520048311, 0.1068525472, 0.2512106728, 0.6313080858, 1.6321132990", \
+                        "0.0254757338, 0.0323273219, 0.0521861132, 0.1065096696, 0.2511170656, 0.6313178790, 1.6318846836", \
+                        "0.0363032262, 0.0424201348, 0.0588091607, 0.1080426716, 0.2503993380, 0.6311395556, 1.6317845352", \
+                        "0.0614366582, 0.0704704413, 0.0883672542, 0.1316148580, 0.2522578422, 0.6301919549, 1.6314753591", \
+                        "0.1087922880, 0.1222381437, 0.1503054432, 0.2007379805, 0.3156125338, 0.6296588909, 1.6283232300", \
+                        "0.2020151548, 0.2229209562, 0.2646635959, 0.3417276701, 0.4782217327, 0.7673327579, 1.6438094560");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0355109000, 0.0480926568, 0.0815652000, 0.1694520000, 0.4008610000, 1.0102020191, 2.6145700000", \
-                        "0.0355075882, 0.0480970533, 0.0815666076, 0.1694331825, 0.4008716865, 1.0102185791, 2.6146597332", \
-                        "0.0355120000, 0.0480965863, 0.0815674000, 0.1694550000, 0.4008640000, 1.0101809028, 2.6145700000", \
-                        "0.0422752000, 0.0521161622, 0.0820861000, 0.1694550000, 0.4008640000, 1.0101098793, 2.6145700000", \
-                        "0.0717148000, 0.0808593339, 0.1020130000, 0.1739520000, 0.4008650000, 1.0101726914, 2.6145900000", \
-                        "0.1282383033, 0.1418116208, 0.1709338426, 0.2271300253, 0.4156426750, 1.0126117785, 2.6143266779", \
-                        "0.2411230000, 0.2635284365, 0.3087090000, 0.3914480000, 0.5398270000, 1.0406884271, 2.6145900000");
+                    values("0.0355203835, 0.0481956096, 0.0815807538, 0.1694893597, 0.4009424834, 1.0103641956, 2.6150859008", \
+                        "0.0355578806, 0.0482114895, 0.0815871950, 0.1694900431, 0.4009375246, 1.0103606292, 2.6149140354", \
+                        "0.0354015549, 0.0481137690, 0.0815145469, 0.1692694148, 0.4009218945, 1.0103334047, 2.6150016068", \
+                        "0.0423730461, 0.0521923960, 0.0826239416, 0.1686498185, 0.4001045869, 1.0103088263, 2.6150874807", \
+                        "0.0709936972, 0.0792104509, 0.1024514170, 0.1747870210, 0.3975383500, 1.0101866445, 2.6147300375", \
+                        "0.1294276823, 0.1440119921, 0.1701154694, 0.2327017446, 0.4120389997, 1.0085753435, 2.6132336585", \
+                        "0.2410507777, 0.2638231635, 0.3091022253, 0.3859865587, 0.5601226455, 1.0273848231, 2.6077850937");
                 }
             }
             timing () {
@@ -186,46 +186,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0347506000, 0.0390919551, 0.0568263000, 0.0984421000, 0.2077300000, 0.4962704791, 1.2525500000", \
-                        "0.0398480842, 0.0460137832, 0.0630080252, 0.1039537764, 0.2135580009, 0.5013563076, 1.2588420811", \
-                        "0.0520431000, 0.0587686873, 0.0745832000, 0.1165000000, 0.2259800000, 0.5129873053, 1.2709400000", \
-                        "0.0750554000, 0.0830366076, 0.1009900000, 0.1433540000, 0.2531160000, 0.5390883075, 1.2983100000", \
-                        "0.1138120000, 0.1245162046, 0.1509210000, 0.2027620000, 0.3150440000, 0.5991534217, 1.3610400000", \
-                        "0.1701603149, 0.1890863873, 0.2297266220, 0.3053430177, 0.4620429107, 0.7496681321, 1.5071169443", \
-                        "0.2462890000, 0.2823691294, 0.3553920000, 0.4856400000, 0.6997080000, 1.0874984973, 1.8353400000");
+                    values("0.0347605944, 0.0409048286, 0.0568374031, 0.0984679953, 0.2077581636, 0.4953671873, 1.2526067151", \
+                        "0.0403078452, 0.0465259262, 0.0625882658, 0.1043550476, 0.2137110288, 0.5013336324, 1.2585838572", \
+                        "0.0522942181, 0.0586584892, 0.0748347122, 0.1165956069, 0.2260164858, 0.5137106535, 1.2710113513", \
+                        "0.0749948522, 0.0825123475, 0.1006075859, 0.1439241331, 0.2536546646, 0.5411902679, 1.2985416339", \
+                        "0.1125938548, 0.1245864876, 0.1499213982, 0.2012523335, 0.3159861243, 0.6042546479, 1.3616567392", \
+                        "0.1704318383, 0.1902006246, 0.2313343235, 0.3074181308, 0.4484547027, 0.7464750104, 1.5078079080", \
+                        "0.2461510085, 0.2826491464, 0.3555395929, 0.4832173877, 0.6929502011, 1.0659284541, 1.8471851996");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0539747000, 0.0608019556, 0.0877483000, 0.1509020000, 0.3159390000, 0.7493930963, 1.8896100000", \
-                        "0.0607996660, 0.0694834926, 0.0957435976, 0.1577887019, 0.3229271598, 0.7544050946, 1.8953751900", \
-                        "0.0755579000, 0.0845109200, 0.1097790000, 0.1733650000, 0.3387400000, 0.7698496038, 1.9127200000", \
-                        "0.1125690000, 0.1218564547, 0.1466220000, 0.2103080000, 0.3759900000, 0.8092170542, 1.9502500000", \
-                        "0.1920570000, 0.2043062794, 0.2332970000, 0.2966640000, 0.4623090000, 0.8980843583, 2.0369200000", \
-                        "0.3339207764, 0.3529447058, 0.4002877001, 0.4925267368, 0.6619311046, 1.0985681693, 2.2390946332", \
-                        "0.5852190000, 0.6247851652, 0.7066450000, 0.8601130000, 1.1139900000, 1.5615139510, 2.6995500000");
+                    values("0.0539598560, 0.0633818239, 0.0877151617, 0.1508920268, 0.3159587704, 0.7493604790, 1.8896854332", \
+                        "0.0601941870, 0.0697046307, 0.0941710651, 0.1575053018, 0.3227160899, 0.7561978689, 1.8965537179", \
+                        "0.0755471635, 0.0851172978, 0.1097059009, 0.1732299786, 0.3386555776, 0.7722898661, 1.9126936280", \
+                        "0.1129776909, 0.1225038023, 0.1468982257, 0.2104994289, 0.3757620382, 0.8096845122, 1.9502086691", \
+                        "0.1914098971, 0.2039305990, 0.2319206925, 0.2977338847, 0.4631332356, 0.8961270858, 2.0367668925", \
+                        "0.3324909354, 0.3550993032, 0.4026547003, 0.4873857606, 0.6657235277, 1.0962774335, 2.2370611919", \
+                        "0.5851252327, 0.6244453135, 0.7070090966, 0.8578317166, 1.1048314436, 1.5612704285, 2.7064981889");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0232052000, 0.0311173983, 0.0519612000, 0.1067720000, 0.2510390000, 0.6312175628, 1.6310100000", \
-                        "0.0231615047, 0.0311212950, 0.0519457459, 0.1067924488, 0.2509180859, 0.6307845948, 1.6303949895", \
-                        "0.0237246000, 0.0311454725, 0.0519692000, 0.1067770000, 0.2510470000, 0.6308259350, 1.6310100000", \
-                        "0.0304187000, 0.0384614832, 0.0555264000, 0.1073390000, 0.2510490000, 0.6305912031, 1.6310100000", \
-                        "0.0475617000, 0.0556469933, 0.0745947000, 0.1204620000, 0.2533390000, 0.6301544550, 1.6310500000", \
-                        "0.0822563447, 0.0931056419, 0.1213093224, 0.1766031992, 0.2982763540, 0.6159797655, 1.6294992155", \
-                        "0.1601490000, 0.1757377866, 0.2098480000, 0.2753860000, 0.4057650000, 0.6817200262, 1.6377600000");
+                    values("0.0232200992, 0.0311437463, 0.0519963964, 0.1068562245, 0.2512040582, 0.6311953868, 1.6320942945", \
+                        "0.0231680565, 0.0311347866, 0.0519994938, 0.1068583611, 0.2512216658, 0.6312856481, 1.6321698712", \
+                        "0.0240329451, 0.0315646597, 0.0520764140, 0.1067242288, 0.2511684520, 0.6312751997, 1.6320723779", \
+                        "0.0299728153, 0.0369069458, 0.0554781129, 0.1073642435, 0.2508156277, 0.6311798276, 1.6320106875", \
+                        "0.0474473454, 0.0554028036, 0.0737967736, 0.1209073428, 0.2521242251, 0.6306540558, 1.6317394295", \
+                        "0.0842502161, 0.0951632538, 0.1187582893, 0.1680671586, 0.2902414290, 0.6317060866, 1.6295074311", \
+                        "0.1601840746, 0.1763202710, 0.2099308526, 0.2745033588, 0.4053192738, 0.7169824714, 1.6402854276");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0449062000, 0.0573314479, 0.0912407000, 0.1794080000, 0.4111910000, 1.0208734006, 2.6257500000", \
-                        "0.0448868011, 0.0573384359, 0.0912647317, 0.1794282501, 0.4112074669, 1.0209301710, 2.6261513221", \
-                        "0.0449076000, 0.0573342665, 0.0912423000, 0.1794110000, 0.4111940000, 1.0206974793, 2.6257500000", \
-                        "0.0474602000, 0.0581829717, 0.0912409000, 0.1794110000, 0.4111950000, 1.0207542464, 2.6257500000", \
-                        "0.0722508000, 0.0815486259, 0.1056810000, 0.1821920000, 0.4111960000, 1.0207491882, 2.6257700000", \
-                        "0.1233696164, 0.1390432806, 0.1713492716, 0.2306009608, 0.4247395172, 1.0260415310, 2.6264672314", \
-                        "0.2342330000, 0.2570085031, 0.3048310000, 0.3900330000, 0.5419140000, 1.0524492470, 2.6257700000");
+                    values("0.0449173895, 0.0576966745, 0.0912578907, 0.1794373356, 0.4112601003, 1.0210979733, 2.6261320218", \
+                        "0.0449242311, 0.0576975247, 0.0912575873, 0.1794371207, 0.4112758266, 1.0211285395, 2.6261996498", \
+                        "0.0448178608, 0.0576919163, 0.0912091861, 0.1794054410, 0.4112747364, 1.0211365983, 2.6262752212", \
+                        "0.0477691517, 0.0594454634, 0.0915558258, 0.1790802299, 0.4107035125, 1.0211458795, 2.6262857454", \
+                        "0.0707291364, 0.0802908912, 0.1057780813, 0.1825153528, 0.4087388849, 1.0209188554, 2.6260873042", \
+                        "0.1278882015, 0.1425252850, 0.1686997503, 0.2340837275, 0.4197423414, 1.0193856799, 2.6245417656", \
+                        "0.2343321446, 0.2580443811, 0.3052244836, 0.3843885778, 0.5609936043, 1.0363993749, 2.6194001178");
                 }
             }
         }
