@@ -186,6 +186,7 @@ class FitRun:
     paths: dict[str, Path] = field(default_factory=dict)
     transients: dict[str, int] = field(default_factory=dict)  # arc name -> count
     fit_seconds: dict[str, float] = field(default_factory=dict)
+    ngspice_seconds: dict[str, float | None] = field(default_factory=dict)  # None: not recorded
 
 
 def sample_points(spec_: CellSpec) -> list[Point]:
@@ -263,6 +264,7 @@ def _save(run: FitRun, jobs: list[DeckJob], results: list[dict], built, models_d
                 "netlist_sha256": sha256_of(cs.netlist), "ngspice": ngspice_version(),
                 "sample": design, "transients": job.transients,
                 "settle_retries": int(sum(1 for s in result["stretch"] if s > 1)),
+                "ngspice_seconds": result["ngspice_seconds"],
                 "decks": deck_hashes(), "fit_cpu_seconds": round(seconds, 3),
                 "shipped_corners": [c.name for c in kit.corners(run.section)]}
         path = store.save(model_path(models_dir, run.library, run.section, run.netlist_kind, job.arc),
@@ -271,6 +273,7 @@ def _save(run: FitRun, jobs: list[DeckJob], results: list[dict], built, models_d
         run.paths[job.arc.name] = path
         run.transients[job.arc.name] = job.transients
         run.fit_seconds[job.arc.name] = seconds
+        run.ngspice_seconds[job.arc.name] = result["ngspice_seconds"]
 
 
 def fit_many(requests, workdir: Path, models_dir: Path = MODEL_DIR) -> list[FitRun]:

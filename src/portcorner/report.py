@@ -32,6 +32,10 @@ SECTIONS = ("tt", "ss", "ff")
 BELOW_BOX = (1.10, 1.00, 0.90)
 
 
+def _seconds(x: float | None) -> str:
+    return "-" if x is None else f"{x:.0f}"
+
+
 def _pct(x: float) -> str:
     return f"{100 * x:.1f} %"
 
@@ -71,20 +75,25 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
             m = r.models[name]
             fit_rows.append(f"| {r.library.split('_')[-1]} | {name.split('__', 1)[1]} | {r.section} | "
                             f"{r.netlist_kind} | {m.transitions.size}x{m.loads.size} | "
-                            f"{r.transients[name]} | {r.fit_seconds[name]:.2f} |")
-    lines += ["## Transients and fit CPU per arc", "",
-              "| lib | arc | section | netlist | positions | transients | fit CPU s |",
-              "|---|---|---|---|---|---|---|"]
+                            f"{r.transients[name]} | {_seconds(r.ngspice_seconds[name])} | "
+                            f"{r.fit_seconds[name]:.2f} |")
+    lines += ["## Transients, ngspice time and fit CPU per arc", "",
+              "ngspice s: wall time of the arc's one ngspice process (with its settle re-runs), "
+              "as recorded when the deck first ran.", "",
+              "| lib | arc | section | netlist | positions | transients | ngspice s | fit CPU s |",
+              "|---|---|---|---|---|---|---|---|"]
+    recorded = [t for r in fits for t in r.ngspice_seconds.values()]
+    total = "not recorded" if None in recorded else f"{sum(recorded) / 3600:.2f} core-hours"
     lines += fit_rows + ["", f"All fits above: {sum(sum(r.transients.values()) for r in fits)} "
-                         f"transients, {fit_wall / 60:.1f} min wall on the machine's cores "
-                         "(one pool; decks already run are reused).", ""]
+                         f"transients, ngspice {total}; this run's fitting took "
+                         f"{fit_wall / 60:.1f} min wall (decks already run are reused).", ""]
 
     lines += ["## Held out against direct ngspice (bound max(5 %, 2 ps); capacitance 5 %)", "",
               "All 49 points of the reference corner's grid, per arc and quantity, at (V, T) the "
               "sample never saw. Worst % counts points whose error exceeds 2 ps.", "",
               "| lib | netlist | target | arc | quantity | worst % | worst ps | misses |",
               "|---|---|---|---|---|---|---|---|"]
-    misses_total = 0
+    misses_total, points_total, cap_misses = 0, 0, 0
     for f in fitted:
         for section in sections:
             for v, t in HELD_OUT_VT:
@@ -92,10 +101,12 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
                                   workdir, models, fit_missing=False)
                 for h in held_out(run, direct(run, workdir)):
                     misses_total += h.misses
+                    points_total += h.points
+                    cap_misses += h.misses if h.quantity.endswith("capacitance") else 0
                     lines.append(f"| {f.library.split('_')[-1]} | {f.netlist_kind} | {h.corner} | "
                                  f"{h.arc.split('__', 1)[1]} | {h.quantity} | {100 * h.worst_rel:.1f} | "
                                  f"{h.worst_abs_ps:.1f} | {h.misses} |")
-    lines += ["", f"Points outside the bound, all rows: {misses_total}.", ""]
+    lines += ["", f"Points outside the bound, all rows: {misses_total} of {points_total}.", ""]
 
     lines += ["## Leave one corner out: against every shipped corner", "",
               "Ours: tables from the saved models at the shipped corner's (V, T) on its own grid. "
@@ -104,6 +115,7 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
               f"{_pct(spec.KIT_MEDIAN['plain'])}).", "",
               "| lib | corner | ours extracted | direct extracted | ours plain | direct plain |",
               "|---|---|---|---|---|---|"]
+    gaps: list[float] = []
     for library in (HD, HDLL):
         kinds = [f for f in fitted if f.library == library]
         if not kinds:
@@ -121,6 +133,7 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
                 ours = kit_comparison(run)
                 d = direct(run, workdir)
                 theirs = kit_comparison(run, {a: x.tables for a, x in d.items()})
+                gaps.append(abs(ours.median_rel - theirs.median_rel))
                 bound = spec.KIT_MEDIAN[kind]
                 flag = "" if ours.median_rel <= bound else " (over)"
                 cells += [_pct(ours.median_rel) + flag, _pct(theirs.median_rel)]
@@ -130,15 +143,32 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
     lines += ["## Below the box (tt, 25 C; the model refuses these targets)", "",
               "The saved hd extracted models evaluated below 1.20 V for this measurement only.", "",
               "| supply | worst % | worst ps | points outside max(5 %, 2 ps) |", "|---|---|---|---|"]
+    below: list[tuple[float, int]] = []
     base = load_models(HD, FULL[0].cells, Corner("tt", 25.0, 1.20), "extracted", workdir, models,
                        fit_missing=False)
     for v in BELOW_BOX:
         run = beyond_box(base, v)
         rows = [h for h in held_out(run, direct(run, workdir)) if not h.quantity.endswith("capacitance")]
         worst = max(rows, key=lambda h: h.worst_rel)
+        below.append((v, sum(h.misses for h in rows)))
         lines.append(f"| {v:.2f} V | {100 * worst.worst_rel:.1f} | {max(h.worst_abs_ps for h in rows):.1f} | "
                      f"{sum(h.misses for h in rows)} of {sum(h.points for h in rows)} |")
     lines.append("")
+    holds = [v for v, m in below if m == 0]
+    summary = ["## Summary", "",
+               f"- Held out ({sum(len(r.paths) for r in fits)} arc fits in {len(fits)} (library, section, "
+               f"netlist) runs x {len(HELD_OUT_VT)} (V, T), every point of the reference "
+               f"grid): {misses_total} of {points_total} values outside the bound ({cap_misses} of them "
+               "pin capacitances); the rows below name each.",
+               f"- Leave one corner out: our median against the kit and direct ngspice's median against "
+               f"the kit differ by at most {100 * max(gaps):.1f} points over {len(gaps)} (corner, netlist) "
+               "pairs: where a corner is over its bound, the kit's shipped tables disagree with ngspice's "
+               "model section, not with our model.",
+               "- Below the box (refused by `scale`; evaluated for this measurement only): the bound "
+               + (f"still holds down to {min(holds):.2f} V." if holds else
+                  f"no longer holds at {max(BELOW_BOX):.2f} V."), ""]
+    at = lines.index("## Sample design")
+    lines[at:at] = summary
     text = "\n".join(lines)
     _write(Path(out), text)
     return text

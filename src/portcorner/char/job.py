@@ -9,6 +9,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -43,15 +44,24 @@ def deck_text(job: DeckJob) -> str:
                 "delay, transition, input charge", list(job.points))
 
 
+#: Key under which a cached deck's result also records how long ngspice took (s).
+ELAPSED = "__elapsed_s__"
+
+
 def _run_once(job: DeckJob) -> tuple[dict, Path]:
-    """Run (or reuse, when the very same deck already ran) one deck: its raw result lines."""
+    """Run (or reuse, when the very same deck already ran) one deck: its raw result lines,
+    with ngspice's wall time under ELAPSED (None if the cache predates that record)."""
     text = deck_text(job)
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     deck = job.run_dir / f"{job.name}.sp"
     cache = job.run_dir / f"{job.name}.{digest}.json"
     if cache.exists():
-        return json.loads(cache.read_text()), deck
+        results = json.loads(cache.read_text())
+        results.setdefault(ELAPSED, None)
+        return results, deck
+    t0 = time.monotonic()
     results = run_deck(text, job.run_dir, job.name)
+    results[ELAPSED] = round(time.monotonic() - t0, 3)
     job.run_dir.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(".tmp")
     tmp.write_text(json.dumps(results))
@@ -80,6 +90,8 @@ def run_job(job: DeckJob) -> dict:
         retry = replace(job, window=window, points=tuple(points[k] for k in idx),
                         name=f"{job.name}.settle{tries}")
         res2, deck2 = _run_once(retry)
+        if results[ELAPSED] is not None and res2[ELAPSED] is not None:
+            results[ELAPSED] += res2[ELAPSED]
         still = delay.unsettled(res2, deck2, job.arc, list(retry.points))
         for n, k in enumerate(idx):
             if n not in still:
@@ -88,4 +100,4 @@ def run_job(job: DeckJob) -> dict:
         bad = {idx[n]: what for n, what in still.items()}
     return {"tables": delay.collect(results, deck, job.arc, points, job.thresholds),
             "capacitance": capacitance.collect(results, deck, points),
-            "stretch": stretch}
+            "stretch": stretch, "ngspice_seconds": results[ELAPSED]}

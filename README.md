@@ -66,9 +66,15 @@ Other commands:
 3. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
    (arc, model section), `set num_threads=1`, models loaded once; `alter` moves the
    supply, load and ramp and `option temp` the temperature between points. The sample is
-   fixed by count: 6 input transitions x 6 loads (geometric, spanning every grid of the
-   section's shipped corners: ss runs slews to 10 ns) at supplies 1.18, 1.32, 1.48, 1.64,
-   1.81, 1.98 V and temperatures -45, 10, 65, 130 C: 864 transients per arc and section.
+   fixed by count: input transitions and loads geometric over every grid of the section's
+   shipped corners (ss runs slews to 10 ns), neighbours at most x2.75 (transition) and x4
+   (load) apart (6 to 8 positions each), at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V
+   and temperatures -45, -3, 40, 85, 130 C: 1,080 to 1,920 transients per arc and section
+   (`reports/corners.md` lists each). That is well over the issue's aim of 100: sparser
+   designs were measured and missed the held-out bound (a load step of x5.8 left 7 % errors
+   at a sampled node; 4 temperature nodes left 8 %; a correction measured on 3x3 or 4x4
+   positions at most nodes left hundreds of misses). One sample serves every corner in the
+   box, where a direct 7x7 characterisation costs 49 transients per arc and corner.
    No sample point lies at a shipped corner's (V, T), so every shipped corner is a
    held-out check. Each transient gives both output edges and the input pin's charge.
    The ramp follows the header's slew thresholds and derate. Settling is checked, never
@@ -120,9 +126,12 @@ box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
 - Every written file round-trips and every per-cell file stays under 50 KB.
 
 CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
-plain), hdll inv_8 in tt, hd inv_8 in ss, with their held-out and leave-one-corner-out
-checks. Figures not yet met are listed in `tests/unmet.toml`, and CI prints the list after
-every run. The measured numbers are in `reports/corners.md`.
+plain), hdll inv_8 in tt, hd nand2_1 in ss, with their held-out and leave-one-corner-out
+checks; models are fitted afresh in every run. Figures not yet met are listed in
+`tests/unmet.toml` (today: a few held-out points near the box's cold, low-supply corner
+and after 5 ns inputs, and the ss corners whose shipped tables disagree with ngspice
+itself), and CI prints the list after every run. The measured numbers are in
+`reports/corners.md`.
 
 ## Packages
 
