@@ -1,24 +1,34 @@
 """Liberty text to tree: lark LALR over liberty.lark, built in one pass.
 
-The tree is built by a transformer run inside the LALR parser, so no
-intermediate lark tree is kept for 12 MB files.  Lark errors become
-LibertySyntaxError with a `file:line:column:` message.
+The tree is built by callbacks run inside the LALR parser, so no
+intermediate lark tree is kept for 12 MB files.  Most statements arrive as
+one whole-statement token (see liberty.lark) and are split here with the
+grammar's own atoms; the rest go through the general rules.  lark-cython
+runs the same grammar when it is installed.  Every error, lark's or ours,
+becomes LibertySyntaxError with a `file:line:column:` message placed where
+the mistake is.
 """
 
 from __future__ import annotations
 
 import gzip
 import os
+import re
 from functools import lru_cache
 from pathlib import Path
 
-from lark import Lark, Token, Transformer
+from lark import Lark
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
-from .tree import (ComplexAttribute, Define, DefineGroup, Expression, Group, Identifier,
-                   Library, Number, Quoted, SimpleAttribute, make_group)
+from .tree import (GROUP_KINDS, ComplexAttribute, Define, DefineGroup, Expression, Group,
+                   Identifier, Library, Number, Quoted, SimpleAttribute, make_group)
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
+
+try:  # lark's own API and our grammar, lexer and parser compiled with Cython
+    import lark_cython
+except ImportError:  # pragma: no cover - pinned in pyproject.toml
+    lark_cython = None
 
 
 class LibertySyntaxError(ValueError):
@@ -31,21 +41,77 @@ class LibertySyntaxError(ValueError):
         self.column = column
 
 
-class _Build(Transformer):
-    """Callbacks named after the grammar's rules and aliases."""
+class _ReadError(Exception):
+    """Raised inside the callbacks at an offset into the text."""
+
+    def __init__(self, offset: int, message: str):
+        super().__init__(message)
+        self.offset = offset
+
+
+# The grammar's atoms, for splitting whole-statement tokens.
+_BLANK = r"[ \t\f\r\n]*+(?:\\\r?\n[ \t\f\r\n]*+)*+"
+_NUMBER = r"(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])"
+_ATOM = re.compile(r'"[^"\\\n]*+(?:\\[\s\S][^"\\\n]*+)*+"|-?' + _NUMBER
+                   + r"|[A-Za-z_][\w.\[\]]*+|\d[\w.]*+")
+_NUMBER_TEXT = re.compile("-?" + _NUMBER)
+_NAME = re.compile(_BLANK + r"([A-Za-z_][A-Za-z0-9_]*)" + _BLANK)
+_SIMPLE_VALUE = re.compile(":" + _BLANK)
+# A quoted number list inside values(...) or index_N(...).
+_LIST_NUMBER = r"[-+]?+(?:\d++(?:\.\d*+)?+|\.\d++)(?:[eE][-+]?+\d++)?+"
+_NUMBER_LIST = re.compile(f"{_BLANK}(?:{_LIST_NUMBER}{_BLANK}"
+                          f"(?:,{_BLANK}{_LIST_NUMBER}{_BLANK})*+,?+{_BLANK})?+")
+_LIST_ITEM = re.compile(_BLANK + _LIST_NUMBER + _BLANK)
+# Between the quoted arguments of a complex attribute: blanks and commas only.
+_SEPARATORS = re.compile(r"[ \t\f\r\n,\\]*")
+
+
+def _atom(text: str):
+    if text[0] == '"':
+        return Quoted(text[1:-1])
+    if _NUMBER_TEXT.fullmatch(text):
+        return Number(float(text), text)
+    return Identifier(text)
+
+
+def _is_number_list(name: str) -> bool:
+    return name == "values" or name.startswith("index_")
+
+
+def _check_numbers(name: str, values: list, offsets: list[int]) -> None:
+    """Every item of a quoted values/index_N list must be a number."""
+    for value, offset in zip(values, offsets):
+        if isinstance(value, Quoted):
+            if _NUMBER_LIST.fullmatch(value):
+                continue
+            position = 0
+            for item in value.split(","):
+                if not _LIST_ITEM.fullmatch(item) and (item.strip() or position == 0):
+                    skip = len(item) - len(item.lstrip())
+                    raise _ReadError(offset + 1 + position + skip,
+                                     f"{name}: {item.strip()[:40]!r} is not a number")
+                position += len(item) + 1
+            raise _ReadError(offset + 1, f"{name}: not a list of numbers")
+        elif not isinstance(value, Number):
+            raise _ReadError(offset, f"{name}: {str(value)[:40]!r} is not a number")
+
+
+class _Build:
+    """Callbacks named after the grammar's rules and aliases; lark calls them as it reduces."""
 
     def __init__(self):
-        super().__init__(visit_tokens=False)
+        self.text = ""
 
     # values
     def quoted(self, c):
-        return Quoted(c[0][1:-1])
+        return Quoted(c[0].value[1:-1])
 
     def number(self, c):
-        return Number(float(c[0]), str(c[0]))
+        v = c[0].value
+        return Number(float(v), v)
 
     def identifier(self, c):
-        return Identifier(c[0])
+        return Identifier(c[0].value)
 
     def neg(self, c):
         v = c[0]
@@ -71,125 +137,221 @@ class _Build(Transformer):
     def paren(self, c):
         return Expression(f"({_text(c[0])})")
 
-    # statements
+    # statements, general rules
     def arguments(self, c):
         return c
 
     def simple_attribute(self, c):
         name = c[0]
-        return SimpleAttribute(str(name), c[1], name.line)
+        return SimpleAttribute(name.value, c[1], name.line)
 
     def complex_attribute(self, c):
         name = c[0]
         values = c[1] if len(c) > 1 else []
-        if name == "define":
-            if len(values) != 3:
-                raise _DefineError(name, f"define needs 3 arguments, got {len(values)}")
-            return Define(*values, line=name.line)
-        if name == "define_group":
-            if len(values) != 2:
-                raise _DefineError(name, f"define_group needs 2 arguments, got {len(values)}")
-            return DefineGroup(*values, line=name.line)
-        return ComplexAttribute(str(name), values, name.line)
+        if _is_number_list(name.value):
+            _check_numbers(name.value, values, self._offsets(name.start_pos, values))
+        return _complex(name.value, values, name.line, name.start_pos)
+
+    def open_complex_attribute(self, c):
+        name = c[0]
+        if name.value in GROUP_KINDS:
+            raise _ReadError(name.start_pos, f"{name.value} (...) has no '{{' (a group kind "
+                                             "read as an attribute)")
+        return self.complex_attribute(c)
 
     def group(self, c):
         name = c[0]
         if len(c) > 1 and isinstance(c[1], list):
-            return make_group(str(name), c[1], c[2:], name.line)
-        return make_group(str(name), (), c[1:], name.line)
+            return make_group(name.value, c[1], c[2:], name.line)
+        return make_group(name.value, (), c[1:], name.line)
+
+    # statements, whole tokens
+    def whole_simple_attribute(self, c):
+        token = c[0]
+        text = token.value
+        m = _NAME.match(text)
+        v = _SIMPLE_VALUE.match(text, m.end())
+        value = _ATOM.match(text, v.end()).group()
+        return SimpleAttribute(m.group(1), _atom(value),
+                               token.line + text.count("\n", 0, m.start(1)))
+
+    def whole_complex_attribute(self, c):
+        token = c[0]
+        text = token.value
+        m = _NAME.match(text)
+        name = m.group(1)
+        inner = text[m.end() + 1:text.rindex(")")]
+        values = None
+        if '\\"' not in inner:  # no escaped quote: split at the quotes
+            pieces = inner.split('"')
+            if all(_SEPARATORS.fullmatch(s) for s in pieces[::2]):
+                values = [Quoted(s) for s in pieces[1::2]]
+        if values is None:
+            values = [_atom(a.group()) for a in _ATOM.finditer(inner)]
+        if _is_number_list(name):
+            try:
+                _check_numbers(name, values, [0] * len(values))
+            except _ReadError:
+                found = list(_ATOM.finditer(text, m.end() + 1))
+                _check_numbers(name, values, [token.start_pos + a.start() for a in found])
+        return _complex(name, values, token.line + text.count("\n", 0, m.start(1)),
+                        token.start_pos + m.start(1))
+
+    def whole_group(self, c):
+        token = c[0]
+        text = token.value
+        m = _NAME.match(text)
+        args = [_atom(a.group()) for a in _ATOM.finditer(text, m.end() + 1)]
+        return make_group(m.group(1), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
 
     def start(self, c):
         return c
+
+    def _offsets(self, start: int, values: list) -> list[int]:
+        """Offsets of quoted values after `start` (only looked up for an error)."""
+        out, pos = [], start
+        for v in values:
+            if isinstance(v, Quoted):
+                found = self.text.find(f'"{v}"', pos)
+                pos = found if found >= 0 else pos
+            out.append(pos)
+        return out
+
+
+def _complex(name: str, values: list, line: int, offset: int):
+    if name == "define":
+        if len(values) != 3:
+            raise _ReadError(offset, f"define needs 3 arguments, got {len(values)}")
+        return Define(*values, line=line)
+    if name == "define_group":
+        if len(values) != 2:
+            raise _ReadError(offset, f"define_group needs 2 arguments, got {len(values)}")
+        return DefineGroup(*values, line=line)
+    return ComplexAttribute(name, values, line)
 
 
 def _text(v) -> str:
     return v.text if isinstance(v, Number) else (f'"{v}"' if isinstance(v, Quoted) else str(v))
 
 
-class _DefineError(Exception):
-    """Raised inside the build callbacks; turned into LibertySyntaxError."""
-
-    def __init__(self, token: Token, message: str):
-        super().__init__(message)
-        self.token = token
-
-
 @lru_cache(maxsize=None)
-def _lark() -> Lark:
-    return Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual",
-                transformer=_Build(), maybe_placeholders=False,
-                propagate_positions=False)
+def _lark() -> tuple[Lark, _Build]:
+    build = _Build()
+    kwargs = {"_plugins": lark_cython.plugins} if lark_cython is not None else {}
+    lark = Lark(GRAMMAR.read_text(), parser="lalr", lexer="contextual", transformer=build,
+                maybe_placeholders=False, propagate_positions=False, **kwargs)
+    return lark, build
+
+
+_LEADING_COMMENTS = re.compile(r"(?:[ \t\f\r\n]*(?:/\*[\s\S]*?\*/|//[^\n]*))+")
+
+
+def leading_comments(text: str) -> str | None:
+    """The comment block before the first statement, verbatim (e.g. a licence)."""
+    m = _LEADING_COMMENTS.match(text)
+    return m.group().strip("\r\n") if m else None
+
+
+def _position(text: str, offset: int) -> tuple[int, int]:
+    line = text.count("\n", 0, offset) + 1
+    return line, offset - (text.rfind("\n", 0, offset) + 1) + 1
 
 
 def _parse(text: str, filename: str) -> list:
+    lark, build = _lark()
+    build.text = text
     try:
-        return _lark().parse(text)
+        return lark.parse(text)
     except UnexpectedInput as err:
         raise _syntax_error(err, text, filename) from None
-    except _DefineError as err:
-        raise LibertySyntaxError(filename, err.token.line, err.token.column, str(err)) from None
+    except _ReadError as err:
+        raise LibertySyntaxError(filename, *_position(text, err.offset), str(err)) from None
+    finally:
+        build.text = ""
+
+
+def _end(text: str, filename: str, message: str) -> LibertySyntaxError:
+    return LibertySyntaxError(filename, text.count("\n") + 1, len(text) - text.rfind("\n"),
+                              message)
 
 
 def _syntax_error(err: UnexpectedInput, text: str, filename: str) -> LibertySyntaxError:
     if isinstance(err, UnexpectedEOF) or getattr(err, "line", -1) in (None, -1):
-        line = text.count("\n") + 1
-        column = len(text) - text.rfind("\n")
-        return LibertySyntaxError(filename, line, column,
-                                  "unexpected end of file (missing '}' or ';'?)")
+        return _end(text, filename, "unexpected end of file (missing '}' or ';'?)")
     if isinstance(err, UnexpectedToken):
         token = err.token
-        expected = ", ".join(sorted(_pretty(t) for t in err.expected))
+        expected = ", ".join(sorted({_pretty(t) for t in err.expected}))
         if token.type == "$END":
-            line, column = text.count("\n") + 1, len(text) - text.rfind("\n")
-            return LibertySyntaxError(filename, line, column,
-                                      f"unexpected end of file, expected {expected}")
-        return LibertySyntaxError(filename, err.line, err.column,
-                                  f"unexpected {token!s:.40} ({token.type}), expected {expected}")
+            return _end(text, filename, f"unexpected end of file, expected {expected}")
+        value = str(getattr(token, "value", token))
+        offset = getattr(token, "start_pos", None)
+        line, column = err.line, err.column
+        if token.type in _WHOLE and offset is not None:  # point past its leading blank
+            skip = len(value) - len(value.lstrip(" \t\f\r\n\\"))
+            line, column = _position(text, offset + skip)
+            value = value.strip()
+        return LibertySyntaxError(filename, line, column,
+                                  f"unexpected {value[:40]!r}, expected {expected}")
     if isinstance(err, UnexpectedCharacters):
-        if err.char == '"':
+        if text[err.pos_in_stream] == '"':
             return LibertySyntaxError(filename, err.line, err.column, "unterminated string")
+        char = text[err.pos_in_stream]
         return LibertySyntaxError(filename, err.line, err.column,
-                                  f"unexpected character {err.char!r}")
+                                  f"unexpected character {char!r}")
     return LibertySyntaxError(filename, err.line, err.column, str(err).splitlines()[0])
 
 
+_WHOLE = {"WHOLE_SIMPLE_ATTRIBUTE", "WHOLE_COMPLEX_ATTRIBUTE", "GROUP_HEAD"}
 _PUNCTUATION = {"LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'",
                 "SEMICOLON": "';'", "COLON": "':'", "COMMA": "','", "PLUS": "'+'",
-                "MINUS": "'-'", "STAR": "'*'", "SLASH": "'/'"}
+                "MINUS": "'-'", "STAR": "'*'", "SLASH": "'/'",
+                "WHOLE_SIMPLE_ATTRIBUTE": "attribute", "WHOLE_COMPLEX_ATTRIBUTE": "attribute",
+                "GROUP_HEAD": "group", "NAME": "name", "STRING": "string",
+                "NUMBER": "number", "IDENT": "word"}
 
 
 def _pretty(terminal: str) -> str:
     return _PUNCTUATION.get(terminal, terminal)
 
 
-def _to_library(statements: list, filename: str) -> Library:
+def _to_library(statements: list, filename: str, text: str) -> Library:
     groups = [s for s in statements if isinstance(s, Group)]
     if len(statements) != 1 or len(groups) != 1 or groups[0].kind != "library":
-        line = statements[1].line if len(statements) > 1 else 1
-        raise LibertySyntaxError(filename, line or 1, 1,
-                                 "expected exactly one top-level library group")
+        if not statements:
+            raise LibertySyntaxError(filename, 1, 1, "no library group")
+        where = statements[1] if len(statements) > 1 else statements[0]
+        what = "a second top-level statement (an extra '}' before it?)" \
+            if len(statements) > 1 else f"top-level {where.name or where.kind} is not a library"
+        raise LibertySyntaxError(filename, where.line or 1, 1,
+                                 f"expected exactly one top-level library group: {what}")
     group = groups[0]
     lib = Library(group.kind, group.args, group.children, group.line, filename)
+    lib.comments = leading_comments(text)
     return lib
 
 
 def parse_text(text: str, filename: str = "<text>") -> Library:
     """Parse Liberty source text into a Library tree."""
-    return _to_library(_parse(text, filename), filename)
+    return _to_library(_parse(text, filename), filename, text)
+
+
+def decode(data: bytes) -> str:
+    """UTF-8; any other byte is kept as a surrogate and written back as itself."""
+    return data.decode("utf-8", errors="surrogateescape")
 
 
 def read_text(path: str | os.PathLike) -> str:
     """File contents; `.gz` files are read through gzip (hdll ships them so)."""
     path = Path(path)
     opener = gzip.open if path.suffix == ".gz" else open
-    with opener(path, "rb") as f:
-        data = f.read()
     try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError:
-        return data.decode("latin-1")
+        with opener(path, "rb") as f:
+            data = f.read()
+    except (OSError, EOFError) as err:  # gzip.BadGzipFile is an OSError
+        raise LibertySyntaxError(str(path), 1, 1, f"cannot read: {err}") from None
+    return decode(data)
 
 
 def parse_file(path: str | os.PathLike) -> Library:
     """Parse a Liberty file (plain or .gz) in place."""
-    return _to_library(_parse(read_text(path), str(path)), str(path))
+    return parse_text(read_text(path), str(path))

@@ -274,16 +274,32 @@ class Group:
         self.children.append(group)
         return group
 
+    def _shallow(self, children: list) -> "Group":
+        return type(self)(self.kind, self.args, children, self.line)
+
     def copy(self) -> "Group":
-        """Deep copy of nodes; values are immutable and shared."""
-        return type(self)(self.kind, self.args, [c.copy() for c in self.children], self.line)
+        """Deep copy of nodes; values are immutable and shared.  Not recursive, so
+        any depth of nesting copies."""
+        top = self._shallow([])
+        stack = [(self, top)]
+        while stack:
+            source, target = stack.pop()
+            for c in source.children:
+                if isinstance(c, Group):
+                    new = c._shallow([])
+                    stack.append((c, new))
+                else:
+                    new = c.copy()
+                target.children.append(new)
+        return top
 
     def walk(self) -> Iterator["Group"]:
-        """This group and all subgroups, depth first in file order."""
-        yield self
-        for c in self.children:
-            if isinstance(c, Group):
-                yield from c.walk()
+        """This group and all subgroups, depth first in file order (not recursive)."""
+        stack = [self]
+        while stack:
+            group = stack.pop()
+            yield group
+            stack.extend(reversed([c for c in group.children if isinstance(c, Group)]))
 
     def __repr__(self) -> str:
         args = ", ".join(repr(str(a)) for a in self.args)
@@ -450,17 +466,20 @@ class Cell(Group):
 
 
 class Library(Group):
-    """The top `library` group; `filename` says where it was read from."""
+    """The top `library` group; `filename` says where it was read from and
+    `comments` holds the file's leading comment block (a licence, say), verbatim,
+    so that it is written back."""
 
-    __slots__ = ("filename",)
+    __slots__ = ("filename", "comments")
 
-    def __init__(self, kind="library", args=(), children=(), line=None, filename=None):
+    def __init__(self, kind="library", args=(), children=(), line=None, filename=None,
+                 comments: str | None = None):
         super().__init__(kind, args, children, line)
         self.filename = filename
+        self.comments = comments
 
-    def copy(self) -> "Library":
-        return Library(self.kind, self.args, [c.copy() for c in self.children],
-                       self.line, self.filename)
+    def _shallow(self, children: list) -> "Library":
+        return Library(self.kind, self.args, children, self.line, self.filename, self.comments)
 
     def cells(self) -> list[Cell]:
         return self.subgroups("cell")
@@ -489,9 +508,8 @@ class Library(Group):
         keep = set(names)
         children = [c.copy() for c in self.children
                     if not (isinstance(c, Group) and c.kind == "cell") or c.name in keep]
-        lib = Library(self.kind, [Quoted(name)] if name else self.args, children,
-                      self.line, self.filename)
-        return lib
+        return Library(self.kind, [Quoted(name)] if name else self.args, children,
+                       self.line, self.filename, self.comments)
 
     def split(self) -> dict[str, "Library"]:
         """One single-cell library per cell, keyed by cell name."""
@@ -518,6 +536,22 @@ TABLE_KINDS = frozenset({
     "noise_immunity_high", "noise_immunity_low", "noise_immunity_above_high",
     "noise_immunity_below_low", "fall_capacitance_range", "rise_capacitance_range",
     "lu_table_template", "power_lut_template", "leakage_power_template",
+})
+
+#: Kinds that are only ever groups: `pin ("X")` with no `{` after it is a mistake,
+#: not a complex attribute.
+GROUP_KINDS = frozenset({
+    "library", "cell", "pin", "pg_pin", "bus", "bundle", "type", "timing", "ff", "latch",
+    "ff_bank", "latch_bank", "statetable", "test_cell", "internal_power", "leakage_power",
+    "operating_conditions", "wire_load", "wire_load_selection", "wire_load_table",
+    "input_voltage", "output_voltage", "lu_table_template", "power_lut_template",
+    "output_current_template", "normalized_driver_waveform", "ccsn_first_stage",
+    "ccsn_last_stage", "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    "rise_constraint", "fall_constraint", "rise_power", "fall_power", "dc_current",
+    "output_voltage_rise", "output_voltage_fall", "propagated_noise_high",
+    "propagated_noise_low", "vector", "output_current_rise", "output_current_fall",
+    "receiver_capacitance", "dynamic_current", "intrinsic_parasitic", "leakage_current",
+    "gate_leakage", "pg_current", "switching_group",
 })
 
 GROUP_CLASSES: dict[str, type[Group]] = {

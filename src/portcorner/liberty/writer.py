@@ -24,38 +24,64 @@ def format_value(value) -> str:
     return str(value)
 
 
-def _write_group(group: Group, depth: int, out: list) -> None:
-    pad = INDENT * depth
-    args = ", ".join(format_value(a) for a in group.args)
-    out.append(f"{pad}{group.kind} ({args}) {{\n")
-    inner = pad + INDENT
-    for child in group.children:
-        if isinstance(child, SimpleAttribute):
-            out.append(f"{inner}{child.name} : {format_value(child.value)};\n")
-        elif isinstance(child, ComplexAttribute):
-            values = child.values
-            if len(values) > 1 and child.name == "values":
-                sep = ", \\\n" + inner + INDENT
-                out.append(f"{inner}values({sep.join(format_value(v) for v in values)});\n")
-            else:
-                out.append(f"{inner}{child.name}({', '.join(format_value(v) for v in values)});\n")
-        elif isinstance(child, Group):
-            _write_group(child, depth + 1, out)
-        elif isinstance(child, Define):
-            out.append(f"{inner}define({child.attribute_name},{child.group_kind},"
-                       f"{child.value_type});\n")
-        elif isinstance(child, DefineGroup):
-            out.append(f"{inner}define_group({child.group_kind},{child.parent_kind});\n")
+def _write_attribute(child, inner: str, out: list) -> None:
+    if isinstance(child, SimpleAttribute):
+        out.append(f"{inner}{child.name} : {format_value(child.value)};\n")
+    elif isinstance(child, ComplexAttribute):
+        values = child.values
+        if len(values) > 1 and child.name == "values":
+            sep = ", \\\n" + inner + INDENT
+            out.append(f"{inner}values({sep.join(format_value(v) for v in values)});\n")
         else:
-            raise TypeError(f"not a Liberty node: {child!r}")
-    out.append(f"{pad}}}\n")
+            out.append(f"{inner}{child.name}({', '.join(format_value(v) for v in values)});\n")
+    elif isinstance(child, Define):
+        out.append(f"{inner}define({child.attribute_name},{child.group_kind},"
+                   f"{child.value_type});\n")
+    elif isinstance(child, DefineGroup):
+        out.append(f"{inner}define_group({child.group_kind},{child.parent_kind});\n")
+    else:
+        raise TypeError(f"not a Liberty node: {child!r}")
+
+
+def _write_group(top: Group, out: list) -> None:
+    """Depth first with an explicit stack, so nesting depth is not bounded by
+    Python's recursion limit."""
+    stack = [(top, 0, -1)]  # (group, depth, index of the child done last)
+    while stack:
+        group, depth, done = stack.pop()
+        pad = INDENT * depth
+        if done < 0:
+            args = ", ".join(format_value(a) for a in group.args)
+            out.append(f"{pad}{group.kind} ({args}) {{\n")
+        inner = pad + INDENT
+        children = group.children
+        i = done + 1
+        while i < len(children):
+            child = children[i]
+            if isinstance(child, Group):
+                stack.append((group, depth, i))
+                stack.append((child, depth + 1, -1))
+                break
+            _write_attribute(child, inner, out)
+            i += 1
+        else:
+            out.append(f"{pad}}}\n")
 
 
 def write_text(lib: Group) -> str:
-    """Liberty source for `lib` (any group; normally a Library)."""
+    """Liberty source for `lib` (any group; normally a Library), after the
+    library's leading comment block if it has one."""
     out: list[str] = []
-    _write_group(lib, 0, out)
+    comments = getattr(lib, "comments", None)
+    if comments:
+        out.append(comments.rstrip("\r\n") + "\n")
+    _write_group(lib, out)
     return "".join(out)
+
+
+def encode(text: str) -> bytes:
+    """UTF-8; bytes that were not UTF-8 on reading are written back unchanged."""
+    return text.encode("utf-8", errors="surrogateescape")
 
 
 def _umask() -> int:
@@ -70,14 +96,14 @@ def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None
     A text of `max_bytes` or more is refused before anything is written, so a file
     over a size limit never replaces a good one."""
     path = Path(path)
-    text = write_text(lib)
-    size = len(text.encode("utf-8"))
+    data = encode(write_text(lib))
+    size = len(data)
     if max_bytes is not None and size >= max_bytes:
         raise ValueError(f"{path}: {size} bytes, over the limit of {max_bytes} bytes; not written")
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent or ".")
     try:
-        with os.fdopen(fd, "w", encoding="utf-8") as f:
-            f.write(text)
+        with os.fdopen(fd, "wb") as f:
+            f.write(data)
         os.chmod(tmp, 0o666 & ~_umask())  # mkstemp makes 0600; give a normal file
         os.replace(tmp, path)
     except BaseException:
