@@ -119,33 +119,6 @@ def scale(library, cells, target, netlist_kind, work, models, out, fit_missing):
 
 
 @main.command()
-@click.argument("out", type=click.Path(path_type=Path))
-@click.argument("files", nargs=-1, required=True, type=click.Path(exists=True, path_type=Path))
-@one_line_errors
-def merge(out, files):
-    """Merge per-cell Liberty files of one corner into OUT."""
-    from .output.write import merge_files
-
-    click.echo(f"wrote {merge_files(files, out)}")
-
-
-@main.command()
-@click.argument("file", type=click.Path(exists=True, path_type=Path))
-@one_line_errors
-def roundtrip(file):
-    """Parse, write, parse FILE; exit 1 if the semantic trees differ."""
-    from .liberty import differences, parse_file, parse_text, write_text
-
-    a = parse_file(file)
-    b = parse_text(write_text(a), filename=f"{file} (written)")
-    diff = next(differences(a, b), None)
-    if diff is not None:
-        click.echo(f"{file}: round trip differs: {diff}", err=True)
-        sys.exit(1)
-    click.echo(f"{file}: round trip equal")
-
-
-@main.command()
 @click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
 @click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True)
 @click.option("--out", type=click.Path(path_type=Path), default=Path("reports/corners.md"),
@@ -159,6 +132,9 @@ def corners(work, models, out, full):
 
     click.echo(corners_report(work, models, out, full))
 
+
+from .liberty.commands import register  # noqa: E402
+register(main)
 
 if __name__ == "__main__":
     main()

@@ -14,6 +14,7 @@ from __future__ import annotations
 import gzip
 import os
 import re
+import zlib
 from functools import lru_cache
 from pathlib import Path
 
@@ -347,8 +348,8 @@ def read_text(path: str | os.PathLike) -> str:
     try:
         with opener(path, "rb") as f:
             data = f.read()
-    except (OSError, EOFError) as err:  # gzip.BadGzipFile is an OSError
-        raise LibertySyntaxError(str(path), 1, 1, f"cannot read: {err}") from None
+    except (gzip.BadGzipFile, EOFError, zlib.error) as err:
+        raise LibertySyntaxError(str(path), 1, 1, f"not a readable gzip file ({err})") from None
     return decode(data)
 
 

@@ -64,28 +64,32 @@ def _where(path: str, node) -> str:
 
 
 def differences(a, b, path: str = "") -> Iterator[str]:
-    """Yield a description of each semantic difference, depth first."""
-    if _node_key(a) != _node_key(b):
-        yield f"{_where(path, a)}: {_node_key(a)} vs {_node_key(b)}"
-        return
-    if isinstance(a, SimpleAttribute):
-        if not _values_equal(a.value, b.value):
-            yield f"{_where(path, a)}: {a.value!r} vs {b.value!r}"
-        return
-    if isinstance(a, ComplexAttribute):
-        if not _args_equal(a.values, b.values):
-            yield f"{_where(path, a)}: {a.values!r} vs {b.values!r}"
-        return
-    if not isinstance(a, Group):
-        return
-    here = _where(path, a)
-    if not _args_equal(a.args, b.args):
-        yield f"{here}: args {a.args!r} vs {b.args!r}"
-        return
-    if len(a.children) != len(b.children):
-        yield f"{here}: {len(a.children)} vs {len(b.children)} children"
-    for x, y in zip(a.children, b.children):
-        yield from differences(x, y, here)
+    """Yield a description of each semantic difference, depth first in file order.
+
+    Walks with an explicit stack, so any depth of nesting compares."""
+    stack = [(a, b, path)]
+    while stack:
+        a, b, path = stack.pop()
+        if _node_key(a) != _node_key(b):
+            yield f"{_where(path, a)}: {_node_key(a)} vs {_node_key(b)}"
+            continue
+        if isinstance(a, SimpleAttribute):
+            if not _values_equal(a.value, b.value):
+                yield f"{_where(path, a)}: {a.value!r} vs {b.value!r}"
+            continue
+        if isinstance(a, ComplexAttribute):
+            if not _args_equal(a.values, b.values):
+                yield f"{_where(path, a)}: {a.values!r} vs {b.values!r}"
+            continue
+        if not isinstance(a, Group):
+            continue
+        here = _where(path, a)
+        if not _args_equal(a.args, b.args):
+            yield f"{here}: args {a.args!r} vs {b.args!r}"
+            continue
+        if len(a.children) != len(b.children):
+            yield f"{here}: {len(a.children)} vs {len(b.children)} children"
+        stack.extend(reversed([(x, y, here) for x, y in zip(a.children, b.children)]))
 
 
 def semantic_equal(a, b) -> bool:
@@ -96,10 +100,24 @@ def semantic_equal(a, b) -> bool:
 
 
 def canonical(node):
-    """Hashable nested-tuple form of a tree (numbers as floats)."""
-    if isinstance(node, Group):
-        return (node.kind, tuple(_value_key(v) for v in node.args),
-                tuple(canonical(c) for c in node.children))
+    """Hashable nested-tuple form of a tree (numbers as floats); not recursive."""
+    if not isinstance(node, Group):
+        return _leaf(node)
+    done: dict[int, tuple] = {}
+    stack = [(node, False)]
+    while stack:
+        group, expanded = stack.pop()
+        if not expanded:
+            stack.append((group, True))
+            stack.extend((c, False) for c in group.children if isinstance(c, Group))
+            continue
+        children = tuple(done.pop(id(c)) if isinstance(c, Group) else _leaf(c)
+                         for c in group.children)
+        done[id(group)] = (group.kind, tuple(_value_key(v) for v in group.args), children)
+    return done[id(node)]
+
+
+def _leaf(node):
     if isinstance(node, SimpleAttribute):
         return ("simple", node.name, _value_key(node.value))
     if isinstance(node, ComplexAttribute):
