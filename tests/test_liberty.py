@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from portcorner.liberty import (Define, DefineGroup, Expression, Identifier, LibertySyntaxError,
-                                Number, Quoted, Table, merge, parse_file, parse_text,
+                                Library, Number, Quoted, Table, merge, parse_file, parse_text,
                                 semantic_equal, write_file, write_text)
 from portcorner.liberty.semantic import differences
 
@@ -199,10 +199,12 @@ def test_subset_split_merge(small, tt_library):
     parts = small.split()
     assert list(parts) == ["inv", "buf"]
     merged = merge([parts["inv"], parts["buf"]])
-    assert semantic_equal(merged, small)
-    with pytest.raises(ValueError, match="already present"):
+    assert merged.cell_names() == ["buf", "inv"]  # cells in name order
+    assert semantic_equal(merged, Library("library", small.args,
+                                          small.header() + [small.cell("buf"), small.cell("inv")]))
+    with pytest.raises(ValueError, match="cell buf is in both"):
         merge([small, parts["buf"]])
-    with pytest.raises(ValueError, match="headers differ"):
+    with pytest.raises(ValueError, match="cannot merge: library name small"):
         merge([small.subset(["inv"]), tt_library.subset([HD + "buf_1"])])
 
 

@@ -110,7 +110,7 @@ def edit(file, sets, removes, out):
       portcorner edit lib.lib --set 'cell(sky130_fd_sc_hd__inv_8).area=11.26' -o new.lib
       portcorner edit lib.lib --set 'default_max_transition=1.5' --remove 'cell(x).dont_use'
     """
-    from .edit import remove_attribute, set_attribute
+    from .edit import parse_path, remove_attribute, set_attribute
     from .writer import write_file
 
     if not sets and not removes:
@@ -120,7 +120,7 @@ def edit(file, sets, removes, out):
         path, eq, value = item.partition("=")
         if not eq:
             raise CommandError(f"{file}: --set {item!r} has no '=VALUE'")
-        attribute = path.rsplit(".", 1)[-1].strip()
+        attribute = parse_path(path)[1]
         set_attribute(lib, path, _parse_value(attribute, value, f"--set {item!r}"))
     for path in removes:
         remove_attribute(lib, path)

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from typing import Iterator
 
-from .tree import (ComplexAttribute, Define, DefineGroup, Expression, Group, Number,
+from .tree import (ComplexAttribute, Define, DefineGroup, Expression, Group, Number, Quoted,
                    SimpleAttribute, float_list)
 
 
@@ -55,6 +55,15 @@ def _args_equal(a: list, b: list) -> bool:
     return len(a) == len(b) and all(_values_equal(x, y) for x, y in zip(a, b))
 
 
+def _show(value) -> str:
+    """A value or list of values as Liberty text, cut short."""
+    if isinstance(value, list):
+        text = ", ".join(_show(v) for v in value)
+    else:
+        text = f'"{value}"' if isinstance(value, Quoted) else str(value)
+    return text if len(text) <= 80 else text[:77] + "..."
+
+
 def _where(path: str, node) -> str:
     label = node.kind if isinstance(node, Group) else getattr(node, "name", "?")
     args = getattr(node, "args", None)
@@ -75,17 +84,17 @@ def differences(a, b, path: str = "") -> Iterator[str]:
             continue
         if isinstance(a, SimpleAttribute):
             if not _values_equal(a.value, b.value):
-                yield f"{_where(path, a)}: {a.value!r} vs {b.value!r}"
+                yield f"{_where(path, a)}: {_show(a.value)} vs {_show(b.value)}"
             continue
         if isinstance(a, ComplexAttribute):
             if not _args_equal(a.values, b.values):
-                yield f"{_where(path, a)}: {a.values!r} vs {b.values!r}"
+                yield f"{_where(path, a)}: ({_show(a.values)}) vs ({_show(b.values)})"
             continue
         if not isinstance(a, Group):
             continue
         here = _where(path, a)
         if not _args_equal(a.args, b.args):
-            yield f"{here}: args {a.args!r} vs {b.args!r}"
+            yield f"{here}: args ({_show(a.args)}) vs ({_show(b.args)})"
             continue
         if len(a.children) != len(b.children):
             yield f"{here}: {len(a.children)} vs {len(b.children)} children"

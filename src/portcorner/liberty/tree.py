@@ -27,6 +27,9 @@ class Number(float):
     def __repr__(self) -> str:
         return f"Number({self.text})"
 
+    def __str__(self) -> str:
+        return self.text
+
 
 class Quoted(str):
     """A double-quoted string; holds the text between the quotes, raw."""
