@@ -11,7 +11,7 @@ import pytest
 from portcorner.liberty import (Define, DefineGroup, Expression, Identifier, LibertySyntaxError,
                                 Library, Number, Quoted, Table, merge, parse_file, parse_text,
                                 semantic_equal, write_file, write_text)
-from portcorner.liberty.semantic import differences
+from portcorner.liberty.semantic import canonical, differences
 
 CASES = Path(__file__).parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -52,6 +52,58 @@ def test_syntax_error_messages(text, where):
     with pytest.raises(LibertySyntaxError) as info:
         parse_text(text)
     assert str(info.value).startswith(where)
+
+
+SMALL_TEXT = (CASES / "liberty_small.lib").read_text()
+
+
+@pytest.mark.parametrize("old, new, where", [
+    # a deleted `{` is placed at the group that lost it, not at the file's end
+    ("pin (A) {", "pin (A)", "38:5: pin (...) has no '{'"),
+    ("cell (inv) {", "cell (inv)", "34:3: cell (...) has no '{'"),
+    ("timing () {", "timing ()", "42:7: timing (...) has no '{'"),
+    # an unterminated string is placed where it starts, even with quotes further on
+    ('"!A" ;', '"!A ;', "41:18: unterminated string"),
+    # numbers of values(...) and index_N(...) are checked as the file is read
+    ('"0.10, 0.45"', '"0.10, 0.4x5"', "50:26: values: '0.4x5' is not a number"),
+    ('"0.01, 0.5"', '"0.01,, 0.5"', "47:26: index_1: empty item"),
+    ('index_1 ("0.01, 0.5")', "index_1 (0.01, abc)", "47:26: index_1: 'abc' is not a number"),
+    ("area : 3.75 ;", "area 3.75 ;", "35:10: unexpected '3.75', expected '(', ':'"),
+])
+def test_syntax_error_placed_at_the_mistake(old, new, where):
+    assert old in SMALL_TEXT
+    with pytest.raises(LibertySyntaxError) as info:
+        parse_text(SMALL_TEXT.replace(old, new, 1), "small.lib")
+    assert str(info.value).startswith(f"small.lib:{where}"), str(info.value)
+
+
+def test_bytes_that_are_not_utf8_are_kept(tmp_path):
+    source = tmp_path / "latin.lib"
+    data = SMALL_TEXT.encode().replace(b'my_attr : "x"', b'my_attr : "caf\xe9 \xff"')
+    source.write_bytes(data)
+    lib = parse_file(source)
+    written = write_file(lib, tmp_path / "again.lib").read_bytes()
+    assert b'"caf\xe9 \xff"' in written
+    assert parse_file(tmp_path / "again.lib").cell("inv")["my_attr"] == lib.cell("inv")["my_attr"]
+
+
+def test_leading_comment_block_is_kept(small):
+    text = write_text(small)
+    assert text.startswith("/* Hand-written Liberty covering the syntax portcorner.liberty must "
+                           "read:\n   comments, optional semicolons, expressions, defines, "
+                           "continuations. */\nlibrary (small) {\n")
+    assert parse_text(text).comments == small.comments
+
+
+@pytest.mark.parametrize("depth", [999, 1001, 5000])
+def test_deep_nesting_is_read_written_and_compared(depth):
+    """No stage is recursive: far past Python's recursion limit still works."""
+    text = ("library (deep) {\n" + "g (a) {\n" * depth + "b : 1 ;\n" + "}\n" * depth + "}\n")
+    lib = parse_text(text)
+    again = parse_text(write_text(lib))
+    assert semantic_equal(lib, again) and semantic_equal(lib, lib.copy())
+    assert sum(1 for _ in lib.walk()) == depth + 1
+    assert canonical(lib)[:2] == ("library", (("string", "deep"),))  # built without recursion
 
 
 def test_small_case_values(small):

@@ -85,12 +85,14 @@ def _check_numbers(name: str, values: list, offsets: list[int]) -> None:
         if isinstance(value, Quoted):
             if _NUMBER_LIST.fullmatch(value):
                 continue
-            position = 0
-            for item in value.split(","):
-                if not _LIST_ITEM.fullmatch(item) and (item.strip() or position == 0):
+            position, items = 0, value.split(",")
+            for i, item in enumerate(items):
+                last = i == len(items) - 1
+                if not _LIST_ITEM.fullmatch(item) and not (last and i > 0 and not item.strip()):
                     skip = len(item) - len(item.lstrip())
-                    raise _ReadError(offset + 1 + position + skip,
-                                     f"{name}: {item.strip()[:40]!r} is not a number")
+                    what = f"{item.strip()[:40]!r} is not a number" if item.strip() \
+                        else "empty item (two commas?)"
+                    raise _ReadError(offset + 1 + position + skip, f"{name}: {what}")
                 position += len(item) + 1
             raise _ReadError(offset + 1, f"{name}: not a list of numbers")
         elif not isinstance(value, Number):
@@ -307,7 +309,7 @@ _PUNCTUATION = {"LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'",
                 "SEMICOLON": "';'", "COLON": "':'", "COMMA": "','", "PLUS": "'+'",
                 "MINUS": "'-'", "STAR": "'*'", "SLASH": "'/'",
                 "WHOLE_SIMPLE_ATTRIBUTE": "attribute", "WHOLE_COMPLEX_ATTRIBUTE": "attribute",
-                "GROUP_HEAD": "group", "NAME": "name", "STRING": "string",
+                "GROUP_HEAD": "group", "$END": "end of file", "NAME": "name", "STRING": "string",
                 "NUMBER": "number", "IDENT": "word"}
 
 
