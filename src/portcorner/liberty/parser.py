@@ -22,7 +22,7 @@ from lark import Lark
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
 from .tree import (GROUP_KINDS, ComplexAttribute, Define, DefineGroup, Expression, Group,
-                   Identifier, Library, Number, Quoted, SimpleAttribute, make_group)
+                   Identifier, Library, Number, Quoted, SimpleAttribute, read_group)
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 
@@ -57,7 +57,16 @@ _ATOM = re.compile(r'"[^"\\\n]*+(?:\\[\s\S][^"\\\n]*+)*+"|-?' + _NUMBER
                    + r"|[A-Za-z_][\w.\[\]]*+|\d[\w.]*+")
 _NUMBER_TEXT = re.compile("-?" + _NUMBER)
 _NAME = re.compile(_BLANK + r"([A-Za-z_][A-Za-z0-9_]*)" + _BLANK)
-_SIMPLE_VALUE = re.compile(":" + _BLANK)
+_ATOMS = (f"(?:{_BLANK}(?:{_ATOM.pattern})(?:{_BLANK},{_BLANK}(?:{_ATOM.pattern}))*+)?+"
+          f"{_BLANK}")
+_SIMPLE = re.compile(f"{_BLANK}([A-Za-z_][A-Za-z0-9_]*){_BLANK}:{_BLANK}({_ATOM.pattern})")
+_COMPLEX = re.compile(f"{_BLANK}([A-Za-z_][A-Za-z0-9_]*){_BLANK}()\\(({_ATOMS})\\)")
+_COMPLEX_HEAD = re.compile(f"{_BLANK}([A-Za-z_][A-Za-z0-9_]*){_BLANK}\\(({_ATOMS})\\)"
+                           f"{_BLANK}\\{{")
+# One statement of a leaf group: group 2 a simple attribute's value, group 3 what is
+# between a complex attribute's parentheses.
+_STATEMENT = re.compile(f"{_BLANK}([A-Za-z_][A-Za-z0-9_]*){_BLANK}"
+                        f"(?::{_BLANK}({_ATOM.pattern}){_BLANK};|\\(({_ATOMS})\\){_BLANK};)")
 # A quoted number list inside values(...) or index_N(...).
 _LIST_NUMBER = r"[-+]?+(?:\d++(?:\.\d*+)?+|\.\d++)(?:[eE][-+]?+\d++)?+"
 _NUMBER_LIST = re.compile(f"{_BLANK}(?:{_LIST_NUMBER}{_BLANK}"
@@ -81,6 +90,8 @@ def _is_number_list(name: str) -> bool:
 
 def _check_numbers(name: str, values: list, offsets: list[int]) -> None:
     """Every item of a quoted values/index_N list must be a number."""
+    if all(type(v) is Quoted for v in values) and _NUMBER_LIST.fullmatch(",".join(values)):
+        return  # the common case, one match for the whole table
     for value, offset in zip(values, offsets):
         if isinstance(value, Quoted):
             if _NUMBER_LIST.fullmatch(value):
@@ -165,47 +176,48 @@ class _Build:
     def group(self, c):
         name = c[0]
         if len(c) > 1 and isinstance(c[1], list):
-            return make_group(name.value, c[1], c[2:], name.line)
-        return make_group(name.value, (), c[1:], name.line)
+            return read_group(name.value, c[1], list(c[2:]), name.line)
+        return read_group(name.value, [], list(c[1:]), name.line)
 
     # statements, whole tokens
     def whole_simple_attribute(self, c):
         token = c[0]
-        text = token.value
-        m = _NAME.match(text)
-        v = _SIMPLE_VALUE.match(text, m.end())
-        value = _ATOM.match(text, v.end()).group()
-        return SimpleAttribute(m.group(1), _atom(value),
-                               token.line + text.count("\n", 0, m.start(1)))
+        m = _SIMPLE.match(token.value)
+        return SimpleAttribute.read(m.group(1), _atom(m.group(2)),
+                                    token.line + token.value.count("\n", 0, m.start(1)))
 
     def whole_complex_attribute(self, c):
         token = c[0]
-        text = token.value
-        m = _NAME.match(text)
-        name = m.group(1)
-        inner = text[m.end() + 1:text.rindex(")")]
-        values = None
-        if '\\"' not in inner:  # no escaped quote: split at the quotes
-            pieces = inner.split('"')
-            if all(_SEPARATORS.fullmatch(s) for s in pieces[::2]):
-                values = [Quoted(s) for s in pieces[1::2]]
-        if values is None:
-            values = [_atom(a.group()) for a in _ATOM.finditer(inner)]
-        if _is_number_list(name):
-            try:
-                _check_numbers(name, values, [0] * len(values))
-            except _ReadError:
-                found = list(_ATOM.finditer(text, m.end() + 1))
-                _check_numbers(name, values, [token.start_pos + a.start() for a in found])
-        return _complex(name, values, token.line + text.count("\n", 0, m.start(1)),
-                        token.start_pos + m.start(1))
+        m = _COMPLEX.match(token.value)
+        return _whole_complex(m, token.line + token.value.count("\n", 0, m.start(1)),
+                              token.start_pos)
 
     def whole_group(self, c):
         token = c[0]
         text = token.value
         m = _NAME.match(text)
-        args = [_atom(a.group()) for a in _ATOM.finditer(text, m.end() + 1)]
-        return make_group(m.group(1), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
+        args = _arguments(text[m.end() + 1:text.rindex(")")])
+        return read_group(m.group(1), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
+
+    def leaf_group(self, c):
+        """A group of simple and complex attributes only (a table, a pg_pin): one token."""
+        token = c[0]
+        text = token.value
+        head = _COMPLEX_HEAD.match(text)
+        line = token.line + text.count("\n", 0, head.start(1))
+        args = _arguments(head.group(2))
+        children = []
+        pos, at = head.end(), head.start(1)
+        offset = token.start_pos
+        for m in _STATEMENT.finditer(text, pos, len(text) - 1):
+            line += text.count("\n", at, m.start(1))
+            at = m.start(1)
+            if m.group(2) is not None:
+                children.append(SimpleAttribute.read(m.group(1), _atom(m.group(2)), line))
+            else:
+                children.append(_whole_complex(m, line, offset))
+        return read_group(head.group(1), args, children,
+                          token.line + text.count("\n", 0, head.start(1)))
 
     def start(self, c):
         return c
@@ -230,7 +242,30 @@ def _complex(name: str, values: list, line: int, offset: int):
         if len(values) != 2:
             raise _ReadError(offset, f"define_group needs 2 arguments, got {len(values)}")
         return DefineGroup(*values, line=line)
-    return ComplexAttribute(name, values, line)
+    return ComplexAttribute.read(name, values, line)
+
+
+def _arguments(inner: str) -> list:
+    """The values between a statement's parentheses (its grammar atoms)."""
+    if '"' in inner and '\\"' not in inner:  # no escaped quote: split at the quotes
+        pieces = inner.split('"')
+        if _SEPARATORS.fullmatch("".join(pieces[::2])):
+            return list(map(Quoted, pieces[1::2]))
+    return [_atom(a.group()) for a in _ATOM.finditer(inner)]
+
+
+def _whole_complex(m: re.Match, line: int, offset: int):
+    """A complex attribute from a match of _COMPLEX or _STATEMENT: group 1 the
+    name, group 3 what is between its parentheses; `offset` is the token's in the file."""
+    name, inner = m.group(1), m.group(3)
+    values = _arguments(inner)
+    if _is_number_list(name):
+        try:
+            _check_numbers(name, values, [0] * len(values))
+        except _ReadError:
+            found = list(_ATOM.finditer(m.string, m.start(3), m.end(3)))
+            _check_numbers(name, values, [offset + a.start() for a in found])
+    return _complex(name, values, line, offset + m.start(1))
 
 
 def _text(v) -> str:

@@ -108,6 +108,13 @@ class SimpleAttribute:
         self.value = to_value(value)
         self.line = line
 
+    @classmethod
+    def read(cls, name: str, value, line: int | None) -> "SimpleAttribute":
+        """For the reader: `value` is already a Liberty value, so no conversion."""
+        self = object.__new__(cls)
+        self.name, self.value, self.line = name, value, line
+        return self
+
     def copy(self) -> "SimpleAttribute":
         return SimpleAttribute(self.name, self.value, self.line)
 
@@ -124,6 +131,13 @@ class ComplexAttribute:
         self.name = name
         self.values = [to_value(v) for v in values]
         self.line = line
+
+    @classmethod
+    def read(cls, name: str, values: list, line: int | None) -> "ComplexAttribute":
+        """For the reader: `values` are already Liberty values, so no conversion."""
+        self = object.__new__(cls)
+        self.name, self.values, self.line = name, values, line
+        return self
 
     def copy(self) -> "ComplexAttribute":
         return ComplexAttribute(self.name, self.values, self.line)
@@ -566,3 +580,10 @@ GROUP_CLASSES: dict[str, type[Group]] = {
 def make_group(kind: str, args, children, line=None) -> Group:
     """Build the Group subclass that fits `kind`."""
     return GROUP_CLASSES.get(kind, Group)(kind, args, children, line)
+
+
+def read_group(kind: str, args: list, children: list, line: int | None) -> Group:
+    """make_group for the reader: `args` are Liberty values and `children` a new list."""
+    self = object.__new__(GROUP_CLASSES.get(kind, Group))
+    self.kind, self.args, self.children, self.line = kind, args, children, line
+    return self
