@@ -90,8 +90,11 @@ def _is_number_list(name: str) -> bool:
 
 def _check_numbers(name: str, values: list, offsets: list[int]) -> None:
     """Every item of a quoted values/index_N list must be a number."""
-    if all(type(v) is Quoted for v in values) and _NUMBER_LIST.fullmatch(",".join(values)):
-        return  # the common case, one match for the whole table
+    try:  # the common case: all quoted, one match for the whole table
+        if _NUMBER_LIST.fullmatch(",".join(values)):
+            return
+    except TypeError:  # a Number among them
+        pass
     for value, offset in zip(values, offsets):
         if isinstance(value, Quoted):
             if _NUMBER_LIST.fullmatch(value):

@@ -19,6 +19,8 @@ import numpy as np
 class Number(float):
     """A numeric value; keeps the source text so writing does not reformat."""
 
+    __slots__ = ("text",)  # no per-number __dict__: a library holds tens of thousands
+
     def __new__(cls, value, text: str | None = None):
         self = super().__new__(cls, value)
         self.text = text if text is not None else format_number(float(value))
