@@ -108,7 +108,7 @@ def edit(file, sets, removes, out):
 
     \b
       portcorner edit lib.lib --set 'cell(sky130_fd_sc_hd__inv_8).area=11.26' -o new.lib
-      portcorner edit lib.lib --set 'default_max_transition=1.5' --remove 'cell(x).dont_use'
+      portcorner edit lib.lib --set 'default_max_transition=1.5' --remove 'cell(x).cell_footprint'
     """
     from .edit import parse_path, remove_attribute, set_attribute
     from .writer import write_file

@@ -21,8 +21,8 @@ Install, then run the tests. `.ci/run` runs exactly this.
 
 Both commands need the kits under `$PDK_ROOT` and ngspice, Magic, OpenSTA (`sta`) and
 Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`).
-The dependencies are pinned in `pyproject.toml`: `lark`, `numpy`, `scipy`, `click` and
-`pytest`.
+The dependencies are pinned in `pyproject.toml`: `lark`, `lark-cython`, `numpy`, `scipy`,
+`click` and `pytest`.
 
 ## Commands
 
@@ -45,12 +45,56 @@ model) is one line on stderr and exit 2; a check that fails is exit 1.
 
 Other commands:
 
-- `portcorner merge OUT FILE...`, `make merge OUT=dir CORNER=...`: per-cell files of one
-  corner into one library.
-- `portcorner roundtrip FILE`: exit 0 equal, 1 differs, 2 bad input.
+- `make merge OUT=dir CORNER=...`: `portcorner merge` on the per-cell files of one corner.
 - `make sample`: regenerates the committed sample in `samples/`.
 - `make corners`: fits every cell, section and netlist of the corners report and rewrites
   `reports/corners.md` (held out, leave one corner out, below the box).
+
+## Liberty commands
+
+Any Liberty file, shipped (`.lib` or `.lib.gz`, read in place) or ours. Each command
+checks everything before it writes, and writes to a temporary name that it then
+renames, so a refusal leaves nothing behind. Bad input is one line
+`portcorner: error: file:line:col: message` (or `file: message`) on stderr and exit 2,
+never a traceback. Each has `--help`.
+
+    # set or remove attributes by group path (kind(name) segments, then the attribute)
+    portcorner edit lib.lib --set 'cell(sky130_fd_sc_hd__inv_8).area=11.26' -o new.lib
+    portcorner edit lib.lib --set 'cell(sky130_fd_sc_hd__inv_8).pin(A).capacitance=0.0045' \
+        --set 'capacitive_load_unit=(1, "pf")' --remove 'cell(sky130_fd_sc_hd__inv_8).cell_footprint'
+    # without -o the file itself is replaced
+
+    # only some cells, with the whole header (library prefix optional)
+    portcorner subset $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+        --cells inv_8,nand2_1,dfxtp_1 -o small.lib
+
+    # one file per cell; each is held to 50 KB (--max-bytes 0 lifts it), all sized first
+    portcorner split small.lib --per cell -o cells/
+
+    # per-cell files of one corner into one library; cells in name order
+    portcorner merge merged.lib cells/*.lib
+    # files of several corners: one folder per corner, OUT/<library>/<library>.lib
+    portcorner merge all/ run1/*.lib run2/*.lib
+
+    # parse, write, parse: exit 0 equal, 1 differs, 2 bad input
+    portcorner roundtrip $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
+
+`merge` compares headers by meaning (order aside). Files that differ only in provenance
+(`comment`, `date`, `revision`, as two runs of one corner do) merge, and every distinct
+value is kept, one attribute each. A real conflict (units, thresholds, templates,
+operating conditions) is refused, naming the attribute, both values and both files.
+So is a cell present twice. Cells are sorted by name on every route (`scale`,
+`portcorner merge`, `make merge`). The 50 KB limit applies to per-cell per-corner files
+and committed samples, not to merged libraries.
+
+The reader (`portcorner.liberty`) keeps its grammar in `liberty.lark` (lark LALR, run by
+lark-cython). It places an error where the mistake is: a group such as `pin ("X")` that
+lost its `{`, a string left open (strings end on their line unless continued with `\`),
+or a non-number inside `values(...)`/`index_N(...)`. Nothing in it is recursive, so
+nesting is bounded only by memory. Bytes that are not UTF-8 are kept and written back
+byte for byte. The comment block before `library` (sg13g2's licence) is written back.
+Other comments are not kept. `bench/parse.py` compares its time and memory with
+liberty-parser's (`reports/liberty.md`).
 
 ## How a corner is made
 
@@ -127,5 +171,7 @@ every run. The measured numbers are in `reports/corners.md`.
 ## Packages
 
 The peer Liberty parser `liberty-parser` is not a dependency. It is only a peer to
-compare against. `lctime` was refused by the registry, so we do not use it. Its
+compare against in `bench/parse.py`, installed by `pip install -e '.[bench]'`.
+`lark-cython` runs our own `liberty.lark` with lark's API. The reader falls back to
+plain lark if it is missing. `lctime` was refused by the registry, so we do not use it. Its
 layout (one module per measurement) is followed, and nothing of its code is taken.
