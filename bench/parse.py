@@ -67,11 +67,14 @@ def main() -> None:
             results[which].append(run(which, args.file))
     time_ = {k: statistics.median(r["seconds"] for r in v) for k, v in results.items()}
     mem = {k: statistics.median(r["peak_kb"] for r in v) for k, v in results.items()}
+    # The machine's load moves both; a pair run back to back shares it.
+    pairs = [o["seconds"] / p["seconds"] for o, p in zip(results["ours"], results["peer"])]
     from portcorner.liberty import parser as ours
     print(f"file: {args.file} ({args.file.stat().st_size / 1e6:.1f} MB), {args.runs} runs each, "
           f"alternating; lark-cython {'on' if ours.lark_cython else 'off'}")
     print(f"time   ours {time_['ours']:.2f} s  liberty-parser {time_['peer']:.2f} s  "
-          f"ratio {time_['ours'] / time_['peer']:.2f}x")
+          f"ratio {time_['ours'] / time_['peer']:.2f}x (median of pairs {statistics.median(pairs):.2f}x, "
+          f"range {min(pairs):.2f}-{max(pairs):.2f}x)")
     print(f"memory ours {mem['ours'] / 1024:.0f} MB  liberty-parser {mem['peer'] / 1024:.0f} MB  "
           f"ratio {mem['ours'] / mem['peer']:.2f}x")
 

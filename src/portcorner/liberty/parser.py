@@ -72,13 +72,17 @@ _LIST_NUMBER = r"[-+]?+(?:\d++(?:\.\d*+)?+|\.\d++)(?:[eE][-+]?+\d++)?+"
 _NUMBER_LIST = re.compile(f"{_BLANK}(?:{_LIST_NUMBER}{_BLANK}"
                           f"(?:,{_BLANK}{_LIST_NUMBER}{_BLANK})*+,?+{_BLANK})?+")
 _LIST_ITEM = re.compile(_BLANK + _LIST_NUMBER + _BLANK)
-# Between the quoted arguments of a complex attribute: blanks and commas only.
-_SEPARATORS = re.compile(r"[ \t\f\r\n,\\]*")
+
+
+# Equal quoted strings read in one file share one object: index_N rows and short
+# strings such as related pins repeat thousands of times (hd tt: 8 MB less).
+_shared: dict = {}
 
 
 def _atom(text: str):
     if text[0] == '"':
-        return Quoted(text[1:-1])
+        q = Quoted(text[1:-1])
+        return _shared.setdefault(q, q)
     if _NUMBER_TEXT.fullmatch(text):
         return Number(float(text), text)
     return Identifier(text)
@@ -218,7 +222,7 @@ class _Build:
             if m.group(2) is not None:
                 children.append(SimpleAttribute.read(m.group(1), _atom(m.group(2)), line))
             else:
-                children.append(_whole_complex(m, line, offset))
+                children.append(_whole_complex(m, line, offset, checked=True))
         return read_group(head.group(1), args, children,
                           token.line + text.count("\n", 0, head.start(1)))
 
@@ -252,17 +256,20 @@ def _arguments(inner: str) -> list:
     """The values between a statement's parentheses (its grammar atoms)."""
     if '"' in inner and '\\"' not in inner:  # no escaped quote: split at the quotes
         pieces = inner.split('"')
-        if _SEPARATORS.fullmatch("".join(pieces[::2])):
+        if not "".join(pieces[::2]).strip(" \t\f\r\n,\\"):
             return list(map(Quoted, pieces[1::2]))
     return [_atom(a.group()) for a in _ATOM.finditer(inner)]
 
 
-def _whole_complex(m: re.Match, line: int, offset: int):
+def _whole_complex(m: re.Match, line: int, offset: int, checked: bool = False):
     """A complex attribute from a match of _COMPLEX or _STATEMENT: group 1 the
-    name, group 3 what is between its parentheses; `offset` is the token's in the file."""
+    name, group 3 what is between its parentheses; `offset` is the token's in the file.
+    `checked`: the lexer has checked the numbers of a values/index_N list."""
     name, inner = m.group(1), m.group(3)
     values = _arguments(inner)
-    if _is_number_list(name):
+    if name.startswith("index_"):
+        values = [_shared.setdefault(v, v) if type(v) is Quoted else v for v in values]
+    if not checked and _is_number_list(name):
         try:
             _check_numbers(name, values, [0] * len(values))
         except _ReadError:
@@ -309,6 +316,7 @@ def _parse(text: str, filename: str) -> list:
         raise LibertySyntaxError(filename, *_position(text, err.offset), str(err)) from None
     finally:
         build.text = ""
+        _shared.clear()
 
 
 def _end(text: str, filename: str, message: str) -> LibertySyntaxError:
