@@ -71,7 +71,7 @@ def main() -> None:
     pairs = [o["seconds"] / p["seconds"] for o, p in zip(results["ours"], results["peer"])]
     from portcorner.liberty import parser as ours
     print(f"file: {args.file} ({args.file.stat().st_size / 1e6:.1f} MB), {args.runs} runs each, "
-          f"alternating; lark-cython {'on' if ours.lark_cython else 'off'}")
+          f"alternating; lark-cython {'on' if getattr(ours, 'lark_cython', None) else 'off'}")
     print(f"time   ours {time_['ours']:.2f} s  liberty-parser {time_['peer']:.2f} s  "
           f"ratio {time_['ours'] / time_['peer']:.2f}x (median of pairs {statistics.median(pairs):.2f}x, "
           f"range {min(pairs):.2f}-{max(pairs):.2f}x)")

@@ -1,0 +1,48 @@
+# Liberty reader: speed, memory, round trip (issue 6)
+
+Measured on this machine (8 cores, shared with other jobs while measured), Python 3.11.7,
+lark 1.3.1, lark-cython 0.0.17, liberty-parser 0.0.29 (the peer, `pip install -e '.[bench]'`).
+
+## Parse of hd tt (`sky130_fd_sc_hd__tt_025C_1v80.lib`, 12.8 MB): `python3 bench/parse.py --runs 7`
+
+Each parser runs in a fresh child process, alternating ours and the peer's, all in one
+invocation. Time is the parse call (the text is already in memory). Memory is the peak
+resident size less the size just before the parse. Figures are medians.
+
+| reader | ours | liberty-parser | time ratio | memory ratio |
+| --- | --- | --- | --- | --- |
+| before (main at 6564f23, 3 runs) | 5.25 s, 50 MB | 7.26 s, 53 MB | 0.72x | 0.93x |
+| this branch (7 runs) | 1.75 s, 39 MB | 7.41 s, 53 MB | **0.24x** (pairs: median 0.23x, 0.19-0.26x) | **0.73x** |
+
+Goal: time <= 0.25x (met on the median. Single back-to-back pairs ranged 0.19-0.26x.) Memory
+<= 0.5x is not met: 0.73x (row in `tests/unmet.toml`).
+
+What moved time: most statements are read as one token each, using the grammar's own atoms
+(`WHOLE_SIMPLE_ATTRIBUTE`, `WHOLE_COMPLEX_ATTRIBUTE`, `GROUP_HEAD`). A group of
+attributes only (a table, a pg_pin) is one `LEAF_GROUP` token, whose values/index_N
+numbers the lexer checks in its one pass. The regexes use atomic groups and possessive
+repeats, so a statement that is not of the kind tried fails at once. hd tt goes from
+562,559 tokens to 54,669. lark-cython adds little here: 1.76 s against 1.79 s for plain
+lark on the same grammar, in one process. The regexes do most of the work.
+What moved memory: numbers without a per-instance dict, and equal quoted strings of one
+file shared (index rows repeat). The rest is mostly the text of the values rows (11.4 MB
+of 59,700 strings in hd tt), kept as quoted strings as the tree's API has them.
+
+## Round trip and OpenSTA (`tests/test_liberty_kits.py`, in CI)
+
+All 27 standard-cell Liberty files on this machine parse and round-trip tree-equal,
+leading comment blocks included: hd 18 (with the two ccsnoise files of 67.9 and 71.3 MB),
+hdll 3 (`.lib.gz`, read through gzip in place) and sg13g2_stdcell 6 (whose 17-line licence
+header is now written back). The test file took 166 s with lark-cython on 1 core.
+OpenSTA `report_checks -path_delay min_max -digits 6` on `tests/cases/liberty_flop_chain.v`
+(two dfxtp_1, nand2_1, xor2_1, inv_1, mapped by Yosys) is identical before and after a
+round trip on hd tt and on the two ccsnoise twins.
+
+## Bad input (`tests/test_liberty_fuzz.py`)
+
+1,200 inputs mutated from `tests/cases/liberty_small.lib` and `liberty_flop.lib` (seed 6):
+deleted or duplicated braces, quotes and punctuation, truncation, garbage bytes,
+nesting to 3,000, tokens of 200,000 characters. A direct parse of the same inputs
+refused 977 and read 223. There were
+0 tracebacks and 0 partial or temporary files. Every refusal was one
+`file:line:col: message` line with exit 2.
