@@ -15,6 +15,7 @@ import gzip
 import os
 import re
 import zlib
+from sys import intern
 from functools import lru_cache
 from pathlib import Path
 
@@ -74,18 +75,24 @@ _NUMBER_LIST = re.compile(f"{_BLANK}(?:{_LIST_NUMBER}{_BLANK}"
 _LIST_ITEM = re.compile(_BLANK + _LIST_NUMBER + _BLANK)
 
 
-# Equal quoted strings read in one file share one object: index_N rows and short
-# strings such as related pins repeat thousands of times (hd tt: 8 MB less).
-_shared: dict = {}
+# Equal values read in one file share one object (they are immutable): index_N rows,
+# related pins, `negative_unate`, `0.0000000000` repeat thousands of times.  Names are
+# interned.  hd tt: 46 MB -> 31 MB.
+_shared: dict = {}  # Quoted -> the same Quoted
+_atoms: dict = {}  # an atom's text as in the file -> its value
 
 
 def _atom(text: str):
-    if text[0] == '"':
-        q = Quoted(text[1:-1])
-        return _shared.setdefault(q, q)
-    if _NUMBER_TEXT.fullmatch(text):
-        return Number(float(text), text)
-    return Identifier(text)
+    value = _atoms.get(text)
+    if value is None:
+        if text[0] == '"':
+            value = Quoted(text[1:-1])
+        elif _NUMBER_TEXT.fullmatch(text):
+            value = Number(float(text), text)
+        else:
+            value = Identifier(text)
+        _atoms[text] = value
+    return value
 
 
 def _is_number_list(name: str) -> bool:
@@ -190,7 +197,7 @@ class _Build:
     def whole_simple_attribute(self, c):
         token = c[0]
         m = _SIMPLE.match(token.value)
-        return SimpleAttribute.read(m.group(1), _atom(m.group(2)),
+        return SimpleAttribute.read(intern(m.group(1)), _atom(m.group(2)),
                                     token.line + token.value.count("\n", 0, m.start(1)))
 
     def whole_complex_attribute(self, c):
@@ -204,7 +211,7 @@ class _Build:
         text = token.value
         m = _NAME.match(text)
         args = _arguments(text[m.end() + 1:text.rindex(")")])
-        return read_group(m.group(1), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
+        return read_group(intern(m.group(1)), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
 
     def leaf_group(self, c):
         """A group of simple and complex attributes only (a table, a pg_pin): one token."""
@@ -220,10 +227,10 @@ class _Build:
             line += text.count("\n", at, m.start(1))
             at = m.start(1)
             if m.group(2) is not None:
-                children.append(SimpleAttribute.read(m.group(1), _atom(m.group(2)), line))
+                children.append(SimpleAttribute.read(intern(m.group(1)), _atom(m.group(2)), line))
             else:
                 children.append(_whole_complex(m, line, offset, checked=True))
-        return read_group(head.group(1), args, children,
+        return read_group(intern(head.group(1)), args, children,
                           token.line + text.count("\n", 0, head.start(1)))
 
     def start(self, c):
@@ -252,12 +259,15 @@ def _complex(name: str, values: list, line: int, offset: int):
     return ComplexAttribute.read(name, values, line)
 
 
-def _arguments(inner: str) -> list:
-    """The values between a statement's parentheses (its grammar atoms)."""
+def _arguments(inner: str, share: bool = True) -> list:
+    """The values between a statement's parentheses (its grammar atoms); equal strings
+    shared unless `share` is false (values rows, which seldom repeat)."""
     if '"' in inner and '\\"' not in inner:  # no escaped quote: split at the quotes
         pieces = inner.split('"')
         if not "".join(pieces[::2]).strip(" \t\f\r\n,\\"):
-            return list(map(Quoted, pieces[1::2]))
+            if not share:
+                return list(map(Quoted, pieces[1::2]))
+            return [_shared.setdefault(q, q) for q in map(Quoted, pieces[1::2])]
     return [_atom(a.group()) for a in _ATOM.finditer(inner)]
 
 
@@ -265,10 +275,8 @@ def _whole_complex(m: re.Match, line: int, offset: int, checked: bool = False):
     """A complex attribute from a match of _COMPLEX or _STATEMENT: group 1 the
     name, group 3 what is between its parentheses; `offset` is the token's in the file.
     `checked`: the lexer has checked the numbers of a values/index_N list."""
-    name, inner = m.group(1), m.group(3)
-    values = _arguments(inner)
-    if name.startswith("index_"):
-        values = [_shared.setdefault(v, v) if type(v) is Quoted else v for v in values]
+    name, inner = intern(m.group(1)), m.group(3)
+    values = _arguments(inner, name != "values")
     if not checked and _is_number_list(name):
         try:
             _check_numbers(name, values, [0] * len(values))
@@ -317,6 +325,7 @@ def _parse(text: str, filename: str) -> list:
     finally:
         build.text = ""
         _shared.clear()
+        _atoms.clear()
 
 
 def _end(text: str, filename: str, message: str) -> LibertySyntaxError:
