@@ -42,7 +42,7 @@ def test_syntax_error_names_file_line_column():
 
 
 @pytest.mark.parametrize("text, where", [
-    ("library (a) {\n  b : 1 ;\n", "<text>:3:1: unexpected end of file"),
+    ("library (a) {\n  b : 1 ;\n", "<text>:3:1: the group opened at line 1 is not closed"),
     ('library (a) {\n  b : "x ;\n}\n', "<text>:2:7: unterminated string"),
     ("library (a) {\n  define(a, b);\n}\n", "<text>:2:3: define needs 3 arguments"),
     ("library (a) {\n  x : 1 @ ;\n}\n", "<text>:2:9: unexpected character '@'"),
@@ -69,6 +69,12 @@ SMALL_TEXT = (CASES / "liberty_small.lib").read_text()
     ('"0.01, 0.5"', '"0.01,, 0.5"', "47:26: index_1: empty item"),
     ('index_1 ("0.01, 0.5")', "index_1 (0.01, abc)", "47:26: index_1: 'abc' is not a number"),
     ("area : 3.75 ;", "area 3.75 ;", "35:10: unexpected '3.75', expected '(', ':'"),
+    # a deleted `}` is placed at the group left open, an extra one where it stands,
+    # from the indentation (the grammar alone finds out only at the end of the file)
+    ("capacitance : 0.0024 ; }", "capacitance : 0.0024 ;", "38:5: this group is not closed"),
+    ("capacitance : 0.0024 ; }", "capacitance : 0.0024 ; } }", "38:60: a '}' too many?"),
+    ("    }\n  }\n  cell (buf)", "    }\n  }\n  }\n  cell (buf)",
+     "61:3: a '}' too many before this line?"),
 ])
 def test_syntax_error_placed_at_the_mistake(old, new, where):
     assert old in SMALL_TEXT

@@ -15,9 +15,9 @@ import gzip
 import os
 import re
 import zlib
-from sys import intern
 from functools import lru_cache
 from pathlib import Path
+from sys import intern
 
 from lark import Lark
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
@@ -333,14 +333,77 @@ def _end(text: str, filename: str, message: str) -> LibertySyntaxError:
                               message)
 
 
+_BRACES = re.compile(r'"[^"\\\n]*+(?:\\[\s\S][^"\\\n]*+)*+"|/\*[\s\S]*?\*/|//[^\n]*|[{}\n]')
+
+
+def brace_hint(text: str) -> tuple[int, int, str] | None:
+    """Where a `}` is missing or one too many, from the indentation, which the
+    grammar does not see: a multi-line group's `}` starts its line, indented as the
+    line that opened it.  (line, column, message) of the first `}` that breaks this."""
+    stack: list[tuple[int, int]] = []  # (line, indent) of each open `{`
+    line, line_start = 1, 0
+    for m in _BRACES.finditer(text):
+        c = m.group()
+        if c == "\n":
+            line, line_start = line + 1, m.end()
+        elif len(c) > 1:  # a string or comment; a block comment may hold newlines
+            if "\n" in c:
+                line, line_start = line + c.count("\n"), m.start() + c.rfind("\n") + 1
+        elif c == "{":
+            stack.append((line, _indent(text, line_start)))
+        elif c == "}":
+            column = m.start() - line_start + 1
+            if not stack:
+                return line, column, "a '}' too many: it closes nothing"
+            opened, indent = stack.pop()
+            if opened == line:
+                continue
+            if text[line_start:m.start()].strip():
+                return line, column, (f"a '}}' too many? it closes the group opened at line "
+                                      f"{opened}, which should close on a line of its own")
+            here = _indent(text, line_start)
+            if here < indent:
+                return opened, indent + 1, (f"this group is not closed: the '}}' at line {line} "
+                                            "that closes it is indented as an outer group's")
+            if here > indent:
+                return line, column, (f"a '}}' too many before this line? this one closes the "
+                                      f"group opened at line {opened}, indented less")
+    if stack:
+        opened = stack[-1][0]
+        return (text.count("\n") + 1, len(text) - text.rfind("\n"),
+                f"the group opened at line {opened} is not closed")
+    return None
+
+
+def _indent(text: str, line_start: int) -> int:
+    end = line_start
+    while end < len(text) and text[end] in " \t":
+        end += 1
+    return len(text[line_start:end].expandtabs(8))
+
+
+def _hinted(text: str, filename: str, message: str) -> LibertySyntaxError | None:
+    hint = brace_hint(text)
+    if hint is None:
+        return None
+    line, column, what = hint
+    return LibertySyntaxError(filename, line, column, f"{what} (then: {message})")
+
+
 def _syntax_error(err: UnexpectedInput, text: str, filename: str) -> LibertySyntaxError:
     if isinstance(err, UnexpectedEOF) or getattr(err, "line", -1) in (None, -1):
-        return _end(text, filename, "unexpected end of file (missing '}' or ';'?)")
+        message = "unexpected end of file (missing '}' or ';'?)"
+        return _hinted(text, filename, message) or _end(text, filename, message)
     if isinstance(err, UnexpectedToken):
         token = err.token
         expected = ", ".join(sorted({_pretty(t) for t in err.expected}))
         if token.type == "$END":
-            return _end(text, filename, f"unexpected end of file, expected {expected}")
+            message = f"unexpected end of file, expected {expected}"
+            return _hinted(text, filename, message) or _end(text, filename, message)
+        if token.type == "RBRACE":
+            hinted = _hinted(text, filename, f"unexpected '}}' at line {err.line}")
+            if hinted is not None:
+                return hinted
         value = str(getattr(token, "value", token))
         offset = getattr(token, "start_pos", None)
         line, column = err.line, err.column
@@ -359,12 +422,12 @@ def _syntax_error(err: UnexpectedInput, text: str, filename: str) -> LibertySynt
     return LibertySyntaxError(filename, err.line, err.column, str(err).splitlines()[0])
 
 
-_WHOLE = {"WHOLE_SIMPLE_ATTRIBUTE", "WHOLE_COMPLEX_ATTRIBUTE", "GROUP_HEAD"}
+_WHOLE = {"WHOLE_SIMPLE_ATTRIBUTE", "WHOLE_COMPLEX_ATTRIBUTE", "GROUP_HEAD", "LEAF_GROUP"}
 _PUNCTUATION = {"LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'",
                 "SEMICOLON": "';'", "COLON": "':'", "COMMA": "','", "PLUS": "'+'",
                 "MINUS": "'-'", "STAR": "'*'", "SLASH": "'/'",
                 "WHOLE_SIMPLE_ATTRIBUTE": "attribute", "WHOLE_COMPLEX_ATTRIBUTE": "attribute",
-                "GROUP_HEAD": "group", "$END": "end of file", "NAME": "name", "STRING": "string",
+                "GROUP_HEAD": "group", "LEAF_GROUP": "group", "$END": "end of file", "NAME": "name", "STRING": "string",
                 "NUMBER": "number", "IDENT": "word"}
 
 
@@ -380,8 +443,12 @@ def _to_library(statements: list, filename: str, text: str) -> Library:
         where = statements[1] if len(statements) > 1 else statements[0]
         what = "a second top-level statement (an extra '}' before it?)" \
             if len(statements) > 1 else f"top-level {where.name or where.kind} is not a library"
-        raise LibertySyntaxError(filename, where.line or 1, 1,
-                                 f"expected exactly one top-level library group: {what}")
+        message = f"expected exactly one top-level library group: {what}"
+        if len(statements) > 1:
+            hinted = _hinted(text, filename, f"{message} at line {where.line}")
+            if hinted is not None:
+                raise hinted
+        raise LibertySyntaxError(filename, where.line or 1, 1, message)
     group = groups[0]
     lib = Library(group.kind, group.args, group.children, group.line, filename)
     lib.comments = leading_comments(text)
