@@ -69,6 +69,16 @@ def test_edit_sets_and_removes(small, tmp_path):
     assert parse_file(small).cell("inv").area == 3.75  # the input is untouched with -o
 
 
+def test_edit_keeps_gzip(tmp_path):
+    import gzip
+
+    path = tmp_path / "small.lib.gz"
+    path.write_bytes(gzip.compress(SMALL.read_bytes()))
+    assert portcorner("edit", path, "--set", "cell(inv).area=4").returncode == 0
+    assert gzip.decompress(path.read_bytes()).startswith(b"/* Hand-written")
+    assert parse_file(path).cell("inv").area == 4.0
+
+
 def test_edit_in_place(small):
     assert portcorner("edit", small, "--set", "cell(inv).area=4").returncode == 0
     assert parse_file(small).cell("inv").area == 4.0

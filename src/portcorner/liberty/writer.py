@@ -6,6 +6,7 @@ OpenSTA's read_liberty and other readers accept.
 
 from __future__ import annotations
 
+import gzip
 import os
 import tempfile
 from pathlib import Path
@@ -91,7 +92,8 @@ def _umask() -> int:
 
 
 def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None) -> Path:
-    """Write to a temporary name beside `path`, then rename over it.
+    """Write to a temporary name beside `path`, then rename over it; gzipped if
+    `path` ends in `.gz`.
 
     A text of `max_bytes` or more is refused before anything is written, so a file
     over a size limit never replaces a good one."""
@@ -100,6 +102,8 @@ def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None
     size = len(data)
     if max_bytes is not None and size >= max_bytes:
         raise ValueError(f"{path}: {size} bytes, over the limit of {max_bytes} bytes; not written")
+    if path.suffix == ".gz":  # as the kit ships hdll; the limit is on the text
+        data = gzip.compress(data, mtime=0)
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent or ".")
     try:
         with os.fdopen(fd, "wb") as f:
