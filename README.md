@@ -90,7 +90,8 @@ and committed samples, not to merged libraries.
 The reader (`portcorner.liberty`) keeps its grammar in `liberty.lark` (lark LALR, run by
 lark-cython). It places an error where the mistake is: a group such as `pin ("X")` that
 lost its `{`, a string left open (strings end on their line unless continued with `\`),
-or a non-number inside `values(...)`/`index_N(...)`. Nothing in it is recursive, so
+or a non-number inside `values(...)`/`index_N(...)`. A lost or extra `}` is placed from the
+indentation: at the group left open, or at the `}` too many. Nothing in it is recursive, so
 nesting is bounded only by memory. Bytes that are not UTF-8 are kept and written back
 byte for byte. The comment block before `library` (sg13g2's licence) is written back.
 Other comments are not kept. `bench/parse.py` compares its time and memory with

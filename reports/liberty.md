@@ -12,28 +12,30 @@ resident size less the size just before the parse. Figures are medians.
 | reader | ours | liberty-parser | time ratio | memory ratio |
 | --- | --- | --- | --- | --- |
 | before (main at 6564f23, 3 runs) | 5.25 s, 50 MB | 7.26 s, 53 MB | 0.72x | 0.93x |
-| this branch (7 runs) | 1.75 s, 39 MB | 7.41 s, 53 MB | **0.24x** (pairs: median 0.23x, 0.19-0.26x) | **0.73x** |
+| this branch (7 runs) | 1.32 s, 31 MB | 5.59 s, 53 MB | **0.24x** (pairs: median 0.23x, 0.21-0.28x) | **0.58x** |
 
-Goal: time <= 0.25x (met on the median. Single back-to-back pairs ranged 0.19-0.26x.) Memory
-<= 0.5x is not met: 0.73x (row in `tests/unmet.toml`).
+Goal: time <= 0.25x. It is met on the median, but single back-to-back pairs ranged
+0.21-0.28x. Memory <= 0.5x is not met: 0.58x (row in `tests/unmet.toml`).
 
 What moved time: most statements are read as one token each, using the grammar's own atoms
 (`WHOLE_SIMPLE_ATTRIBUTE`, `WHOLE_COMPLEX_ATTRIBUTE`, `GROUP_HEAD`). A group of
 attributes only (a table, a pg_pin) is one `LEAF_GROUP` token, whose values/index_N
 numbers the lexer checks in its one pass. The regexes use atomic groups and possessive
 repeats, so a statement that is not of the kind tried fails at once. hd tt goes from
-562,559 tokens to 54,669. lark-cython adds little here: 1.76 s against 1.79 s for plain
-lark on the same grammar, in one process. The regexes do most of the work.
-What moved memory: numbers without a per-instance dict, and equal quoted strings of one
-file shared (index rows repeat). The rest is mostly the text of the values rows (11.4 MB
-of 59,700 strings in hd tt), kept as quoted strings as the tree's API has them.
+562,559 tokens to 54,669. lark-cython runs the same grammar about 15 % faster than plain
+lark: 1.30-1.44 s against 1.60-1.64 s, two runs each in one process.
+What moved memory: numbers without a per-instance dict, names interned, and equal atoms
+and argument strings of one file sharing one object (index rows, related pins,
+`negative_unate` repeat thousands of times). What is left is mostly the text of the values
+rows (11.4 MB in 59,700 strings in hd tt), kept as quoted strings as the tree's API has
+them. Line numbers of 50,000 attributes take 1.5 MB more.
 
 ## Round trip and OpenSTA (`tests/test_liberty_kits.py`, in CI)
 
 All 27 standard-cell Liberty files on this machine parse and round-trip tree-equal,
 leading comment blocks included: hd 18 (with the two ccsnoise files of 67.9 and 71.3 MB),
 hdll 3 (`.lib.gz`, read through gzip in place) and sg13g2_stdcell 6 (whose 17-line licence
-header is now written back). The test file took 166 s with lark-cython on 1 core.
+header is now written back). The test file takes 2.5-3 minutes on 1 core with lark-cython.
 OpenSTA `report_checks -path_delay min_max -digits 6` on `tests/cases/liberty_flop_chain.v`
 (two dfxtp_1, nand2_1, xor2_1, inv_1, mapped by Yosys) is identical before and after a
 round trip on hd tt and on the two ccsnoise twins.
