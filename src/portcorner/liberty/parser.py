@@ -124,6 +124,12 @@ def _check_numbers(name: str, values: list, offsets: list[int]) -> None:
             raise _ReadError(offset, f"{name}: {str(value)[:40]!r} is not a number")
 
 
+class _Statements(list):
+    """A group's children as the parser collects them (told apart from arguments)."""
+
+    __slots__ = ()
+
+
 class _Build:
     """Callbacks named after the grammar's rules and aliases; lark calls them as it reduces."""
 
@@ -187,11 +193,17 @@ class _Build:
                                              "read as an attribute)")
         return self.complex_attribute(c)
 
+    def statements(self, c):
+        if len(c) == 1:
+            return _Statements(c)
+        c[0].append(c[1])
+        return c[0]
+
     def group(self, c):
         name = c[0]
-        if len(c) > 1 and isinstance(c[1], list):
-            return read_group(name.value, c[1], list(c[2:]), name.line)
-        return read_group(name.value, [], list(c[1:]), name.line)
+        args = c[1] if len(c) > 1 and not isinstance(c[1], _Statements) else []
+        children = c[-1] if isinstance(c[-1], _Statements) else _Statements()
+        return read_group(name.value, args, children, name.line)
 
     # statements, whole tokens
     def whole_simple_attribute(self, c):
@@ -211,7 +223,9 @@ class _Build:
         text = token.value
         m = _NAME.match(text)
         args = _arguments(text[m.end() + 1:text.rindex(")")])
-        return read_group(intern(m.group(1)), args, c[1:], token.line + text.count("\n", 0, m.start(1)))
+        children = c[1] if len(c) > 1 else _Statements()
+        return read_group(intern(m.group(1)), args, children,
+                          token.line + text.count("\n", 0, m.start(1)))
 
     def leaf_group(self, c):
         """A group of simple and complex attributes only (a table, a pg_pin): one token."""
@@ -234,7 +248,7 @@ class _Build:
                           token.line + text.count("\n", 0, head.start(1)))
 
     def start(self, c):
-        return c
+        return c[0] if c else []
 
     def _offsets(self, start: int, values: list) -> list[int]:
         """Offsets of quoted values after `start` (only looked up for an error)."""
