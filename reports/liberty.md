@@ -12,17 +12,19 @@ resident size less the size just before the parse. Figures are medians.
 | reader | ours | liberty-parser | time ratio | memory ratio |
 | --- | --- | --- | --- | --- |
 | before (main at 6564f23, 3 runs) | 5.25 s, 50 MB | 7.26 s, 53 MB | 0.72x | 0.93x |
-| this branch (7 runs) | 1.32 s, 31 MB | 5.59 s, 53 MB | **0.24x** (pairs: median 0.23x, 0.21-0.28x) | **0.58x** |
+| this branch (7 runs) | 1.64 s, 31 MB | 7.69 s, 53 MB | **0.21x** (pairs: median 0.21x, 0.19-0.27x) | **0.58x** |
 
-Goal: time <= 0.25x. It is met on the median, but single back-to-back pairs ranged
-0.21-0.28x. Memory <= 0.5x is not met: 0.58x (row in `tests/unmet.toml`).
+Goal: time <= 0.25x. It is met on the median; single back-to-back pairs ranged 0.19-0.27x
+(the machine was loaded, 4-7). An earlier run of this branch, before the left-recursive
+statement lists, gave 0.24x. Memory <= 0.5x is not met: 0.58x (row in `tests/unmet.toml`).
 
 What moved time: most statements are read as one token each, using the grammar's own atoms
 (`WHOLE_SIMPLE_ATTRIBUTE`, `WHOLE_COMPLEX_ATTRIBUTE`, `GROUP_HEAD`). A group of
 attributes only (a table, a pg_pin) is one `LEAF_GROUP` token, whose values/index_N
 numbers the lexer checks in its one pass. The regexes use atomic groups and possessive
 repeats, so a statement that is not of the kind tried fails at once. hd tt goes from
-562,559 tokens to 54,669. lark-cython runs the same grammar about 15 % faster than plain
+562,559 tokens to 54,669. A group's statements are collected by left recursion into one
+list, without lark's helper tree per statement. lark-cython runs the same grammar about 15 % faster than plain
 lark: 1.30-1.44 s against 1.60-1.64 s, two runs each in one process.
 What moved memory: numbers without a per-instance dict, names interned, and equal atoms
 and argument strings of one file sharing one object (index rows, related pins,
