@@ -230,6 +230,16 @@ def test_merge_several_corners_one_folder_each(parts, tmp_path):
     assert parse_file(tmp_path / "all" / "small_ss" / "small_ss.lib").cell_names() == ["inv"]
 
 
+def test_merge_refuses_several_corners_into_a_file(parts, tmp_path):
+    other = parse_file(parts["inv"])
+    other.args = ["small_ss"]
+    ss = write_file(other, tmp_path / "inv_ss.lib")
+    out = tmp_path / "merged.lib"
+    out.write_text("keep me")
+    refused(portcorner("merge", out, parts["buf"], ss), "files of 2 corners need a folder")
+    assert out.read_text() == "keep me"
+
+
 def test_merged_library_has_no_size_limit(tmp_path):
     """Only per-cell files are held to 50 KB: a merged library far over it is written."""
     lib = parse_file(SMALL)
