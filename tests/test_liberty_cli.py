@@ -230,6 +230,12 @@ def test_merge_several_corners_one_folder_each(parts, tmp_path):
     assert parse_file(tmp_path / "all" / "small_ss" / "small_ss.lib").cell_names() == ["inv"]
 
 
+def test_merge_into_a_folder(parts, tmp_path):
+    proc = portcorner("merge", f"{tmp_path / 'all'}/", parts["inv"], parts["buf"])
+    assert proc.returncode == 0, proc.stderr
+    assert parse_file(tmp_path / "all" / "small" / "small.lib").cell_names() == ["buf", "inv"]
+
+
 def test_merge_refuses_several_corners_into_a_file(parts, tmp_path):
     other = parse_file(parts["inv"])
     other.args = ["small_ss"]

@@ -9,6 +9,7 @@ stderr and exit 2, never a traceback; `roundtrip` that differs is exit 1.
 from __future__ import annotations
 
 import functools
+import os
 import sys
 from pathlib import Path
 
@@ -183,14 +184,14 @@ def split(file, per, out, max_bytes):
 
 
 @click.command()
-@click.argument("out", type=click.Path(path_type=Path))
+@click.argument("out", type=click.Path())
 @click.argument("files", nargs=-1, required=True, type=click.Path(dir_okay=False, path_type=Path))
 @one_line_errors
 def merge(out, files):
     """Merge FILES into OUT: per-cell files of one corner into one library.
 
-    Files of several corners (told apart by library name) go to one folder per corner:
-    OUT/<library>/<library>.lib.  Headers are compared by meaning; differing provenance
+    Files of several corners (told apart by library name), or an OUT that is a folder
+    (existing, or ending in `/`), go to one folder per corner: OUT/<library>/<library>.lib.  Headers are compared by meaning; differing provenance
     (comment, date, revision) is kept, one attribute each; a real conflict (units,
     thresholds, templates, operating conditions) is refused naming the attribute and
     both files, and so is a cell present twice.  Cells are in name order.
@@ -202,6 +203,7 @@ def merge(out, files):
     from .edit import merge as merge_libraries
     from .writer import write_file
 
+    folder = out.endswith(("/", os.sep)) or Path(out).is_dir()
     out = Path(out)
     libs = [_read(f) for f in files]
     corners: dict[str, list] = {}
@@ -211,7 +213,7 @@ def merge(out, files):
         if Path(lib.filename).resolve() == out.resolve():
             raise CommandError(f"{out}: is also an input; merge into another name")
     merged = {name: merge_libraries(group) for name, group in corners.items()}
-    if len(merged) == 1:
+    if len(merged) == 1 and not folder:
         targets = {next(iter(merged)): out}
     else:
         if out.exists() and not out.is_dir():

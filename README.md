@@ -73,7 +73,7 @@ never a traceback. Each has `--help`.
 
     # per-cell files of one corner into one library; cells in name order
     portcorner merge merged.lib cells/*.lib
-    # files of several corners: one folder per corner, OUT/<library>/<library>.lib
+    # files of several corners, or OUT ending in /: one folder per corner, OUT/<library>/<library>.lib
     portcorner merge all/ run1/*.lib run2/*.lib
 
     # parse, write, parse: exit 0 equal, 1 differs, 2 bad input
