@@ -142,3 +142,15 @@ def test_verify_passes_a_written_file_and_fails_a_faulty_one(scale_args, workdir
     bad = write_file(lib, tmp_path / "faulty.lib")
     proc = portcorner("verify", bad, "--work", workdir)
     assert proc.returncode == 1 and "cell_fall" in proc.stderr and "Traceback" not in proc.stderr
+
+
+def test_second_scale_into_one_folder_adds_to_the_merged_library(fitted, models, workdir, tmp_path):
+    from portcorner.liberty import parse_file
+
+    out = tmp_path / "corner"
+    for cell in ("nand2_1", "inv_8"):
+        proc = portcorner("scale", "--cells", cell, "--target", "tt_060C_1v40", "--models", models,
+                          "--work", workdir, "--out", out, "--no-fit")
+        assert proc.returncode == 0, proc.stderr
+    merged = parse_file(out / "sky130_fd_sc_hd__tt_060C_1v40.lib")
+    assert merged.cell_names() == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1"]

@@ -19,6 +19,8 @@ import numpy as np
 class Number(float):
     """A numeric value; keeps the source text so writing does not reformat."""
 
+    __slots__ = ("text",)  # no per-number __dict__: a library holds tens of thousands
+
     def __new__(cls, value, text: str | None = None):
         self = super().__new__(cls, value)
         self.text = text if text is not None else format_number(float(value))
@@ -26,6 +28,9 @@ class Number(float):
 
     def __repr__(self) -> str:
         return f"Number({self.text})"
+
+    def __str__(self) -> str:
+        return self.text
 
 
 class Quoted(str):
@@ -105,6 +110,13 @@ class SimpleAttribute:
         self.value = to_value(value)
         self.line = line
 
+    @classmethod
+    def read(cls, name: str, value, line: int | None) -> "SimpleAttribute":
+        """For the reader: `value` is already a Liberty value, so no conversion."""
+        self = object.__new__(cls)
+        self.name, self.value, self.line = name, value, line
+        return self
+
     def copy(self) -> "SimpleAttribute":
         return SimpleAttribute(self.name, self.value, self.line)
 
@@ -121,6 +133,13 @@ class ComplexAttribute:
         self.name = name
         self.values = [to_value(v) for v in values]
         self.line = line
+
+    @classmethod
+    def read(cls, name: str, values: list, line: int | None) -> "ComplexAttribute":
+        """For the reader: `values` are already Liberty values, so no conversion."""
+        self = object.__new__(cls)
+        self.name, self.values, self.line = name, values, line
+        return self
 
     def copy(self) -> "ComplexAttribute":
         return ComplexAttribute(self.name, self.values, self.line)
@@ -274,16 +293,32 @@ class Group:
         self.children.append(group)
         return group
 
+    def _shallow(self, children: list) -> "Group":
+        return type(self)(self.kind, self.args, children, self.line)
+
     def copy(self) -> "Group":
-        """Deep copy of nodes; values are immutable and shared."""
-        return type(self)(self.kind, self.args, [c.copy() for c in self.children], self.line)
+        """Deep copy of nodes; values are immutable and shared.  Not recursive, so
+        any depth of nesting copies."""
+        top = self._shallow([])
+        stack = [(self, top)]
+        while stack:
+            source, target = stack.pop()
+            for c in source.children:
+                if isinstance(c, Group):
+                    new = c._shallow([])
+                    stack.append((c, new))
+                else:
+                    new = c.copy()
+                target.children.append(new)
+        return top
 
     def walk(self) -> Iterator["Group"]:
-        """This group and all subgroups, depth first in file order."""
-        yield self
-        for c in self.children:
-            if isinstance(c, Group):
-                yield from c.walk()
+        """This group and all subgroups, depth first in file order (not recursive)."""
+        stack = [self]
+        while stack:
+            group = stack.pop()
+            yield group
+            stack.extend(reversed([c for c in group.children if isinstance(c, Group)]))
 
     def __repr__(self) -> str:
         args = ", ".join(repr(str(a)) for a in self.args)
@@ -450,17 +485,20 @@ class Cell(Group):
 
 
 class Library(Group):
-    """The top `library` group; `filename` says where it was read from."""
+    """The top `library` group; `filename` says where it was read from and
+    `comments` holds the file's leading comment block (a licence, say), verbatim,
+    so that it is written back."""
 
-    __slots__ = ("filename",)
+    __slots__ = ("filename", "comments")
 
-    def __init__(self, kind="library", args=(), children=(), line=None, filename=None):
+    def __init__(self, kind="library", args=(), children=(), line=None, filename=None,
+                 comments: str | None = None):
         super().__init__(kind, args, children, line)
         self.filename = filename
+        self.comments = comments
 
-    def copy(self) -> "Library":
-        return Library(self.kind, self.args, [c.copy() for c in self.children],
-                       self.line, self.filename)
+    def _shallow(self, children: list) -> "Library":
+        return Library(self.kind, self.args, children, self.line, self.filename, self.comments)
 
     def cells(self) -> list[Cell]:
         return self.subgroups("cell")
@@ -489,9 +527,8 @@ class Library(Group):
         keep = set(names)
         children = [c.copy() for c in self.children
                     if not (isinstance(c, Group) and c.kind == "cell") or c.name in keep]
-        lib = Library(self.kind, [Quoted(name)] if name else self.args, children,
-                      self.line, self.filename)
-        return lib
+        return Library(self.kind, [Quoted(name)] if name else self.args, children,
+                       self.line, self.filename, self.comments)
 
     def split(self) -> dict[str, "Library"]:
         """One single-cell library per cell, keyed by cell name."""
@@ -520,6 +557,22 @@ TABLE_KINDS = frozenset({
     "lu_table_template", "power_lut_template", "leakage_power_template",
 })
 
+#: Kinds that are only ever groups: `pin ("X")` with no `{` after it is a mistake,
+#: not a complex attribute.
+GROUP_KINDS = frozenset({
+    "library", "cell", "pin", "pg_pin", "bus", "bundle", "type", "timing", "ff", "latch",
+    "ff_bank", "latch_bank", "statetable", "test_cell", "internal_power", "leakage_power",
+    "operating_conditions", "wire_load", "wire_load_selection", "wire_load_table",
+    "input_voltage", "output_voltage", "lu_table_template", "power_lut_template",
+    "output_current_template", "normalized_driver_waveform", "ccsn_first_stage",
+    "ccsn_last_stage", "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    "rise_constraint", "fall_constraint", "rise_power", "fall_power", "dc_current",
+    "output_voltage_rise", "output_voltage_fall", "propagated_noise_high",
+    "propagated_noise_low", "vector", "output_current_rise", "output_current_fall",
+    "receiver_capacitance", "dynamic_current", "intrinsic_parasitic", "leakage_current",
+    "gate_leakage", "pg_current", "switching_group",
+})
+
 GROUP_CLASSES: dict[str, type[Group]] = {
     "library": Library, "cell": Cell, "pin": Pin, "pg_pin": Pin, "timing": Timing,
     **{kind: Table for kind in TABLE_KINDS},
@@ -529,3 +582,10 @@ GROUP_CLASSES: dict[str, type[Group]] = {
 def make_group(kind: str, args, children, line=None) -> Group:
     """Build the Group subclass that fits `kind`."""
     return GROUP_CLASSES.get(kind, Group)(kind, args, children, line)
+
+
+def read_group(kind: str, args: list, children: list, line: int | None) -> Group:
+    """make_group for the reader: `args` are Liberty values and `children` a new list."""
+    self = object.__new__(GROUP_CLASSES.get(kind, Group))
+    self.kind, self.args, self.children, self.line = kind, args, children, line
+    return self

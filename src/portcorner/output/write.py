@@ -9,7 +9,7 @@ from .. import __version__, spec
 from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, tables_at)
 from ..kit import find_kit
 from ..kit.lef import cell_area
-from ..liberty import Library, merge, parse_file, write_file
+from ..liberty import Library, merge, parse_file, write_file, write_text
 from .liberty_out import cell_group, corner_header
 
 #: The brief's limit on a per-cell per-corner Liberty file; a larger one is refused unwritten.
@@ -46,16 +46,23 @@ def cell_library(run: ScaleRun, cell: str, comment: str) -> Library:
 
 def write_run(run: ScaleRun, out_dir: Path) -> tuple[list[Path], Path]:
     """Write <out_dir>/<cell>.lib per cell (each under 50 KB) and
-    <out_dir>/<library>__<corner>.lib merged, cells in the order given."""
+    <out_dir>/<library>__<corner>.lib merged from every per-cell file of that corner in
+    the folder, so a second run with other cells adds to the merged library instead of
+    replacing it.  Every file is built before the first is written."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     comment = run_comment(run)
-    libs = [cell_library(run, cell, comment) for cell in run.cells]
-    paths = [write_file(lib, out_dir / f"{cell}.lib", MAX_BYTES) for lib, cell in zip(libs, run.cells)]
-    merged = write_file(merge(libs), out_dir / f"{run.library}__{run.corner.name}.lib")
+    libs = {f"{cell}.lib": cell_library(run, cell, comment) for cell in run.cells}
+    texts = {name: write_text(lib) for name, lib in libs.items()}  # refuse before writing
+    for name, text in texts.items():
+        if len(text.encode()) >= MAX_BYTES:
+            raise ValueError(f"{out_dir / name}: {len(text.encode())} bytes, over the limit of "
+                             f"{MAX_BYTES} bytes; nothing written")
+    merged_name = f"{run.library}__{run.corner.name}.lib"
+    corner_lib = str(libs[next(iter(libs))].name)
+    earlier = [parse_file(p) for p in sorted(out_dir.glob(f"{run.library}__*.lib"))
+               if p.name != merged_name and p.name not in libs]
+    earlier = [lib for lib in earlier if str(lib.name) == corner_lib]
+    paths = [write_file(lib, out_dir / name, MAX_BYTES) for name, lib in libs.items()]
+    merged = write_file(merge(earlier + list(libs.values())), out_dir / merged_name)
     return paths, merged
-
-
-def merge_files(paths, out: Path) -> Path:
-    libs = [parse_file(p) for p in paths]
-    return write_file(merge(libs), out)
