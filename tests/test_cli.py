@@ -55,12 +55,6 @@ def test_scale_refuses_outside_the_box(target, words, scale_args, tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_scale_inside_the_box_edges_is_written(scale_args, tmp_path):
-    for target in ("tt_n40C_1v20", "tt_125C_1v95"):
-        proc = portcorner("scale", "--target", target, *scale_args)
-        assert proc.returncode == 0, proc.stderr
-
-
 def test_scale_refuses_a_section_not_fitted(scale_args, tmp_path):
     proc = portcorner("scale", "--target", "ff_025C_1v80", "--no-fit", *scale_args)
     one_line_exit_2(proc, "no saved model", "section ff", "portcorner fit")
@@ -154,3 +148,15 @@ def test_second_scale_into_one_folder_adds_to_the_merged_library(fitted, models,
         assert proc.returncode == 0, proc.stderr
     merged = parse_file(out / "sky130_fd_sc_hd__tt_060C_1v40.lib")
     assert merged.cell_names() == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1"]
+
+
+@pytest.mark.parametrize("target,ok", [
+    ("tt_025C_1v19", False), ("tt_025C_1v20", True), ("tt_025C_1v95", True), ("tt_025C_1v96", False),
+    ("tt_n41C_1v50", False), ("tt_n40C_1v50", True), ("tt_125C_1v50", True), ("tt_126C_1v50", False)])
+def test_scale_box_edges_just_inside_and_just_past(target, ok, scale_args, tmp_path):
+    proc = portcorner("scale", "--target", target, "--no-fit", *scale_args)
+    if ok:
+        assert proc.returncode == 0, proc.stderr
+    else:
+        one_line_exit_2(proc, target, "outside the fitted box")
+        assert not (tmp_path / "out").exists()

@@ -174,3 +174,19 @@ def test_written_corner_files_read_clean_and_take_the_reference_grid(written_cor
           and p.name == "sky130_fd_sc_hd__nand2_1.lib"][0]
     timing = parse_file(ss).cells()[0].pin("Y").timings()[0]
     assert float(timing.table("cell_rise").index_1[-1]) == pytest.approx(10.0)  # ss to 10 ns
+
+
+@pytest.mark.parametrize("kind,factor,ok", [
+    ("extracted", 1.0999, True), ("extracted", 1.1001, False),
+    ("extracted", 0.9001, True), ("extracted", 0.8999, False),
+    ("plain", 1.2499, True), ("plain", 1.2501, False), ("plain", 0.7501, True), ("plain", 0.7499, False)])
+def test_kit_median_gate_bites_just_past_each_side(kind, factor, ok, fitted, workdir, models):
+    """The shipped tables themselves, scaled by a stated factor, against the shipped ones."""
+    from portcorner.validate import shipped_tables
+
+    run = load_models(HD, SPINE_CELLS, Corner.parse("tt_025C_1v80"), "extracted", workdir, models,
+                      fit_missing=False)
+    scaled = {arc.name: {q: v * factor for q, v in shipped_tables(run, arc).items()}
+              for cell in run.cells for arc, _ in run.arcs[cell]}
+    median = kit_comparison(run, scaled).median_rel
+    assert (median <= spec.KIT_MEDIAN[kind]) is ok, median

@@ -22,8 +22,13 @@ class ModelFileError(ValueError):
     """A saved model that cannot be read; the message names the file."""
 
 
+#: Significant digits kept: far below the 0.1 % a table value needs, and the file stays
+#: small (the model is read back exactly as saved, so a written table is reproducible).
+DIGITS = 7
+
+
 def _list(a) -> list:
-    return np.asarray(a, float).tolist()
+    return np.vectorize(lambda x: float(f"{x:.{DIGITS}g}"), otypes=[float])(np.asarray(a, float)).tolist()
 
 
 def to_dict(model: ArcModel, arc: dict, provenance: dict) -> dict:
@@ -74,7 +79,7 @@ def save(path: Path, model: ArcModel, arc: dict, provenance: dict) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(to_dict(model, arc, provenance), indent=1) + "\n")
+    tmp.write_text(json.dumps(to_dict(model, arc, provenance), separators=(",", ":")) + "\n")
     os.replace(tmp, path)
     return path
 
