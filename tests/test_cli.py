@@ -160,3 +160,10 @@ def test_scale_box_edges_just_inside_and_just_past(target, ok, scale_args, tmp_p
     else:
         one_line_exit_2(proc, target, "outside the fitted box")
         assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("args,word", [(("fit", "--section", "xx"), "--section"),
+                                       (("scale", "--netlist", "drawn"), "--netlist"),
+                                       (("nosuchcommand",), "nosuchcommand")])
+def test_usage_errors_are_one_line_too(args, word):
+    one_line_exit_2(portcorner(*args), word)

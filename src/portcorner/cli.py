@@ -159,5 +159,18 @@ from .liberty.commands import register  # noqa: E402  (edit, subset, split, merg
 
 register(main)
 
+def run() -> None:
+    """The `portcorner` entry point: click's own usage errors (an unknown option, a value
+    out of its choices) are one line and exit 2 as well."""
+    try:
+        main(standalone_mode=False)
+    except click.exceptions.UsageError as exc:
+        where = f" ({exc.ctx.command_path})" if exc.ctx is not None else ""
+        click.echo(f"portcorner: error{where}: {exc.format_message()}", err=True)
+        sys.exit(USAGE_ERROR)
+    except click.exceptions.Abort:
+        sys.exit(1)
+
+
 if __name__ == "__main__":
-    main()
+    run()
