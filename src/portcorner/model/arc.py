@@ -78,10 +78,12 @@ class ArcModel:
     """Fitted model of one arc.
 
     z = value / tau_edge(V, T) is measured on all `transitions` x `loads` positions at one
-    centre node (V0, T0) and on the coarse positions (a subset) at every node of the
-    `supplies` x `temperatures` grid.  z(s, C, V, T) = A(s, C) + B(s, C, V, T): A
-    interpolates the centre over the fine positions; B interpolates, over the coarse
-    positions, the polynomial through the nodes of each node's departure from A."""
+    centre node (V0, T0) and on the coarse positions (a subset; `fit` samples all of
+    them) at every node of the `supplies` x `temperatures` grid.  z(s, C, V, T) =
+    A(s, C) + B(s, C, V, T): A interpolates the centre over the positions; B
+    interpolates, over the coarse positions, the polynomial through the nodes of each
+    node's departure from A.  The departures are smoother than z itself: on hd tt at
+    seven held-out (V, T), 2 points outside max(5 %, 2 ps) against 4 for interpolating z."""
 
     timing_sense: str
     box: Box

@@ -4,9 +4,9 @@ Machine: 8 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portc
 
 ## Summary
 
-- Held out (27 fits x 3 (V, T), every point of the reference grid): 52 points outside max(5 %, 2 ps), none of them a pin capacitance; worst cases are near-zero delays after a 5 ns input (ss) and transitions at the cold, low-supply corner.
-- Leave one corner out: our tables and direct ngspice at the same corner differ from the kit by the same median (within 0.5 points at all 19 corners), so where a corner is over its bound the kit's shipped tables disagree with ngspice's model section, not with the model.
-- Below the box the model is refused; evaluated there for this measurement only, the bound no longer holds at 1.10 V.
+- Held out (9 fits x 3 (V, T), every point of the reference grid): 52 of 16038 values outside the bound (0 of them pin capacitances); the rows below name each.
+- Leave one corner out: our median against the kit and direct ngspice's median against the kit differ by at most 0.5 points over 35 (corner, netlist) pairs: where a corner is over its bound, the kit's shipped tables disagree with ngspice's model section, not with our model.
+- Below the box (refused by `scale`; evaluated for this measurement only): the bound no longer holds at 1.10 V.
 
 ## Sample design
 
@@ -17,35 +17,35 @@ Machine: 8 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portc
 
 | lib | arc | section | netlist | positions | transients | fit CPU s |
 |---|---|---|---|---|---|---|
-| hd | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.27 |
-| hd | nand2_1:A->Y | tt | extracted | 6x6 | 1080 | 0.18 |
-| hd | nand2_1:B->Y | tt | extracted | 6x6 | 1080 | 0.19 |
-| hd | buf_1:A->X | tt | extracted | 6x6 | 1080 | 0.23 |
-| hd | inv_8:A->Y | ss | extracted | 8x8 | 1920 | 0.16 |
-| hd | nand2_1:A->Y | ss | extracted | 8x6 | 1440 | 0.14 |
-| hd | nand2_1:B->Y | ss | extracted | 8x6 | 1440 | 0.15 |
-| hd | buf_1:A->X | ss | extracted | 8x6 | 1440 | 0.15 |
-| hd | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.21 |
-| hd | nand2_1:A->Y | ff | extracted | 6x6 | 1080 | 0.16 |
-| hd | nand2_1:B->Y | ff | extracted | 6x6 | 1080 | 0.17 |
-| hd | buf_1:A->X | ff | extracted | 6x6 | 1080 | 0.21 |
-| hd | inv_8:A->Y | tt | plain | 6x7 | 1260 | 0.18 |
-| hd | nand2_1:A->Y | tt | plain | 6x6 | 1080 | 0.14 |
-| hd | nand2_1:B->Y | tt | plain | 6x6 | 1080 | 0.13 |
-| hd | buf_1:A->X | tt | plain | 6x6 | 1080 | 0.19 |
-| hd | inv_8:A->Y | ss | plain | 8x8 | 1920 | 0.13 |
-| hd | nand2_1:A->Y | ss | plain | 8x6 | 1440 | 0.12 |
-| hd | nand2_1:B->Y | ss | plain | 8x6 | 1440 | 0.12 |
-| hd | buf_1:A->X | ss | plain | 8x6 | 1440 | 0.14 |
-| hd | inv_8:A->Y | ff | plain | 6x7 | 1260 | 0.22 |
-| hd | nand2_1:A->Y | ff | plain | 6x6 | 1080 | 0.21 |
-| hd | nand2_1:B->Y | ff | plain | 6x6 | 1080 | 0.15 |
-| hd | buf_1:A->X | ff | plain | 6x6 | 1080 | 0.20 |
-| hdll | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.15 |
-| hdll | inv_8:A->Y | ss | extracted | 8x7 | 1680 | 0.14 |
-| hdll | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.24 |
+| hd | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.34 |
+| hd | nand2_1:A->Y | tt | extracted | 6x6 | 1080 | 0.24 |
+| hd | nand2_1:B->Y | tt | extracted | 6x6 | 1080 | 0.27 |
+| hd | buf_1:A->X | tt | extracted | 6x6 | 1080 | 0.31 |
+| hd | inv_8:A->Y | ss | extracted | 8x8 | 1920 | 0.17 |
+| hd | nand2_1:A->Y | ss | extracted | 8x6 | 1440 | 0.24 |
+| hd | nand2_1:B->Y | ss | extracted | 8x6 | 1440 | 0.21 |
+| hd | buf_1:A->X | ss | extracted | 8x6 | 1440 | 0.19 |
+| hd | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.28 |
+| hd | nand2_1:A->Y | ff | extracted | 6x6 | 1080 | 0.28 |
+| hd | nand2_1:B->Y | ff | extracted | 6x6 | 1080 | 0.24 |
+| hd | buf_1:A->X | ff | extracted | 6x6 | 1080 | 0.30 |
+| hd | inv_8:A->Y | tt | plain | 6x7 | 1260 | 0.21 |
+| hd | nand2_1:A->Y | tt | plain | 6x6 | 1080 | 0.25 |
+| hd | nand2_1:B->Y | tt | plain | 6x6 | 1080 | 0.22 |
+| hd | buf_1:A->X | tt | plain | 6x6 | 1080 | 0.28 |
+| hd | inv_8:A->Y | ss | plain | 8x8 | 1920 | 0.23 |
+| hd | nand2_1:A->Y | ss | plain | 8x6 | 1440 | 0.19 |
+| hd | nand2_1:B->Y | ss | plain | 8x6 | 1440 | 0.18 |
+| hd | buf_1:A->X | ss | plain | 8x6 | 1440 | 0.20 |
+| hd | inv_8:A->Y | ff | plain | 6x7 | 1260 | 0.44 |
+| hd | nand2_1:A->Y | ff | plain | 6x6 | 1080 | 0.36 |
+| hd | nand2_1:B->Y | ff | plain | 6x6 | 1080 | 0.31 |
+| hd | buf_1:A->X | ff | plain | 6x6 | 1080 | 0.31 |
+| hdll | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.29 |
+| hdll | inv_8:A->Y | ss | extracted | 8x7 | 1680 | 0.22 |
+| hdll | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.30 |
 
-All fits above: 34680 transients, 23.7 min wall on the machine's cores (one pool; decks already run are reused).
+All fits above: 34680 transients, 0.2 min wall on the machine's cores (one pool; decks already run are reused).
 
 ## Held out against direct ngspice (bound max(5 %, 2 ps); capacitance 5 %)
 
@@ -540,7 +540,7 @@ All 49 points of the reference corner's grid, per arc and quantity, at (V, T) th
 | hdll | extracted | ff_120C_1v93 | inv_8:A->Y | rise_capacitance | 0.0 | 0.0 | 0 |
 | hdll | extracted | ff_120C_1v93 | inv_8:A->Y | fall_capacitance | 0.1 | 0.0 | 0 |
 
-Points outside the bound, all rows: 52.
+Points outside the bound, all rows: 52 of 16038.
 
 ## Leave one corner out: against every shipped corner
 
