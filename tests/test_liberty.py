@@ -211,6 +211,48 @@ def test_table_arrays_and_set_back(small):
     np.testing.assert_array_equal(again.index_1, [0.02, 0.6])
 
 
+def test_table_rows_are_one_string_until_asked(small):
+    """A table's quoted rows are kept as one string (memory); writing and the array
+    accessors do not split them, `values` splits them once and edits in place hold."""
+    table = small.cell("inv").pin("Y").timing().table("cell_rise")
+    attr = table.complex_attribute("values")
+    assert attr.rows_text == '0.02, 0.30"0.10, 0.45'
+    assert table.complex_attribute("index_1").rows_text == "0.01, 0.5"
+    text = write_text(small)
+    np.testing.assert_array_equal(table.values, [[0.02, 0.30], [0.10, 0.45]])
+    np.testing.assert_array_equal(table.index_2, [0.001, 0.1])
+    assert attr.rows_text is not None
+    assert attr.values == ["0.02, 0.30", "0.10, 0.45"]
+    assert all(isinstance(v, Quoted) for v in attr.values) and attr.rows_text is None
+    assert write_text(small) == text  # split or not, the same text
+    attr.values[1] = Quoted("0.10, 0.55")
+    again = parse_text(write_text(small)).cell("inv").pin("Y").timing().table("cell_rise")
+    np.testing.assert_array_equal(again.values, [[0.02, 0.30], [0.10, 0.55]])
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"0.10, 0.45") ;', '"0.10, 0.45", "1, 2,") ;'),  # a row that ends in a comma
+    ('"0.10, 0.45") ;', '"0.10, 0.45") ; /* a comment: not read as one token */'),
+    ('"0.10, 0.45") ;', '"0.10, 0.45", "1, 2,") ; /* both */'),
+    ('"0.10, 0.45") ;', '/* inside */ "0.10, 0.45") ;'),  # read by the general rules
+])
+def test_table_rows_read_any_way_write_the_same(old, new):
+    lib = parse_text(SMALL_TEXT.replace(old, new, 1))
+    text = write_text(lib)
+    assert write_text(parse_text(text)) == text
+    assert semantic_equal(lib, parse_text(text))
+    lib.cell("inv").pin("Y").timing().table("cell_rise").complex_attribute("values").values
+    assert write_text(lib) == text
+
+
+def test_bad_number_in_a_table_with_a_comment_is_placed_at_it():
+    """Not read as one token (the comment), the table's numbers are checked as read."""
+    text = SMALL_TEXT.replace('"0.10, 0.45") ;', '"0.10, 0.4x5") ; /* c */', 1)
+    with pytest.raises(LibertySyntaxError) as info:
+        parse_text(text, "small.lib")
+    assert str(info.value).startswith("small.lib:50:26: values: '0.4x5' is not a number")
+
+
 def test_set_attribute(small):
     inv = small.cell("inv")
     inv.set_attribute("area", 4.0)

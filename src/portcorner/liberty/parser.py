@@ -77,9 +77,10 @@ _LIST_ITEM = re.compile(_BLANK + _LIST_NUMBER + _BLANK)
 
 # Equal values read in one file share one object (they are immutable): index_N rows,
 # related pins, `negative_unate`, `0.0000000000` repeat thousands of times.  Names are
-# interned.  hd tt: 46 MB -> 31 MB.
+# interned.  hd tt: 46 MB -> 31 MB.  A table's rows are one string (see _rows_text).
 _shared: dict = {}  # Quoted -> the same Quoted
 _atoms: dict = {}  # an atom's text as in the file -> its value
+_rows: dict = {}  # a table's rows text (see _rows_text) -> the same str
 
 
 def _atom(text: str):
@@ -285,11 +286,26 @@ def _arguments(inner: str, share: bool = True) -> list:
     return [_atom(a.group()) for a in _ATOM.finditer(inner)]
 
 
+def _rows_text(inner: str) -> str | None:
+    """What is between the parentheses of values(...) or index_N(...), when it is
+    quoted rows only (no escaped quote): the rows without their quotes, joined by `"`.
+    One string per table instead of one per row (see ComplexAttribute)."""
+    if '"' in inner and '\\"' not in inner:
+        pieces = inner.split('"')
+        if not "".join(pieces[::2]).strip(" \t\f\r\n,\\"):
+            return '"'.join(pieces[1::2])
+    return None
+
+
 def _whole_complex(m: re.Match, line: int, offset: int, checked: bool = False):
     """A complex attribute from a match of _COMPLEX or _STATEMENT: group 1 the
     name, group 3 what is between its parentheses; `offset` is the token's in the file.
     `checked`: the lexer has checked the numbers of a values/index_N list."""
     name, inner = intern(m.group(1)), m.group(3)
+    if _is_number_list(name):
+        rows = _rows_text(inner)
+        if rows is not None and (checked or _NUMBER_LIST.fullmatch(rows.replace('"', ","))):
+            return ComplexAttribute.read_rows(name, _rows.setdefault(rows, rows), line)
     values = _arguments(inner, name != "values")
     if not checked and _is_number_list(name):
         try:
@@ -340,6 +356,7 @@ def _parse(text: str, filename: str) -> list:
         build.text = ""
         _shared.clear()
         _atoms.clear()
+        _rows.clear()
 
 
 def _end(text: str, filename: str, message: str) -> LibertySyntaxError:

@@ -87,8 +87,11 @@ def differences(a, b, path: str = "") -> Iterator[str]:
                 yield f"{_where(path, a)}: {_show(a.value)} vs {_show(b.value)}"
             continue
         if isinstance(a, ComplexAttribute):
-            if not _args_equal(a.values, b.values):
-                yield f"{_where(path, a)}: ({_show(a.values)}) vs ({_show(b.values)})"
+            if a.rows_text is not None and a.rows_text == b.rows_text:
+                continue  # the same rows, as read: equal without splitting them
+            va, vb = a.value_list(), b.value_list()
+            if not _args_equal(va, vb):
+                yield f"{_where(path, a)}: ({_show(va)}) vs ({_show(vb)})"
             continue
         if not isinstance(a, Group):
             continue
@@ -130,5 +133,5 @@ def _leaf(node):
     if isinstance(node, SimpleAttribute):
         return ("simple", node.name, _value_key(node.value))
     if isinstance(node, ComplexAttribute):
-        return ("complex", node.name, tuple(_value_key(v) for v in node.values))
+        return ("complex", node.name, tuple(_value_key(v) for v in node.value_list()))
     return _node_key(node)

@@ -125,27 +125,62 @@ class SimpleAttribute:
 
 
 class ComplexAttribute:
-    """`name (v1, v2, ...) ;` e.g. index_1, values, voltage_map."""
+    """`name (v1, v2, ...) ;` e.g. index_1, values, voltage_map.
 
-    __slots__ = ("name", "values", "line")
+    The reader keeps the quoted rows of a table's values(...) or index_N(...) as one
+    string, the rows joined by `"` (`rows_text`): one Python string per row is most of
+    a library's memory.  `values` splits them into a list on first use and keeps it."""
+
+    __slots__ = ("name", "_values", "line")  # _values: a list, or the rows text (a str)
 
     def __init__(self, name: str, values: Iterable, line: int | None = None):
         self.name = name
-        self.values = [to_value(v) for v in values]
+        self._values = [to_value(v) for v in values]
         self.line = line
 
     @classmethod
     def read(cls, name: str, values: list, line: int | None) -> "ComplexAttribute":
         """For the reader: `values` are already Liberty values, so no conversion."""
         self = object.__new__(cls)
-        self.name, self.values, self.line = name, values, line
+        self.name, self._values, self.line = name, values, line
         return self
 
+    @classmethod
+    def read_rows(cls, name: str, rows_text: str, line: int | None) -> "ComplexAttribute":
+        """For the reader: quoted rows, without their quotes, joined by `"`."""
+        self = object.__new__(cls)
+        self.name, self._values, self.line = name, rows_text, line
+        return self
+
+    @property
+    def values(self) -> list:
+        values = self._values
+        if values.__class__ is str:  # split once, when a caller asks
+            values = self._values = list(map(Quoted, values.split('"')))
+        return values
+
+    @values.setter
+    def values(self, values: Iterable) -> None:
+        self._values = [to_value(v) for v in values]
+
+    @property
+    def rows_text(self) -> str | None:
+        """The quoted values joined by `"` while they are kept so, else None."""
+        values = self._values
+        return values if values.__class__ is str else None
+
+    def value_list(self) -> list:
+        """The values, without keeping the split rows (for readers of the whole tree)."""
+        values = self._values
+        return list(map(Quoted, values.split('"'))) if values.__class__ is str else values
+
     def copy(self) -> "ComplexAttribute":
-        return ComplexAttribute(self.name, self.values, self.line)
+        if self._values.__class__ is str:  # immutable: shared
+            return ComplexAttribute.read_rows(self.name, self._values, self.line)
+        return ComplexAttribute(self.name, self._values, self.line)
 
     def __repr__(self) -> str:
-        return f"ComplexAttribute({self.name!r}, {self.values!r})"
+        return f"ComplexAttribute({self.name!r}, {self.value_list()!r})"
 
 
 class Define:
@@ -338,7 +373,7 @@ class Table(Group):
         attr = self.complex_attribute(f"index_{n}")
         if attr is None:
             return None
-        return float_list(" ".join(str(v) + "," for v in attr.values))
+        return float_list(" ".join(str(v) + "," for v in attr.value_list()))
 
     def set_index(self, n: int, array) -> None:
         self.set_complex_attribute(f"index_{n}", [format_list(array)])
@@ -373,7 +408,7 @@ class Table(Group):
         attr = self.complex_attribute("values")
         if attr is None:
             return None
-        rows = [float_list(str(v)) for v in attr.values]
+        rows = [float_list(str(v)) for v in attr.value_list()]
         if len(rows) == 1:
             return rows[0]
         return np.array(rows)

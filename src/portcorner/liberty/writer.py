@@ -29,6 +29,12 @@ def _write_attribute(child, inner: str, out: list) -> None:
     if isinstance(child, SimpleAttribute):
         out.append(f"{inner}{child.name} : {format_value(child.value)};\n")
     elif isinstance(child, ComplexAttribute):
+        rows = child.rows_text
+        if rows is not None:  # quoted rows joined by `"`, written without splitting them
+            sep = '", \\\n' + inner + INDENT + '"' if child.name == "values" else '", "'
+            rows = rows.replace('"', sep)
+            out.append(f'{inner}{child.name}("{rows}");\n')
+            return
         values = child.values
         if len(values) > 1 and child.name == "values":
             sep = ", \\\n" + inner + INDENT
