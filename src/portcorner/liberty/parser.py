@@ -77,7 +77,7 @@ _LIST_ITEM = re.compile(_BLANK + _LIST_NUMBER + _BLANK)
 
 # Equal values read in one file share one object (they are immutable): index_N rows,
 # related pins, `negative_unate`, `0.0000000000` repeat thousands of times.  Names are
-# interned.  hd tt: 46 MB -> 31 MB.  A table's rows are one string (see _rows_text).
+# interned.  hd tt: 46 MB -> 31 MB; a table's rows as one string (_rows_text): 23 MB.
 _shared: dict = {}  # Quoted -> the same Quoted
 _atoms: dict = {}  # an atom's text as in the file -> its value
 _rows: dict = {}  # a table's rows text (see _rows_text) -> the same str

@@ -12,11 +12,13 @@ resident size less the size just before the parse. Figures are medians.
 | reader | ours | liberty-parser | time ratio | memory ratio |
 | --- | --- | --- | --- | --- |
 | before (main at 6564f23, 3 runs) | 5.25 s, 50 MB | 7.26 s, 53 MB | 0.72x | 0.93x |
-| this branch (7 runs) | 1.64 s, 31 MB | 7.69 s, 53 MB | **0.21x** (pairs: median 0.21x, 0.19-0.27x) | **0.58x** |
+| one token per statement (3d3cc1c, 7 runs) | 1.64 s, 31 MB | 7.69 s, 53 MB | 0.21x (pairs: median 0.21x, 0.19-0.27x) | 0.58x |
+| a table's rows as one string (7 runs) | 1.24 s, 23 MB | 6.46 s, 53 MB | **0.19x** (pairs: median 0.19x, 0.15-0.24x) | **0.44x** |
 
-Goal: time <= 0.25x. It is met on the median; single back-to-back pairs ranged 0.19-0.27x
-(the machine was loaded, 4-7). An earlier run of this branch, before the left-recursive
-statement lists, gave 0.24x. Memory <= 0.5x is not met: 0.58x (row in `tests/unmet.toml`).
+Goals: time <= 0.25x and memory <= 0.5x. Both are met on the medians of the last run:
+0.19x (single back-to-back pairs 0.15-0.24x, the machine loaded, 3-5) and 0.44x. At
+3d3cc1c memory was 0.58x (pairs then 0.19-0.27x, load 4-7); an earlier run, before the
+left-recursive statement lists, gave 0.24x for time.
 
 What moved time: most statements are read as one token each, using the grammar's own atoms
 (`WHOLE_SIMPLE_ATTRIBUTE`, `WHOLE_COMPLEX_ATTRIBUTE`, `GROUP_HEAD`). A group of
@@ -28,9 +30,18 @@ list, without lark's helper tree per statement. lark-cython runs the same gramma
 lark: 1.30-1.44 s against 1.60-1.64 s, two runs each in one process.
 What moved memory: numbers without a per-instance dict, names interned, and equal atoms
 and argument strings of one file sharing one object (index rows, related pins,
-`negative_unate` repeat thousands of times). What is left is mostly the text of the values
-rows (11.4 MB in 59,700 strings in hd tt), kept as quoted strings as the tree's API has
-them. Line numbers of 50,000 attributes take 1.5 MB more.
+`negative_unate` repeat thousands of times): down to 31 MB. Then a table's rows: the
+59,700 values rows of hd tt took 11.4 MB as one Python string each, of which 5.7 MB was
+their text and the rest one object per row. The reader now keeps the quoted rows of each
+values(...) and index_N(...) as one string, joined by `"` (`ComplexAttribute.rows_text`;
+equal ones shared): 31 MB to 23 MB, with the time ratio held (0.19x; not the same run
+as 3d3cc1c's 0.21x, so the load differed).
+`ComplexAttribute.values` splits them into `Quoted` rows on first use and keeps the list,
+so edits in place hold; the writer, `Table.values`/`index_N`, `copy` and the semantic
+comparison read the one string without splitting it. The written text is byte-identical
+to 3d3cc1c's on all 27 kit files (hashes of `write_text` compared). What is left (sizes of
+the objects after the parse): the tables' text (6.2 MB in 10,902 strings), the tree's nodes
+and lists (about 10 MB) and the line numbers of 41,658 simple attributes (1.2 MB).
 
 ## Round trip and OpenSTA (`tests/test_liberty_kits.py`, in CI)
 
