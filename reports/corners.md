@@ -1,10 +1,10 @@
 # Corners: one fit per (cell, model section) serves every corner in the box
 
-Machine: 8 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portcorner corners`); every figure measured in that run.
+Machine: 6 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portcorner corners`); every figure measured in that run.
 
 ## Summary
 
-- Held out (9 fits x 3 (V, T), every point of the reference grid): 52 of 16038 values outside the bound (0 of them pin capacitances); the rows below name each.
+- Held out (27 arc fits in 9 (library, section, netlist) runs x 3 (V, T), every point of the reference grid): 52 of 16038 values outside the bound (0 of them pin capacitances); the rows below name each.
 - Leave one corner out: our median against the kit and direct ngspice's median against the kit differ by at most 0.5 points over 35 (corner, netlist) pairs: where a corner is over its bound, the kit's shipped tables disagree with ngspice's model section, not with our model.
 - Below the box (refused by `scale`; evaluated for this measurement only): the bound no longer holds at 1.10 V.
 
@@ -13,39 +13,41 @@ Machine: 8 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portc
 - Per arc and section, one ngspice process (models loaded once, `option temp` between points): input transitions x loads, geometric over every grid the section's shipped corners use, neighbours at most x2.75 (transition) and x4 (load) apart, at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C. Each transient gives both output edges and the input pin's charge; counts per arc below.
 - No sample point lies at a shipped corner's (V, T): every shipped corner is held out.
 
-## Transients and fit CPU per arc
+## Transients, ngspice time and fit CPU per arc
 
-| lib | arc | section | netlist | positions | transients | fit CPU s |
-|---|---|---|---|---|---|---|
-| hd | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.34 |
-| hd | nand2_1:A->Y | tt | extracted | 6x6 | 1080 | 0.24 |
-| hd | nand2_1:B->Y | tt | extracted | 6x6 | 1080 | 0.27 |
-| hd | buf_1:A->X | tt | extracted | 6x6 | 1080 | 0.31 |
-| hd | inv_8:A->Y | ss | extracted | 8x8 | 1920 | 0.17 |
-| hd | nand2_1:A->Y | ss | extracted | 8x6 | 1440 | 0.24 |
-| hd | nand2_1:B->Y | ss | extracted | 8x6 | 1440 | 0.21 |
-| hd | buf_1:A->X | ss | extracted | 8x6 | 1440 | 0.19 |
-| hd | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.28 |
-| hd | nand2_1:A->Y | ff | extracted | 6x6 | 1080 | 0.28 |
-| hd | nand2_1:B->Y | ff | extracted | 6x6 | 1080 | 0.24 |
-| hd | buf_1:A->X | ff | extracted | 6x6 | 1080 | 0.30 |
-| hd | inv_8:A->Y | tt | plain | 6x7 | 1260 | 0.21 |
-| hd | nand2_1:A->Y | tt | plain | 6x6 | 1080 | 0.25 |
-| hd | nand2_1:B->Y | tt | plain | 6x6 | 1080 | 0.22 |
-| hd | buf_1:A->X | tt | plain | 6x6 | 1080 | 0.28 |
-| hd | inv_8:A->Y | ss | plain | 8x8 | 1920 | 0.23 |
-| hd | nand2_1:A->Y | ss | plain | 8x6 | 1440 | 0.19 |
-| hd | nand2_1:B->Y | ss | plain | 8x6 | 1440 | 0.18 |
-| hd | buf_1:A->X | ss | plain | 8x6 | 1440 | 0.20 |
-| hd | inv_8:A->Y | ff | plain | 6x7 | 1260 | 0.44 |
-| hd | nand2_1:A->Y | ff | plain | 6x6 | 1080 | 0.36 |
-| hd | nand2_1:B->Y | ff | plain | 6x6 | 1080 | 0.31 |
-| hd | buf_1:A->X | ff | plain | 6x6 | 1080 | 0.31 |
-| hdll | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 0.29 |
-| hdll | inv_8:A->Y | ss | extracted | 8x7 | 1680 | 0.22 |
-| hdll | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 0.30 |
+ngspice s: wall time of the arc's one ngspice process (with its settle re-runs), as recorded when the deck first ran.
 
-All fits above: 34680 transients, 0.2 min wall on the machine's cores (one pool; decks already run are reused).
+| lib | arc | section | netlist | positions | transients | ngspice s | fit CPU s |
+|---|---|---|---|---|---|---|---|
+| hd | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 405 | 0.31 |
+| hd | nand2_1:A->Y | tt | extracted | 6x6 | 1080 | 94 | 0.23 |
+| hd | nand2_1:B->Y | tt | extracted | 6x6 | 1080 | 100 | 0.17 |
+| hd | buf_1:A->X | tt | extracted | 6x6 | 1080 | 90 | 0.33 |
+| hd | inv_8:A->Y | ss | extracted | 8x8 | 1920 | 1234 | 0.25 |
+| hd | nand2_1:A->Y | ss | extracted | 8x6 | 1440 | 222 | 0.22 |
+| hd | nand2_1:B->Y | ss | extracted | 8x6 | 1440 | 235 | 0.13 |
+| hd | buf_1:A->X | ss | extracted | 8x6 | 1440 | 222 | 0.24 |
+| hd | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 356 | 0.33 |
+| hd | nand2_1:A->Y | ff | extracted | 6x6 | 1080 | 106 | 0.21 |
+| hd | nand2_1:B->Y | ff | extracted | 6x6 | 1080 | 98 | 0.24 |
+| hd | buf_1:A->X | ff | extracted | 6x6 | 1080 | 94 | 0.29 |
+| hd | inv_8:A->Y | tt | plain | 6x7 | 1260 | 349 | 0.33 |
+| hd | nand2_1:A->Y | tt | plain | 6x6 | 1080 | 67 | 0.19 |
+| hd | nand2_1:B->Y | tt | plain | 6x6 | 1080 | 69 | 0.16 |
+| hd | buf_1:A->X | tt | plain | 6x6 | 1080 | 62 | 0.28 |
+| hd | inv_8:A->Y | ss | plain | 8x8 | 1920 | 1099 | 0.19 |
+| hd | nand2_1:A->Y | ss | plain | 8x6 | 1440 | 179 | 0.13 |
+| hd | nand2_1:B->Y | ss | plain | 8x6 | 1440 | 176 | 0.20 |
+| hd | buf_1:A->X | ss | plain | 8x6 | 1440 | 168 | 0.23 |
+| hd | inv_8:A->Y | ff | plain | 6x7 | 1260 | 261 | 0.33 |
+| hd | nand2_1:A->Y | ff | plain | 6x6 | 1080 | 63 | 0.23 |
+| hd | nand2_1:B->Y | ff | plain | 6x6 | 1080 | 62 | 0.19 |
+| hd | buf_1:A->X | ff | plain | 6x6 | 1080 | 54 | 0.30 |
+| hdll | inv_8:A->Y | tt | extracted | 6x7 | 1260 | 250 | 0.21 |
+| hdll | inv_8:A->Y | ss | extracted | 8x7 | 1680 | 771 | 0.18 |
+| hdll | inv_8:A->Y | ff | extracted | 6x7 | 1260 | 234 | 0.29 |
+
+All fits above: 34680 transients, ngspice 1.98 core-hours; this run's fitting took 26.3 min wall (decks already run are reused).
 
 ## Held out against direct ngspice (bound max(5 %, 2 ps); capacitance 5 %)
 
@@ -503,7 +505,7 @@ All 49 points of the reference corner's grid, per arc and quantity, at (V, T) th
 | hdll | extracted | tt_120C_1v93 | inv_8:A->Y | fall_transition | 1.2 | 6.1 | 0 |
 | hdll | extracted | tt_120C_1v93 | inv_8:A->Y | rise_capacitance | 0.0 | 0.0 | 0 |
 | hdll | extracted | tt_120C_1v93 | inv_8:A->Y | fall_capacitance | 0.1 | 0.0 | 0 |
-| hdll | extracted | ss_n35C_1v22 | inv_8:A->Y | cell_rise | 1.3 | 48.5 | 0 |
+| hdll | extracted | ss_n35C_1v22 | inv_8:A->Y | cell_rise | 1.3 | 48.4 | 0 |
 | hdll | extracted | ss_n35C_1v22 | inv_8:A->Y | cell_fall | 0.5 | 4.9 | 0 |
 | hdll | extracted | ss_n35C_1v22 | inv_8:A->Y | rise_transition | 5.3 | 119.0 | 2 |
 | hdll | extracted | ss_n35C_1v22 | inv_8:A->Y | fall_transition | 1.2 | 6.4 | 0 |
