@@ -43,6 +43,12 @@ that names the box, and nothing is written. Every user error (bad corner name, u
 cell, a cell kind not yet supported such as a flip-flop, a failed deck, an unreadable
 model) is one line on stderr and exit 2; a check that fails is exit 1.
 
+Check a written file by an independent simulation (its arcs and pin capacitances run
+afresh in ngspice through the file's own units, thresholds and operating conditions;
+exit 1 if a value is outside max(5 %, 2 ps), capacitance 5 %):
+
+    portcorner verify build/sky130_fd_sc_hd/tt_025C_1v50/sky130_fd_sc_hd__inv_8.lib
+
 Other commands:
 
 - `make merge OUT=dir CORNER=...`: `portcorner merge` on the per-cell files of one corner.
