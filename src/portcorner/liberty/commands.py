@@ -165,21 +165,17 @@ def split(file, per, out, max_bytes):
       portcorner split merged.lib --per cell -o cells/
       portcorner split sky130_fd_sc_hd__tt_025C_1v80.lib -o cells/ --max-bytes 0
     """
-    from .writer import encode, write_file, write_text
+    from .writer import OverSizeLimit, write_files
 
     lib = _read(file)
     parts = lib.split()
     if not parts:
         raise CommandError(f"{file}: no cells to split")
-    if max_bytes:
-        for name, part in parts.items():
-            size = len(encode(write_text(part)))
-            if size >= max_bytes:
-                raise CommandError(f"{out / (name + '.lib')}: {size} bytes, over the limit of "
-                                   f"{max_bytes} bytes; nothing written (--max-bytes 0 lifts it)")
-    out.mkdir(parents=True, exist_ok=True)
-    for name, part in parts.items():
-        write_file(part, out / f"{name}.lib")
+    try:
+        write_files([(part, out / f"{name}.lib") for name, part in parts.items()], max_bytes or None)
+    except OverSizeLimit as exc:
+        raise CommandError(f"{str(exc).removesuffix('; not written')}; nothing written "
+                           "(--max-bytes 0 lifts it)") from None
     click.echo(f"wrote {len(parts)} files to {out}")
 
 

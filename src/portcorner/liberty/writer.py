@@ -97,18 +97,22 @@ def _umask() -> int:
     return mask
 
 
-def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None) -> Path:
-    """Write to a temporary name beside `path`, then rename over it; gzipped if
-    `path` ends in `.gz`.
+class OverSizeLimit(ValueError):
+    """A file that would reach its size limit; nothing was written."""
 
-    A text of `max_bytes` or more is refused before anything is written, so a file
-    over a size limit never replaces a good one."""
-    path = Path(path)
+
+def _rendered(lib: Group, path: Path, max_bytes: int | None) -> bytes:
     data = encode(write_text(lib))
-    size = len(data)
-    if max_bytes is not None and size >= max_bytes:
-        raise ValueError(f"{path}: {size} bytes, over the limit of {max_bytes} bytes; not written")
-    if path.suffix == ".gz":  # as the kit ships hdll; the limit is on the text
+    if max_bytes is not None and len(data) >= max_bytes:
+        raise OverSizeLimit(f"{path}: {len(data)} bytes, over the limit of {max_bytes} bytes; "
+                            "not written")
+    return data
+
+
+def _replace(data: bytes, path: Path) -> Path:
+    """Write to a temporary name beside `path`, then rename over it; gzipped if
+    `path` ends in `.gz` (as the kit ships hdll; a size limit is on the text)."""
+    if path.suffix == ".gz":
         data = gzip.compress(data, mtime=0)
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent or ".")
     try:
@@ -121,3 +125,20 @@ def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None
             os.unlink(tmp)
         raise
     return path
+
+
+def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None) -> Path:
+    """Write `lib` to `path` through a temporary name.  A text of `max_bytes` or more is
+    refused before anything is written, so a file over a size limit never replaces a
+    good one."""
+    path = Path(path)
+    return _replace(_rendered(lib, path, max_bytes), path)
+
+
+def write_files(items, max_bytes: int | None = None) -> list[Path]:
+    """Write several (library, path) pairs: every text is rendered and sized before the
+    first file (or folder) is written, so one over `max_bytes` leaves nothing behind."""
+    rendered = [(_rendered(lib, Path(path), max_bytes), Path(path)) for lib, path in items]
+    for folder in {path.parent for _, path in rendered}:
+        folder.mkdir(parents=True, exist_ok=True)
+    return [_replace(data, path) for data, path in rendered]
