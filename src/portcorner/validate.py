@@ -101,11 +101,6 @@ def held_out(run: ScaleRun, truth: dict[str, Direct]) -> list[HeldOut]:
     return out
 
 
-def relative_errors(ours: dict[str, np.ndarray], ref: dict[str, np.ndarray]) -> np.ndarray:
-    return np.concatenate([np.abs(ours[q] - ref[q]).ravel() / np.abs(ref[q]).ravel()
-                           for q in QUANTITIES])
-
-
 @dataclass
 class KitComparison:
     corner: str
