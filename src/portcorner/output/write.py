@@ -9,19 +9,20 @@ from .. import __version__, spec
 from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, tables_at)
 from ..kit import find_kit
 from ..kit.lef import cell_area
-from ..liberty import Library, merge, parse_file, write_file, write_text
+from ..liberty import Library, merge, parse_file, write_file, write_files
 from .liberty_out import cell_group, corner_header
 
 #: The brief's limit on a per-cell per-corner Liberty file; a larger one is refused unwritten.
 MAX_BYTES = spec.MAX_CELL_FILE_BYTES
 
 
-def run_comment(run: ScaleRun) -> str:
+def run_comment(run: ScaleRun, cell: str) -> str:
     """Provenance in the file: model section with netlist kind and parasitics (the
-    corner-RC pair), the reference corner, and the sample the models came from."""
-    first = next(iter(run.provenance.values()))
+    corner-RC pair), the reference corner, and the sample the cell's models came from."""
+    mine = [run.provenance[arc.name] for arc, _ in run.arcs[cell]]
+    first = mine[0]
     parasitics = "Magic C-only extraction" if run.netlist_kind == "extracted" else "none (schematic)"
-    transients = sum(p["transients"] for p in run.provenance.values())
+    transients = sum(p["transients"] for p in mine)
     return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
             f"models with no new run; model section {run.corner.section} with netlist "
             f"{run.netlist_kind}, parasitics {parasitics}; grids, thresholds and max_transition "
@@ -29,12 +30,12 @@ def run_comment(run: ScaleRun) -> str:
             f"{first['positions'][1]} transition x load positions at supplies "
             f"{', '.join(f'{v:g}' for v in SAMPLE_SUPPLIES)} V and temperatures "
             f"{', '.join(f'{t:g}' for t in SAMPLE_TEMPERATURES)} C ({transients} transients in "
-            f"{len(run.provenance)} model loads); {first['ngspice']}")
+            f"{len(mine)} model loads); {first['ngspice']}")
 
 
-def cell_library(run: ScaleRun, cell: str, comment: str) -> Library:
+def cell_library(run: ScaleRun, cell: str) -> Library:
     i1, i2, template = run.grid(cell)
-    lib = corner_header(run.header, run.corner, comment)
+    lib = corner_header(run.header, run.corner, run_comment(run, cell))
     arcs = [(arc, tables_at(run, cell, arc, model)) for arc, model in run.arcs[cell]]
     shipped = run.header.cell(cell)
     caps = {p.name: capacitance_at(run, cell, p.name) for p in shipped.input_pins()}
@@ -51,18 +52,12 @@ def write_run(run: ScaleRun, out_dir: Path) -> tuple[list[Path], Path]:
     replacing it.  Every file is built before the first is written."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    comment = run_comment(run)
-    libs = {f"{cell}.lib": cell_library(run, cell, comment) for cell in run.cells}
-    texts = {name: write_text(lib) for name, lib in libs.items()}  # refuse before writing
-    for name, text in texts.items():
-        if len(text.encode()) >= MAX_BYTES:
-            raise ValueError(f"{out_dir / name}: {len(text.encode())} bytes, over the limit of "
-                             f"{MAX_BYTES} bytes; nothing written")
+    libs = {f"{cell}.lib": cell_library(run, cell) for cell in run.cells}
     merged_name = f"{run.library}__{run.corner.name}.lib"
     corner_lib = str(libs[next(iter(libs))].name)
     earlier = [parse_file(p) for p in sorted(out_dir.glob(f"{run.library}__*.lib"))
                if p.name != merged_name and p.name not in libs]
     earlier = [lib for lib in earlier if str(lib.name) == corner_lib]
-    paths = [write_file(lib, out_dir / name, MAX_BYTES) for name, lib in libs.items()]
+    paths = write_files([(lib, out_dir / name) for name, lib in libs.items()], MAX_BYTES)
     merged = write_file(merge(earlier + list(libs.values())), out_dir / merged_name)
     return paths, merged
