@@ -11,7 +11,6 @@ the runs and passes results between them.
 from __future__ import annotations
 
 import hashlib
-import os
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -33,7 +32,7 @@ from .kit.lef import cell_area
 from .layout import cell_netlist
 from .layout.extract import subckt_ports
 from .model import store
-from .model.arc import EDGES, QUANTITIES, ArcModel, Box, build
+from .model.arc import QUANTITIES, ArcModel, Box, build
 
 #: The sample, fixed by count: supply nodes and temperature nodes just outside the box
 #: (1.20-1.95 V, -40..125 C) and never at a shipped corner's (V, T), so every shipped

@@ -54,7 +54,6 @@ def direct(run: ScaleRun, workdir: Path, netlist_kind: str | None = None) -> dic
     out = {}
     for job, res in zip(jobs, run_all(run_job, jobs)):
         i1, i2, _ = run.grid(job.arc.cell)
-        n = len(i1) * len(i2)
         tabs = {q: np.array(res["tables"][q]).reshape(len(i1), len(i2)) / t_unit for q in QUANTITIES}
         a, b = CAPACITANCE_POSITION
         r, f = res["capacitance"][a * len(i2) + b]
