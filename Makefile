@@ -7,7 +7,7 @@ MODELS ?= build/models
 OUT ?= build/$(LIBRARY)/$(CORNER)
 SAMPLE ?= samples/$(LIBRARY)/$(CORNER)
 
-.PHONY: install demo sample merge test corners
+.PHONY: install demo sample merge test corners matrix
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -24,6 +24,12 @@ sample: install
 # Every cell, section and netlist of the corners report, measured afresh into reports/corners.md.
 corners: install
 	$(PYTHON) -m portcorner.cli corners --work $(WORK) --models build/models-corners --out reports/corners.md
+
+# Every arc of the six combinational and three-state twins (hd and hdll), measured afresh
+# into reports/matrix.md and its histograms; SECTIONS=tt,ss,ff for every model section.
+SECTIONS ?= tt
+matrix: install
+	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --out reports/matrix.md
 
 # Merge the per-cell files of one corner in $(OUT) into $(OUT)/$(LIBRARY)__$(CORNER).lib.
 merge:

@@ -22,7 +22,7 @@ from portcorner.kit import Corner, find_kit
 from portcorner.liberty import parse_file
 from portcorner.output.liberty_out import max_capacitance
 from portcorner.output.write import write_run
-from portcorner.validate import HELD_OUT_VT, direct, held_out, kit_comparison
+from portcorner.validate import HELD_OUT_VT, direct, direct_tables, held_out, kit_comparison
 
 import unmet
 
@@ -95,7 +95,7 @@ def test_leave_one_corner_out_against_the_kit(key, corner, ci_fits, workdir, mod
     measured = f"median {ours.median_rel:.1%} ({library} {corner}, {kind}, {ours.points} points)"
     if ours.median_rel > spec.KIT_MEDIAN[kind]:
         d = direct(run, workdir)
-        theirs = kit_comparison(run, {a: x.tables for a, x in d.items()})
+        theirs = kit_comparison(run, direct_tables(run, d))
         measured += f"; direct ngspice against the kit {theirs.median_rel:.1%}"
     unmet.figure(request.node.name, ours.median_rel <= spec.KIT_MEDIAN[kind], measured,
                  f"{spec.KIT_MEDIAN[kind]:.0%}")
@@ -182,11 +182,11 @@ def test_written_corner_files_read_clean_and_take_the_reference_grid(written_cor
     ("plain", 1.2499, True), ("plain", 1.2501, False), ("plain", 0.7501, True), ("plain", 0.7499, False)])
 def test_kit_median_gate_bites_just_past_each_side(kind, factor, ok, fitted, workdir, models):
     """The shipped tables themselves, scaled by a stated factor, against the shipped ones."""
-    from portcorner.validate import shipped_tables
+    from portcorner.validate import shipped_group_tables
 
     run = load_models(HD, SPINE_CELLS, Corner.parse("tt_025C_1v80"), "extracted", workdir, models,
                       fit_missing=False)
-    scaled = {arc.name: {q: v * factor for q, v in shipped_tables(run, arc).items()}
-              for cell in run.cells for arc, _ in run.arcs[cell]}
+    scaled = {g: {q: v * factor for q, v in shipped_group_tables(run, g).items()}
+              for cell in run.cells for g in run.groups[cell]}
     median = kit_comparison(run, scaled).median_rel
     assert (median <= spec.KIT_MEDIAN[kind]) is ok, median

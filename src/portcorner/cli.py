@@ -155,6 +155,23 @@ def corners(work, models, out, full):
     click.echo(corners_report(work, models, out, full))
 
 
+@main.command()
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
+@click.option("--models", type=click.Path(path_type=Path), default=Path("build/models-matrix"),
+              show_default=True)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/matrix.md"),
+              show_default=True)
+@click.option("--sections", default="tt", show_default=True,
+              help="model sections to fit and check, comma-separated (tt,ss,ff)")
+@one_line_errors
+def matrix(work, models, out, sections):
+    """Every arc of the six combinational and three-state twins, hd and hdll: held-out and
+    kit errors per arc class, histograms beside OUT, the whole path."""
+    from .matrix import matrix_report
+
+    click.echo(matrix_report(work, models, out, tuple(_cells(sections))))
+
+
 from .liberty.commands import register  # noqa: E402  (edit, subset, split, merge, roundtrip)
 
 register(main)

@@ -22,7 +22,7 @@ import numpy as np
 
 from . import __version__, spec
 from .char import delay
-from .char.arcs import Arc, CellPins, Point, combinational_arcs
+from .char.arcs import Arc, ArcError, CellPins, Point, TimingGroup, cell_arcs, group_arcs
 from .char.deck import Process
 from .char.job import DeckJob, run_job
 from .char.pool import run_all
@@ -32,7 +32,7 @@ from .kit.lef import cell_area
 from .layout import cell_netlist
 from .layout.extract import subckt_ports
 from .model import store
-from .model.arc import QUANTITIES, ArcModel, Box, build
+from .model.arc import ArcModel, Box, build
 
 #: The sample, fixed by count: supply nodes and temperature nodes just outside the box
 #: (1.20-1.95 V, -40..125 C) and never at a shipped corner's (V, T), so every shipped
@@ -76,6 +76,7 @@ class CellSpec:
 
     name: str
     pins: CellPins
+    groups: list[TimingGroup]
     arcs: list[Arc]
     transition_range: tuple[float, float]  # ns, over the section's shipped grids
     load_range: tuple[float, float]  # pF
@@ -99,27 +100,60 @@ def _check_cell(header: Header, name: str) -> None:
         raise FlowError(f"unknown cell {name}: not in {header.path}")
     if cell.ff() is not None or cell.latch() is not None or cell.get("is_level_shifter"):
         raise FlowError(f"cell {name} is sequential: this kind is not yet supported "
-                        "(combinational cells only)")
+                        "(combinational and three-state cells only)")
     if not any(p.function for p in cell.output_pins()):
         raise FlowError(f"cell {name} has no output with a function: not yet supported")
 
 
-def cell_spec(library: str, name: str, section: str, netlist_kind: str, workdir: Path) -> CellSpec:
+def split_request(library: str, request: str) -> tuple[str, tuple[str, ...] | None]:
+    """`a21oi_2` -> (full name, None: every pin); `a21oi_2:B1+A1` -> only the timing groups
+    of those related pins (a partial cell, for checks that need only some arcs)."""
+    cell, _, pins = request.partition(":")
+    return full_name(library, cell), (tuple(pins.split("+")) if pins else None)
+
+
+def interface(header: Header, name: str, related: tuple[str, ...] | None = None,
+              ports: list[str] | None = None) -> tuple[CellPins, list[TimingGroup], list[Arc]]:
+    """The cell's pins, its shipped timing groups (every one, or those of `related` pins)
+    and the arcs they are written from."""
+    _check_cell(header, name)
+    cell = header.cell(name)
+    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
+    three_state = {p.name: str(p.get("three_state")) for p in cell.output_pins()
+                   if p.get("three_state") is not None}
+    pins = CellPins(name, list(ports or []), [p.name for p in cell.input_pins()], outputs,
+                    three_state)
+    groups = [TimingGroup(name, pin.name, t.related_pin, t.timing_type or "combinational",
+                          t.timing_sense, t.when, t.get("sdf_cond") and str(t.get("sdf_cond")))
+              for pin in cell.output_pins() for t in pin.timings()]
+    if related is not None:
+        unknown = sorted(set(related) - {g.related_pin for g in groups})
+        if unknown:
+            raise FlowError(f"cell {name} has no timing group related to {', '.join(unknown)}")
+        groups = [g for g in groups if g.related_pin in related]
+    if not groups:
+        raise FlowError(f"cell {name} states no timing group in {header.path}")
+    try:
+        return pins, groups, cell_arcs(groups, pins)
+    except ArcError as exc:
+        raise FlowError(f"{header.path}: {exc}") from None
+
+
+def cell_spec(library: str, name: str, section: str, netlist_kind: str, workdir: Path,
+              related: tuple[str, ...] | None = None) -> CellSpec:
     headers = section_headers(library, section, (name,))
     first = headers[0][1]
-    _check_cell(first, name)
-    cell = first.cell(name)
+    interface(first, name, related)  # refuse a bad request before any extraction
     netlist = cell_netlist(library, name, netlist_kind, workdir / "netlists" / netlist_kind)
     ports = subckt_ports(netlist.read_text())
-    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
-    pins = CellPins(name, ports, [p.name for p in cell.input_pins()], outputs)
+    pins, groups, arcs = interface(first, name, related, ports)
     t_lo, t_hi, c_lo, c_hi = np.inf, 0.0, np.inf, 0.0
     for _, h in headers:
         i1, i2, _ = h.delay_grid(name)
         t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
         t_lo, t_hi = min(t_lo, i1[0] * t_ns), max(t_hi, i1[-1] * t_ns)
         c_lo, c_hi = min(c_lo, i2[0] * c_pf), max(c_hi, i2[-1] * c_pf)
-    return CellSpec(name, pins, combinational_arcs(pins), (float(t_lo), float(t_hi)),
+    return CellSpec(name, pins, groups, arcs, (float(t_lo), float(t_hi)),
                     (float(c_lo), float(c_hi)), cell_area(find_kit(library).lef, name), netlist)
 
 
@@ -164,12 +198,11 @@ def deck_hashes() -> dict[str, str]:
 def arc_record(arc: Arc) -> dict:
     return {"cell": arc.cell, "pin": arc.pin, "related_pin": arc.related_pin,
             "timing_sense": arc.timing_sense, "timing_type": arc.timing_type,
-            "side_inputs": dict(arc.side_inputs)}
+            "side_inputs": dict(arc.side_inputs), "level": arc.level}
 
 
 def model_path(models_dir: Path, library: str, section: str, netlist_kind: str, arc: Arc) -> Path:
-    return (Path(models_dir) / library / section / netlist_kind
-            / f"{arc.cell}.{arc.related_pin}.{arc.pin}.json")
+    return Path(models_dir) / library / section / netlist_kind / f"{arc.stem}.json"
 
 
 # ------------------------------------------------------------------ fit
@@ -217,14 +250,15 @@ def _build_one(args) -> tuple[ArcModel, float]:
     t0 = time.process_time()
     s, c = transition_positions(cell), load_positions(cell)
     shape = (len(SAMPLE_SUPPLIES), len(SAMPLE_TEMPERATURES), s.size, c.size)
-    values = {q: np.array(result["tables"][q]).reshape(shape) / 1e-9 for q in QUANTITIES}
+    keys = [q.key for q in arc.quantities()]
+    values = {q: np.array(result["tables"][q]).reshape(shape) / 1e-9 for q in keys}
     caps = np.array(result["capacitance"]).reshape(shape + (2,)) / 1e-12
     iv = int(np.argmin(np.abs(np.array(SAMPLE_SUPPLIES) - np.median(SAMPLE_SUPPLIES))))
     it = int(np.argmin(np.abs(np.array(SAMPLE_TEMPERATURES) - np.median(SAMPLE_TEMPERATURES))))
     model = build(arc.timing_sense, sample_box(s, c), SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES,
                   (SAMPLE_SUPPLIES[iv], SAMPLE_TEMPERATURES[it]), s, c, np.arange(s.size),
                   np.arange(c.size),
-                  {q: values[q][iv, it] for q in QUANTITIES}, values,
+                  {q: values[q][iv, it] for q in keys}, values,
                   {"rise": caps[..., 0], "fall": caps[..., 1]})
     return model, time.process_time() - t0
 
@@ -234,14 +268,14 @@ def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path) -
     run = FitRun(library, section, netlist_kind)
     jobs = []
     for c in cells:
-        name = full_name(library, c)
-        cs = cell_spec(library, name, section, netlist_kind, workdir)
+        name, related = split_request(library, c)
+        cs = cell_spec(library, name, section, netlist_kind, workdir, related)
         run.cells[name] = cs
         th = _thresholds(library, section, name)
         window = _window(library, section, cs)
         points = tuple(sample_points(cs))
         for arc in cs.arcs:
-            deck = f"{arc.cell}.{arc.related_pin}.{arc.pin}.fit"
+            deck = f"{arc.stem}.fit"
             jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, netlist_kind,
                                 Process(kit.model_lib, section), th, window, points,
                                 workdir / "runs" / library / section / netlist_kind / deck, deck))
@@ -312,18 +346,31 @@ class ScaleRun:
     cells: list[str]
     arcs: dict[str, list[tuple[Arc, ArcModel]]]  # cell -> arcs with models
     provenance: dict[str, dict]  # arc name -> the saved record's provenance
+    groups: dict[str, list[TimingGroup]] = field(default_factory=dict)  # cell -> shipped groups
 
     def grid(self, cell: str) -> tuple[np.ndarray, np.ndarray, str]:
         return self.header.delay_grid(cell)
 
 
-def arcs_of(header: Header, library: str, name: str) -> list[Arc]:
-    """The cell's arcs from its shipped interface (pins and `function`)."""
-    _check_cell(header, name)
-    cell = header.cell(name)
-    inputs = [p.name for p in cell.input_pins()]
-    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
-    return combinational_arcs(CellPins(name, [], inputs, outputs))
+def group_tables(group: TimingGroup, arc_tables: dict[Arc, dict[str, np.ndarray]]
+                 ) -> tuple[dict[str, np.ndarray], dict[str, str]]:
+    """A timing group's tables from its arcs' (`arc_tables`: arc -> {quantity key: table}):
+    per Liberty table, the largest value over the vectors the group is written from
+    (Liberty's convention where a group has no `when`), and, per table, the vector that
+    gave the largest value at the most grid points."""
+    tables: dict[str, np.ndarray] = {}
+    vectors: dict[str, str] = {}
+    by_table: dict[str, list[tuple[Arc, np.ndarray]]] = {}
+    for arc, tabs in arc_tables.items():
+        if group.accepts(arc):
+            for q in group.quantities(arc):
+                by_table.setdefault(q.table, []).append((arc, np.asarray(tabs[q.key], float)))
+    for table, items in by_table.items():
+        stack = np.stack([v for _, v in items])
+        tables[table] = stack.max(axis=0)
+        wins = np.bincount(stack.argmax(axis=0).ravel(), minlength=len(items))
+        vectors[table] = items[int(np.argmax(wins))][0].vector
+    return tables, vectors
 
 
 def parse_target(target: str) -> Corner:
@@ -353,13 +400,18 @@ def reference_corner(library: str, corner: Corner) -> Corner:
 def load_models(library: str, cells, corner: Corner, netlist_kind: str, workdir: Path,
                 models_dir: Path = MODEL_DIR, fit_missing: bool = True) -> ScaleRun:
     """Everything `scale` needs; fits first (ngspice) only where a model is missing.
-    A target outside the box is refused before any fit or read."""
+    A target outside the box is refused before any fit or read.  `cells`: names, or
+    `cell:PIN+PIN` for only those related pins' timing groups (`split_request`)."""
     _check_vt(corner)
-    names = tuple(full_name(library, c) for c in cells)
+    requests = {split_request(library, c)[0]: c for c in cells}
+    names = tuple(requests)
     reference = reference_corner(library, corner)
     header = read_header(find_kit(library).liberty(reference.name), names)
-    wanted = {n: arcs_of(header, library, n) for n in names}
-    missing = [n for n, arcs in wanted.items()
+    wanted, groups = {}, {}
+    for n, request in requests.items():
+        _, related = split_request(library, request)
+        _, groups[n], wanted[n] = interface(header, n, related)
+    missing = [requests[n] for n, arcs in wanted.items()
                if any(not model_path(models_dir, library, corner.section, netlist_kind, a).exists()
                       for a in arcs)]
     if missing and fit_missing:
@@ -375,7 +427,8 @@ def load_models(library: str, cells, corner: Corner, netlist_kind: str, workdir:
             model, record = store.load(path)
             arcs[n].append((a, model))
             prov[a.name] = record["provenance"]
-    return ScaleRun(library, corner, netlist_kind, reference, header, list(names), arcs, prov)
+    return ScaleRun(library, corner, netlist_kind, reference, header, list(names), arcs, prov,
+                    groups)
 
 
 def check_box(run: ScaleRun) -> None:
@@ -393,7 +446,8 @@ def check_box(run: ScaleRun) -> None:
 
 
 def tables_at(run: ScaleRun, cell: str, arc: Arc, model: ArcModel) -> dict[str, np.ndarray]:
-    """The arc's four tables on the reference corner's grid at the target, Liberty units."""
+    """The arc's tables (quantity key -> table) on the reference corner's grid at the
+    target, Liberty units."""
     i1, i2, _ = run.grid(cell)
     h = run.header
     t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
@@ -401,15 +455,21 @@ def tables_at(run: ScaleRun, cell: str, arc: Arc, model: ArcModel) -> dict[str, 
     return {q: v / t_ns for q, v in tabs.items()}
 
 
-def capacitance_at(run: ScaleRun, cell: str, pin: str) -> tuple[float, float]:
+def cell_tables(run: ScaleRun, cell: str) -> dict[Arc, dict[str, np.ndarray]]:
+    return {arc: tables_at(run, cell, arc, model) for arc, model in run.arcs[cell]}
+
+
+def capacitance_at(run: ScaleRun, cell: str, pin: str) -> tuple[float, float] | None:
     """(rise, fall) input capacitance of `pin` in Liberty units, at the reference grid's
-    CAPACITANCE_POSITION (input transition, load)."""
+    CAPACITANCE_POSITION (input transition, load): the largest over the pin's measured
+    vectors (the input charge moves a little with the side inputs, through the Miller
+    coupling); None for a pin no measured arc toggles."""
     i1, i2, _ = run.grid(cell)
     t_ns, c_pf = run.header.time_unit / 1e-9, run.header.capacitance_unit / 1e-12
     a, b = CAPACITANCE_POSITION
-    for arc, model in run.arcs[cell]:
-        if arc.related_pin == pin:
-            r, f = model.pin_capacitance(float(i1[a]) * t_ns, float(i2[b]) * c_pf,
-                                         run.corner.voltage, run.corner.temperature)
-            return r / c_pf, f / c_pf
-    raise FlowError(f"{cell}: no arc from pin {pin}, so no capacitance measured")
+    caps = [model.pin_capacitance(float(i1[a]) * t_ns, float(i2[b]) * c_pf,
+                                  run.corner.voltage, run.corner.temperature)
+            for arc, model in run.arcs[cell] if arc.related_pin == pin]
+    if not caps:
+        return None
+    return max(r for r, _ in caps) / c_pf, max(f for _, f in caps) / c_pf

@@ -10,7 +10,7 @@ from . import spec
 from .flow import (LOAD_STEP, SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, SPINE_CELLS, TRANSITION_STEP,
                    fit_many, load_models)
 from .kit import Corner, find_kit
-from .validate import HELD_OUT_VT, beyond_box, direct, held_out, kit_comparison
+from .validate import HELD_OUT_VT, beyond_box, direct, direct_tables, held_out, kit_comparison
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 
@@ -132,7 +132,7 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
                 run = load_models(library, f.cells, corner, kind, workdir, models, fit_missing=False)
                 ours = kit_comparison(run)
                 d = direct(run, workdir)
-                theirs = kit_comparison(run, {a: x.tables for a, x in d.items()})
+                theirs = kit_comparison(run, direct_tables(run, d))
                 gaps.append(abs(ours.median_rel - theirs.median_rel))
                 bound = spec.KIT_MEDIAN[kind]
                 flag = "" if ours.median_rel <= bound else " (over)"

@@ -1,34 +1,51 @@
 """Measure an input pin's `rise_capacitance` and `fall_capacitance`.
 
-The charge the driving source delivers over the input's whole edge (ramp plus the
-output's settling, so Miller charge is counted), divided by the supply.  Liberty's
-`capacitance` is the mean of the two.  The integrals ride on every delay transient
-(`delay.body`), so the pin capacitance costs no run of its own.
+The charge the driving source delivers while the input ramp crosses the header's slew
+thresholds (lower to upper on a rise, upper to lower on a fall), divided by that voltage
+step.  The window is the ramp's own, so the Miller charge the output's settling pulls
+after the ramp is not counted (integrating until the output settles read up to 25 %
+high at 1.25 V).  Liberty's `capacitance` is the mean of the two.  The integrals ride
+on every delay transient, so the pin capacitance costs no run of its own.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
+from ..kit.thresholds import Thresholds
 from .arcs import Point
 from .ngspice import MISSING, numbers
 
 
-def measures(k: int, t1: float, t2: float, t3: float) -> list[str]:
-    """ngspice lines that integrate the input source's current over each edge of point k."""
+def window(th: Thresholds, t_start: float, ramp: float, edge: str) -> tuple[float, float, float]:
+    """(from, to, voltage step as a fraction of the supply) of one edge's slew window on
+    a linear ramp that starts at `t_start` and lasts `ramp`."""
+    if edge == "rise":
+        lo, hi = th.slew_lower_rise, th.slew_upper_rise
+        return t_start + lo * ramp, t_start + hi * ramp, hi - lo
+    lo, hi = th.slew_lower_fall, th.slew_upper_fall
+    return t_start + (1.0 - hi) * ramp, t_start + (1.0 - lo) * ramp, hi - lo
+
+
+def measures(k: int, th: Thresholds, t1: float, r_up: float, t2: float, r_dn: float) -> list[str]:
+    """ngspice lines that integrate the input source's current over each edge's slew window."""
+    a1, b1, _ = window(th, t1, r_up, "rise")
+    a2, b2, _ = window(th, t2, r_dn, "fall")
     return [
         f"let q_rise = {MISSING:g}",
         f"let q_fall = {MISSING:g}",
-        f"meas tran q_rise integ i(vin) from={t1 * 0.5:.6g} to={t2 - 1e-12:.6g}",
-        f"meas tran q_fall integ i(vin) from={t2 - 1e-12:.6g} to={t3:.6g}",
+        f"meas tran q_rise integ i(vin) from={a1:.9g} to={b1:.9g}",
+        f"meas tran q_fall integ i(vin) from={a2:.9g} to={b2:.9g}",
         f"echo PCRES q{k} $&q_rise $&q_fall",
     ]
 
 
-def collect(results, deck: Path | str, points: list[Point]):
+def collect(results, deck: Path | str, points: list[Point], th: Thresholds):
     """[(rise_capacitance, fall_capacitance)] in farads, one per point."""
+    step_r = th.slew_upper_rise - th.slew_lower_rise
+    step_f = th.slew_upper_fall - th.slew_lower_fall
     out = []
     for k, p in enumerate(points):
         q_rise, q_fall = numbers(results, f"q{k}", deck, 2)
         # i(vin) is the current into the source's + node: charge into the pin is -q
-        out.append((-q_rise / p.vdd, q_fall / p.vdd))
+        out.append((-q_rise / (step_r * p.vdd), q_fall / (step_f * p.vdd)))
     return out

@@ -6,7 +6,8 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from .arcs import Arc, node_of
+from . import three_state
+from .arcs import THREE_STATE, Arc, node_of
 
 
 def template(name: str) -> Template:
@@ -52,6 +53,7 @@ def fill(arc: Arc, ports: list[str], netlist: Path, netlist_kind: str, process: 
         vdd0=f"{points[0].vdd:g}",
         related_node=node_of(arc.related_pin),
         side_sources=side_sources(arc),
+        output_elements=three_state.elements(arc) if arc.timing_type == THREE_STATE else "",
         ports=" ".join(node_of(p) for p in ports),
         out_node=node_of(arc.pin),
         body=body,

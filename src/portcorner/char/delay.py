@@ -2,7 +2,8 @@
 
 One deck per (arc, netlist, process): the models load once and the body steps through
 every (supply, input transition, load) point with `alter`, one `tran` each.  The input
-pin sees a rising then a falling ramp, so one transient gives both output edges.
+pin sees a rising then a falling ramp, so one transient gives both output edges (of a
+three-state enable pin: one disable and one enable, measured by `three_state`).
 """
 from __future__ import annotations
 
@@ -10,11 +11,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit.thresholds import Thresholds
-from . import capacitance
-from .arcs import Arc, Point, node_of
+from . import capacitance, three_state
+from .arcs import COMBINATIONAL, Arc, Point, node_of
 from .ngspice import MISSING, SimulationError, numbers
 
-#: Tables this module fills, in the order echoed per point.
+#: Tables of a combinational arc, in the order echoed per point.
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -93,84 +94,108 @@ class Pulse:
         tmax = max(0.1e-12, window.output_edge(p) / 40)
         return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax)
 
-    def stimulus(self, p: Point) -> list[str]:
-        """`alter` the supply, load and input ramp, then run the transient."""
+    def stimulus(self, p: Point, arc: Arc) -> list[str]:
+        """`alter` the supply, load and input ramp (and a three-state output's pull),
+        then run the transient."""
+        pull = [] if arc.timing_type == COMBINATIONAL else three_state.stimulus(arc, p, self)
         return [
             f"option temp = {p.temperature:.6g}",
             f"alter vpwr dc = {p.vdd:.6g}",
             f"alter cload = {p.load:.6g}",
             f"alter @vin[pwl] = [ 0 0 {self.t1:.6g} 0 {self.t1 + self.r_up:.6g} {p.vdd:.6g} "
             f"{self.t2:.6g} {p.vdd:.6g} {self.t2 + self.r_dn:.6g} 0 ]",
+            *pull,
             f"tran {self.tmax:.4g} {self.t3 + 10e-12:.6g} 0 {self.tmax:.4g}",
         ]
+
+
+def _combinational_lines(arc: Arc, p: Point, th: Thresholds, tag) -> list[str]:
+    """Delay and transition of the output edge after the input's rise, then its fall."""
+    e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
+    meas = {
+        f"cell_{e1}": _meas_delay(tag(f"cell_{e1}"), arc, th, p.vdd, "rise"),
+        f"cell_{e2}": _meas_delay(tag(f"cell_{e2}"), arc, th, p.vdd, "fall"),
+        f"{e1}_transition": _meas_transition(tag(f"{e1}_transition"), arc, th, p.vdd, e1),
+        f"{e2}_transition": _meas_transition(tag(f"{e2}_transition"), arc, th, p.vdd, e2),
+    }
+    return [meas[q.key] for q in arc.quantities()]
+
+
+def _tag(key: str) -> str:
+    """The ngspice vector a quantity is measured into."""
+    return "m_" + key.replace(".", "_")
 
 
 def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
     lines = []
     out = node_of(arc.pin)
+    quantities = arc.quantities()
     for k, p in enumerate(points):
         pulse = Pulse.at(p, th, window)
         t2, t3 = pulse.t2, pulse.t3
         lines.append(f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
                      f"transition={p.transition:.6g} load={p.load:.6g}")
-        lines += pulse.stimulus(p)
-        # the edge of the output that follows the input's rise, then its fall
-        e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
-        meas = {
-            f"cell_{e1}": _meas_delay(f"d_{e1}", arc, th, p.vdd, "rise"),
-            f"cell_{e2}": _meas_delay(f"d_{e2}", arc, th, p.vdd, "fall"),
-            f"{e1}_transition": _meas_transition(f"t_{e1}", arc, th, p.vdd, e1),
-            f"{e2}_transition": _meas_transition(f"t_{e2}", arc, th, p.vdd, e2),
-        }
-        tags = ["d_rise", "d_fall", "t_rise", "t_fall", "v_mid", "v_end"]
+        lines += pulse.stimulus(p, arc)
+        tags = [_tag(q.key) for q in quantities] + ["v_mid", "v_end"]
         lines += [f"let {t} = {MISSING:g}" for t in tags]
-        lines += [meas[q] for q in QUANTITIES]
+        if arc.timing_type == COMBINATIONAL:
+            lines += _combinational_lines(arc, p, th, _tag)
+        else:
+            lines += three_state.measures(arc, p, th, pulse, _tag)
         lines.append(f"meas tran v_mid find v({out}) at={t2:.6g}")
         lines.append(f"meas tran v_end find v({out}) at={t3:.6g}")
         lines.append("echo PCRES p%d " % k + " ".join(f"$&{t}" for t in tags))
-        lines += capacitance.measures(k, pulse.t1, t2, t3)
+        lines += capacitance.measures(k, th, pulse.t1, pulse.r_up, t2, pulse.r_dn)
         lines.append("destroy all")
     return "\n".join(lines)
+
+
+def expected_levels(arc: Arc, vdd: float) -> tuple[float, float]:
+    """The output's settled level after the input's rise, and after its fall."""
+    if arc.timing_type == COMBINATIONAL:
+        high_first = arc.output_edge("rise") == "rise"
+    else:
+        high_first = three_state.level_after(arc, "rise") == 1
+    return (vdd, 0.0) if high_first else (0.0, vdd)
 
 
 def unsettled(results, deck: Path | str, arc: Arc, points: list[Point]) -> dict[int, str]:
     """{point index: what was seen} for points whose output had not reached the rail
     (within 2 % of the supply) before the input's next edge or the end of the run."""
     out = {}
-    e1 = arc.output_edge("rise")
+    n = len(arc.quantities())
     for k, p in enumerate(points):
-        v_mid, v_end = _settle_levels(results, deck, k)
-        want_mid = p.vdd if e1 == "rise" else 0.0
-        if abs(v_mid - want_mid) > 0.02 * p.vdd or abs(v_end - (p.vdd - want_mid)) > 0.02 * p.vdd:
+        v_mid, v_end = _settle_levels(results, deck, k, n)
+        want_mid, want_end = expected_levels(arc, p.vdd)
+        if abs(v_mid - want_mid) > 0.02 * p.vdd or abs(v_end - want_end) > 0.02 * p.vdd:
             out[k] = (f"output at {v_mid:.3g} V then {v_end:.3g} V, expected {want_mid:.3g} V then "
-                      f"{p.vdd - want_mid:.3g} V (vdd={p.vdd:g} V, temp={p.temperature:g} C, "
+                      f"{want_end:.3g} V (vdd={p.vdd:g} V, temp={p.temperature:g} C, "
                       f"transition={p.transition:.4g} s, load={p.load:.4g} F)")
     return out
 
 
-def _settle_levels(results, deck, k):
+def _settle_levels(results, deck, k, n):
     """The two settle probes of point k (a failed delay measure is judged after these)."""
     fields = results.get(f"p{k}")
-    if fields is None or len(fields) != 6:
+    if fields is None or len(fields) != n + 2:
         raise SimulationError(f"deck {deck}: no result line for point p{k}")
     try:
-        return float(fields[4]), float(fields[5])
+        return float(fields[n]), float(fields[n + 1])
     except ValueError:
         raise SimulationError(f"deck {deck}: settle probe of point p{k} failed") from None
 
 
 def collect(results, deck: Path | str, arc: Arc, points: list[Point], th: Thresholds):
-    """{quantity: [value per point]}; a point whose output did not settle is an error
-    (callers run such points again with a longer window first: `unsettled`)."""
-    table = {q: [] for q in QUANTITIES}
+    """{quantity key: [value per point]} in seconds; a point whose output did not settle
+    is an error (callers run such points again with a longer window first: `unsettled`)."""
+    quantities = arc.quantities()
+    table = {q.key: [] for q in quantities}
     bad = unsettled(results, deck, arc, points)
     if bad:
         k = min(bad)
         raise SimulationError(f"deck {deck}: output of point p{k} did not settle: {bad[k]}")
     for k, p in enumerate(points):
-        d_rise, d_fall, t_rise, t_fall, v_mid, v_end = numbers(results, f"p{k}", deck, 6)
-        table["cell_rise"].append(d_rise)
-        table["cell_fall"].append(d_fall)
-        table["rise_transition"].append(th.transition_from_measured(t_rise))
-        table["fall_transition"].append(th.transition_from_measured(t_fall))
+        values = numbers(results, f"p{k}", deck, len(quantities) + 2)
+        for q, v in zip(quantities, values):
+            table[q.key].append(th.transition_from_measured(v) if q.table.endswith("_transition") else v)
     return table

@@ -99,5 +99,5 @@ def run_job(job: DeckJob) -> dict:
                 stretch[k] = window.stretch
         bad = {idx[n]: what for n, what in still.items()}
     return {"tables": delay.collect(results, deck, job.arc, points, job.thresholds),
-            "capacitance": capacitance.collect(results, deck, points),
+            "capacitance": capacitance.collect(results, deck, points, job.thresholds),
             "stretch": stretch, "ngspice_seconds": results[ELAPSED]}

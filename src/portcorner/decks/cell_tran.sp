@@ -12,6 +12,7 @@ Vin ${related_node} 0 pwl(0 0 1 0)
 ${side_sources}
 Xdut ${ports} ${cell}
 Cload ${out_node} 0 1f
+${output_elements}
 
 .control
 set num_threads=1

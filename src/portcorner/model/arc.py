@@ -20,6 +20,7 @@ from scipy.interpolate import Akima1DInterpolator
 
 from .ekv import TimeScale, fit_time_scale
 
+#: A combinational arc's quantities; a three-state arc has its own keys (`char.arcs`).
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
 
@@ -30,6 +31,26 @@ class OutsideBox(ValueError):
 
 def edge_of(quantity: str) -> str:
     return "rise" if "rise" in quantity else "fall"
+
+
+def scale_name(quantity: str) -> str:
+    """The time scale a quantity is divided by: one per output edge and timing family
+    (`rise`, `fall`; `three_state_enable.rise`, `three_state_disable.fall`, ...)."""
+    family, _, table = quantity.rpartition(".")
+    edge = edge_of(table)
+    return f"{family}.{edge}" if family else edge
+
+
+def scale_source(quantities) -> dict[str, str]:
+    """{time scale: the quantity it is fitted to}: the edge's transition where the arc
+    has one (load-dominated at the fastest input and the largest load, the edge the
+    drive current alone sets), else its delay (a disable has no output transition)."""
+    out: dict[str, str] = {}
+    for q in quantities:
+        name = scale_name(q)
+        if q.endswith("_transition") or name not in out:
+            out[name] = q
+    return out
 
 
 def lagrange_weights(nodes, x: float) -> np.ndarray:
@@ -94,7 +115,7 @@ class ArcModel:
     loads: np.ndarray  # fine load positions, pF
     coarse_1: np.ndarray  # indices into transitions sampled at every node
     coarse_2: np.ndarray  # indices into loads sampled at every node
-    time_scales: dict[str, TimeScale]  # edge -> tau
+    time_scales: dict[str, TimeScale]  # scale_name -> tau
     at_centre: dict[str, np.ndarray]  # quantity -> z (n1, n2) at the centre
     at_nodes: dict[str, np.ndarray]  # quantity -> z (nV, nT, nc1, nc2)
     capacitance: dict[str, np.ndarray] = field(default_factory=dict)  # rise/fall -> (nV, nT, nc1, nc2), pF
@@ -122,13 +143,18 @@ class ArcModel:
         return (self._on(self.transitions, self.loads, self.at_centre[q], index_1, index_2)
                 + self._on(c1, c2, departure, index_1, index_2))
 
+    @property
+    def quantities(self) -> tuple[str, ...]:
+        return tuple(self.at_centre)
+
     def tables(self, index_1, index_2, vdd: float, temperature: float) -> dict[str, np.ndarray]:
-        """The four tables on index_1 x index_2 (ns, pF) at (vdd, temperature), in ns."""
+        """Every quantity's table on index_1 x index_2 (ns, pF) at (vdd, temperature), in ns."""
         index_1 = np.asarray(index_1, float)
         index_2 = np.asarray(index_2, float)
         self.box.check(vdd, temperature, index_1, index_2)
         return {q: self.normalised(q, index_1, index_2, vdd, temperature)
-                * float(self.time_scales[edge_of(q)].tau(vdd, temperature)) for q in QUANTITIES}
+                * float(self.time_scales[scale_name(q)].tau(vdd, temperature))
+                for q in self.quantities}
 
     def pin_capacitance(self, transition: float, load: float, vdd: float,
                         temperature: float) -> tuple[float, float]:
@@ -144,8 +170,9 @@ def build(timing_sense: str, box: Box, supplies, temperatures, centre, transitio
           coarse_1, coarse_2, at_centre: dict[str, np.ndarray], at_nodes: dict[str, np.ndarray],
           capacitance: dict[str, np.ndarray]) -> ArcModel:
     """`at_centre[q]`: (n1, n2) ngspice values in ns at the centre node; `at_nodes[q]`:
-    (nV, nT, nc1, nc2) on the coarse positions at every node; `capacitance[e]`: the same
-    positions' pin capacitance in pF."""
+    (nV, nT, nc1, nc2) on the coarse positions at every node (q: every quantity of the
+    arc, `QUANTITIES` for a combinational one); `capacitance[e]`: the same positions' pin
+    capacitance in pF."""
     supplies = np.asarray(supplies, float)
     temperatures = np.asarray(temperatures, float)
     coarse_1, coarse_2 = np.asarray(coarse_1, int), np.asarray(coarse_2, int)
@@ -153,13 +180,19 @@ def build(timing_sense: str, box: Box, supplies, temperatures, centre, transitio
     iv = int(np.argmin(np.abs(supplies - centre[0])))
     it = int(np.argmin(np.abs(temperatures - centre[1])))
     scales = {}
-    for e in EDGES:
-        # the largest load at the fastest input: the edge the drive current alone sets
-        y = at_nodes[f"{e}_transition"][:, :, 0, -1]
-        scales[e] = fit_time_scale(vv.ravel(), tt.ravel(), y.ravel())
+    sources = scale_source(at_nodes)
+    # the largest load at the fastest input: the edge the drive current alone sets
+    level = {name: np.asarray(at_nodes[q], float)[:, :, 0, -1] for name, q in sources.items()}
+    for name in sources:
+        y = level[name]
+        if not np.all(y > 0):
+            # a delay that is not positive at every node (a disable can be) borrows the
+            # time scale of the arc's first transition: any smooth positive scale serves
+            y = level[next(n for n, q in sources.items() if q.endswith("_transition"))]
+        scales[name] = fit_time_scale(vv.ravel(), tt.ravel(), y.ravel())
     z_centre, z_nodes = {}, {}
-    for q in QUANTITIES:
-        ts = scales[edge_of(q)]
+    for q in at_nodes:
+        ts = scales[scale_name(q)]
         z_centre[q] = np.asarray(at_centre[q], float) / float(ts.tau(*centre))
         z_nodes[q] = np.asarray(at_nodes[q], float) / ts.tau(vv, tt)[:, :, None, None]
         # the centre node's coarse values are the centre's own: one truth per point

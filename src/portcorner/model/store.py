@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .arc import ArcModel, Box, EDGES, QUANTITIES
+from .arc import ArcModel, Box, EDGES
+from .arc import scale_name
 from .ekv import TimeScale
 
-FORMAT = "portcorner-arc-model/1"
+FORMAT = "portcorner-arc-model/2"
 
 
 class ModelFileError(ValueError):
@@ -43,9 +44,9 @@ def to_dict(model: ArcModel, arc: dict, provenance: dict) -> dict:
                    "transitions_ns": _list(model.transitions), "loads_pf": _list(model.loads),
                    "coarse_1": [int(i) for i in model.coarse_1],
                    "coarse_2": [int(i) for i in model.coarse_2]},
-        "time_scales": {e: model.time_scales[e].as_dict() for e in EDGES},
-        "at_centre": {q: _list(model.at_centre[q]) for q in QUANTITIES},
-        "at_nodes": {q: _list(model.at_nodes[q]) for q in QUANTITIES},
+        "time_scales": {k: v.as_dict() for k, v in model.time_scales.items()},
+        "at_centre": {q: _list(model.at_centre[q]) for q in model.quantities},
+        "at_nodes": {q: _list(model.at_nodes[q]) for q in model.quantities},
         "capacitance_pf": {e: _list(model.capacitance[e]) for e in EDGES},
         "provenance": provenance,
     }
@@ -59,14 +60,16 @@ def from_dict(d: dict) -> ArcModel:
         np.array(s["supplies"]), np.array(s["temperatures"]), tuple(s["centre"]),
         np.array(s["transitions_ns"]), np.array(s["loads_pf"]),
         np.array(s["coarse_1"], int), np.array(s["coarse_2"], int),
-        {e: TimeScale.from_dict(d["time_scales"][e]) for e in EDGES},
-        {q: np.array(d["at_centre"][q]) for q in QUANTITIES},
-        {q: np.array(d["at_nodes"][q]) for q in QUANTITIES},
+        {k: TimeScale.from_dict(v) for k, v in d["time_scales"].items()},
+        {q: np.array(v) for q, v in d["at_centre"].items()},
+        {q: np.array(d["at_nodes"][q]) for q in d["at_centre"]},
         {e: np.array(d["capacitance_pf"][e]) for e in EDGES},
     )
     nodes = (model.supplies.size, model.temperatures.size, model.coarse_1.size, model.coarse_2.size)
     centre = (model.transitions.size, model.loads.size)
-    for q in QUANTITIES:
+    for q in model.quantities:
+        if scale_name(q) not in model.time_scales:
+            raise ValueError(f"no time scale '{scale_name(q)}' for '{q}'")
         if model.at_nodes[q].shape != nodes or model.at_centre[q].shape != centre:
             raise ValueError(f"'{q}' of shape {model.at_nodes[q].shape}, expected {nodes}")
     for e in EDGES:

@@ -81,13 +81,15 @@ def _table(kind: str, template: str, index_1, index_2, values) -> Group:
     ])
 
 
-def max_capacitance(arcs_tables: list[dict], index_2, max_transition: float) -> float:
+def max_capacitance(groups_tables: list[dict], index_2, max_transition: float) -> float:
     """The README's rule: the largest load at which the output transition after the
-    fastest input (index_1[0]), rise or fall, worst over the pin's arcs, is still within
-    `max_transition`; linear between grid loads, and the grid's last load at most."""
+    fastest input (index_1[0]), rise or fall, worst over the pin's timing groups that hold
+    transitions, is still within `max_transition`; linear between grid loads, and the
+    grid's last load at most."""
     index_2 = np.asarray(index_2, float)
-    worst = np.max([np.maximum(t["rise_transition"][0], t["fall_transition"][0])
-                    for t in arcs_tables], axis=0)
+    rows = [np.asarray(t[q], float)[0] for t in groups_tables
+            for q in ("rise_transition", "fall_transition") if q in t]
+    worst = np.max(rows, axis=0)
     over = np.nonzero(worst > max_transition)[0]
     if over.size == 0:
         return float(index_2[-1])
@@ -98,10 +100,33 @@ def max_capacitance(arcs_tables: list[dict], index_2, max_transition: float) -> 
     return float(index_2[j - 1] + frac * (index_2[j] - index_2[j - 1]))
 
 
-def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, arcs: list,
+def timing_group(group, tables: dict, template: str, index_1, index_2) -> Group:
+    """One `timing` group: the shipped group's identity (related_pin, timing_type,
+    timing_sense, when, sdf_cond) and our tables, in Liberty's order."""
+    attrs = [_attr("related_pin", group.related_pin)]
+    if group.timing_sense:
+        attrs.append(_attr("timing_sense", group.timing_sense))
+    attrs.append(_attr("timing_type", group.timing_type))
+    if group.when:
+        attrs.append(_attr("when", group.when))
+    if group.sdf_cond:
+        attrs.append(_attr("sdf_cond", group.sdf_cond))
+    attrs += [_table(q, template, index_1, index_2, tables[q]) for q in QUANTITY_ORDER if q in tables]
+    if group.family == "three_state_disable":
+        # a disabled output makes no transition; Liberty states that as a scalar 0 (and
+        # OpenSTA warns of a missing transition table otherwise): a convention, not a value
+        for edge in ("fall", "rise"):
+            if f"cell_{edge}" in tables:
+                attrs.append(make_group(f"{edge}_transition", [Quoted("scalar")],
+                                        [ComplexAttribute("values", [format_list([0.0])])]))
+    return make_group("timing", [], attrs)
+
+
+def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, groups: list,
                index_1, index_2, template: str, max_transition: float) -> Group:
-    """`arcs`: [(Arc, {quantity: table})]; `pins_caps`: {pin: (rise, fall)} in Liberty units;
-    `max_transition`: the reference corner's, for every pin."""
+    """`groups`: [(TimingGroup, {table: values})] in the shipped order; `pins_caps`:
+    {pin: (rise, fall)} in Liberty units (a pin without one gets no capacitance: a partial
+    cell); `max_transition`: the reference corner's, for every pin."""
     shipped = header.cell(cell_name)
     children = [_attr("area", area)]
     footprint = shipped.get("cell_footprint")
@@ -116,23 +141,23 @@ def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, arc
             if pin.get(name) is not None:
                 attrs.append(_attr(name, str(pin.get(name))))
         if pin.direction == "input":
-            rise, fall = pins_caps[pin.name]
-            attrs += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
-                      _attr("fall_capacitance", fall),
-                      _attr("max_transition", max_transition)]
+            if pins_caps.get(pin.name) is not None:
+                rise, fall = pins_caps[pin.name]
+                attrs += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
+                          _attr("fall_capacitance", fall)]
+            attrs.append(_attr("max_transition", max_transition))
         else:
             if pin.function:
                 attrs.append(_attr("function", pin.function))
-            mine = [tables for arc, tables in arcs if arc.pin == pin.name]
-            attrs.append(_attr("max_capacitance", max_capacitance(mine, index_2, max_transition)))
+            if pin.get("three_state") is not None:
+                attrs.append(_attr("three_state", str(pin.get("three_state"))))
+            mine = [tables for g, tables in groups if g.pin == pin.name
+                    and ("rise_transition" in tables or "fall_transition" in tables)]
+            if mine:
+                attrs.append(_attr("max_capacitance", max_capacitance(mine, index_2, max_transition)))
             attrs.append(_attr("max_transition", max_transition))
-            for arc, tables in arcs:
-                if arc.pin != pin.name:
-                    continue
-                timing = [_attr("related_pin", arc.related_pin),
-                          _attr("timing_sense", arc.timing_sense),
-                          _attr("timing_type", arc.timing_type)]
-                timing += [_table(q, template, index_1, index_2, tables[q]) for q in QUANTITY_ORDER]
-                attrs.append(make_group("timing", [], timing))
+            for g, tables in groups:
+                if g.pin == pin.name:
+                    attrs.append(timing_group(g, tables, template, index_1, index_2))
         children.append(make_group("pin", pin.args, attrs))
     return make_group("cell", [Quoted(cell_name)], children)

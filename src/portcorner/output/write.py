@@ -4,7 +4,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import __version__, spec
-from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, tables_at)
+from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, cell_tables,
+                    group_tables)
 from ..kit import find_kit
 from ..kit.lef import cell_area
 from ..liberty import Library, merge, parse_file, write_file, write_files
@@ -31,15 +32,30 @@ def run_comment(run: ScaleRun, cell: str) -> str:
             f"{len(mine)} model loads); {first['ngspice']}")
 
 
+def worst_vectors(run: ScaleRun, cell: str) -> list[tuple]:
+    """[(TimingGroup, {table: values}, {table: vector})]: each shipped group's tables at
+    the target and, where it has no `when`, the side-input vector that set each table."""
+    arc_tables = cell_tables(run, cell)
+    return [(g, *group_tables(g, arc_tables)) for g in run.groups[cell]]
+
+
 def cell_library(run: ScaleRun, cell: str) -> Library:
     i1, i2, template = run.grid(cell)
-    lib = corner_header(run.header, run.corner, run_comment(run, cell))
-    arcs = [(arc, tables_at(run, cell, arc, model)) for arc, model in run.arcs[cell]]
+    groups = worst_vectors(run, cell)
+    chosen = [f"{g.related_pin}->{g.pin} {g.timing_type} {g.timing_sense}: "
+              + ", ".join(f"{t} {v}" for t, v in sorted(vec.items()))
+              for g, _, vec in groups
+              if not g.when and sum(g.accepts(a) for a, _ in run.arcs[cell]) > 1]
+    comment = run_comment(run, cell) + ("; no-when groups take the largest value over the "
+                                        "vectors that sensitise them: " + "; ".join(chosen)
+                                        if chosen else "")
+    lib = corner_header(run.header, run.corner, comment)
     shipped = run.header.cell(cell)
     caps = {p.name: capacitance_at(run, cell, p.name) for p in shipped.input_pins()}
     area = cell_area(find_kit(run.library).lef, cell)
     max_tr = float(run.header.default_max_transition)
-    lib.children.append(cell_group(run.header, cell, area, caps, arcs, i1, i2, template, max_tr))
+    lib.children.append(cell_group(run.header, cell, area, caps, [(g, t) for g, t, _ in groups],
+                                   i1, i2, template, max_tr))
     return lib
 
 

@@ -6,14 +6,15 @@ parse or simulator error.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from .. import spec
 from ..char import delay
-from ..char.arcs import Arc, Point
+from ..char.arcs import (COMBINATIONAL, Arc, ArcError, CellPins, Point, TimingGroup,
+                         group_arcs)
 from ..char.deck import Process
 from ..char.job import DeckJob, run_job
 from ..char.pool import run_all
@@ -21,6 +22,7 @@ from ..kit import Corner, find_kit
 from ..kit.header import capacitance_unit_of, thresholds_of, unit_scale
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
+from ..flow import group_tables
 from ..liberty import parse_file
 
 #: Interior grid positions checked per arc; the pin capacitance is checked at (3, 3).
@@ -36,17 +38,49 @@ class Violation:
     ngspice: float
 
     def __str__(self) -> str:
+        if not np.isfinite(self.ngspice):
+            return (f"{self.where}: {self.quantity} in file {self.table:.4g} (SI), but ngspice shows "
+                    "no such output edge after that input edge (timing_sense or edge wrong)")
         return f"{self.where}: {self.quantity} in file {self.table:.4g} vs ngspice {self.ngspice:.4g} (SI)"
 
 
 def _bad(table: float, truth: float) -> bool:
-    """Outside max(5 %, 2 ps); both in seconds."""
-    return not spec.within_held_out(table * 1e9, truth * 1e9)
+    """Outside max(5 %, 2 ps); both in seconds.  No truth (nan) is always outside."""
+    return not np.isfinite(truth) or not spec.within_held_out(table * 1e9, truth * 1e9)
+
+
+def _file_interface(cell) -> tuple[CellPins, list[TimingGroup]]:
+    """Pins, functions and timing groups as the file states them."""
+    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
+    three_state = {p.name: str(p.get("three_state")) for p in cell.output_pins()
+                   if p.get("three_state") is not None}
+    pins = CellPins(cell.name, [], [p.name for p in cell.input_pins()], outputs, three_state)
+    groups = [TimingGroup(cell.name, pin.name, t.related_pin, t.timing_type or COMBINATIONAL,
+                          t.timing_sense, t.when) for pin in cell.output_pins() for t in pin.timings()]
+    return pins, groups
+
+
+def _arcs_for(group: TimingGroup, pins: CellPins) -> tuple[list[Arc], bool]:
+    """The vectors to simulate a group under, and whether they have the file's sense.  A
+    combinational group whose sense no vector has (a sense flipped in the file) is
+    simulated under the vectors of the other sense, so that the claim is judged by what
+    the cell does."""
+    try:
+        return group_arcs(group, pins), True
+    except ArcError:
+        if group.family != COMBINATIONAL:
+            raise
+    other = "negative_unate" if group.timing_sense == "positive_unate" else "positive_unate"
+    return group_arcs(replace(group, timing_sense=other), pins), False
 
 
 def check_liberty(path: Path, netlist_kind: str, workdir: Path,
                   points=CHECK_POINTS) -> list[Violation]:
-    """Violations of max(5 %, 2 ps) for delays/transitions and 5 % for pin capacitance."""
+    """Violations of max(5 %, 2 ps) for delays/transitions and 5 % for pin capacitance.
+    Each timing group is simulated as the file states it: its `when`, or every vector
+    that sensitises it with its sense (the largest value kept, as Liberty's convention
+    is); a table that claims an output edge the cell does not make after that input
+    edge has no ngspice value and is a violation."""
     lib = parse_file(path)
     workdir = Path(workdir).resolve()
     library, corner_name = str(lib.name).split("__", 1)
@@ -59,46 +93,54 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     temperature = float(oc.get("temperature"))
     th = thresholds_of(lib)
     process = Process(kit.model_lib, corner.section)
-    jobs, expect = [], []
+    jobs: dict[Arc, DeckJob] = {}
+    checks = []
     for cell in lib.cells():
         netlist = cell_netlist(library, cell.name, netlist_kind, Path(workdir) / "netlists" / netlist_kind)
         ports = subckt_ports(netlist.read_text())
-        inputs = [p.name for p in cell.input_pins()]
-        capped = set()
-        for pin in cell.output_pins():
-            for timing in pin.timings():
-                side = _side_inputs(pin.function, timing.related_pin, inputs)
-                arc = Arc(cell.name, pin.name, timing.related_pin, timing.timing_sense, side)
-                t = timing.table("cell_rise")
-                i1, i2 = np.asarray(t.index_1), np.asarray(t.index_2)
-                pts = [Point(vdd, i, j, float(i1[i]) * t_unit, float(i2[j]) * c_unit, temperature)
-                       for i, j in points]
-                window = delay.Window(float(i1[-1]) * t_unit, float(i2[-1]) * c_unit, vdd)
-                name = f"{arc.cell}.{arc.related_pin}.{arc.pin}.verify"
-                jobs.append(DeckJob(arc, tuple(ports), netlist, netlist_kind, process, th, window,
-                                    tuple(pts), Path(workdir) / "verify" / Path(path).stem / name, name))
-                expect.append((cell, pin, timing, pts, arc.related_pin not in capped))
-                capped.add(arc.related_pin)
-    results = run_all(run_job, jobs)
+        pins, groups = _file_interface(cell)
+        for group in groups:
+            timing = cell.pin(group.pin).timing(related_pin=group.related_pin,
+                                                timing_type=group.timing_type,
+                                                timing_sense=group.timing_sense, when=group.when)
+            t = next(tab for tab in timing.tables() if tab.index_2 is not None)
+            i1, i2 = np.asarray(t.index_1), np.asarray(t.index_2)
+            pts = tuple(Point(vdd, i, j, float(i1[i]) * t_unit, float(i2[j]) * c_unit, temperature)
+                        for i, j in points)
+            window = delay.Window(float(i1[-1]) * t_unit, float(i2[-1]) * c_unit, vdd)
+            arcs, same_sense = _arcs_for(group, pins)
+            for arc in arcs:
+                if arc not in jobs:
+                    name = f"{arc.stem}.verify"
+                    jobs[arc] = DeckJob(arc, tuple(ports), netlist, netlist_kind, process, th, window,
+                                        pts, Path(workdir) / "verify" / Path(path).stem / name, name)
+            checks.append((cell, group, timing, pts, arcs, same_sense))
+    results = dict(zip(jobs, run_all(run_job, list(jobs.values()))))
     out = []
-    for job, (cell, pin, timing, pts, check_cap), res in zip(jobs, expect, results):
-        for q, values in res["tables"].items():
-            table = timing.table(q).values
-            for p, truth in zip(pts, values):
-                got = float(table[p.i1, p.i2]) * t_unit
-                if _bad(got, truth):
-                    out.append(Violation(f"{path}: {job.arc.name} at index ({p.i1},{p.i2})", q, got, truth))
-        if check_cap:
-            rise, fall = res["capacitance"][CAPACITANCE_POINT]
-            pin_in = cell.pin(job.arc.related_pin)
-            for q, truth in (("rise_capacitance", rise), ("fall_capacitance", fall)):
+    for cell, group, timing, pts, arcs, same_sense in checks:
+        arc_tables = {a: {q: np.asarray(v) for q, v in results[a]["tables"].items()} for a in arcs}
+        if same_sense:
+            truth_tables = group_tables(group, arc_tables)[0]
+        else:
+            truth_tables = {}
+        for tab in timing.tables():
+            if tab.index_2 is None:
+                continue
+            truth = truth_tables.get(tab.kind, np.full(len(pts), np.nan))
+            for p, want in zip(pts, truth):
+                got = float(tab.values[p.i1, p.i2]) * t_unit
+                if _bad(got, want):
+                    out.append(Violation(f"{path}: {group.name} at index ({p.i1},{p.i2})",
+                                         tab.kind, got, float(want)))
+    for cell in lib.cells():
+        for pin_in in cell.input_pins():
+            mine = [a for a in results if a.cell == cell.name and a.related_pin == pin_in.name]
+            if not mine or pin_in.get("rise_capacitance") is None:
+                continue
+            caps = [results[a]["capacitance"][CAPACITANCE_POINT] for a in mine]
+            for q, truth in (("rise_capacitance", max(r for r, _ in caps)),
+                             ("fall_capacitance", max(f for _, f in caps))):
                 got = float(pin_in.get(q)) * c_unit
                 if abs(got - truth) > spec.CAPACITANCE_REL * abs(truth):
                     out.append(Violation(f"{path}: {cell.name} pin {pin_in.name}", q, got, truth))
     return out
-
-
-def _side_inputs(function: str, related: str, inputs: list[str]):
-    from ..char.logic import sensitise
-
-    return tuple(sorted(sensitise(function, related, inputs)[1].items()))

@@ -1,0 +1,211 @@
+"""reports/matrix.md: every arc of the six non-sequential twins, hd and hdll, through the
+supply x temperature model, with held-out and kit errors per arc class and histograms
+(hd beside hdll), measured afresh by `make matrix`."""
+from __future__ import annotations
+
+import os
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import spec
+from .flow import fit_many, load_models
+from .kit import Corner, find_kit
+from .validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, HeldOut, direct, held_out,
+                       kit_comparison, pin_capacitance_comparison)
+
+HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+#: The six twins whose arcs are combinational or three-state (sdfrtp_1 has its own issue).
+TWINS = ("a21oi_2", "o2bb2ai_1", "mux2i_1", "xnor2_1", "ebufn_2", "inv_8")
+#: (library, netlist kind) measured; hdll ships no schematic netlist for ngspice.
+KINDS = ((HD, "extracted"), (HD, "plain"), (HDLL, "extracted"))
+#: The whole-path designs (every twin on one path) and where they are timed.
+PATH_DESIGNS = {HD: ("twins_path.v", "twins_path"), HDLL: ("twins_path_hdll.v", "twins_path_hdll")}
+PATH_TARGET = "tt_050C_1v56"
+
+
+def _short(library: str) -> str:
+    return library.split("_")[-1]
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:.1f} %"
+
+
+def _write(out: Path, text: str) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+
+
+@dataclass
+class ClassRow:
+    library: str
+    netlist_kind: str
+    cell: str
+    arc_class: str
+    held_out: list[HeldOut]
+    kit: list[float]  # median per shipped corner
+
+    def worst(self) -> tuple[float, float, int, int]:
+        rows = self.held_out
+        return (max(r.worst_rel for r in rows), max(r.worst_abs_ps for r in rows),
+                sum(r.misses for r in rows), sum(r.points for r in rows))
+
+
+def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path) -> Path:
+    """One panel per arc class, hd beside hdll: the distribution of |relative error| (%).
+    `errors`: class -> library -> errors.  Written to a temporary name, then renamed."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    classes = [c for c in ARC_CLASSES if c in errors]
+    fig, axes = plt.subplots(len(classes), 1, figsize=(7, 2.2 * len(classes)), squeeze=False)
+    for ax, cls in zip(axes[:, 0], classes):
+        data = [(lib, 100 * np.abs(np.asarray(v))) for lib, v in sorted(errors[cls].items())]
+        top = max(float(np.percentile(np.concatenate([d for _, d in data]), 99)), 1.0)
+        bins = np.linspace(0, top, 30)
+        ax.hist([np.clip(d, 0, top) for _, d in data], bins=bins,
+                label=[f"{_short(l)} ({d.size})" for l, d in data])
+        ax.set_title(cls, fontsize=9)
+        ax.set_ylabel("points")
+        ax.legend(fontsize=8)
+    axes[-1, 0].set_xlabel("|relative error| (%)")
+    fig.suptitle(title, fontsize=10)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=90)
+    plt.close(fig)
+    os.replace(tmp, out)
+    return out
+
+
+def _whole_path(library: str, models: Path, workdir: Path, cases: Path) -> str:
+    """The whole-path row: every twin on one path, OpenSTA on our file against ngspice."""
+    import tempfile
+
+    from .output.write import write_run
+    from .signoff.whole_path import whole_path
+    from .signoff.yosys_map import map_design
+
+    target = Corner.parse(PATH_TARGET)
+    run = load_models(library, TWINS, target, "extracted", workdir, models, fit_missing=False)
+    design, top = PATH_DESIGNS[library]
+    with tempfile.TemporaryDirectory(prefix="pc_matrix_path_", dir=workdir) as tmp:
+        tmp = Path(tmp)
+        _, merged = write_run(run, tmp / "lib")
+        netlist = tmp / "cells.spice"
+        netlist.write_text("\n".join(sorted({Path(p["netlist"]).read_text()
+                                             for p in run.provenance.values()})))
+        mapped = map_design(cases / design, top, merged, tmp / f"{top}.v")
+        r = whole_path(merged, mapped, top, netlist, find_kit(library).model_lib, target.section,
+                       target.temperature, target.voltage, 0.1, 0.01, tmp / "ngspice")
+    cells = " -> ".join(p.split("/")[0].removeprefix("u_") for p in r.pins[1:-1:2])
+    err = {e: r.sta_ns[e] / r.spice_ns[e] - 1 for e in ("rise", "fall")}
+    return (f"| {_short(library)} | {target.name} | {cells} | {r.sta_ns['rise']:.4f} / "
+            f"{r.spice_ns['rise']:.4f} ({err['rise']:+.1%}) | {r.sta_ns['fall']:.4f} / "
+            f"{r.spice_ns['fall']:.4f} ({err['fall']:+.1%}) |")
+
+
+def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
+                  cases: Path = Path("tests/cases")) -> str:
+    workdir = Path(workdir).resolve()
+    t0 = time.time()
+    requests = [(lib, TWINS, s, kind) for lib, kind in KINDS for s in sections]
+    fits = fit_many(requests, workdir, models)
+    fit_wall = time.time() - t0
+    transients = sum(sum(r.transients.values()) for r in fits)
+    seconds = [t for r in fits for t in r.ngspice_seconds.values()]
+    core_h = "not recorded" if None in seconds else f"{sum(seconds) / 3600:.2f} ngspice core-hours"
+
+    rows: dict[tuple, ClassRow] = {}
+    held_errors: dict[str, dict[str, list]] = {}
+    kit_errors: dict[str, dict[str, list]] = {}
+    for lib, kind in KINDS:
+        for section in sections:
+            for v, t in HELD_OUT_VT:
+                run = load_models(lib, TWINS, Corner(section, t, v), kind, workdir, models, fit_missing=False)
+                for h in held_out(run, direct(run, workdir)):
+                    cell = h.arc.split(":")[0]
+                    key = (lib, kind, cell, h.arc_class)
+                    rows.setdefault(key, ClassRow(lib, kind, cell, h.arc_class, [], [])).held_out.append(h)
+                    if kind == "extracted":
+                        held_errors.setdefault(h.arc_class, {}).setdefault(lib, []).append(h.errors)
+            for corner in find_kit(lib).corners(section):
+                for cell in TWINS:
+                    run = load_models(lib, (cell,), corner, kind, workdir, models, fit_missing=False)
+                    k = kit_comparison(run)
+                    full = f"{lib}__{cell}"
+                    for cls, median in k.per_class.items():
+                        rows[(lib, kind, full, cls)].kit.append(median)
+                        if kind == "extracted":
+                            kit_errors.setdefault(cls, {}).setdefault(lib, []).append(k.errors[cls])
+                    median, _ = pin_capacitance_comparison(run)
+                    rows[(lib, kind, full, CAPACITANCE_CLASS)].kit.append(median)
+
+    def flat(d):
+        return {c: {l: np.concatenate([np.ravel(x) for x in v]) for l, v in libs.items()}
+                for c, libs in d.items()}
+
+    reports = Path(out).parent
+    histograms(flat(held_errors), "held out against direct ngspice, extracted (3 (V, T) per section)",
+               reports / "matrix_held_out.png")
+    histograms(flat(kit_errors), "against the kit's shipped tables, extracted (every shipped corner)",
+               reports / "matrix_kit.png")
+
+    lines = ["# Matrix: every arc of the six combinational and three-state twins, hd and hdll", "",
+             f"Machine: {len(os.sched_getaffinity(0))} cores. Sections: {', '.join(sections)}. "
+             "Written by `make matrix` (`portcorner matrix`); every figure measured in that run.", "",
+             f"- Fits: {len(fits)} (library, section, netlist) runs, "
+             f"{sum(len(r.paths) for r in fits)} arc models (one per side-input vector), "
+             f"{transients} transients, {core_h}; fitting took {fit_wall / 60:.1f} min wall "
+             "(decks already run are reused).",
+             f"- Held out: every point of the reference grid at {', '.join(f'{v:g} V {t:g} C' for v, t in HELD_OUT_VT)} "
+             "against direct ngspice, our written groups (largest over vectors where a group has "
+             "no `when`) against the same built from direct runs. Bound max(5 %, 2 ps); "
+             "capacitance 5 %.",
+             f"- Kit: median relative error against the shipped tables at every shipped corner of "
+             f"the section, on its own grid (bound extracted {_pct(spec.KIT_MEDIAN['extracted'])}, "
+             f"plain {_pct(spec.KIT_MEDIAN['plain'])}); the worst corner's median is shown.",
+             "- Histograms (extracted, hd beside hdll): `matrix_held_out.png`, `matrix_kit.png`.", ""]
+    summary = ["## Per arc class", "",
+               "| lib | netlist | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
+               "|---|---|---|---|---|---|---|"]
+    for lib, kind in KINDS:
+        for cls in ARC_CLASSES:
+            mine = [r for (l, k, _, c), r in rows.items() if (l, k, c) == (lib, kind, cls)]
+            if not mine:
+                continue
+            hs = [h for r in mine for h in r.held_out]
+            kits = [m for r in mine for m in r.kit]
+            bound = spec.KIT_MEDIAN[kind]
+            kit_worst = max(kits) if kits else float("nan")
+            summary.append(f"| {_short(lib)} | {kind} | {cls} | {100 * max(h.worst_rel for h in hs):.1f} | "
+                           f"{max(h.worst_abs_ps for h in hs):.1f} | {sum(h.misses for h in hs)} of "
+                           f"{sum(h.points for h in hs)} | {_pct(kit_worst)}"
+                           f"{' (over)' if kit_worst > bound else ''} |")
+    lines += summary + ["", "## Per cell, arc class and library", "",
+                        "| lib | netlist | cell | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
+                        "|---|---|---|---|---|---|---|---|"]
+    for (lib, kind, cell, cls), r in sorted(rows.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2],
+                                                                          ARC_CLASSES.index(kv[0][3]))):
+        worst, ps, misses, points = r.worst()
+        kit = _pct(max(r.kit)) if r.kit else "-"
+        lines.append(f"| {_short(lib)} | {kind} | {cell.split('__', 1)[1]} | {cls} | {100 * worst:.1f} | "
+                     f"{ps:.1f} | {misses} of {points} | {kit} |")
+    lines += ["", "## Whole path: every twin on one path, OpenSTA on our file against ngspice", "",
+              "Input transition 0.1 ns, load 0.01 pF; STA / ngspice in ns (bound 10 %).", "",
+              "| lib | target | path | rise | fall |", "|---|---|---|---|---|"]
+    if "tt" in sections:
+        for lib in (HD, HDLL):
+            lines.append(_whole_path(lib, models, workdir, Path(cases)))
+    lines.append("")
+    text = "\n".join(lines)
+    _write(Path(out), text)
+    return text

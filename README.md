@@ -22,7 +22,7 @@ Install, then run the tests. `.ci/run` runs exactly this.
 Both commands need the kits under `$PDK_ROOT` and ngspice, Magic, OpenSTA (`sta`) and
 Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`).
 The dependencies are pinned in `pyproject.toml`: `lark`, `lark-cython`, `numpy`, `scipy`,
-`click` and `pytest`.
+`click`, `matplotlib` and `pytest`.
 
 ## Commands
 
@@ -30,7 +30,12 @@ Fit once per (cells, model section, netlist kind); the sample covers the whole b
 (1.20-1.95 V, -40..125 C, every grid the section's shipped corners use):
 
     portcorner fit --library sky130_fd_sc_hd --cells inv_8,nand2_1,buf_1 --section tt --netlist extracted
-    portcorner fit --library sky130_fd_sc_hdll --cells inv_8 --section ss
+    portcorner fit --library sky130_fd_sc_hdll --cells a21oi_2,o2bb2ai_1,mux2i_1,xnor2_1,ebufn_2,inv_8 --section ss
+    portcorner fit --cells a21oi_2:B1,ebufn_2:TE_B     # only those related pins' timing groups
+
+A request `cell:PIN+PIN` fits (and `scale` then writes) only the timing groups related to
+those pins: a partial cell, which the checks use; a pin that relates to no shipped group
+is refused.
 
 Then write any corner in the box, with no ngspice run:
 
@@ -55,6 +60,12 @@ Other commands:
 - `make sample`: regenerates the committed sample in `samples/`.
 - `make corners`: fits every cell, section and netlist of the corners report and rewrites
   `reports/corners.md` (held out, leave one corner out, below the box).
+- `make matrix` (`SECTIONS=tt,ss,ff` for more sections than tt): every arc of the six
+  combinational and three-state twins (a21oi_2, o2bb2ai_1, mux2i_1, xnor2_1, ebufn_2,
+  inv_8) in hd (extracted and plain) and hdll (extracted), fitted afresh, and rewrites
+  `reports/matrix.md`: held-out and kit errors per cell, arc class and library, the
+  whole path through every twin, and histograms hd beside hdll (`reports/matrix_*.png`,
+  matplotlib).
 
 ## Liberty commands
 
@@ -114,7 +125,17 @@ liberty-parser's (`reports/liberty.md`).
 2. **Layout** (`portcorner.layout`). Magic extracts each cell from the kit GDS: C-only
    parasitics, `cthresh 0`, keeping `ad/as/pd/ps`, ports in the kit's order.
    `--netlist plain` uses the kit's schematic netlist instead (hd only: hdll ships a CDL).
-3. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
+3. **Arcs** (`portcorner.char.arcs`). Every `timing` group of the shipped cell gets one in
+   ours with the same `related_pin`, `timing_type`, `timing_sense`, `when` (and
+   `sdf_cond`); the pin's `function` and `three_state` are kept. A measured arc is the
+   related pin toggling under one side-input vector. A group with `when` is measured under
+   that vector. A group without `when` holds, per table, the largest value over every
+   vector that sensitises it with its sense (Liberty's convention): hd's a21oi_2 B1 is
+   measured under A1&!A2, !A1&A2 and !A1&!A2 and takes A1&!A2, the slow one; the vector
+   that set each table is named in the per-cell file's `comment`. A combinational arc of a
+   three-state output is measured with the output enabled (ebufn_2 A->Z under !TE_B).
+   Flip-flops and latches are not yet supported (one line, exit 2).
+4. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
    (arc, model section), `set num_threads=1`, models loaded once; `alter` moves the
    supply, load and ramp and `option temp` the temperature between points. The sample is
    fixed by count: input transitions and loads geometric over every grid of the section's
@@ -133,29 +154,54 @@ liberty-parser's (`reports/liberty.md`).
    again with a window 4 times longer, at most 3 times; then it is an error that names
    the deck, the point and the levels seen. A failed measurement is an error too, never
    a default.
-4. **Model** (`portcorner.model`). Each output edge of an arc gets an EKV time scale
+   - **Three-state** (`char/three_state.py`). One transient of the enable pin gives one
+     enable and one disable, for the level the data inputs set (ebufn_2 TE_B under A and
+     under !A). *Enable* (Z -> driven, `three_state_enable`, `cell_rise` Z->1 and
+     `cell_fall` Z->0): while disabled, an ideal switch holds the output at the rail
+     opposite to the level it will drive and opens before the enabling edge; the output
+     carries the grid load only; delay from the enable pin's input threshold to the output
+     threshold, transition between the slew thresholds, as for a combinational arc.
+     *Disable* (driven -> Z, `three_state_disable`, `cell_rise` 0->Z and `cell_fall`
+     1->Z, Liberty's edge of the level left): a disabled output does not move by itself,
+     so the switch ties it to an ideal source at half the supply from before the edge, and
+     the disable delay runs from the enable pin's input threshold to the first time the
+     driver's current into that source falls through 10 % of its value before the edge.
+     The held output makes the table flat over load (as the kit's) and there is no disable
+     transition table. 10 % was chosen on hd ebufn_2 at tt, 25 C, 1.8 V: at 50 % the
+     current is halved long before the pin reaches its threshold (-0.53 ns for 1->Z after
+     a 1.5 ns input) and at 1-2 % the internal stack nodes' leftover charge is timed; a
+     pull resistor to the far rail (the data-sheet way) made the delay depend on R and on
+     the load.
+   - **Pin capacitance** (`char/capacitance.py`): the charge the input source delivers
+     while the ramp crosses the slew thresholds (lower to upper on a rise, upper to lower
+     on a fall), divided by that voltage step. The window is the ramp's own, so the Miller
+     charge the output's settling pulls after the ramp is not counted.
+5. **Model** (`portcorner.model`). Each output edge of an arc gets an EKV time scale
    tau(V, T) = V / I(V, T), with I the drive current of reference 000's eq. 2,
    k(T) ln^alpha(1 + exp((V - Vth(T)) / (alpha n V_T))), V_T = kT/q, a threshold linear
    in T and a drive factor falling as (T/T0)^-mu; it is fitted to the edge's
    load-dominated transition at the sampled nodes, one per edge, so rise and fall may
-   have opposite temperature coefficients. Every sampled value divided by its edge's tau
+   have opposite temperature coefficients (a three-state arc has one per timing type and
+   edge; a disable, which has no transition, is fitted to its delay, or borrows the
+   enable's scale where that delay is not positive at every node). Every sampled value divided by its edge's tau
    is then interpolated: a polynomial through the supply and temperature nodes, then a
    modified Akima cubic over the transitions and loads. The saved model (JSON, one per
    arc) holds the time scales, the normalised sample, the box it is valid in, and its
    provenance (kit, model file, section, netlist kind and hash, ngspice version, sample
    design, deck hashes, transient count, fit CPU time).
-5. **Output** (`portcorner.output`). Grids, thresholds, derate, `max_transition`,
+6. **Output** (`portcorner.output`). Grids, thresholds, derate, `max_transition`,
    `process` and `tree_type` come from the shipped corner of the target's section nearest
    in (V, T) (distance in box spans: dV / 0.75 V and dT / 165 C), named in the file's
    `comment` together with the model section, netlist kind and parasitics. One Liberty
    per cell per corner (each under 50 KB) and a merged one. Shipped tables of any kind
    (wire loads, driver waveforms, power) are left out.
    - `max_capacitance` (rule): the largest load at which the output transition after the
-     fastest input (`index_1[0]`), rise or fall, worst over the pin's arcs, is still
-     within `max_transition`; linear between grid loads, at most the grid's last load.
-   - Pin `rise_capacitance`/`fall_capacitance`: the input source's charge over each edge
-     divided by the supply, at the grid's middle input transition and load (index 3, 3);
-     `capacitance` is their mean.
+     fastest input (`index_1[0]`), rise or fall, worst over the pin's timing groups that
+     have transitions (combinational and enable), is still within `max_transition`; linear
+     between grid loads, at most the grid's last load.
+   - Pin `rise_capacitance`/`fall_capacitance`: the slew-window charge over the voltage
+     step (above), at the grid's middle input transition and load (index 3, 3), the
+     largest over the pin's measured side-input vectors; `capacitance` is their mean.
 
 ## Sign-off (each a test)
 
@@ -174,11 +220,26 @@ box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   path in OpenSTA is within 10 % of ngspice of the mapped netlist.
 - An independent simulation of the written file through its own units, thresholds and
   operating conditions passes, and a planted capacitance-unit fault is caught by value.
+  It simulates each timing group as the file states it (its `when`, or every vector that
+  sensitises it with its sense, the largest kept); a table that claims an output edge the
+  cell does not make after that input edge has no ngspice value and is a violation.
+- The twins (`tests/test_twins.py`): each of the seven exists in every shipped corner of
+  hd and hdll; every shipped timing group has ours with the same identity; held out per
+  arc class (combinational unate, combinational non-unate, three_state_enable,
+  three_state_disable, pin capacitance) and library; the kit median per arc class at every
+  shipped tt corner; planted faults caught by value on their arc while the clean file
+  passes: rise and fall swapped on mux2i_1 S, timing_sense flipped on a21oi_2 B1; the
+  worst vector taken, not the first; the whole path `tests/cases/twins_ci_path*.v`
+  (a21oi_2 -> xnor2_1 -> mux2i_1 -> inv_8) within 10 % of ngspice. Yosys maps these
+  designs with every cell instanced by name: a library of only the twins has no buffer
+  or NAND for ABC to map free logic onto (it fails), so there is nothing left for ABC.
 - Every written file round-trips and every per-cell file stays under 50 KB.
 
 CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
 plain), hdll inv_8 in tt, hd nand2_1 in ss, with their held-out and leave-one-corner-out
-checks; models are fitted afresh in every run. Figures not yet met are listed in
+checks, and a fixed part of `make matrix`: a21oi_2 B1, xnor2_1 A, mux2i_1 S, ebufn_2 TE_B
+and inv_8 in hd and hdll, tt, extracted (one arc of every class in each library); models
+are fitted afresh in every run. Figures not yet met are listed in
 `tests/unmet.toml` (today: a few held-out points near the box's cold, low-supply corner
 and after 5 ns inputs, and the ss corners whose shipped tables disagree with ngspice
 itself), and CI prints the list after every run. The measured numbers are in
@@ -189,5 +250,6 @@ itself), and CI prints the list after every run. The measured numbers are in
 The peer Liberty parser `liberty-parser` is not a dependency. It is only a peer to
 compare against in `bench/parse.py`, installed by `pip install -e '.[bench]'`.
 `lark-cython` runs our own `liberty.lark` with lark's API. The reader falls back to
-plain lark if it is missing. `lctime` was refused by the registry, so we do not use it. Its
+plain lark if it is missing. `matplotlib` draws the matrix report's histograms (imported
+only there). `lctime` was refused by the registry, so we do not use it. Its
 layout (one module per measurement) is followed, and nothing of its code is taken.
