@@ -137,6 +137,26 @@ def test_pin_capacitance_window_is_the_ramp_between_slew_thresholds():
     assert capacitance.window(th, 5.0, 2.0, "fall") == pytest.approx((5.2, 6.8, 0.8))
 
 
+@pytest.mark.parametrize("ref_ns,got_ns,misses", [
+    # 5 % is larger than 2 ps (0.2 ns): the relative bound rules, on each side
+    (0.2, 0.2 * 1.049, 0), (0.2, 0.2 * 1.051, 1), (0.2, 0.2 * 0.951, 0), (0.2, 0.2 * 0.949, 1),
+    # 2 ps is larger than 5 % (0.02 ns): the absolute floor rules, on each side
+    (0.02, 0.02 + 0.00199, 0), (0.02, 0.02 + 0.00201, 1), (0.02, 0.02 - 0.00199, 0),
+    (0.02, 0.02 - 0.00201, 1),
+    # a negative delay (a disable after a slow input): the bound is on its magnitude
+    (-0.1, -0.1 * 1.049, 0), (-0.1, -0.1 * 1.051, 1)])
+def test_held_out_table_gate_bites_just_past_each_side(ref_ns, got_ns, misses):
+    from portcorner.validate import compare_table
+
+    ref = np.full((2, 2), ref_ns)
+    assert compare_table(np.full((2, 2), got_ns), ref)[2] == misses * 4
+
+
+@pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_pin_capacitance_gate_bites_just_past_each_side(factor, ok):
+    assert spec.within_capacitance(0.0042 * factor, 0.0042) is ok
+
+
 # ------------------------------------------------------------ CI's sample, fitted afresh
 
 
@@ -202,6 +222,21 @@ def test_kit_median_per_arc_class(library, corner, arc_class, twin_fits, workdir
     unmet.figure(request.node.name, median <= bound,
                  f"median {median:.1%} over {points} points ({library} {corner}, extracted)",
                  f"{bound:.0%}")
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_kit_median_per_class_gate_bites_just_past_each_side(factor, ok, twin_fits, workdir, models):
+    """The shipped tables of every class, scaled by a stated factor, against themselves."""
+    from portcorner.validate import shipped_group_tables
+
+    for library in LIBS:
+        run = _run(library, Corner.parse("tt_025C_1v80"), workdir, models)
+        scaled = {g: {q: v * factor for q, v in shipped_group_tables(run, g).items()}
+                  for cell in run.cells for g in run.groups[cell]}
+        per_class = kit_comparison(run, scaled).per_class
+        assert set(per_class) == set(ARC_CLASSES) - {CAPACITANCE_CLASS}
+        for cls, median in per_class.items():
+            assert (median <= spec.KIT_MEDIAN["extracted"]) is ok, (library, cls, median)
 
 
 # ------------------------------------------------------------ written files

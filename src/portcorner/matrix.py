@@ -13,6 +13,7 @@ import numpy as np
 from . import spec
 from .flow import fit_many, load_models
 from .kit import Corner, find_kit
+from .report import pct, write_atomic
 from .validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, HeldOut, direct, held_out,
                        kit_comparison, pin_capacitance_comparison)
 
@@ -28,17 +29,6 @@ PATH_TARGET = "tt_050C_1v56"
 
 def _short(library: str) -> str:
     return library.split("_")[-1]
-
-
-def _pct(x: float) -> str:
-    return f"{100 * x:.1f} %"
-
-
-def _write(out: Path, text: str) -> None:
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, out)
 
 
 @dataclass
@@ -171,8 +161,8 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
              "no `when`) against the same built from direct runs. Bound max(5 %, 2 ps); "
              "capacitance 5 %.",
              f"- Kit: median relative error against the shipped tables at every shipped corner of "
-             f"the section, on its own grid (bound extracted {_pct(spec.KIT_MEDIAN['extracted'])}, "
-             f"plain {_pct(spec.KIT_MEDIAN['plain'])}); the worst corner's median is shown.",
+             f"the section, on its own grid (bound extracted {pct(spec.KIT_MEDIAN['extracted'])}, "
+             f"plain {pct(spec.KIT_MEDIAN['plain'])}); the worst corner's median is shown.",
              "- Histograms (extracted, hd beside hdll): `matrix_held_out.png`, `matrix_kit.png`.", ""]
     summary = ["## Per arc class", "",
                "| lib | netlist | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
@@ -188,7 +178,7 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
             kit_worst = max(kits) if kits else float("nan")
             summary.append(f"| {_short(lib)} | {kind} | {cls} | {100 * max(h.worst_rel for h in hs):.1f} | "
                            f"{max(h.worst_abs_ps for h in hs):.1f} | {sum(h.misses for h in hs)} of "
-                           f"{sum(h.points for h in hs)} | {_pct(kit_worst)}"
+                           f"{sum(h.points for h in hs)} | {pct(kit_worst)}"
                            f"{' (over)' if kit_worst > bound else ''} |")
     lines += summary + ["", "## Per cell, arc class and library", "",
                         "| lib | netlist | cell | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
@@ -196,7 +186,7 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
     for (lib, kind, cell, cls), r in sorted(rows.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2],
                                                                           ARC_CLASSES.index(kv[0][3]))):
         worst, ps, misses, points = r.worst()
-        kit = _pct(max(r.kit)) if r.kit else "-"
+        kit = pct(max(r.kit)) if r.kit else "-"
         lines.append(f"| {_short(lib)} | {kind} | {cell.split('__', 1)[1]} | {cls} | {100 * worst:.1f} | "
                      f"{ps:.1f} | {misses} of {points} | {kit} |")
     lines += ["", "## Whole path: every twin on one path, OpenSTA on our file against ngspice", "",
@@ -207,5 +197,5 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
             lines.append(_whole_path(lib, models, workdir, Path(cases)))
     lines.append("")
     text = "\n".join(lines)
-    _write(Path(out), text)
+    write_atomic(Path(out), text)
     return text

@@ -36,11 +36,12 @@ def _seconds(x: float | None) -> str:
     return "-" if x is None else f"{x:.0f}"
 
 
-def _pct(x: float) -> str:
+def pct(x: float) -> str:
     return f"{100 * x:.1f} %"
 
 
-def _write(out: Path, text: str) -> None:
+def write_atomic(out: Path, text: str) -> None:
+    """Write a report under a temporary name, then rename it: a failed run leaves the old one."""
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)
@@ -111,8 +112,8 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
     lines += ["## Leave one corner out: against every shipped corner", "",
               "Ours: tables from the saved models at the shipped corner's (V, T) on its own grid. "
               "Direct: ngspice at that corner, same grid, no model. Median relative error against "
-              f"the shipped tables (bound extracted {_pct(spec.KIT_MEDIAN['extracted'])}, plain "
-              f"{_pct(spec.KIT_MEDIAN['plain'])}).", "",
+              f"the shipped tables (bound extracted {pct(spec.KIT_MEDIAN['extracted'])}, plain "
+              f"{pct(spec.KIT_MEDIAN['plain'])}).", "",
               "| lib | corner | ours extracted | direct extracted | ours plain | direct plain |",
               "|---|---|---|---|---|---|"]
     gaps: list[float] = []
@@ -136,7 +137,7 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
                 gaps.append(abs(ours.median_rel - theirs.median_rel))
                 bound = spec.KIT_MEDIAN[kind]
                 flag = "" if ours.median_rel <= bound else " (over)"
-                cells += [_pct(ours.median_rel) + flag, _pct(theirs.median_rel)]
+                cells += [pct(ours.median_rel) + flag, pct(theirs.median_rel)]
             lines.append(f"| {library.split('_')[-1]} | {corner.name} | " + " | ".join(cells) + " |")
     lines.append("")
 
@@ -170,5 +171,5 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
     at = lines.index("## Sample design")
     lines[at:at] = summary
     text = "\n".join(lines)
-    _write(Path(out), text)
+    write_atomic(Path(out), text)
     return text

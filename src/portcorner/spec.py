@@ -22,3 +22,8 @@ CI_MINUTES = 60
 def within_held_out(model: float, truth: float) -> bool:
     """max(5 %, 2 ps) on a delay or transition in ns."""
     return abs(model - truth) <= max(HELD_OUT_REL * abs(truth), HELD_OUT_ABS_NS)
+
+
+def within_capacitance(model: float, truth: float) -> bool:
+    """5 % on a pin capacitance (any one unit for both)."""
+    return abs(model - truth) <= CAPACITANCE_REL * abs(truth)

@@ -140,8 +140,8 @@ def held_out(run: ScaleRun, truth: dict[Arc, Direct]) -> list[HeldOut]:
             for e, mine, want in zip(EDGES, got, ref):
                 rel = abs(mine * c_pf - want) / abs(want)
                 out.append(HeldOut(f"{cell}:{pin}", f"{e}_capacitance", run.corner.name, 1, rel, 0.0,
-                                   int(rel > spec.CAPACITANCE_REL), CAPACITANCE_CLASS,
-                                   np.array([rel])))
+                                   int(not spec.within_capacitance(mine * c_pf, want)),
+                                   CAPACITANCE_CLASS, np.array([rel])))
     return out
 
 

@@ -141,6 +141,6 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
             for q, truth in (("rise_capacitance", max(r for r, _ in caps)),
                              ("fall_capacitance", max(f for _, f in caps))):
                 got = float(pin_in.get(q)) * c_unit
-                if abs(got - truth) > spec.CAPACITANCE_REL * abs(truth):
+                if not spec.within_capacitance(got, truth):
                     out.append(Violation(f"{path}: {cell.name} pin {pin_in.name}", q, got, truth))
     return out
