@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from portcorner.char import delay
-from portcorner.char.arcs import Arc, CellPins, Point, combinational_arcs
+from portcorner.char.arcs import Arc, ArcError, CellPins, Point, TimingGroup, group_arcs
 from portcorner.char.deck import Process
 from portcorner.char.job import DeckJob, run_job
-from portcorner.char.logic import FunctionError, sensitise
+from portcorner.char.logic import FunctionError
 from portcorner.char.ngspice import SimulationError, numbers, run_deck
 from portcorner.kit import find_kit
 from portcorner.kit.thresholds import Thresholds
@@ -17,19 +17,32 @@ from portcorner.kit.thresholds import Thresholds
 TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
 
-def test_sensitise_liberty_functions():
-    assert sensitise("(!A)", "A", ["A"]) == ("negative_unate", {})
-    assert sensitise("(!A) | (!B)", "B", ["A", "B"]) == ("negative_unate", {"A": 1})
-    assert sensitise("(A)", "A", ["A"]) == ("positive_unate", {})
-    assert sensitise("A1 B", "B", ["A1", "B"]) == ("positive_unate", {"A1": 1})
-    assert sensitise("(A1&!A2) | B1'", "A2", ["A1", "A2", "B1"]) == ("negative_unate", {"A1": 1, "B1": 1})
+def _vectors(function, related, inputs, sense):
+    pins = CellPins("x", [], inputs, {"Y": function})
+    group = TimingGroup("x", "Y", related, "combinational", sense)
+    return [dict(a.side_inputs) for a in group_arcs(group, pins)]
+
+
+def test_sensitising_vectors_of_liberty_functions():
+    """Every side-input vector under which the pin alone toggles the output with the
+    group's sense (AND as juxtaposition, postfix ' as NOT)."""
+    assert _vectors("(!A)", "A", ["A"], "negative_unate") == [{}]
+    assert _vectors("(!A) | (!B)", "B", ["A", "B"], "negative_unate") == [{"A": 1}]
+    assert _vectors("(A)", "A", ["A"], "positive_unate") == [{}]
+    assert _vectors("A1 B", "B", ["A1", "B"], "positive_unate") == [{"A1": 1}]
+    assert _vectors("(A1&!A2) | B1'", "A2", ["A1", "A2", "B1"], "negative_unate") == [{"A1": 1, "B1": 1}]
+    assert _vectors("(!A&!B) | (A&B)", "A", ["A", "B"], "positive_unate") == [{"B": 1}]
+    assert _vectors("(!A&!B) | (A&B)", "A", ["A", "B"], "negative_unate") == [{"B": 0}]
     with pytest.raises(FunctionError):
-        sensitise("(A", "A", ["A"])
+        _vectors("(A", "A", ["A"], "positive_unate")
 
 
 def test_arcs_do_not_confuse_pin_prefixes():
     pins = CellPins("x", ["A", "A1", "Y"], ["A", "A1"], {"Y": "(A1)"})
-    assert [a.related_pin for a in combinational_arcs(pins)] == ["A1"]
+    arcs = group_arcs(TimingGroup("x", "Y", "A1", "combinational", "positive_unate"), pins)
+    assert [(a.related_pin, a.side_inputs) for a in arcs] == [("A1", (("A", 1),)), ("A1", (("A", 0),))]
+    with pytest.raises(ArcError, match="no input vector"):
+        group_arcs(TimingGroup("x", "Y", "A", "combinational", "positive_unate"), pins)
 
 
 def test_ramp_honours_thresholds_and_derate():

@@ -22,7 +22,8 @@ import numpy as np
 
 from . import __version__, spec
 from .char import delay
-from .char.arcs import Arc, ArcError, CellPins, Point, TimingGroup, cell_arcs, group_arcs
+from .char.arcs import (Arc, ArcError, CellPins, Point, TimingGroup, cell_arcs,
+                         liberty_interface)
 from .char.deck import Process
 from .char.job import DeckJob, run_job
 from .char.pool import run_all
@@ -112,20 +113,12 @@ def split_request(library: str, request: str) -> tuple[str, tuple[str, ...] | No
     return full_name(library, cell), (tuple(pins.split("+")) if pins else None)
 
 
-def interface(header: Header, name: str, related: tuple[str, ...] | None = None,
-              ports: list[str] | None = None) -> tuple[CellPins, list[TimingGroup], list[Arc]]:
+def interface(header: Header, name: str, related: tuple[str, ...] | None = None
+              ) -> tuple[CellPins, list[TimingGroup], list[Arc]]:
     """The cell's pins, its shipped timing groups (every one, or those of `related` pins)
     and the arcs they are written from."""
     _check_cell(header, name)
-    cell = header.cell(name)
-    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
-    three_state = {p.name: str(p.get("three_state")) for p in cell.output_pins()
-                   if p.get("three_state") is not None}
-    pins = CellPins(name, list(ports or []), [p.name for p in cell.input_pins()], outputs,
-                    three_state)
-    groups = [TimingGroup(name, pin.name, t.related_pin, t.timing_type or "combinational",
-                          t.timing_sense, t.when, t.get("sdf_cond") and str(t.get("sdf_cond")))
-              for pin in cell.output_pins() for t in pin.timings()]
+    pins, groups = liberty_interface(header.cell(name))
     if related is not None:
         unknown = sorted(set(related) - {g.related_pin for g in groups})
         if unknown:
@@ -142,11 +135,10 @@ def interface(header: Header, name: str, related: tuple[str, ...] | None = None,
 def cell_spec(library: str, name: str, section: str, netlist_kind: str, workdir: Path,
               related: tuple[str, ...] | None = None) -> CellSpec:
     headers = section_headers(library, section, (name,))
-    first = headers[0][1]
-    interface(first, name, related)  # refuse a bad request before any extraction
+    # the request is checked before any extraction
+    pins, groups, arcs = interface(headers[0][1], name, related)
     netlist = cell_netlist(library, name, netlist_kind, workdir / "netlists" / netlist_kind)
-    ports = subckt_ports(netlist.read_text())
-    pins, groups, arcs = interface(first, name, related, ports)
+    pins.ports = subckt_ports(netlist.read_text())
     t_lo, t_hi, c_lo, c_hi = np.inf, 0.0, np.inf, 0.0
     for _, h in headers:
         i1, i2, _ = h.delay_grid(name)

@@ -12,7 +12,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-from .logic import evaluate, parse_function, pins_of
+from .logic import evaluate, parse_function
 
 #: Supply and bias pins of the sky130 standard cells, mapped to deck nodes.
 POWER_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "KAPWR": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -176,6 +176,19 @@ class CellPins:
     three_state: dict[str, str] = field(default_factory=dict)  # pin -> three_state function
 
 
+def liberty_interface(cell) -> tuple[CellPins, list[TimingGroup]]:
+    """A Liberty cell's pins, functions, three_state functions and timing groups, as the
+    file states them (the kit's shipped file, or one we wrote)."""
+    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
+    three_state = {p.name: str(p.get("three_state")) for p in cell.output_pins()
+                   if p.get("three_state") is not None}
+    pins = CellPins(cell.name, [], [p.name for p in cell.input_pins()], outputs, three_state)
+    groups = [TimingGroup(cell.name, pin.name, t.related_pin, t.timing_type or COMBINATIONAL,
+                          t.timing_sense, t.when, t.get("sdf_cond") and str(t.get("sdf_cond")))
+              for pin in cell.output_pins() for t in pin.timings()]
+    return pins, groups
+
+
 def _vectors(sides: list[str]):
     for bits in itertools.product((1, 0), repeat=len(sides)):
         yield dict(zip(sides, bits))
@@ -244,17 +257,6 @@ def cell_arcs(groups: list[TimingGroup], pins: CellPins) -> list[Arc]:
             if a not in out:
                 out.append(a)
     return out
-
-
-def combinational_arcs(pins: CellPins) -> list[Arc]:
-    """One arc per (output, input) of the function, under the first sensitising vector:
-    for interfaces that state no timing groups."""
-    arcs = []
-    for out, function in pins.outputs.items():
-        for related in pins.inputs:
-            if related in pins_of(parse_function(function)):
-                arcs.append(_combinational_arcs(pins.cell, out, function, related, pins.inputs)[0])
-    return arcs
 
 
 def node_of(pin: str) -> str:

@@ -5,7 +5,6 @@ NOT as prefix `!` or postfix `'`.  We need only evaluation over 0/1.
 """
 from __future__ import annotations
 
-import itertools
 import re
 
 _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])|(?P<op>[!'&*+|^()]))")
@@ -127,17 +126,3 @@ def evaluate(node, values: dict[str, int]) -> int:
         return 1 - evaluate(node[1], values)
     a, b = evaluate(node[1], values), evaluate(node[2], values)
     return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
-
-
-def sensitise(function: str, related_pin: str, inputs: list[str]):
-    """First side-input assignment (in binary order, all-ones first) under which
-    `related_pin` alone toggles the output; returns (timing_sense, side dict)."""
-    node = parse_function(function)
-    sides = [p for p in inputs if p != related_pin]
-    for bits in itertools.product((1, 0), repeat=len(sides)):
-        side = dict(zip(sides, bits))
-        low = evaluate(node, {**side, related_pin: 0})
-        high = evaluate(node, {**side, related_pin: 1})
-        if low != high:
-            return ("positive_unate" if high else "negative_unate"), side
-    raise FunctionError(f"pin {related_pin} never controls function {function!r}")

@@ -14,7 +14,7 @@ import numpy as np
 from .. import spec
 from ..char import delay
 from ..char.arcs import (COMBINATIONAL, Arc, ArcError, CellPins, Point, TimingGroup,
-                         group_arcs)
+                         group_arcs, liberty_interface)
 from ..char.deck import Process
 from ..char.job import DeckJob, run_job
 from ..char.pool import run_all
@@ -47,17 +47,6 @@ class Violation:
 def _bad(table: float, truth: float) -> bool:
     """Outside max(5 %, 2 ps); both in seconds.  No truth (nan) is always outside."""
     return not np.isfinite(truth) or not spec.within_held_out(table * 1e9, truth * 1e9)
-
-
-def _file_interface(cell) -> tuple[CellPins, list[TimingGroup]]:
-    """Pins, functions and timing groups as the file states them."""
-    outputs = {p.name: p.function for p in cell.output_pins() if p.function}
-    three_state = {p.name: str(p.get("three_state")) for p in cell.output_pins()
-                   if p.get("three_state") is not None}
-    pins = CellPins(cell.name, [], [p.name for p in cell.input_pins()], outputs, three_state)
-    groups = [TimingGroup(cell.name, pin.name, t.related_pin, t.timing_type or COMBINATIONAL,
-                          t.timing_sense, t.when) for pin in cell.output_pins() for t in pin.timings()]
-    return pins, groups
 
 
 def _arcs_for(group: TimingGroup, pins: CellPins) -> tuple[list[Arc], bool]:
@@ -98,7 +87,7 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     for cell in lib.cells():
         netlist = cell_netlist(library, cell.name, netlist_kind, Path(workdir) / "netlists" / netlist_kind)
         ports = subckt_ports(netlist.read_text())
-        pins, groups = _file_interface(cell)
+        pins, groups = liberty_interface(cell)
         for group in groups:
             timing = cell.pin(group.pin).timing(related_pin=group.related_pin,
                                                 timing_type=group.timing_type,
