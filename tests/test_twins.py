@@ -157,6 +157,31 @@ def test_pin_capacitance_gate_bites_just_past_each_side(factor, ok):
     assert spec.within_capacitance(0.0042 * factor, 0.0042) is ok
 
 
+def test_active_high_enable_runs_enable_first_then_disable(workdir):
+    """einvp_1 (enabled by TE high) takes the other order through one transient: enable
+    on the rise, disable on the fall.  The held output makes each disable flat over load;
+    each enable grows with load; every point settles."""
+    from portcorner.char.arcs import Point
+    from portcorner.char.deck import Process
+    from portcorner.char.job import DeckJob, run_job
+    from portcorner.flow import _thresholds, _window, cell_spec
+
+    cell = f"{HD}__einvp_1"
+    cs = cell_spec(HD, cell, "tt", "extracted", workdir, ("TE",))
+    kit = find_kit(HD)
+    points = tuple(Point(1.8, 0, j, 0.05e-9, c, 25.0) for j, c in enumerate((3e-15, 100e-15)))
+    for arc in cs.arcs:
+        assert arc.enabling_edge() == "rise"
+        job = DeckJob(arc, tuple(cs.pins.ports), cs.netlist, "extracted", Process(kit.model_lib, "tt"),
+                      _thresholds(HD, "tt", cell), _window(HD, "tt", cs), points,
+                      Path(workdir).resolve() / "runs" / "einvp" / arc.stem, arc.stem)
+        tables = run_job(job)["tables"]
+        (enable,) = [v for k, v in tables.items() if k.startswith("three_state_enable.cell")]
+        (disable,) = [v for k, v in tables.items() if k.startswith("three_state_disable")]
+        assert enable[1] > 2 * enable[0] > 0, arc.name
+        assert disable[1] == pytest.approx(disable[0], rel=0.01), arc.name
+
+
 # ------------------------------------------------------------ CI's sample, fitted afresh
 
 

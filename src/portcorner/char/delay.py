@@ -142,8 +142,10 @@ def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
             lines += _combinational_lines(arc, p, th, _tag)
         else:
             lines += three_state.measures(arc, p, th, pulse, _tag)
-        lines.append(f"meas tran v_mid find v({out}) at={t2:.6g}")
-        lines.append(f"meas tran v_end find v({out}) at={t3:.6g}")
+        probe_mid, probe_end = ((t2, t3) if arc.timing_type == COMBINATIONAL
+                                else three_state.probe_times(arc, pulse))
+        lines.append(f"meas tran v_mid find v({out}) at={probe_mid:.6g}")
+        lines.append(f"meas tran v_end find v({out}) at={probe_end:.6g}")
         lines.append("echo PCRES p%d " % k + " ".join(f"$&{t}" for t in tags))
         lines += capacitance.measures(k, th, pulse.t1, pulse.r_up, t2, pulse.r_dn)
         lines.append("destroy all")

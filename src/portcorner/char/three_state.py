@@ -70,42 +70,58 @@ def _edges(pulse) -> dict[str, tuple[float, float]]:
     return {"rise": (pulse.t1, pulse.r_up), "fall": (pulse.t2, pulse.r_dn)}
 
 
-def hold_window(arc: Arc, pulse) -> tuple[float, float]:
-    """When the output is held at HOLD_LEVEL for the disable: from just before the
-    disabling edge until the source moves to the far rail."""
+def _phases(arc: Arc, pulse) -> dict[str, float]:
+    """The switch's and the source's times for one point (seconds)."""
     edges = _edges(pulse)
     off_start, off_ramp = edges[_disabling_edge(arc)]
     on_start, _ = edges[arc.enabling_edge()]
-    if off_start < on_start:
-        return 0.0, off_start + off_ramp + (on_start - off_start - off_ramp) / 2
+    if off_start < on_start:  # driven first
+        settle = (on_start - off_start - off_ramp) / 8
+        return {"settle": settle, "hold_from": 0.0, "move": off_start + off_ramp + 4 * settle,
+                "open": on_start - settle, "probe": on_start}
     settle = (off_start - on_start) / 8
-    return off_start - 2 * settle, pulse.t3
+    after = (pulse.t3 - off_start - off_ramp) / 8
+    return {"settle": settle, "lead": on_start / 4, "close": off_start - 3 * settle,
+            "hold_from": off_start - settle, "move": off_start + off_ramp + 4 * after,
+            "after": after, "probe": off_start - 3 * settle}
+
+
+def hold_window(arc: Arc, pulse) -> tuple[float, float]:
+    """When the output is held at HOLD_LEVEL for the disable: from before the disabling
+    edge until the source moves to the far rail."""
+    ph = _phases(arc, pulse)
+    return ph["hold_from"], ph["move"]
+
+
+def probe_times(arc: Arc, pulse) -> tuple[float, float]:
+    """When the settle probes read the output: the settled level after the first edge
+    (before the switch takes the output again), and at the end."""
+    return _phases(arc, pulse)["probe"], pulse.t3
 
 
 def stimulus(arc: Arc, p: Point, pulse) -> list[str]:
-    """Time the switch and the holding source around this point's two edges."""
-    edges = _edges(pulse)
-    off_start, off_ramp = edges[_disabling_edge(arc)]
-    on_start, _ = edges[arc.enabling_edge()]
+    """Time the switch and the holding source around this point's two edges.  The switch
+    only ever opens or closes with the source at the output's own level, so the enabled
+    driver never sees a step it must fight."""
+    ph = _phases(arc, pulse)
     far = p.vdd * (1 - arc.level)
     hold = HOLD_LEVEL * p.vdd
-    if off_start < on_start:
-        # driven first: held at `hold` from the start through the disable, then moved to
-        # the far rail, released just before the enable edge
-        settle = (on_start - off_start - off_ramp) / 8
-        t_move = off_start + off_ramp + 4 * settle
-        t_open = on_start - settle
-        hold_pwl = [0, hold, t_move, hold, t_move + settle, far]
-        on_pwl = [0, 1, t_open, 1, t_open + settle / 10, 0]
+    settle = ph["settle"]
+    if "close" not in ph:
+        # held at `hold` from the start through the disable, then moved to the far rail,
+        # released just before the enable edge
+        hold_pwl = [0, hold, ph["move"], hold, ph["move"] + settle, far]
+        on_pwl = [0, 1, ph["open"], 1, ph["open"] + settle / 10, 0]
     else:
-        # disabled first: held at the far rail from the start, released before the
-        # enable edge; held again at `hold` before the disable edge
-        lead = on_start / 4
-        settle = (off_start - on_start) / 8
-        t_close = off_start - 2 * settle
-        hold_pwl = [0, far, on_start - lead, far, on_start - lead / 2, hold]
+        # held at the far rail from the start, released before the enable edge; taken
+        # again at the driven level, moved to `hold` for the disable, then to the far rail
+        lead, close, driven = ph["lead"], ph["close"], p.vdd * arc.level
+        on_start = _edges(pulse)[arc.enabling_edge()][0]
+        hold_pwl = [0, far, on_start - lead, far, on_start - lead / 2, driven,
+                    close + settle / 2, driven, ph["hold_from"], hold,
+                    ph["move"], hold, ph["move"] + ph["after"], far]
         on_pwl = [0, 1, on_start - lead, 1, on_start - lead + lead / 10, 0,
-                  t_close, 0, t_close + settle / 10, 1]
+                  close, 0, close + settle / 10, 1]
     fmt = " ".join
     return [f"alter @vhold[pwl] = [ {fmt(f'{x:.6g}' for x in hold_pwl)} ]",
             f"alter @vhold_on[pwl] = [ {fmt(f'{x:.6g}' for x in on_pwl)} ]"]
