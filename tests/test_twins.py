@@ -313,6 +313,9 @@ def test_written_groups_keep_the_shipped_identity(library, twin_files):
                   for p in shipped.cell(cell.name).output_pins() for t in p.timings()
                   if t.related_pin in {r for r, *_ in ours}]
         assert ours == theirs, cell.name
+    comments = {p.name: str(parse_file(p).get("comment")) for p in paths}
+    assert "partial cell: only the 2 of 3 timing groups related to TE_B" in comments[f"{library}__ebufn_2.lib"]
+    assert "partial cell" not in comments[f"{library}__inv_8.lib"]
     if library == HD:
         per_cell = parse_file(next(p for p in paths if p.name == f"{HD}__a21oi_2.lib"))
         assert "B1->Y combinational negative_unate: cell_fall A1&!A2, cell_rise A1&!A2" in str(per_cell.get("comment"))

@@ -49,6 +49,11 @@ def cell_library(run: ScaleRun, cell: str) -> Library:
     comment = run_comment(run, cell) + ("; no-when groups take the largest value over the "
                                         "vectors that sensitise them: " + "; ".join(chosen)
                                         if chosen else "")
+    shipped_groups = sum(len(p.timings()) for p in run.header.cell(cell).output_pins())
+    if len(run.groups[cell]) < shipped_groups:
+        related = sorted({g.related_pin for g in run.groups[cell]})
+        comment += (f"; partial cell: only the {len(run.groups[cell])} of {shipped_groups} timing "
+                    f"groups related to {', '.join(related)}")
     lib = corner_header(run.header, run.corner, comment)
     shipped = run.header.cell(cell)
     caps = {p.name: capacitance_at(run, cell, p.name) for p in shipped.input_pins()}
