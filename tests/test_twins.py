@@ -314,7 +314,9 @@ def test_written_groups_keep_the_shipped_identity(library, twin_files):
                   if t.related_pin in {r for r, *_ in ours}]
         assert ours == theirs, cell.name
     comments = {p.name: str(parse_file(p).get("comment")) for p in paths}
-    assert "partial cell: only the 2 of 3 timing groups related to TE_B" in comments[f"{library}__ebufn_2.lib"]
+    shipped_ebufn = (2, 3) if library == HD else (4, 5)  # hdll's enable and disable are per edge
+    assert (f"partial cell: only the {shipped_ebufn[0]} of {shipped_ebufn[1]} timing groups "
+            "related to TE_B") in comments[f"{library}__ebufn_2.lib"]
     assert "partial cell" not in comments[f"{library}__inv_8.lib"]
     if library == HD:
         per_cell = parse_file(next(p for p in paths if p.name == f"{HD}__a21oi_2.lib"))
