@@ -167,9 +167,11 @@ def written_corners(ci_fits, workdir, models, tmp_path_factory):
 
 def test_written_corner_files_read_clean_and_take_the_reference_grid(written_corners):
     from portcorner.signoff import sta
+    from portcorner.signoff.facts import written_facts
 
     for path in written_corners:
         assert sta.read_check(path) == [], path
+        assert written_facts(path, "extracted") == []
     ss = [p for p in written_corners if p.parent.name.startswith("ss_100C_1v40")
           and p.name == "sky130_fd_sc_hd__nand2_1.lib"][0]
     timing = parse_file(ss).cells()[0].pin("Y").timings()[0]

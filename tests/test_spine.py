@@ -61,6 +61,10 @@ def test_written_files_round_trip_and_cell_files_stay_small(written):
 
 
 def test_written_header_is_the_new_corner(written):
+    from portcorner.signoff.facts import written_facts
+
+    for path in written[0] + [written[1]]:
+        assert written_facts(path, "extracted") == []
     lib = parse_file(written[1])
     assert lib.name == "sky130_fd_sc_hd__tt_025C_1v50"
     oc = lib.subgroup("operating_conditions", "tt_025C_1v50")
@@ -89,7 +93,8 @@ def test_whole_path_against_transistor_level(spine, written, workdir):
                                         TARGET.section)
     errors = {e: sta_ns[e] / spice_ns[e] - 1.0 for e in ("rise", "fall")}
     worst = max(abs(v) for v in errors.values())
-    unmet.figure("test_whole_path_against_transistor_level", worst <= spec.WHOLE_PATH_REL,
+    ok = all(spec.within_whole_path(sta_ns[e], spice_ns[e]) for e in ("rise", "fall"))
+    unmet.figure("test_whole_path_against_transistor_level", ok,
                  f"{worst:.1%} (rise {errors['rise']:+.1%}, fall {errors['fall']:+.1%})", "10 %")
 
 

@@ -280,8 +280,11 @@ def twin_files(twin_fits, workdir, models, tmp_path_factory):
 @pytest.mark.parametrize("library", LIBS)
 def test_written_twins_read_clean_round_trip_and_stay_small(library, twin_files):
     paths, merged = twin_files[library]
+    from portcorner.signoff.facts import written_facts
+
     for path in paths + [merged]:
         assert sta.read_check(path) == [], path
+        assert written_facts(path, "extracted") == []
         first = parse_file(path)
         assert semantic_equal(first, parse_text(write_text(first), filename=str(path))), path
     for path in paths:
@@ -390,7 +393,7 @@ def test_timing_sense_flipped_on_a21oi_2_is_caught_on_that_arc(hd_clean, workdir
 
 @pytest.mark.parametrize("library", LIBS)
 def test_whole_path_through_the_twins_against_transistor_level(library, twin_fits, twin_files,
-                                                               workdir, models, tmp_path):
+                                                               workdir, models, tmp_path, request):
     suffix = "" if library == HD else "_hdll"
     design, top = CASES / f"twins_ci_path{suffix}.v", f"twins_ci_path{suffix}"
     run = _run(library, TARGET, workdir, models)
@@ -403,9 +406,6 @@ def test_whole_path_through_the_twins_against_transistor_level(library, twin_fit
     assert [p.split("/")[0] for p in result.pins[1:-1:2]] == ["u_a21oi", "u_xnor2", "u_mux2i", "u_inv"]
     errors = {e: result.sta_ns[e] / result.spice_ns[e] - 1.0 for e in ("rise", "fall")}
     worst = max(abs(v) for v in errors.values())
-    unmet.figure(request_name(library), worst <= spec.WHOLE_PATH_REL,
+    ok = all(spec.within_whole_path(result.sta_ns[e], result.spice_ns[e]) for e in ("rise", "fall"))
+    unmet.figure(request.node.name, ok,
                  f"{worst:.1%} (rise {errors['rise']:+.1%}, fall {errors['fall']:+.1%})", "10 %")
-
-
-def request_name(library: str) -> str:
-    return f"test_whole_path_through_the_twins_against_transistor_level[{library}]"

@@ -24,6 +24,11 @@ def within_held_out(model: float, truth: float) -> bool:
     return abs(model - truth) <= max(HELD_OUT_REL * abs(truth), HELD_OUT_ABS_NS)
 
 
+def within_whole_path(sta_ns: float, spice_ns: float) -> bool:
+    """OpenSTA's path delay within 10 % of ngspice's on the same mapped netlist."""
+    return abs(sta_ns - spice_ns) <= WHOLE_PATH_REL * abs(spice_ns)
+
+
 def within_capacitance(model: float, truth: float) -> bool:
     """5 % on a pin capacitance (any one unit for both)."""
     return abs(model - truth) <= CAPACITANCE_REL * abs(truth)
