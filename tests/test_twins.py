@@ -409,3 +409,41 @@ def test_whole_path_through_the_twins_against_transistor_level(library, twin_fit
     ok = all(spec.within_whole_path(result.sta_ns[e], result.spice_ns[e]) for e in ("rise", "fall"))
     unmet.figure(request.node.name, ok,
                  f"{worst:.1%} (rise {errors['rise']:+.1%}, fall {errors['fall']:+.1%})", "10 %")
+
+
+# ------------------------------------------------------------ SDF
+
+
+@pytest.mark.parametrize("library", LIBS)
+def test_sdf_written_and_read_back_agrees_with_our_lookup(library, twin_files, tmp_path):
+    """OpenSTA writes SDF from our file and reads it back with no warning; every IOPATH it
+    writes equals our own lookup in our tables (one instance per arc kind)."""
+    from portcorner.signoff import sdf
+
+    suffix = "" if library == HD else "_hdll"
+    design, top = CASES / f"twins_sdf{suffix}.v", f"twins_sdf{suffix}"
+    merged = twin_files[library][1]
+    mapped = map_design(design, top, merged, tmp_path / f"{top}.v")
+    path = sdf.write_sdf(merged, mapped, top, 0.1, 0.01, tmp_path / f"{top}.sdf")
+    problems, unannotated = sdf.read_sdf(merged, mapped, top, path)
+    assert problems == []
+    written = sdf.iopaths(path.read_text())
+    expected: dict = {}
+    for e in sdf.expected_iopaths(merged, mapped, top, 0.1, 0.01):
+        expected.setdefault(e.key, []).append(e)
+    kinds = set()
+    for key, entries in written.items():
+        mine = expected[key]
+        assert len(entries) == len(mine), (key, entries, mine)
+        for values in entries:  # each IOPATH is one of ours, min and max, every edge
+            def same(e):
+                return all((got is None and want is None) or
+                           (got is not None and want is not None and np.allclose(got, want, atol=2e-6))
+                           for got, want in zip(values, (e.rise, e.fall)))
+            match = [e for e in mine if same(e)]
+            assert match, (key, values, mine)
+            kinds.add(match[0].timing_type.removesuffix("_rise").removesuffix("_fall"))
+    assert {"combinational", "three_state_enable"} <= kinds
+    assert {k[0] for k in written} == {"u_a21oi", "u_xnor2", "u_mux2i", "u_inv", "u_ebufn"}
+    # OpenSTA's SDF carries enables only; its disable arcs stay unannotated on reading back
+    assert all("u_ebufn/TE_B -> u_ebufn/Z" in u for u in unannotated)
