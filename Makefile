@@ -7,7 +7,7 @@ MODELS ?= build/models
 OUT ?= build/$(LIBRARY)/$(CORNER)
 SAMPLE ?= samples/$(LIBRARY)/$(CORNER)
 
-.PHONY: install demo sample merge test corners matrix
+.PHONY: install demo sample merge test corners matrix gates
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -30,6 +30,10 @@ corners: install
 SECTIONS ?= tt
 matrix: install
 	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --out reports/matrix.md
+
+# Every sign-off gate just inside and just past its limit, into reports/gates.md.
+gates: install
+	$(PYTHON) -m portcorner.cli gates --out reports/gates.md
 
 # Merge the per-cell files of one corner in $(OUT) into $(OUT)/$(LIBRARY)__$(CORNER).lib.
 merge:

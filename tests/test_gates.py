@@ -13,10 +13,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from portcorner import spec
+from portcorner import gates, spec
 from portcorner.liberty import ComplexAttribute, Library, Quoted, SimpleAttribute, parse_file
-from portcorner.liberty.writer import OverSizeLimit, write_file, write_files
-from portcorner.validate import compare_table
+from portcorner.liberty.writer import write_file
 
 import unmet
 
@@ -57,85 +56,28 @@ def test_spec_values_are_the_users():
     assert spec.CI_MINUTES == 60
 
 
-# ------------------------------------------------------------ held out: each kind of value
+# ------------------------------------------------------------ every gate, just inside and just past
 
 
-def _sample_values():
-    """(delay, transition) tables of inv_8 and its pin capacitance, as we wrote them (ns, pF)."""
-    lib = parse_file(INV)
-    timing = lib.cells()[0].pin("Y").timings()[0]
-    pin = lib.cells()[0].pin("A")
-    return (np.asarray(timing.table("cell_rise").values), np.asarray(timing.table("rise_transition").values),
-            float(pin.get("rise_capacitance")))
+def _case_id(case) -> str:
+    return f"{case.gate}: {case.case}"
 
 
-def _pick(table, large: bool) -> float:
-    """A written value where 5 % is larger than 2 ps (large) or smaller."""
-    flat = np.sort(np.abs(table.ravel()))
-    value = flat[-1] if large else flat[0]
-    assert bool(spec.HELD_OUT_REL * value > spec.HELD_OUT_ABS_NS) == large, value
-    return float(value)
+@pytest.mark.parametrize("case", gates.cases(), ids=_case_id)
+def test_gate_passes_just_inside_and_fails_just_past(case):
+    assert case.run() is case.expect
 
 
-@pytest.mark.parametrize("kind", ["delay", "transition"])
-@pytest.mark.parametrize("regime", ["5 % rules", "2 ps rules"])
-def test_held_out_gate_bites_on_each_side(kind, regime):
-    delay, transition, _ = _sample_values()
-    truth = _pick(delay if kind == "delay" else transition, regime == "5 % rules")
-    if regime == "5 % rules":
-        cases = [(truth * 1.049, True), (truth * 1.051, False), (truth * 0.951, True), (truth * 0.949, False)]
-    else:
-        cases = [(truth + 0.00199, True), (truth + 0.00201, False), (truth - 0.00199, True),
-                 (truth - 0.00201, False)]
-    for model, ok in cases:
-        assert spec.within_held_out(model, truth) is ok, (model, truth)
-        misses = compare_table(np.array([[model]]), np.array([[truth]]))[2]
-        assert (misses == 0) is ok, (model, truth)
+def test_every_gate_has_both_sides():
+    by_gate: dict[str, set] = {}
+    for c in gates.cases():
+        by_gate.setdefault(c.gate, set()).add(c.expect)
+    assert all(v == {True, False} for v in by_gate.values()), by_gate
 
 
-@pytest.mark.parametrize("factor,ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
-def test_capacitance_gate_bites_on_each_side(factor, ok):
-    _, _, cap = _sample_values()
-    assert spec.within_capacitance(cap * factor, cap) is ok
-
-
-# ------------------------------------------------------------ whole path
-
-
-@pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
-def test_whole_path_gate_bites_on_each_side(factor, ok):
-    spice_ns = 0.4321
-    assert spec.within_whole_path(spice_ns * factor, spice_ns) is ok
-
-
-# ------------------------------------------------------------ file size
-
-
-def _padded(n_bytes: int) -> Library:
-    """A library whose text is exactly `n_bytes` long (a comment pads it)."""
-    from portcorner.liberty import write_text
-
-    lib = parse_file(INV)
-    lib.set_attribute("comment", "")
-    base = len(write_text(lib).encode())
-    lib.set_attribute("comment", "x" * (n_bytes - base))
-    assert len(write_text(lib).encode()) == n_bytes
-    return lib
-
-
-@pytest.mark.parametrize("n_bytes,ok", [(spec.MAX_CELL_FILE_BYTES - 1, True), (spec.MAX_CELL_FILE_BYTES, False)])
-def test_file_size_gate_bites_at_50_kb(n_bytes, ok, tmp_path):
-    from portcorner.output.write import MAX_BYTES
-
-    assert MAX_BYTES == spec.MAX_CELL_FILE_BYTES
-    path = tmp_path / "cell.lib"
-    if ok:
-        write_files([(_padded(n_bytes), path)], MAX_BYTES)
-        assert path.stat().st_size == n_bytes
-    else:
-        with pytest.raises(OverSizeLimit, match="not written"):
-            write_files([(_padded(n_bytes), path)], MAX_BYTES)
-        assert not path.exists() and not list(tmp_path.iterdir())
+def test_committed_gates_report_is_current():
+    committed = (ROOT / "reports" / "gates.md").read_text()
+    assert committed == gates.gates_report(), "reports/gates.md is stale: run `make gates`"
 
 
 # ------------------------------------------------------------ the unmet list

@@ -15,7 +15,7 @@ from portcorner.liberty import parse_file, write_file
 from portcorner.signoff import sta
 from portcorner.signoff.verilog import NetlistError, read_netlist
 from portcorner.char.ngspice import SimulationError
-from portcorner.signoff.whole_path import PathError, whole_path
+from portcorner.signoff.whole_path import SDC, PathError, whole_path
 from portcorner.signoff.yosys_map import YosysError, map_design
 
 CASES = Path(__file__).parent / "cases"
@@ -27,8 +27,8 @@ MODEL_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPINE_CELLS = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]
 DESIGN, TOP = CASES / "spine_chain.v", "spine_chain"
 #: Inside every spine table's index_1 (0.01..1.5 ns) and index_2 (0.0005..0.13 pF).
-INPUT_TRANSITION_NS = 0.1
-LOAD_PF = 0.01
+INPUT_TRANSITION_NS = SDC.input_transition_ns
+LOAD_PF = SDC.load_pf
 #: STA against transistor level, relative, on each start edge.
 WHOLE_PATH_TOLERANCE = 0.10
 

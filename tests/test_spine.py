@@ -16,6 +16,7 @@ from portcorner.liberty import parse_text, write_text
 from portcorner.output.write import MAX_BYTES, write_run
 from portcorner.signoff import sta
 from portcorner.signoff.verify import check_liberty
+from portcorner.signoff.whole_path import SDC
 from portcorner.signoff.yosys_map import map_design
 
 import unmet
@@ -78,11 +79,11 @@ def test_written_header_is_the_new_corner(written):
 def test_yosys_maps_and_opensta_times_on_written_library(written, tmp_path):
     merged = written[1]
     netlist = map_design(DESIGN, TOP, merged, tmp_path / "spine.v")
-    worst = sta.worst_path(merged, netlist, TOP, 0.1, 0.01)
+    worst = sta.worst_path(merged, netlist, TOP, SDC.input_transition_ns, SDC.load_pf)
     assert worst.arrival_ns > 0 and len(worst.pins) > 3
     # round trip: OpenSTA times the re-written file identically
     again = write_file(parse_file(merged), tmp_path / merged.name)
-    assert sta.worst_path(again, netlist, TOP, 0.1, 0.01) == worst
+    assert sta.worst_path(again, netlist, TOP, SDC.input_transition_ns, SDC.load_pf) == worst
 
 
 def test_whole_path_against_transistor_level(spine, written, workdir):

@@ -25,7 +25,7 @@ from portcorner.liberty import Quoted, parse_file, parse_text, semantic_equal, w
 from portcorner.output.write import MAX_BYTES, write_run
 from portcorner.signoff import sta
 from portcorner.signoff.verify import check_liberty
-from portcorner.signoff.whole_path import whole_path
+from portcorner.signoff.whole_path import SDC, whole_path
 from portcorner.signoff.yosys_map import map_design
 from portcorner.validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, direct, held_out,
                                  kit_comparison, pin_capacitance_comparison)
@@ -402,7 +402,8 @@ def test_whole_path_through_the_twins_against_transistor_level(library, twin_fit
     merged = twin_files[library][1]
     mapped = map_design(design, top, merged, tmp_path / f"{top}.v")
     result = whole_path(merged, mapped, top, netlist, find_kit(library).model_lib, TARGET.section,
-                        TARGET.temperature, TARGET.voltage, 0.1, 0.01, tmp_path / "ngspice")
+                        TARGET.temperature, TARGET.voltage, SDC.input_transition_ns,
+                        SDC.load_pf, tmp_path / "ngspice")
     assert [p.split("/")[0] for p in result.pins[1:-1:2]] == ["u_a21oi", "u_xnor2", "u_mux2i", "u_inv"]
     errors = {e: result.sta_ns[e] / result.spice_ns[e] - 1.0 for e in ("rise", "fall")}
     worst = max(abs(v) for v in errors.values())
@@ -424,12 +425,12 @@ def test_sdf_written_and_read_back_agrees_with_our_lookup(library, twin_files, t
     design, top = CASES / f"twins_sdf{suffix}.v", f"twins_sdf{suffix}"
     merged = twin_files[library][1]
     mapped = map_design(design, top, merged, tmp_path / f"{top}.v")
-    path = sdf.write_sdf(merged, mapped, top, 0.1, 0.01, tmp_path / f"{top}.sdf")
+    path = sdf.write_sdf(merged, mapped, top, SDC.input_transition_ns, SDC.load_pf, tmp_path / f"{top}.sdf")
     problems, unannotated = sdf.read_sdf(merged, mapped, top, path)
     assert problems == []
     written = sdf.iopaths(path.read_text())
     expected: dict = {}
-    for e in sdf.expected_iopaths(merged, mapped, top, 0.1, 0.01):
+    for e in sdf.expected_iopaths(merged, mapped, top, SDC.input_transition_ns, SDC.load_pf):
         expected.setdefault(e.key, []).append(e)
     kinds = set()
     for key, entries in written.items():

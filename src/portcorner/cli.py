@@ -172,6 +172,17 @@ def matrix(work, models, out, sections):
     click.echo(matrix_report(work, models, out, tuple(_cells(sections))))
 
 
+@main.command()
+@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/gates.md"),
+              show_default=True)
+@one_line_errors
+def gates(out):
+    """Run every sign-off gate just inside and just past its limit; write OUT."""
+    from .gates import gates_report
+
+    click.echo(gates_report(out))
+
+
 from .liberty.commands import register  # noqa: E402  (edit, subset, split, merge, roundtrip)
 
 register(main)

@@ -14,6 +14,7 @@ from . import spec
 from .flow import fit_many, load_models
 from .kit import Corner, find_kit
 from .report import pct, write_atomic
+from .signoff.whole_path import SDC
 from .validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, HeldOut, direct, held_out,
                        kit_comparison, pin_capacitance_comparison)
 
@@ -95,7 +96,8 @@ def _whole_path(library: str, models: Path, workdir: Path, cases: Path) -> str:
                                              for p in run.provenance.values()})))
         mapped = map_design(cases / design, top, merged, tmp / f"{top}.v")
         r = whole_path(merged, mapped, top, netlist, find_kit(library).model_lib, target.section,
-                       target.temperature, target.voltage, 0.1, 0.01, tmp / "ngspice")
+                       target.temperature, target.voltage, SDC.input_transition_ns,
+                       SDC.load_pf, tmp / "ngspice")
     cells = " -> ".join(p.split("/")[0].removeprefix("u_") for p in r.pins[1:-1:2])
     err = {e: r.sta_ns[e] / r.spice_ns[e] - 1 for e in ("rise", "fall")}
     return (f"| {_short(library)} | {target.name} | {cells} | {r.sta_ns['rise']:.4f} / "
@@ -190,7 +192,7 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
         lines.append(f"| {_short(lib)} | {kind} | {cell.split('__', 1)[1]} | {cls} | {100 * worst:.1f} | "
                      f"{ps:.1f} | {misses} of {points} | {kit} |")
     lines += ["", "## Whole path: every twin on one path, OpenSTA on our file against ngspice", "",
-              "Input transition 0.1 ns, load 0.01 pF; STA / ngspice in ns (bound 10 %).", "",
+              f"SDC: {SDC.describe()}; STA / ngspice in ns (bound 10 %).", "",
               "| lib | target | path | rise | fall |", "|---|---|---|---|---|"]
     if "tt" in sections:
         for lib in (HD, HDLL):

@@ -27,6 +27,26 @@ from .verilog import Module, read_netlist
 #: Most side inputs tried exhaustively (2**n combinations) when sensitising a path.
 MAX_SIDE_INPUTS = 12
 
+
+@dataclass(frozen=True)
+class Sdc:
+    """The constraints of the whole-path check (and of its SDF): every input's transition,
+    every output's load, and no clock (the designs are clock-free; `time_path.tcl` bounds
+    every input-to-output path with set_max_delay instead)."""
+
+    input_transition_ns: float = 0.1
+    load_pf: float = 0.01
+    clock: str | None = None
+
+    def describe(self) -> str:
+        return (f"set_input_transition {self.input_transition_ns:g} [all_inputs], "
+                f"set_load {self.load_pf:g} [all_outputs], "
+                f"{'no clock' if self.clock is None else 'clock ' + self.clock}")
+
+
+#: What every whole-path and SDF check uses, and the reports state.
+SDC = Sdc()
+
 _RAILS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 _CONST = {"1'h0": 0, "1'b0": 0, "1'h1": 1, "1'b1": 1}
 

@@ -1,0 +1,45 @@
+# Gates: each limit, a case just inside and one just past
+
+Written by `portcorner gates` from `portcorner/gates.py`; each case is run by the code the sign-off uses (`spec`, `validate.compare_table`, the writer's size check, OpenSTA). Cases are built from the committed sample's inv_8 tables, scaled or shifted. Tests: `tests/test_gates.py` (and the Yosys-warning, unmet-list, per-class and SDF gates there and in `tests/test_twins.py`).
+
+| gate | limit | case | must | result |
+|---|---|---|---|---|
+| held out | max(5 %, 2 ps) | delay 2.287 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.287 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 2.287 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.287 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02643 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02643 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02643 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02643 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.026 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.026 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.026 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.026 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01709 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01709 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01709 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01709 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01835 pF x1.049 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01835 pF x1.051 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01835 pF x0.951 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01835 pF x0.949 | fail | fail |
+| kit median, extracted | 10 % | every table x1.0999 | pass | pass |
+| kit median, extracted | 10 % | every table x1.1001 | fail | fail |
+| kit median, extracted | 10 % | every table x0.9001 | pass | pass |
+| kit median, extracted | 10 % | every table x0.8999 | fail | fail |
+| kit median, plain | 25 % | every table x1.2499 | pass | pass |
+| kit median, plain | 25 % | every table x1.2501 | fail | fail |
+| kit median, plain | 25 % | every table x0.7501 | pass | pass |
+| kit median, plain | 25 % | every table x0.7499 | fail | fail |
+| whole path | 10 % | STA = ngspice x1.0999 | pass | pass |
+| whole path | 10 % | STA = ngspice x1.1001 | fail | fail |
+| whole path | 10 % | STA = ngspice x0.9001 | pass | pass |
+| whole path | 10 % | STA = ngspice x0.8999 | fail | fail |
+| per-cell file size | < 51200 bytes | 51199 bytes | pass | pass |
+| per-cell file size | < 51200 bytes | 51200 bytes | fail | fail |
+| OpenSTA reads with no warning | 0 warnings | the committed sample | pass | pass |
+| OpenSTA reads with no warning | 0 warnings | tests/cases/sta_warn.lib (1 warning) | fail | fail |
+
+Whole-path and SDF checks: set_input_transition 0.1 [all_inputs], set_load 0.01 [all_outputs], no clock.
+Unmet list: a figure met with its row still listed fails; missed without a row fails; missed with a row xfails; a skip or xfail without a row fails the run.
