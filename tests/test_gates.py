@@ -38,6 +38,7 @@ def test_spec_holds_the_bounds_the_readme_states():
         "kit": f"kit median {spec.KIT_MEDIAN['extracted']:.0%} extracted and "
                f"{spec.KIT_MEDIAN['plain']:.0%} plain",
         "path": f"whole path {spec.WHOLE_PATH_REL:.0%}",
+        "playback": f"playback {spec.PLAYBACK_REL:.0%}",
         "size": f"{spec.MAX_CELL_FILE_BYTES // 1024} KB per per-cell file",
         "box": f"box {spec.SUPPLY_BOX[0]:.2f}-{spec.SUPPLY_BOX[1]:.2f} V and "
                f"{spec.TEMPERATURE_BOX[0]:g}..{spec.TEMPERATURE_BOX[1]:g} C",
@@ -52,6 +53,7 @@ def test_spec_values_are_the_users():
     assert (spec.HELD_OUT_REL, spec.HELD_OUT_ABS_NS, spec.CAPACITANCE_REL) == (0.05, 0.002, 0.05)
     assert spec.KIT_MEDIAN == {"extracted": 0.10, "plain": 0.25}
     assert spec.WHOLE_PATH_REL == 0.10 and spec.MAX_CELL_FILE_BYTES == 50 * 1024
+    assert spec.PLAYBACK_REL == 0.01
     assert spec.SUPPLY_BOX == (1.20, 1.95) and spec.TEMPERATURE_BOX == (-40.0, 125.0)
     assert spec.CI_MINUTES == 60
 

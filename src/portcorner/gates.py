@@ -81,6 +81,10 @@ def cases() -> list[Case]:
     for f, ok in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
         out.append(Case("whole path", _pc(spec.WHOLE_PATH_REL), f"STA = ngspice x{f:g}", ok,
                         lambda f=f: spec.within_whole_path(0.4321 * f, 0.4321)))
+    for f, ok in ((1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)):
+        out.append(Case("playback against the Python model", _pc(spec.PLAYBACK_REL),
+                        f"played = Python x{f:g}", ok,
+                        lambda f=f: spec.within_playback(0.2345 * f, 0.2345)))
     for n, ok in ((spec.MAX_CELL_FILE_BYTES - 1, True), (spec.MAX_CELL_FILE_BYTES, False)):
         out.append(Case("per-cell file size", f"< {spec.MAX_CELL_FILE_BYTES} bytes", f"{n} bytes", ok,
                         lambda n=n: _size_ok(n)))

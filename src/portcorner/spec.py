@@ -10,6 +10,8 @@ CAPACITANCE_REL = 0.05
 KIT_MEDIAN = {"extracted": 0.10, "plain": 0.25}
 #: Whole path in OpenSTA against transistor-level ngspice.
 WHOLE_PATH_REL = 0.10
+#: A saved model played back as an ngspice subcircuit against the Python model.
+PLAYBACK_REL = 0.01
 #: Largest per-cell per-corner Liberty file, and largest committed sample file.
 MAX_CELL_FILE_BYTES = 50 * 1024
 #: The (supply, temperature) box a fit must serve.
@@ -27,6 +29,11 @@ def within_held_out(model: float, truth: float) -> bool:
 def within_whole_path(sta_ns: float, spice_ns: float) -> bool:
     """OpenSTA's path delay within 10 % of ngspice's on the same mapped netlist."""
     return abs(sta_ns - spice_ns) <= WHOLE_PATH_REL * abs(spice_ns)
+
+
+def within_playback(played: float, python: float) -> bool:
+    """The played-back model within 1 % of the Python model it carries."""
+    return abs(played - python) <= PLAYBACK_REL * abs(python)
 
 
 def within_capacitance(model: float, truth: float) -> bool:

@@ -213,6 +213,83 @@ def direct_tables(run: ScaleRun, truth: dict[Arc, Direct]) -> dict[TimingGroup, 
     return {g: t for cell in run.cells for g, t in direct_groups(run, cell, truth)}
 
 
+@dataclass
+class Playback:
+    """One quantity of one arc at one point: the Python model, the model played back as an
+    ngspice subcircuit, and the transistor netlist (ns)."""
+
+    arc: str
+    point: Point
+    quantity: str
+    python: float
+    played: float
+    transistor: float
+
+    @property
+    def played_rel(self) -> float:
+        return abs(self.played - self.python) / abs(self.python)
+
+    @property
+    def held_out(self) -> bool:
+        return spec.within_held_out(self.played, self.transistor)
+
+    @property
+    def same_equations(self) -> bool:
+        return spec.within_playback(self.played, self.python)
+
+
+def playback_points(model, seed: int, count: int) -> list[Point]:
+    """`count` seeded points inside the model's box (transition and load log-uniform,
+    supply and temperature uniform), none at a sample node."""
+    rng = np.random.default_rng(seed)
+    out = []
+    b = model.box
+    while len(out) < count:
+        s = float(np.exp(rng.uniform(*np.log(b.transition))))
+        c = float(np.exp(rng.uniform(*np.log(b.load))))
+        v = float(rng.uniform(*b.supply))
+        t = float(rng.uniform(*b.temperature))
+        if np.min(np.abs(model.supplies - v)) > 0.01 and np.min(np.abs(model.temperatures - t)) > 1.0:
+            out.append(Point(round(v, 4), -1, -1, s * 1e-9, c * 1e-12, round(t, 2)))
+    return out
+
+
+def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> list[Playback]:
+    """Every combinational arc of `run` played back from its saved model at seeded points
+    of its box, against the Python model and against direct ngspice of the netlist."""
+    from .flow import _thresholds, _window
+    from .model.playback import play
+
+    workdir = Path(workdir).resolve()
+    kit = find_kit(run.library)
+    jobs, plays = [], []
+    for cell in run.cells:
+        cs = cell_spec(run.library, cell, run.corner.section, run.netlist_kind, workdir,
+                       tuple(sorted({a.related_pin for a, _ in run.arcs[cell]})))
+        th = _thresholds(run.library, run.corner.section, cell)
+        window = _window(run.library, run.corner.section, cs)
+        for k, (arc, model) in enumerate(run.arcs[cell]):
+            if arc.timing_type != COMBINATIONAL:
+                continue
+            points = playback_points(model, seed + k, count)
+            name = f"{arc.stem}.play"
+            run_dir = workdir / "runs" / run.library / "playback" / run.netlist_kind / name
+            jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, run.netlist_kind,
+                                Process(kit.model_lib, run.corner.section), th, window,
+                                tuple(points), run_dir / "netlist", f"{name}.netlist"))
+            plays.append((arc, model, th, window, points, run_dir))
+    truths = run_all(run_job, jobs)
+    out = []
+    for (arc, model, th, window, points, run_dir), truth in zip(plays, truths):
+        for n, p in enumerate(points):
+            py = model.tables([p.transition * 1e9], [p.load * 1e12], p.vdd, p.temperature)
+            got = play(arc, model, th, p, window, run_dir, f"p{n}")
+            for q in got:
+                out.append(Playback(arc.name, p, q, float(py[q][0, 0]), got[q],
+                                    truth["tables"][q][n] * 1e9))
+    return out
+
+
 def beyond_box(run: ScaleRun, supply: float) -> ScaleRun:
     """A copy of `run` whose models accept `supply` below the box, for the report's one
     measurement of how far the held-out bound holds outside it; never used to write."""

@@ -31,6 +31,11 @@ def run_deck(deck_text: str, run_dir: Path, name: str) -> dict[str, list[str]]:
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on deck {deck} (log {log})")
+    for line in text.splitlines():
+        # an aborted analysis leaves a plot whose measures can read as numbers
+        if "simulation(s) aborted" in line or "Transient op failed" in line:
+            raise SimulationError(f"deck {deck}: ngspice aborted an analysis ({line.strip()}; "
+                                  f"log {log})")
     results: dict[str, list[str]] = {}
     for line in text.splitlines():
         m = RESULT.match(line.strip())

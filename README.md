@@ -206,8 +206,8 @@ liberty-parser's (`reports/liberty.md`).
 ## Sign-off (each a test)
 
 The user's bounds are in `portcorner/spec.py`: held out max(5 %, 2 ps), capacitance 5 %,
-kit median 10 % extracted and 25 % plain, whole path 10 %, 50 KB per per-cell file, the
-box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
+kit median 10 % extracted and 25 % plain, whole path 10 %, playback 1 %, 50 KB per per-cell
+file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
 
 - Held out against direct ngspice at three (V, T) the sample never saw (1.22 V -35 C,
   1.56 V 50 C, 1.93 V 120 C), all 49 points of the reference grid, every arc and quantity.

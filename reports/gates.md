@@ -36,6 +36,10 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | whole path | 10 % | STA = ngspice x1.1001 | fail | fail |
 | whole path | 10 % | STA = ngspice x0.9001 | pass | pass |
 | whole path | 10 % | STA = ngspice x0.8999 | fail | fail |
+| playback against the Python model | 1 % | played = Python x1.0099 | pass | pass |
+| playback against the Python model | 1 % | played = Python x1.0101 | fail | fail |
+| playback against the Python model | 1 % | played = Python x0.9901 | pass | pass |
+| playback against the Python model | 1 % | played = Python x0.9899 | fail | fail |
 | per-cell file size | < 51200 bytes | 51199 bytes | pass | pass |
 | per-cell file size | < 51200 bytes | 51200 bytes | fail | fail |
 | OpenSTA reads with no warning | 0 warnings | the committed sample | pass | pass |
