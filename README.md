@@ -60,6 +60,7 @@ Other commands:
 - `make sample`: regenerates the committed sample in `samples/`.
 - `make corners`: fits every cell, section and netlist of the corners report and rewrites
   `reports/corners.md` (held out, leave one corner out, below the box).
+- `make gates`: runs every gate's cases and rewrites `reports/gates.md`.
 - `make matrix` (`SECTIONS=tt,ss,ff` for more sections than tt): every arc of the six
   combinational and three-state twins (a21oi_2, o2bb2ai_1, mux2i_1, xnor2_1, ebufn_2,
   inv_8) in hd (extracted and plain) and hdll (extracted), fitted afresh, and rewrites
@@ -234,6 +235,35 @@ file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   designs with every cell instanced by name: a library of only the twins has no buffer
   or NAND for ABC to map free logic onto (it fails), so there is nothing left for ABC.
 - Every written file round-trips and every per-cell file stays under 50 KB.
+- What every written file says is checked against where it comes from
+  (`portcorner.signoff.facts`): thresholds, `slew_derate_from_library` and units are the
+  shipped reference corner's, which must be the nearest by the rule above;
+  `operating_conditions`, nominal values and `voltage_map`s are the target's (with the
+  shipped `process` and `tree_type`); `max_transition` is the shipped
+  `default_max_transition`; `max_capacitance` follows the rule; the comment states the
+  corner-RC pair (model section, netlist kind, parasitics). A file edited to stray from
+  any of these is named.
+- **Gates bite** (`portcorner gates`, `make gates`, `reports/gates.md`,
+  `tests/test_gates.py`): every gate has a case just inside its limit that passes and one
+  just past it that fails, on each side and for each kind of value (delay and transition
+  where 5 % rules and where 2 ps rules, capacitance, kit median extracted and plain, whole
+  path, playback, the 50 KB file size, an OpenSTA warning; the Yosys warning and the
+  unmet list in their own tests), run by the sign-off's own code on the committed
+  sample's tables scaled or shifted. A test compares `spec.py` with the bounds above.
+- **SDF**: OpenSTA writes SDF (`write_sdf`) from our file for `tests/cases/twins_sdf*.v`
+  and reads it back (`read_sdf`) with no warning; every IOPATH it writes, min and max,
+  each sense and COND, equals our own NLDM lookup with slews propagated stage by stage
+  (`portcorner.signoff.sdf`), for combinational and three-state enable arcs. OpenSTA's
+  two-value IOPATH carries no disable delay, so its disable arcs stay unannotated.
+- **Playback** (`portcorner.model.playback`, `decks/playback.sp`): each combinational
+  arc's saved model becomes an ngspice subcircuit whose `.param`s carry the model's own
+  equations (EKV time scales, the Lagrange polynomial in supply and temperature, the
+  modified Akima cubic in transition and load) and whose output is timed from the input
+  (timers from the input's 1 % crossings; each edge linear between the slew thresholds,
+  steep outside). Played back under the characterisation's own ramps and loads at seeded
+  points of the box, it is within 1 % of the Python model and within max(5 %, 2 ps) of
+  the transistor netlist. Three-state arcs are not played back (their disable is a
+  driver current, not an output waveform).
 
 CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
 plain), hdll inv_8 in tt, hd nand2_1 in ss, with their held-out and leave-one-corner-out
