@@ -5,18 +5,8 @@
 #   (space-separated instance pins) to time one given path and edge.
 # Output: OpenSTA's report_checks text (ns, with rise ^ / fall v per pin) between
 # PCSTA-REPORT-BEGIN/END lines.
-foreach var {LIBERTY NETLIST TOP INPUT_TRANSITION LOAD} {
-  if {![info exists ::env(PORTCORNER_$var)]} {
-    puts "Error: PORTCORNER_$var is not set"
-    exit 2
-  }
-}
-set_cmd_units -time ns -capacitance pF
-read_liberty $::env(PORTCORNER_LIBERTY)
-read_verilog $::env(PORTCORNER_NETLIST)
-link_design $::env(PORTCORNER_TOP)
-set_input_transition $::env(PORTCORNER_INPUT_TRANSITION) [all_inputs]
-set_load $::env(PORTCORNER_LOAD) [all_outputs]
+set extra_env {}
+source [file join [file dirname [info script]] design.tcl]
 # Clock-free design: bound every input-to-output path so that it is checked.
 set_max_delay 1000 -from [all_inputs] -to [all_outputs]
 
