@@ -1,7 +1,8 @@
 """Tree to Liberty text in the shipped sky130 files' indented style.
 
 values(...) rows go one per line with backslash continuations, which
-OpenSTA's read_liberty and other readers accept.
+OpenSTA's read_liberty and other readers accept; `compact=True` keeps a table's
+rows on its one line (the same Liberty, a third smaller for a table-heavy cell).
 """
 
 from __future__ import annotations
@@ -25,18 +26,18 @@ def format_value(value) -> str:
     return str(value)
 
 
-def _write_attribute(child, inner: str, out: list) -> None:
+def _write_attribute(child, inner: str, out: list, compact: bool = False) -> None:
     if isinstance(child, SimpleAttribute):
         out.append(f"{inner}{child.name} : {format_value(child.value)};\n")
     elif isinstance(child, ComplexAttribute):
         rows = child.rows_text
         if rows is not None:  # quoted rows joined by `"`, written without splitting them
-            sep = '", \\\n' + inner + INDENT + '"' if child.name == "values" else '", "'
+            sep = '", \\\n' + inner + INDENT + '"' if child.name == "values" and not compact else '", "'
             rows = rows.replace('"', sep)
             out.append(f'{inner}{child.name}("{rows}");\n')
             return
         values = child.values
-        if len(values) > 1 and child.name == "values":
+        if len(values) > 1 and child.name == "values" and not compact:
             sep = ", \\\n" + inner + INDENT
             out.append(f"{inner}values({sep.join(format_value(v) for v in values)});\n")
         else:
@@ -50,7 +51,7 @@ def _write_attribute(child, inner: str, out: list) -> None:
         raise TypeError(f"not a Liberty node: {child!r}")
 
 
-def _write_group(top: Group, out: list) -> None:
+def _write_group(top: Group, out: list, compact: bool = False) -> None:
     """Depth first with an explicit stack, so nesting depth is not bounded by
     Python's recursion limit."""
     stack = [(top, 0, -1)]  # (group, depth, index of the child done last)
@@ -69,20 +70,20 @@ def _write_group(top: Group, out: list) -> None:
                 stack.append((group, depth, i))
                 stack.append((child, depth + 1, -1))
                 break
-            _write_attribute(child, inner, out)
+            _write_attribute(child, inner, out, compact)
             i += 1
         else:
             out.append(f"{pad}}}\n")
 
 
-def write_text(lib: Group) -> str:
+def write_text(lib: Group, compact: bool = False) -> str:
     """Liberty source for `lib` (any group; normally a Library), after the
     library's leading comment block if it has one."""
     out: list[str] = []
     comments = getattr(lib, "comments", None)
     if comments:
         out.append(comments.rstrip("\r\n") + "\n")
-    _write_group(lib, out)
+    _write_group(lib, out, compact)
     return "".join(out)
 
 
@@ -101,8 +102,8 @@ class OverSizeLimit(ValueError):
     """A file that would reach its size limit; nothing was written."""
 
 
-def _rendered(lib: Group, path: Path, max_bytes: int | None) -> bytes:
-    data = encode(write_text(lib))
+def _rendered(lib: Group, path: Path, max_bytes: int | None, compact: bool = False) -> bytes:
+    data = encode(write_text(lib, compact))
     if max_bytes is not None and len(data) >= max_bytes:
         raise OverSizeLimit(f"{path}: {len(data)} bytes, over the limit of {max_bytes} bytes; "
                             "not written")
@@ -135,10 +136,10 @@ def write_file(lib: Group, path: str | os.PathLike, max_bytes: int | None = None
     return _replace(_rendered(lib, path, max_bytes), path)
 
 
-def write_files(items, max_bytes: int | None = None) -> list[Path]:
+def write_files(items, max_bytes: int | None = None, compact: bool = False) -> list[Path]:
     """Write several (library, path) pairs: every text is rendered and sized before the
     first file (or folder) is written, so one over `max_bytes` leaves nothing behind."""
-    rendered = [(_rendered(lib, Path(path), max_bytes), Path(path)) for lib, path in items]
+    rendered = [(_rendered(lib, Path(path), max_bytes, compact), Path(path)) for lib, path in items]
     for folder in {path.parent for _, path in rendered}:
         folder.mkdir(parents=True, exist_ok=True)
     return [_replace(data, path) for data, path in rendered]

@@ -73,11 +73,22 @@ def corner_header(header: Header, corner: Corner, comment: str) -> Library:
     return lib
 
 
+#: Significant digits of a written table value: far finer than the model's accuracy
+#: (0.1 % and better), and short enough that a cell of many timing groups (hdll
+#: o2bb2ai_1: 12) stays under 50 KB.
+TABLE_DIGITS = 6
+
+
+def short_list(array) -> Quoted:
+    """A table row or index as Liberty's quoted list, TABLE_DIGITS significant digits."""
+    return Quoted(", ".join(f"{float(v):.{TABLE_DIGITS}g}" for v in np.ravel(array)))
+
+
 def _table(kind: str, template: str, index_1, index_2, values) -> Group:
     return make_group(kind, [Quoted(template)], [
-        ComplexAttribute("index_1", [format_list(index_1)]),
-        ComplexAttribute("index_2", [format_list(index_2)]),
-        ComplexAttribute("values", [format_list(row) for row in np.asarray(values)]),
+        ComplexAttribute("index_1", [short_list(index_1)]),
+        ComplexAttribute("index_2", [short_list(index_2)]),
+        ComplexAttribute("values", [short_list(row) for row in np.asarray(values)]),
     ])
 
 

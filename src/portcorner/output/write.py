@@ -77,6 +77,6 @@ def write_run(run: ScaleRun, out_dir: Path) -> tuple[list[Path], Path]:
     earlier = [parse_file(p) for p in sorted(out_dir.glob(f"{run.library}__*.lib"))
                if p.name != merged_name and p.name not in libs]
     earlier = [lib for lib in earlier if str(lib.name) == corner_lib]
-    paths = write_files([(lib, out_dir / name) for name, lib in libs.items()], MAX_BYTES)
+    paths = write_files([(lib, out_dir / name) for name, lib in libs.items()], MAX_BYTES, compact=True)
     merged = write_file(merge(earlier + list(libs.values())), out_dir / merged_name)
     return paths, merged
