@@ -66,7 +66,7 @@ def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path) 
         ax.set_title(cls, fontsize=9)
         ax.set_ylabel("points")
         ax.legend(fontsize=8)
-    axes[-1, 0].set_xlabel("|relative error| (%)")
+    axes[-1, 0].set_xlabel("|relative error| (%); the last bin holds everything past the 99th percentile")
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -117,6 +117,7 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
     core_h = "not recorded" if None in seconds else f"{sum(seconds) / 3600:.2f} ngspice core-hours"
 
     rows: dict[tuple, ClassRow] = {}
+    pooled: dict[tuple, list[tuple[float, str]]] = {}
     held_errors: dict[str, dict[str, list]] = {}
     kit_errors: dict[str, dict[str, list]] = {}
     for lib, kind in KINDS:
@@ -130,6 +131,12 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
                     if kind == "extracted":
                         held_errors.setdefault(h.arc_class, {}).setdefault(lib, []).append(h.errors)
             for corner in find_kit(lib).corners(section):
+                # the figure the checks judge: per class, pooled over every twin
+                run = load_models(lib, TWINS, corner, kind, workdir, models, fit_missing=False)
+                for cls, median in kit_comparison(run).per_class.items():
+                    pooled.setdefault((lib, kind, cls), []).append((median, corner.name))
+                pooled.setdefault((lib, kind, CAPACITANCE_CLASS), []).append(
+                    (pin_capacitance_comparison(run)[0], corner.name))
                 for cell in TWINS:
                     run = load_models(lib, (cell,), corner, kind, workdir, models, fit_missing=False)
                     k = kit_comparison(run)
@@ -167,7 +174,8 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
              f"plain {pct(spec.KIT_MEDIAN['plain'])}); the worst corner's median is shown.",
              "- Histograms (extracted, hd beside hdll): `matrix_held_out.png`, `matrix_kit.png`.", ""]
     summary = ["## Per arc class", "",
-               "| lib | netlist | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
+               "Kit: the class's median over every twin, at the shipped corner where it is worst.", "",
+               "| lib | netlist | class | held-out worst % | worst ps | misses | kit median (corner) |",
                "|---|---|---|---|---|---|---|"]
     for lib, kind in KINDS:
         for cls in ARC_CLASSES:
@@ -175,13 +183,11 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
             if not mine:
                 continue
             hs = [h for r in mine for h in r.held_out]
-            kits = [m for r in mine for m in r.kit]
-            bound = spec.KIT_MEDIAN[kind]
-            kit_worst = max(kits) if kits else float("nan")
+            median, corner = max(pooled[(lib, kind, cls)])
+            over = " (over)" if median > spec.KIT_MEDIAN[kind] else ""
             summary.append(f"| {_short(lib)} | {kind} | {cls} | {100 * max(h.worst_rel for h in hs):.1f} | "
                            f"{max(h.worst_abs_ps for h in hs):.1f} | {sum(h.misses for h in hs)} of "
-                           f"{sum(h.points for h in hs)} | {pct(kit_worst)}"
-                           f"{' (over)' if kit_worst > bound else ''} |")
+                           f"{sum(h.points for h in hs)} | {pct(median)} ({corner}){over} |")
     lines += summary + ["", "## Per cell, arc class and library", "",
                         "| lib | netlist | cell | class | held-out worst % | worst ps | misses | kit median (worst corner) |",
                         "|---|---|---|---|---|---|---|---|"]
