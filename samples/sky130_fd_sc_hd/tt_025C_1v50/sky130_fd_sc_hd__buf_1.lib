@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0021573546;
-            rise_capacitance : 0.0021562991;
-            fall_capacitance : 0.0021584101;
+            capacitance : 0.0018671539;
+            rise_capacitance : 0.0020033799;
+            fall_capacitance : 0.0017309279;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -119,55 +119,31 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759874919;
+            max_capacitance : 0.0759874896;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.1021197427, 0.1090162794, 0.1231215788, 0.1526449142, 0.2200115929, 0.3853286183, 0.8031526635", \
-                        "0.1077980998, 0.1146723030, 0.1287665078, 0.1582889343, 0.2256621817, 0.3909709463, 0.8087481365", \
-                        "0.1226244569, 0.1294707250, 0.1435421485, 0.1730690312, 0.2404661853, 0.4057745024, 0.8235619433", \
-                        "0.1594774992, 0.1663129753, 0.1803785133, 0.2099091645, 0.2773329742, 0.4426770739, 0.8604890255", \
-                        "0.2401837941, 0.2472160341, 0.2617492905, 0.2918796344, 0.3597902687, 0.5252545104, 0.9430653128", \
-                        "0.3994493402, 0.4081997974, 0.4251500605, 0.4580316913, 0.5280648710, 0.6936249417, 1.1112293254", \
-                        "0.6733938654, 0.6857165255, 0.7084023482, 0.7475668357, 0.8228956088, 0.9906374015, 1.4085897876");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
+                    values("0.10212, 0.109016, 0.123122, 0.152645, 0.220012, 0.385329, 0.803153", "0.107798, 0.114672, 0.128767, 0.158289, 0.225662, 0.390971, 0.808748", "0.122624, 0.129471, 0.143542, 0.173069, 0.240466, 0.405774, 0.823562", "0.159478, 0.166313, 0.180378, 0.209909, 0.277333, 0.442677, 0.860489", "0.240184, 0.247216, 0.261749, 0.29188, 0.35979, 0.525255, 0.943065", "0.399449, 0.4082, 0.42515, 0.458032, 0.528065, 0.693625, 1.11123", "0.673394, 0.685716, 0.708402, 0.747567, 0.822896, 0.990637, 1.40859");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0755973897, 0.0874061518, 0.1156265446, 0.1842766702, 0.3548616367, 0.7845847187, 1.8701990092", \
-                        "0.0812082154, 0.0929557607, 0.1211667289, 0.1899022412, 0.3606071048, 0.7903051404, 1.8758966955", \
-                        "0.0945598651, 0.1061639091, 0.1342862827, 0.2031346645, 0.3741592478, 0.8039910856, 1.8896026069", \
-                        "0.1227245945, 0.1342741454, 0.1623069911, 0.2311859591, 0.4025819558, 0.8328121859, 1.9185199057", \
-                        "0.1718382700, 0.1836033775, 0.2117196817, 0.2805415767, 0.4521914500, 0.8828567351, 1.9687322676", \
-                        "0.2473509722, 0.2596275903, 0.2882528466, 0.3574870768, 0.5293057472, 0.9600801281, 2.0463002305", \
-                        "0.3613957082, 0.3759983327, 0.4062298568, 0.4760348762, 0.6466653318, 1.0779280093, 2.1644974335");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
+                    values("0.0755974, 0.0874061, 0.115627, 0.184277, 0.354862, 0.784585, 1.8702", "0.0812082, 0.0929558, 0.121167, 0.189902, 0.360607, 0.790305, 1.8759", "0.0945599, 0.106164, 0.134286, 0.203135, 0.374159, 0.803991, 1.8896", "0.122725, 0.134274, 0.162307, 0.231186, 0.402582, 0.832812, 1.91852", "0.171838, 0.183603, 0.21172, 0.280542, 0.452191, 0.882857, 1.96873", "0.247351, 0.259628, 0.288253, 0.357487, 0.529306, 0.96008, 2.0463", "0.361396, 0.375998, 0.40623, 0.476035, 0.646665, 1.07793, 2.1645");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0223206649, 0.0278575626, 0.0410280286, 0.0735451787, 0.1572723371, 0.3754062509, 0.9308800952", \
-                        "0.0223187049, 0.0278621082, 0.0410441790, 0.0735562642, 0.1572727145, 0.3754124091, 0.9307386692", \
-                        "0.0223378835, 0.0278868453, 0.0410648452, 0.0735697883, 0.1573010962, 0.3754100316, 0.9309206823", \
-                        "0.0223562340, 0.0279031618, 0.0410592926, 0.0735492128, 0.1572965416, 0.3754140597, 0.9311198167", \
-                        "0.0240898562, 0.0294696702, 0.0423263829, 0.0742268032, 0.1573256903, 0.3754108956, 0.9311111411", \
-                        "0.0334811645, 0.0386521212, 0.0508701580, 0.0812586054, 0.1612462943, 0.3758330848, 0.9311296568", \
-                        "0.0527631076, 0.0586787360, 0.0707866775, 0.0988420201, 0.1725220798, 0.3805938303, 0.9333279587");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
+                    values("0.0223207, 0.0278576, 0.041028, 0.0735452, 0.157272, 0.375406, 0.93088", "0.0223187, 0.0278621, 0.0410442, 0.0735562, 0.157273, 0.375412, 0.930739", "0.0223379, 0.0278868, 0.0410648, 0.0735698, 0.157301, 0.37541, 0.930921", "0.0223562, 0.0279032, 0.0410593, 0.0735492, 0.157297, 0.375414, 0.93112", "0.0240899, 0.0294697, 0.0423264, 0.0742268, 0.157326, 0.375411, 0.931111", "0.0334812, 0.0386521, 0.0508702, 0.0812586, 0.161246, 0.375833, 0.93113", "0.0527631, 0.0586787, 0.0707867, 0.098842, 0.172522, 0.380594, 0.933328");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0012632100, 0.0031913700, 0.0080627200, 0.0203697000, 0.0514623000, 0.1300150000");
-                    values("0.0349062961, 0.0495237243, 0.0867781559, 0.1812706295, 0.4202327049, 1.0238761727, 2.5488718689", \
-                        "0.0349131099, 0.0495253868, 0.0867706335, 0.1812625866, 0.4202420272, 1.0239038884, 2.5487888835", \
-                        "0.0349244362, 0.0495329610, 0.0867692592, 0.1812554748, 0.4202426746, 1.0238972944, 2.5488430544", \
-                        "0.0353384560, 0.0498427423, 0.0869267798, 0.1812635674, 0.4202000977, 1.0238614531, 2.5488539713", \
-                        "0.0374049424, 0.0514268906, 0.0878403945, 0.1815464524, 0.4201850949, 1.0238200008, 2.5488330057", \
-                        "0.0421592723, 0.0551307628, 0.0903191571, 0.1826794767, 0.4211810646, 1.0239514351, 2.5488583650", \
-                        "0.0569336577, 0.0676997276, 0.0983044354, 0.1853270064, 0.4210434863, 1.0257711292, 2.5494737729");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
+                    values("0.0349063, 0.0495237, 0.0867782, 0.181271, 0.420233, 1.02388, 2.54887", "0.0349131, 0.0495254, 0.0867706, 0.181263, 0.420242, 1.0239, 2.54879", "0.0349244, 0.049533, 0.0867693, 0.181255, 0.420243, 1.0239, 2.54884", "0.0353384, 0.0498427, 0.0869268, 0.181264, 0.4202, 1.02386, 2.54885", "0.037405, 0.0514269, 0.0878404, 0.181546, 0.420185, 1.02382, 2.54883", "0.0421593, 0.0551308, 0.0903192, 0.182679, 0.421181, 1.02395, 2.54886", "0.0569336, 0.0676997, 0.0983044, 0.185327, 0.421044, 1.02577, 2.54947");
                 }
             }
         }

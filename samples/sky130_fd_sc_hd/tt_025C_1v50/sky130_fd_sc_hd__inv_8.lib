@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0183509120;
-            rise_capacitance : 0.0183525846;
-            fall_capacitance : 0.0183492393;
+            capacitance : 0.0160495947;
+            rise_capacitance : 0.0170275810;
+            fall_capacitance : 0.0150716085;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -119,55 +119,31 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A)";
-            max_capacitance : 0.7643681453;
+            max_capacitance : 0.7643681412;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0136509611, 0.0144333937, 0.0170968282, 0.0259085766, 0.0562210636, 0.1637998071, 0.5475121427", \
-                        "0.0193438894, 0.0202363295, 0.0228919959, 0.0316606231, 0.0620611136, 0.1696611386, 0.5534660849", \
-                        "0.0285216342, 0.0298848426, 0.0340520323, 0.0452205939, 0.0757501867, 0.1832773605, 0.5670627073", \
-                        "0.0422622629, 0.0446081381, 0.0517830245, 0.0695638926, 0.1070714289, 0.2149482966, 0.5985283694", \
-                        "0.0609773467, 0.0648323848, 0.0766770226, 0.1066816421, 0.1675588548, 0.2881637230, 0.6733613623", \
-                        "0.0832250802, 0.0902179188, 0.1111587423, 0.1619140021, 0.2630745809, 0.4439946991, 0.8495521877", \
-                        "0.0883503943, 0.1015101398, 0.1407054276, 0.2338067281, 0.4094653412, 0.7106283256, 1.2402282265");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
+                    values("0.013651, 0.0144334, 0.0170968, 0.0259086, 0.0562211, 0.1638, 0.547512", "0.0193439, 0.0202363, 0.022892, 0.0316606, 0.0620611, 0.169661, 0.553466", "0.0285216, 0.0298848, 0.034052, 0.0452206, 0.0757502, 0.183277, 0.567063", "0.0422623, 0.0446081, 0.051783, 0.0695639, 0.107071, 0.214948, 0.598528", "0.0609773, 0.0648324, 0.076677, 0.106682, 0.167559, 0.288164, 0.673361", "0.0832251, 0.0902179, 0.111159, 0.161914, 0.263075, 0.443995, 0.849552", "0.0883504, 0.10151, 0.140705, 0.233807, 0.409465, 0.710628, 1.24023");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0264295842, 0.0285934576, 0.0359412355, 0.0600994974, 0.1418908659, 0.4302618035, 1.4582922134", \
-                        "0.0326647044, 0.0347240051, 0.0418629086, 0.0659903261, 0.1482919294, 0.4370802692, 1.4652742651", \
-                        "0.0489175464, 0.0509104070, 0.0575221735, 0.0811027405, 0.1635581630, 0.4529001575, 1.4814220563", \
-                        "0.0812518288, 0.0842376407, 0.0928896365, 0.1185357527, 0.2000213972, 0.4897260357, 1.5187324981", \
-                        "0.1371868481, 0.1425414730, 0.1588868092, 0.1984884866, 0.2870210142, 0.5755415312, 1.6049389720", \
-                        "0.2367526753, 0.2462033648, 0.2745798079, 0.3437336517, 0.4777543733, 0.7753234504, 1.8061629723", \
-                        "0.4109926616, 0.4281268089, 0.4794125081, 0.6027427015, 0.8387709931, 1.2386128901, 2.2868972440");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
+                    values("0.0264296, 0.0285934, 0.0359412, 0.0600995, 0.141891, 0.430262, 1.45829", "0.0326647, 0.034724, 0.0418629, 0.0659903, 0.148292, 0.43708, 1.46527", "0.0489175, 0.0509104, 0.0575222, 0.0811027, 0.163558, 0.4529, 1.48142", "0.0812518, 0.0842376, 0.0928896, 0.118536, 0.200021, 0.489726, 1.51873", "0.137187, 0.142541, 0.158887, 0.198488, 0.287021, 0.575541, 1.60494", "0.236753, 0.246203, 0.27458, 0.343734, 0.477754, 0.775323, 1.80616", "0.410993, 0.428127, 0.479413, 0.602743, 0.838771, 1.23861, 2.2869");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0060820603, 0.0069430649, 0.0100789337, 0.0212605957, 0.0611499775, 0.2036392322, 0.7125087560", \
-                        "0.0070803402, 0.0077472883, 0.0103708644, 0.0210444036, 0.0611563923, 0.2035736750, 0.7123159991", \
-                        "0.0115303010, 0.0122993040, 0.0149105506, 0.0240942940, 0.0612391728, 0.2036372178, 0.7122151308", \
-                        "0.0209544884, 0.0222540608, 0.0262225958, 0.0362090803, 0.0666377395, 0.2038425856, 0.7113640243", \
-                        "0.0391772469, 0.0412336887, 0.0474786614, 0.0636390548, 0.0969055081, 0.2099168216, 0.7093689360", \
-                        "0.0763946508, 0.0796980438, 0.0895433577, 0.1139183498, 0.1668510498, 0.2702374907, 0.7166614591", \
-                        "0.1525322199, 0.1583757624, 0.1752167687, 0.2141702693, 0.2928070513, 0.4497965742, 0.8225793517");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
+                    values("0.00608206, 0.00694306, 0.0100789, 0.0212606, 0.06115, 0.203639, 0.712509", "0.00708034, 0.00774729, 0.0103709, 0.0210444, 0.0611564, 0.203574, 0.712316", "0.0115303, 0.0122993, 0.0149106, 0.0240943, 0.0612392, 0.203637, 0.712215", "0.0209545, 0.0222541, 0.0262226, 0.0362091, 0.0666377, 0.203843, 0.711364", "0.0391772, 0.0412337, 0.0474787, 0.063639, 0.0969055, 0.209917, 0.709369", "0.0763946, 0.079698, 0.0895434, 0.113918, 0.166851, 0.270237, 0.716661", "0.152532, 0.158376, 0.175217, 0.21417, 0.292807, 0.449797, 0.822579");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0172792177, 0.0197718149, 0.0286776387, 0.0604783630, 0.1740167299, 0.5792809675, 2.0262250987", \
-                        "0.0170864819, 0.0196158181, 0.0286736052, 0.0604857875, 0.1740201404, 0.5792785793, 2.0262973417", \
-                        "0.0189109942, 0.0210147376, 0.0289125552, 0.0604361000, 0.1740246835, 0.5793015940, 2.0263055830", \
-                        "0.0294276744, 0.0311645866, 0.0374078632, 0.0630978462, 0.1739677950, 0.5793330528, 2.0263187929", \
-                        "0.0544197986, 0.0574171050, 0.0658930741, 0.0875287943, 0.1785972135, 0.5794085869, 2.0257715764", \
-                        "0.1011782921, 0.1058315862, 0.1199365045, 0.1555160587, 0.2295845337, 0.5829686329, 2.0224506329", \
-                        "0.1940754224, 0.2020515644, 0.2255210793, 0.2815082128, 0.3951569271, 0.6645288406, 2.0229047403");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
+                    values("0.0172792, 0.0197718, 0.0286776, 0.0604784, 0.174017, 0.579281, 2.02623", "0.0170865, 0.0196158, 0.0286736, 0.0604858, 0.17402, 0.579279, 2.0263", "0.018911, 0.0210147, 0.0289126, 0.0604361, 0.174025, 0.579302, 2.02631", "0.0294277, 0.0311646, 0.0374079, 0.0630979, 0.173968, 0.579333, 2.02632", "0.0544198, 0.0574171, 0.0658931, 0.0875288, 0.178597, 0.579409, 2.02577", "0.101178, 0.105832, 0.119936, 0.155516, 0.229585, 0.582969, 2.02245", "0.194075, 0.202052, 0.225521, 0.281508, 0.395157, 0.664529, 2.0229");
                 }
             }
         }

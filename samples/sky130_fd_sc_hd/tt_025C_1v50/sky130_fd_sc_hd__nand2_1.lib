@@ -109,18 +109,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0023843695;
-            rise_capacitance : 0.0023834442;
-            fall_capacitance : 0.0023852947;
+            capacitance : 0.0019819375;
+            rise_capacitance : 0.0019799279;
+            fall_capacitance : 0.0019839471;
             max_transition : 1.5000000000;
         }
         pin ("B") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0023088818;
-            rise_capacitance : 0.0023218486;
-            fall_capacitance : 0.0022959149;
+            capacitance : 0.0020866527;
+            rise_capacitance : 0.0021824195;
+            fall_capacitance : 0.0019908860;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -128,55 +128,31 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941224945;
+            max_capacitance : 0.0941225031;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0299114670, 0.0361387401, 0.0521670277, 0.0938667333, 0.2031873358, 0.4908081470, 1.2480472776", \
-                        "0.0347617673, 0.0410852810, 0.0572723654, 0.0991535054, 0.2085722867, 0.4962188472, 1.2534868613", \
-                        "0.0469167324, 0.0535825243, 0.0698393547, 0.1115864841, 0.2210792750, 0.5088210179, 1.2661296802", \
-                        "0.0688836348, 0.0774467231, 0.0973075601, 0.1412338283, 0.2506453003, 0.5380011603, 1.2953529735", \
-                        "0.1005669126, 0.1159697370, 0.1469439197, 0.2029401893, 0.3191178784, 0.6059688668, 1.3630057308", \
-                        "0.1448466174, 0.1697386208, 0.2197649970, 0.3100593994, 0.4635871595, 0.7620551866, 1.5213518610", \
-                        "0.1910665425, 0.2347759804, 0.3209582751, 0.4709668679, 0.7121851372, 1.1191722010, 1.8984063535");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0299115, 0.0361387, 0.052167, 0.0938667, 0.203187, 0.490808, 1.24805", "0.0347618, 0.0410853, 0.0572724, 0.0991535, 0.208572, 0.496219, 1.25349", "0.0469167, 0.0535825, 0.0698393, 0.111586, 0.221079, 0.508821, 1.26613", "0.0688836, 0.0774467, 0.0973076, 0.141234, 0.250645, 0.538001, 1.29535", "0.100567, 0.11597, 0.146944, 0.20294, 0.319118, 0.605969, 1.36301", "0.144847, 0.169739, 0.219765, 0.310059, 0.463587, 0.762055, 1.52135", "0.191067, 0.234776, 0.320958, 0.470967, 0.712185, 1.11917, 1.89841");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0418933017, 0.0516426809, 0.0762405136, 0.1394516625, 0.3042799927, 0.7373676368, 1.8774439361", \
-                        "0.0476310076, 0.0574857382, 0.0824114597, 0.1460859239, 0.3112631802, 0.7444756092, 1.8846166558", \
-                        "0.0627585381, 0.0723947902, 0.0973680768, 0.1613531069, 0.3270952312, 0.7606472285, 1.9008776424", \
-                        "0.0987559650, 0.1092213963, 0.1338674761, 0.1981525094, 0.3636110408, 0.7978238719, 1.9383188874", \
-                        "0.1687462414, 0.1852683293, 0.2165199661, 0.2848915937, 0.4503262564, 0.8837572215, 2.0246927925", \
-                        "0.2915383786, 0.3201770947, 0.3766871006, 0.4692271296, 0.6522397112, 1.0831037276, 2.2245765953", \
-                        "0.5099637381, 0.5610955796, 0.6601447410, 0.8266933988, 1.0849028919, 1.5475005486, 2.6944015983");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0418933, 0.0516427, 0.0762405, 0.139452, 0.30428, 0.737368, 1.87744", "0.047631, 0.0574857, 0.0824115, 0.146086, 0.311263, 0.744476, 1.88462", "0.0627585, 0.0723948, 0.0973681, 0.161353, 0.327095, 0.760647, 1.90088", "0.0987559, 0.109221, 0.133867, 0.198153, 0.363611, 0.797824, 1.93832", "0.168746, 0.185268, 0.21652, 0.284892, 0.450326, 0.883757, 2.02469", "0.291538, 0.320177, 0.376687, 0.469227, 0.65224, 1.0831, 2.22458", "0.509964, 0.561096, 0.660145, 0.826693, 1.0849, 1.5475, 2.6944");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0232176438, 0.0311470438, 0.0519916841, 0.1068322335, 0.2511944666, 0.6313150510, 1.6320969221", \
-                        "0.0229939141, 0.0310584380, 0.0520048311, 0.1068525472, 0.2512106728, 0.6313080858, 1.6321132990", \
-                        "0.0254757338, 0.0323273219, 0.0521861132, 0.1065096696, 0.2511170656, 0.6313178790, 1.6318846836", \
-                        "0.0363032262, 0.0424201348, 0.0588091607, 0.1080426716, 0.2503993380, 0.6311395556, 1.6317845352", \
-                        "0.0614366582, 0.0704704413, 0.0883672542, 0.1316148580, 0.2522578422, 0.6301919549, 1.6314753591", \
-                        "0.1087922880, 0.1222381437, 0.1503054432, 0.2007379805, 0.3156125338, 0.6296588909, 1.6283232300", \
-                        "0.2020151548, 0.2229209562, 0.2646635959, 0.3417276701, 0.4782217327, 0.7673327579, 1.6438094560");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0232176, 0.031147, 0.0519917, 0.106832, 0.251194, 0.631315, 1.6321", "0.0229939, 0.0310584, 0.0520048, 0.106853, 0.251211, 0.631308, 1.63211", "0.0254757, 0.0323273, 0.0521861, 0.10651, 0.251117, 0.631318, 1.63188", "0.0363032, 0.0424201, 0.0588092, 0.108043, 0.250399, 0.63114, 1.63178", "0.0614367, 0.0704704, 0.0883672, 0.131615, 0.252258, 0.630192, 1.63148", "0.108792, 0.122238, 0.150305, 0.200738, 0.315613, 0.629659, 1.62832", "0.202015, 0.222921, 0.264664, 0.341728, 0.478222, 0.767333, 1.64381");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0355203835, 0.0481956096, 0.0815807538, 0.1694893597, 0.4009424834, 1.0103641956, 2.6150859008", \
-                        "0.0355578806, 0.0482114895, 0.0815871950, 0.1694900431, 0.4009375246, 1.0103606292, 2.6149140354", \
-                        "0.0354015549, 0.0481137690, 0.0815145469, 0.1692694148, 0.4009218945, 1.0103334047, 2.6150016068", \
-                        "0.0423730461, 0.0521923960, 0.0826239416, 0.1686498185, 0.4001045869, 1.0103088263, 2.6150874807", \
-                        "0.0709936972, 0.0792104509, 0.1024514170, 0.1747870210, 0.3975383500, 1.0101866445, 2.6147300375", \
-                        "0.1294276823, 0.1440119921, 0.1701154694, 0.2327017446, 0.4120389997, 1.0085753435, 2.6132336585", \
-                        "0.2410507777, 0.2638231635, 0.3091022253, 0.3859865587, 0.5601226455, 1.0273848231, 2.6077850937");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0355204, 0.0481956, 0.0815808, 0.169489, 0.400942, 1.01036, 2.61509", "0.0355579, 0.0482115, 0.0815872, 0.16949, 0.400938, 1.01036, 2.61491", "0.0354016, 0.0481138, 0.0815145, 0.169269, 0.400922, 1.01033, 2.615", "0.0423731, 0.0521924, 0.082624, 0.16865, 0.400105, 1.01031, 2.61509", "0.0709937, 0.0792104, 0.102451, 0.174787, 0.397538, 1.01019, 2.61473", "0.129428, 0.144012, 0.170115, 0.232702, 0.412039, 1.00858, 2.61323", "0.241051, 0.263823, 0.309102, 0.385987, 0.560123, 1.02738, 2.60779");
                 }
             }
             timing () {
@@ -184,48 +160,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0347605944, 0.0409048286, 0.0568374031, 0.0984679953, 0.2077581636, 0.4953671873, 1.2526067151", \
-                        "0.0403078452, 0.0465259262, 0.0625882658, 0.1043550476, 0.2137110288, 0.5013336324, 1.2585838572", \
-                        "0.0522942181, 0.0586584892, 0.0748347122, 0.1165956069, 0.2260164858, 0.5137106535, 1.2710113513", \
-                        "0.0749948522, 0.0825123475, 0.1006075859, 0.1439241331, 0.2536546646, 0.5411902679, 1.2985416339", \
-                        "0.1125938548, 0.1245864876, 0.1499213982, 0.2012523335, 0.3159861243, 0.6042546479, 1.3616567392", \
-                        "0.1704318383, 0.1902006246, 0.2313343235, 0.3074181308, 0.4484547027, 0.7464750104, 1.5078079080", \
-                        "0.2461510085, 0.2826491464, 0.3555395929, 0.4832173877, 0.6929502011, 1.0659284541, 1.8471851996");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0347606, 0.0409048, 0.0568374, 0.098468, 0.207758, 0.495367, 1.25261", "0.0403078, 0.0465259, 0.0625883, 0.104355, 0.213711, 0.501334, 1.25858", "0.0522942, 0.0586585, 0.0748347, 0.116596, 0.226016, 0.513711, 1.27101", "0.0749948, 0.0825123, 0.100608, 0.143924, 0.253655, 0.54119, 1.29854", "0.112594, 0.124586, 0.149921, 0.201252, 0.315986, 0.604255, 1.36166", "0.170432, 0.190201, 0.231334, 0.307418, 0.448455, 0.746475, 1.50781", "0.246151, 0.282649, 0.35554, 0.483217, 0.69295, 1.06593, 1.84719");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0539598560, 0.0633818239, 0.0877151617, 0.1508920268, 0.3159587704, 0.7493604790, 1.8896854332", \
-                        "0.0601941870, 0.0697046307, 0.0941710651, 0.1575053018, 0.3227160899, 0.7561978689, 1.8965537179", \
-                        "0.0755471635, 0.0851172978, 0.1097059009, 0.1732299786, 0.3386555776, 0.7722898661, 1.9126936280", \
-                        "0.1129776909, 0.1225038023, 0.1468982257, 0.2104994289, 0.3757620382, 0.8096845122, 1.9502086691", \
-                        "0.1914098971, 0.2039305990, 0.2319206925, 0.2977338847, 0.4631332356, 0.8961270858, 2.0367668925", \
-                        "0.3324909354, 0.3550993032, 0.4026547003, 0.4873857606, 0.6657235277, 1.0962774335, 2.2370611919", \
-                        "0.5851252327, 0.6244453135, 0.7070090966, 0.8578317166, 1.1048314436, 1.5612704285, 2.7064981889");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0539598, 0.0633818, 0.0877152, 0.150892, 0.315959, 0.74936, 1.88969", "0.0601942, 0.0697046, 0.0941711, 0.157505, 0.322716, 0.756198, 1.89655", "0.0755472, 0.0851173, 0.109706, 0.17323, 0.338656, 0.77229, 1.91269", "0.112978, 0.122504, 0.146898, 0.210499, 0.375762, 0.809684, 1.95021", "0.19141, 0.203931, 0.231921, 0.297734, 0.463133, 0.896127, 2.03677", "0.332491, 0.355099, 0.402655, 0.487386, 0.665724, 1.09628, 2.23706", "0.585125, 0.624445, 0.707009, 0.857832, 1.10483, 1.56127, 2.7065");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0232200992, 0.0311437463, 0.0519963964, 0.1068562245, 0.2512040582, 0.6311953868, 1.6320942945", \
-                        "0.0231680565, 0.0311347866, 0.0519994938, 0.1068583611, 0.2512216658, 0.6312856481, 1.6321698712", \
-                        "0.0240329451, 0.0315646597, 0.0520764140, 0.1067242288, 0.2511684520, 0.6312751997, 1.6320723779", \
-                        "0.0299728153, 0.0369069458, 0.0554781129, 0.1073642435, 0.2508156277, 0.6311798276, 1.6320106875", \
-                        "0.0474473454, 0.0554028036, 0.0737967736, 0.1209073428, 0.2521242251, 0.6306540558, 1.6317394295", \
-                        "0.0842502161, 0.0951632538, 0.1187582893, 0.1680671586, 0.2902414290, 0.6317060866, 1.6295074311", \
-                        "0.1601840746, 0.1763202710, 0.2099308526, 0.2745033588, 0.4053192738, 0.7169824714, 1.6402854276");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0232201, 0.0311437, 0.0519964, 0.106856, 0.251204, 0.631195, 1.63209", "0.0231681, 0.0311348, 0.0519995, 0.106858, 0.251222, 0.631286, 1.63217", "0.0240329, 0.0315647, 0.0520764, 0.106724, 0.251169, 0.631275, 1.63207", "0.0299728, 0.0369069, 0.0554781, 0.107364, 0.250816, 0.63118, 1.63201", "0.0474473, 0.0554028, 0.0737968, 0.120907, 0.252124, 0.630654, 1.63174", "0.0842502, 0.0951632, 0.118758, 0.168067, 0.290241, 0.631706, 1.62951", "0.160184, 0.17632, 0.209931, 0.274503, 0.405319, 0.716982, 1.64029");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("5.000000000e-04, 0.0013165500, 0.0034665900, 0.0091278700, 0.0240345000, 0.0632852000, 0.1666360000");
-                    values("0.0449173895, 0.0576966745, 0.0912578907, 0.1794373356, 0.4112601003, 1.0210979733, 2.6261320218", \
-                        "0.0449242311, 0.0576975247, 0.0912575873, 0.1794371207, 0.4112758266, 1.0211285395, 2.6261996498", \
-                        "0.0448178608, 0.0576919163, 0.0912091861, 0.1794054410, 0.4112747364, 1.0211365983, 2.6262752212", \
-                        "0.0477691517, 0.0594454634, 0.0915558258, 0.1790802299, 0.4107035125, 1.0211458795, 2.6262857454", \
-                        "0.0707291364, 0.0802908912, 0.1057780813, 0.1825153528, 0.4087388849, 1.0209188554, 2.6260873042", \
-                        "0.1278882015, 0.1425252850, 0.1686997503, 0.2340837275, 0.4197423414, 1.0193856799, 2.6245417656", \
-                        "0.2343321446, 0.2580443811, 0.3052244836, 0.3843885778, 0.5609936043, 1.0363993749, 2.6194001178");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
+                    values("0.0449174, 0.0576967, 0.0912579, 0.179437, 0.41126, 1.0211, 2.62613", "0.0449242, 0.0576975, 0.0912576, 0.179437, 0.411276, 1.02113, 2.6262", "0.0448179, 0.0576919, 0.0912092, 0.179405, 0.411275, 1.02114, 2.62628", "0.0477692, 0.0594455, 0.0915558, 0.17908, 0.410704, 1.02115, 2.62629", "0.0707291, 0.0802909, 0.105778, 0.182515, 0.408739, 1.02092, 2.62609", "0.127888, 0.142525, 0.1687, 0.234084, 0.419742, 1.01939, 2.62454", "0.234332, 0.258044, 0.305225, 0.384389, 0.560994, 1.0364, 2.6194");
                 }
             }
         }

@@ -20,10 +20,10 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | held out | max(5 %, 2 ps) | transition 0.01709 ns +2.01 ps (2 ps > 5 %) | fail | fail |
 | held out | max(5 %, 2 ps) | transition 0.01709 ns -1.99 ps (2 ps > 5 %) | pass | pass |
 | held out | max(5 %, 2 ps) | transition 0.01709 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01835 pF x1.049 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01835 pF x1.051 | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01835 pF x0.951 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01835 pF x0.949 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.049 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.051 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01703 pF x0.951 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01703 pF x0.949 | fail | fail |
 | kit median, extracted | 10 % | every table x1.0999 | pass | pass |
 | kit median, extracted | 10 % | every table x1.1001 | fail | fail |
 | kit median, extracted | 10 % | every table x0.9001 | pass | pass |
