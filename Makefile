@@ -41,4 +41,4 @@ merge:
 	    $(filter-out $(OUT)/$(LIBRARY)__$(CORNER).lib,$(wildcard $(OUT)/$(LIBRARY)__*.lib))
 
 test: install
-	$(PYTHON) -m pytest -q -rxs
+	$(PYTHON) -m pytest -q -rxs --durations=12

@@ -271,9 +271,20 @@ checks, and a fixed part of `make matrix`: a21oi_2 B1, xnor2_1 A, mux2i_1 S, ebu
 and inv_8 in hd and hdll, tt, extracted (one arc of every class in each library); models
 are fitted afresh in every run. Figures not yet met are listed in
 `tests/unmet.toml` (today: a few held-out points near the box's cold, low-supply corner
-and after 5 ns inputs, and the ss corners whose shipped tables disagree with ngspice
-itself), and CI prints the list after every run. The measured numbers are in
-`reports/corners.md`.
+and after 5 ns inputs; the ss corners whose shipped tables disagree with ngspice itself;
+the three-state disable at 1.22 V, -35 C, where the driver current's 10 % crossing jumps
+between neighbouring input transitions; and the kit medians of hd's disable at
+tt_100C_1v80 and hdll's enable, where direct ngspice is as far from the kit as our
+model), and CI prints the list after every run. The measured numbers are in
+`reports/corners.md` (issue 5's cells) and `reports/matrix.md` (every twin arc, tt).
+
+Measured for the twins (`reports/matrix.md`, tt, 93 arc models, 84,960 transients, 3.06
+ngspice core-hours): held out, hd extracted 0 misses in every combinational and enable
+class (worst 4.9 %), hdll extracted 12 of 13,524 unate points (worst 7.0 % at 1.93 V,
+120 C); the kit median per class at its worst shipped tt corner 2.0-9.9 % for hd
+extracted except the disable (11.6 %), 3.0-7.8 % for hdll except the enable (14.0 %);
+hd plain within 25 % except the disable (36.8 %). Whole path through all six twins: STA
+within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
 
 ## Packages
 
