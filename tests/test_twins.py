@@ -455,18 +455,23 @@ def test_sdf_written_and_read_back_agrees_with_our_lookup(library, twin_files, t
 
 @pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
 def test_saved_models_played_back_in_ngspice(library, twin_fits, workdir, models, request):
-    """Each combinational arc's saved model as an ngspice subcircuit, at seeded points of
-    its box: within 1 % of the Python model, and within max(5 %, 2 ps) of the netlist."""
+    """Each arc's saved model (combinational and three-state) as an ngspice subcircuit, at
+    seeded points of its box: within 1 % of the Python model, and within max(5 %, 2 ps) of
+    the netlist."""
     from portcorner.validate import playback
 
     run = _run(library, TARGET, workdir, models)
     rows = playback(run, workdir, seed=11, count=3)
-    assert {r.quantity for r in rows} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-    assert len({r.arc for r in rows}) == sum(a.timing_type == "combinational"
-                                             for arcs in run.arcs.values() for a, _ in arcs)
+    quantities = {r.quantity for r in rows}
+    assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} <= quantities
+    assert any(q.startswith("three_state_enable.") for q in quantities)
+    assert any(q.startswith("three_state_disable.") for q in quantities)
+    assert len({r.arc for r in rows}) == sum(len(arcs) for arcs in run.arcs.values())
     worst = max(rows, key=lambda r: r.played_rel)
     assert all(r.same_equations for r in rows), worst
     misses = [r for r in rows if not r.held_out]
+    print(f"playback {library}: worst against Python {worst.played_rel:.3%}; "
+          f"{len(misses)} of {len(rows)} outside max(5 %, 2 ps) of the netlist")
     unmet.figure(request.node.name, not misses,
                  f"{len(misses)} of {len(rows)} played-back values outside max(5 %, 2 ps) of the "
                  f"netlist" + (f"; first: {misses[0].arc} {misses[0].quantity} {misses[0].played:.4g} "

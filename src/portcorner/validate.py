@@ -255,8 +255,8 @@ def playback_points(model, seed: int, count: int) -> list[Point]:
 
 
 def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> list[Playback]:
-    """Every combinational arc of `run` played back from its saved model at seeded points
-    of its box, against the Python model and against direct ngspice of the netlist."""
+    """Every arc of `run` played back from its saved model at seeded points of its box,
+    against the Python model and against direct ngspice of the netlist."""
     from .flow import _thresholds, _window
     from .model.playback import play
 
@@ -269,8 +269,6 @@ def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> lis
         th = _thresholds(run.library, run.corner.section, cell)
         window = _window(run.library, run.corner.section, cs)
         for k, (arc, model) in enumerate(run.arcs[cell]):
-            if arc.timing_type != COMBINATIONAL:
-                continue
             points = playback_points(model, seed + k, count)
             name = f"{arc.stem}.play"
             run_dir = workdir / "runs" / run.library / "playback" / run.netlist_kind / name

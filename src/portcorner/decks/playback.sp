@@ -8,10 +8,12 @@ Vpwr vpwr 0 dc ${vdd}
 Vin in 0 pwl(${pwl})
 Xmodel in out vpwr 0 ${subckt} x_s=${transition_ns} x_c=${load_pf} x_v=${vdd} x_t=${temperature}
 Cload out 0 ${load}
+${elements}
 
 .control
 set num_threads=1
 set noaskquit
+${before}
 tran ${tstep} ${tstop} 0 ${tstep}
 ${measures}
 quit

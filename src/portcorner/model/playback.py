@@ -135,37 +135,42 @@ def _quantity(p: _Params, model: ArcModel, q: str, wv: list[str], wt: list[str],
     return p.add(f"({a}+{b})*{tau}")
 
 
-def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
-    """The `.subckt name in out vpwr vgnd` text of one combinational arc's model."""
-    if arc.timing_type != COMBINATIONAL:
-        raise PlaybackError(f"{arc.name}: only combinational arcs are played back")
-    p = _Params("p")
-    wv = _lagrange(p, model.supplies, "x_v", "wv")
-    wt = _lagrange(p, model.temperatures, "x_t", "wt")
-    tau = {k: _time_scale(p, ts, k.replace(".", "_")) for k, ts in model.time_scales.items()}
-    value = {q: _quantity(p, model, q, wv, wt, tau[scale_name(q)]) for q in model.quantities}
-    e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
-    lines = [f".subckt {name} in out vpwr vgnd x_s=0.1 x_c=0.01 x_v=1.8 x_t=25",
-             f"* {arc.name}: the saved model's equations (portcorner.model.playback)", *p.lines]
-    # each output edge: its full ramp (ns), when it starts after its timer starts (ns),
-    # and the stretch between the slew thresholds (as progress 0..1 along the ramp)
-    span = {}
-    for tag, in_edge, out_edge in (("a", "rise", e1), ("b", "fall", e2)):
-        lo, hi = ((th.slew_lower_rise, th.slew_upper_rise) if out_edge == "rise"
-                  else (th.slew_lower_fall, th.slew_upper_fall))
-        span[tag] = (lo, hi) if out_edge == "rise" else (1.0 - hi, 1.0 - lo)
-        ramp_out = f"{value[f'{out_edge}_transition']}*{_f(th.slew_derate / (hi - lo))}"
-        out_th = th.output_rise if out_edge == "rise" else 1.0 - th.output_fall
-        in_lo, in_hi = ((th.slew_lower_rise, th.slew_upper_rise) if in_edge == "rise"
-                        else (th.slew_lower_fall, th.slew_upper_fall))
-        ramp_in = f"x_s*{_f(th.slew_derate / (in_hi - in_lo))}"
-        in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
-        lines += [f".param ramp_{tag} = {{{ramp_out}}}",
-                  f".param start_{tag} = {{{value[f'cell_{out_edge}']}+({_f(in_th - START)})*{ramp_in}"
-                  f"-{_f(out_th)}*ramp_{tag}}}"]
-    before = 0.0 if e1 == "rise" else 1.0  # the output's level before the input's rise
-    step = f"{_f(STEP_WIDTH)}"
-    lines += [
+def _slew_span(th: Thresholds, out_edge: str) -> tuple[float, float, float, float]:
+    """(lower, upper slew threshold, and the same as progress 0..1 along the edge)."""
+    lo, hi = ((th.slew_lower_rise, th.slew_upper_rise) if out_edge == "rise"
+              else (th.slew_lower_fall, th.slew_upper_fall))
+    return (lo, hi) + ((lo, hi) if out_edge == "rise" else (1.0 - hi, 1.0 - lo))
+
+
+def _edge(tag: str, in_edge: str, out_edge: str, delay: str, transition: str | None,
+          th: Thresholds) -> list[str]:
+    """`.param`s of one output edge: its full ramp `ramp_<tag>` (ns) and its start
+    `start_<tag>` after its timer starts (ns), so that it crosses the output threshold
+    `delay` after the input crossed its threshold.  Without a transition (a disable) the
+    edge is a step, `start_<tag>` its moment."""
+    in_lo, in_hi, _, _ = _slew_span(th, in_edge)
+    ramp_in = f"x_s*{_f(th.slew_derate / (in_hi - in_lo))}"
+    in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
+    lead = f"({_f(in_th - START)})*{ramp_in}"
+    if transition is None:
+        return [f".param start_{tag} = {{{delay}+{lead}}}"]
+    lo, hi, _, _ = _slew_span(th, out_edge)
+    out_th = th.output_rise if out_edge == "rise" else 1.0 - th.output_fall
+    return [f".param ramp_{tag} = {{{transition}*{_f(th.slew_derate / (hi - lo))}}}",
+            f".param start_{tag} = {{{delay}+{lead}-{_f(out_th)}*ramp_{tag}}}"]
+
+
+def _progress(tag: str, th: Thresholds, out_edge: str) -> str:
+    """`.func prog_<tag>(x)`: linear between the slew thresholds, steep outside them (so
+    that an edge slower than its delay need not start before its input moves)."""
+    _, _, lo, hi = _slew_span(th, out_edge)
+    return (f".func prog_{tag}(x) {{x < {_f(lo)} ? max(0, {_f(lo)}+{_f(STEEP)}*(x-{_f(lo)})) : "
+            f"(x > {_f(hi)} ? min(1, {_f(hi)}+{_f(STEEP)}*(x-{_f(hi)})) : x)}}")
+
+
+def _timers() -> list[str]:
+    step = _f(STEP_WIDTH)
+    return [
         "* timers in ns: since the input left its start rail (rise), since it left the far",
         "* rail (fall, only once it had reached it)",
         f"Brise 0 trise I = 1e9*0.5*(1+tanh((v(in)-{_f(START)}*{{x_v}})/{step}))",
@@ -177,37 +182,93 @@ def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
         f"Bfall 0 tfall I = 1e9*0.5*(1+tanh(({_f(1 - START)}*{{x_v}}-v(in))/{step}))"
         "*min(max(v(thigh)*1e6,0),1)",
         "Cfall tfall 0 1",
-        "Rfall tfall 0 1e15",
-        "* the output: per edge, linear between the slew thresholds and steep outside them",
-        "* (so that an edge slower than its delay need not start before its input moves)",
-        *[f".func prog_{tag}(x) {{x < {_f(lo)} ? max(0, {_f(lo)}+{_f(STEEP)}*(x-{_f(lo)})) : "
-          f"(x > {_f(hi)} ? min(1, {_f(hi)}+{_f(STEEP)}*(x-{_f(hi)})) : x)}}"
-          for tag, (lo, hi) in span.items()],
-        f"Bout out 0 V = {{x_v}}*({_f(before)}+({_f(1 - 2 * before)})*"
-        "(prog_a((v(trise)-{start_a})/{ramp_a})-prog_b((v(tfall)-{start_b})/{ramp_b})))",
-        f".ends {name}", ""]
+        "Rfall tfall 0 1e15"]
+
+
+#: A three-state model's output conductance while it drives (S): far above any load's,
+#: so the driven edge is the model's, and a held output's current follows its turn-off.
+DRIVE_S = 1.0
+#: How long its turn-off takes (ns): a step, for the 10 % crossing the disable names.
+TURN_OFF_NS = 0.001
+
+
+def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
+    """The `.subckt name in out vpwr vgnd` text of one arc's model: combinational (a
+    behavioural voltage output) or three-state (a behavioural driver behind a conductance
+    that the enable turns on and the disable turns off)."""
+    p = _Params("p")
+    wv = _lagrange(p, model.supplies, "x_v", "wv")
+    wt = _lagrange(p, model.temperatures, "x_t", "wt")
+    tau = {k: _time_scale(p, ts, k.replace(".", "_")) for k, ts in model.time_scales.items()}
+    value = {q: _quantity(p, model, q, wv, wt, tau[scale_name(q)]) for q in model.quantities}
+    lines = [f".subckt {name} in out vpwr vgnd x_s=0.1 x_c=0.01 x_v=1.8 x_t=25",
+             f"* {arc.name}: the saved model's equations (portcorner.model.playback)", *p.lines]
+    timer = {"rise": "v(trise)", "fall": "v(tfall)"}
+    if arc.timing_type == COMBINATIONAL:
+        e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
+        for tag, in_edge, out_edge in (("a", "rise", e1), ("b", "fall", e2)):
+            lines += _edge(tag, in_edge, out_edge, value[f"cell_{out_edge}"],
+                           value[f"{out_edge}_transition"], th)
+            lines.append(_progress(tag, th, out_edge))
+        before = 0.0 if e1 == "rise" else 1.0  # the output's level before the input's rise
+        lines += _timers() + [
+            "* the output: one edge after each input edge",
+            f"Bout out 0 V = {{x_v}}*({_f(before)}+({_f(1 - 2 * before)})*"
+            "(prog_a((v(trise)-{start_a})/{ramp_a})-prog_b((v(tfall)-{start_b})/{ramp_b})))"]
+    else:
+        (delay, transition, off) = arc.quantities()
+        en, dis = arc.enabling_edge(), ("rise" if arc.enabling_edge() == "fall" else "fall")
+        lines += _edge("e", en, delay.edge, value[delay.key], value[transition.key], th)
+        lines += _edge("d", dis, off.edge, value[off.key], None, th)
+        lines.append(_progress("e", th, delay.edge))
+        level, far = float(arc.level), float(1 - arc.level)
+        ramp = f"prog_e(({timer[en]}-{{start_e}})/{{ramp_e}})"
+        moving = f"min({ramp}*1e3,1)"  # the enable edge has begun to move
+        turned_off = f"min(max(({timer[dis]}-{{start_d}})/{_f(TURN_OFF_NS)}+0.9,0),1)"
+        if en == "fall":  # driven first: the disable comes on the rise, the enable after
+            # the level it drives until its enable edge begins, then that edge
+            drive = f"({ramp} > 0 ? {_f(far)}+({_f(level - far)})*{ramp} : {_f(level)})"
+            conductance = f"max(1-{turned_off}, {moving})"
+        else:
+            drive = f"{_f(far)}+({_f(level - far)})*{ramp}"
+            conductance = f"{moving}*(1-{turned_off})"
+        lines += _timers() + [
+            "* the driver: the model's level behind a conductance the enable turns on and the",
+            "* disable turns off (its current into a held output falls through 10 % at start_d)",
+            f"Bdrive drive 0 V = {{x_v}}*({drive})",
+            f"Bout 0 out I = {_f(DRIVE_S)}*{conductance}*(v(drive)-v(out))"]
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
 def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str) -> None:
     """Refuse a point where an output edge would have to start moving before its input
-    did (the steep part before the lower slew threshold would begin before the timer)."""
+    did (the steep part before the lower slew threshold, or a disable's turn-off, would
+    begin before the input left its rail)."""
     s_ns, c_pf = point.transition * 1e9, point.load * 1e12
     values = {q: float(v[0, 0]) for q, v in model.tables([s_ns], [c_pf], point.vdd,
                                                           point.temperature).items()}
-    for in_edge in ("rise", "fall"):
-        out_edge = arc.output_edge(in_edge)
-        lo, hi = ((th.slew_lower_rise, th.slew_upper_rise) if out_edge == "rise"
-                  else (th.slew_lower_fall, th.slew_upper_fall))
-        first = lo if out_edge == "rise" else 1.0 - hi
-        ramp_out = values[f"{out_edge}_transition"] * th.slew_derate / (hi - lo)
-        out_th = th.output_rise if out_edge == "rise" else 1.0 - th.output_fall
-        in_lo, in_hi = ((th.slew_lower_rise, th.slew_upper_rise) if in_edge == "rise"
-                        else (th.slew_lower_fall, th.slew_upper_fall))
+    if arc.timing_type == COMBINATIONAL:
+        edges = [(e, arc.output_edge(e), values[f"cell_{arc.output_edge(e)}"],
+                  values[f"{arc.output_edge(e)}_transition"]) for e in ("rise", "fall")]
+    else:
+        delay_q, tr_q, off_q = arc.quantities()
+        en = arc.enabling_edge()
+        dis = "rise" if en == "fall" else "fall"
+        edges = [(en, delay_q.edge, values[delay_q.key], values[tr_q.key]),
+                 (dis, off_q.edge, values[off_q.key], None)]
+    for in_edge, out_edge, delay_ns, transition in edges:
+        in_lo, in_hi, _, _ = _slew_span(th, in_edge)
         in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
-        ramp_in = s_ns * th.slew_derate / (in_hi - in_lo)
-        start = values[f"cell_{out_edge}"] + (in_th - START) * ramp_in - out_th * ramp_out
-        if start + first * (1 - 1 / STEEP) * ramp_out < 0:
+        start = delay_ns + (in_th - START) * s_ns * th.slew_derate / (in_hi - in_lo)
+        if transition is not None:
+            lo, hi, first, _ = _slew_span(th, out_edge)
+            ramp_out = transition * th.slew_derate / (hi - lo)
+            out_th = th.output_rise if out_edge == "rise" else 1.0 - th.output_fall
+            start += (first * (1 - 1 / STEEP) - out_th) * ramp_out
+        else:
+            start -= 0.9 * TURN_OFF_NS
+        if start < 0:
             raise PlaybackError(f"{name}: {arc.name} at {point}: the output {out_edge} would move "
                                 "before its input does; not played back")
 
@@ -215,11 +276,12 @@ def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str) -
 def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name: str,
          model_file=None) -> dict[str, float]:
     """Run the played-back model at one `Point` (SI units) under the characterisation's own
-    ramp (`char.delay.Pulse`); {quantity: value in ns} measured by ngspice."""
+    ramp (`char.delay.Pulse`) and, for a three-state arc, its own holding switch;
+    {quantity key: value in ns} measured by ngspice."""
     from dataclasses import replace
     from pathlib import Path
 
-    from ..char import delay
+    from ..char import delay, three_state
     from ..char.deck import template
     from ..char.ngspice import numbers, run_deck
 
@@ -231,11 +293,18 @@ def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name
     model_file.write_text(subckt(sub, arc, model, th))
     pulse = delay.Pulse.at(point, th, window)
     # the same measurements as a transistor deck, on the model's `in` and `out`
-    probe = replace(arc, related_pin="IN", pin="OUT")
-    tags = {q: f"m_{q}" for q in delay.QUANTITIES}
-    measures = [f"let {t} = -1e30" for t in tags.values()]
-    measures += delay._combinational_lines(probe, point, th, lambda q: tags[q])
-    measures.append("echo PCRES play " + " ".join(f"$&{tags[q]}" for q in delay.QUANTITIES))
+    probe = replace(arc, related_pin="IN", pin="OUT", side_inputs=())
+    keys = [q.key for q in arc.quantities()]
+    tags = {q: "m_" + q.replace(".", "_") for q in keys}
+    control = [f"let {t} = -1e30" for t in tags.values()]
+    if arc.timing_type == COMBINATIONAL:
+        elements, before = "", []
+        control += delay._combinational_lines(probe, point, th, lambda q: tags[q])
+    else:
+        elements = three_state.elements(probe)
+        before = three_state.stimulus(probe, point, pulse)
+        control += three_state.measures(probe, point, th, pulse, lambda q: tags[q])
+    control.append("echo PCRES play " + " ".join(f"$&{tags[q]}" for q in keys))
     pwl = (f"0 0 {pulse.t1:.9g} 0 {pulse.t1 + pulse.r_up:.9g} {point.vdd:.6g} {pulse.t2:.9g} "
            f"{point.vdd:.6g} {pulse.t2 + pulse.r_dn:.9g} 0")
     step = min(pulse.tmax, 0.5e-12)
@@ -243,10 +312,9 @@ def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name
         arc=arc.name, subckt=sub, vdd=f"{point.vdd:.6g}", temperature=f"{point.temperature:.6g}",
         transition_ns=f"{point.transition * 1e9:.9g}", load_pf=f"{point.load * 1e12:.9g}",
         model_file=str(model_file.resolve()), pwl=pwl, load=f"{point.load:.9g}",
-        tstep=f"{step:.4g}", tstop=f"{pulse.t3 + 10e-12:.9g}", measures="\n".join(measures))
+        elements=elements, before="\n".join(before),
+        tstep=f"{step:.4g}", tstop=f"{pulse.t3 + 10e-12:.9g}", measures="\n".join(control))
     results = run_deck(text, run_dir, name)
-    values = numbers(results, "play", run_dir / f"{name}.sp", len(delay.QUANTITIES))
-    out = {}
-    for q, v in zip(delay.QUANTITIES, values):
-        out[q] = (th.transition_from_measured(v) if q.endswith("_transition") else v) * 1e9
-    return out
+    values = numbers(results, "play", run_dir / f"{name}.sp", len(keys))
+    return {q: (th.transition_from_measured(v) if q.endswith("_transition") else v) * 1e9
+            for q, v in zip(keys, values)}

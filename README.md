@@ -262,8 +262,10 @@ file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   (timers from the input's 1 % crossings; each edge linear between the slew thresholds,
   steep outside). Played back under the characterisation's own ramps and loads at seeded
   points of the box, it is within 1 % of the Python model and within max(5 %, 2 ps) of
-  the transistor netlist. Three-state arcs are not played back (their disable is a
-  driver current, not an output waveform).
+  the transistor netlist. A three-state arc plays back as a behavioural driver behind a
+  conductance (1 S) that its enable edge turns on and its disable turns off, under the
+  characterisation's own holding switch, so the enable's delay and transition and the
+  disable's 10 % current crossing are measured exactly as on the netlist.
 
 CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
 plain), hdll inv_8 in tt, hd nand2_1 in ss, with their held-out and leave-one-corner-out
