@@ -128,7 +128,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941225031;
+            max_capacitance : 0.0941224417;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";

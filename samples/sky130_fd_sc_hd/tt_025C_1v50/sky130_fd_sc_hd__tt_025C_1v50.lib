@@ -121,7 +121,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759874896;
+            max_capacitance : 0.0759873864;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -211,7 +211,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A)";
-            max_capacitance : 0.7643681412;
+            max_capacitance : 0.7643665325;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -310,7 +310,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941225031;
+            max_capacitance : 0.0941224417;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";

@@ -79,6 +79,11 @@ def corner_header(header: Header, corner: Corner, comment: str) -> Library:
 TABLE_DIGITS = 6
 
 
+def as_written(array) -> np.ndarray:
+    """Values rounded as `short_list` writes them."""
+    return np.vectorize(lambda v: float(f"{float(v):.{TABLE_DIGITS}g}"), otypes=[float])(np.asarray(array))
+
+
 def short_list(array) -> Quoted:
     """A table row or index as Liberty's quoted list, TABLE_DIGITS significant digits."""
     return Quoted(", ".join(f"{float(v):.{TABLE_DIGITS}g}" for v in np.ravel(array)))
@@ -162,8 +167,9 @@ def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, gro
                 attrs.append(_attr("function", pin.function))
             if pin.get("three_state") is not None:
                 attrs.append(_attr("three_state", str(pin.get("three_state"))))
-            mine = [tables for g, tables in groups if g.pin == pin.name
-                    and ("rise_transition" in tables or "fall_transition" in tables)]
+            # the rule on the tables as written (TABLE_DIGITS), so a reader recomputes it
+            mine = [{q: as_written(v) for q, v in tables.items()} for g, tables in groups
+                    if g.pin == pin.name and ("rise_transition" in tables or "fall_transition" in tables)]
             if mine:
                 attrs.append(_attr("max_capacitance", max_capacitance(mine, index_2, max_transition)))
             attrs.append(_attr("max_transition", max_transition))
