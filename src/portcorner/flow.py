@@ -109,8 +109,11 @@ def _check_cell(header: Header, name: str) -> None:
 def split_request(library: str, request: str) -> tuple[str, tuple[str, ...] | None]:
     """`a21oi_2` -> (full name, None: every pin); `a21oi_2:B1+A1` -> only the timing groups
     of those related pins (a partial cell, for checks that need only some arcs)."""
-    cell, _, pins = request.partition(":")
-    return full_name(library, cell), (tuple(pins.split("+")) if pins else None)
+    cell, colon, pins = request.partition(":")
+    related = tuple(pins.split("+")) if colon else None
+    if related is not None and not all(related):
+        raise FlowError(f"cell request {request!r}: a pin name is empty (write cell:PIN+PIN)")
+    return full_name(library, cell), related
 
 
 def interface(header: Header, name: str, related: tuple[str, ...] | None = None
