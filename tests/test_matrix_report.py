@@ -1,0 +1,54 @@
+"""The committed reports/matrix.md held to the user's bounds: every per-class figure
+`make matrix` measured (every twin arc, hd extracted and plain, hdll extracted) passes
+its bound or stands as a row of tests/unmet.toml.  CI measures its own fixed part afresh
+(tests/test_twins.py); this keeps the full matrix's figures from drifting out of sight."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from portcorner import spec
+
+import unmet
+
+REPORT = Path(__file__).resolve().parents[1] / "reports" / "matrix.md"
+_ROW = re.compile(r"^\| (hd|hdll) \| (extracted|plain) \| ([^|]+?) \| ([\d.]+) \| ([\d.]+) \| "
+                  r"(\d+) of (\d+) \| ([\d.]+) % \((\S+)\)")
+
+
+def _rows():
+    text = REPORT.read_text()
+    body = text.split("## Per arc class", 1)[1].split("\n## ", 1)[0]
+    return [m.groups() for m in map(_ROW.match, body.splitlines()) if m]
+
+
+def test_matrix_report_covers_every_class_of_every_library():
+    rows = _rows()
+    kinds = {(r[0], r[1]) for r in rows}
+    assert kinds == {("hd", "extracted"), ("hd", "plain"), ("hdll", "extracted")}
+    for kind in kinds:
+        assert {r[2] for r in rows if (r[0], r[1]) == kind} == {
+            "combinational unate", "combinational non-unate", "three_state_enable",
+            "three_state_disable", "pin capacitance"}, kind
+
+
+def _case(row) -> str:
+    return f"{row[0]}-{row[1]}-{row[2].replace(' ', '_')}"
+
+
+@pytest.mark.parametrize("row", _rows(), ids=_case)
+def test_matrix_held_out(row, request):
+    lib, kind, cls, worst, ps, misses, points, *_ = row
+    bound = "5 %" if cls == "pin capacitance" else "max(5 %, 2 ps)"
+    unmet.figure(request.node.name, int(misses) == 0,
+                 f"{misses} of {points} outside (worst {worst} %, {ps} ps; {lib} {kind}, tt)", bound)
+
+
+@pytest.mark.parametrize("row", _rows(), ids=_case)
+def test_matrix_kit_median(row, request):
+    lib, kind, cls, *_, median, corner = row
+    bound = spec.KIT_MEDIAN[kind]
+    unmet.figure(request.node.name, float(median) / 100 <= bound,
+                 f"median {median} % at {corner} ({lib} {kind})", f"{bound:.0%}")

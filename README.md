@@ -280,6 +280,10 @@ tt_100C_1v80 and hdll's enable, where direct ngspice is as far from the kit as o
 model), and CI prints the list after every run. The measured numbers are in
 `reports/corners.md` (issue 5's cells) and `reports/matrix.md` (every twin arc, tt).
 
+`tests/test_matrix_report.py` holds every per-class figure of the committed
+`reports/matrix.md` to its bound, so a figure `make matrix` measured over its bound stands
+as a row of the unmet list too.
+
 Measured for the twins (`reports/matrix.md`, tt, 93 arc models, 84,960 transients, 3.06
 ngspice core-hours): held out, hd extracted 0 misses in every combinational and enable
 class (worst 4.9 %), hdll extracted 12 of 13,524 unate points (worst 7.0 % at 1.93 V,
