@@ -16,8 +16,10 @@ class SimulationError(RuntimeError):
     """A deck failed or a measurement is missing; the message names the deck."""
 
 
-def run_deck(deck_text: str, run_dir: Path, name: str) -> dict[str, list[str]]:
-    """Write `name`.sp in `run_dir`, run ngspice on it, return {tag: fields} from PCRES lines."""
+def run_deck(deck_text: str, run_dir: Path, name: str, strict: bool = False) -> dict[str, list[str]]:
+    """Write `name`.sp in `run_dir`, run ngspice on it, return {tag: fields} from PCRES lines.
+    `strict`: an aborted analysis is an error at once (a one-transient deck; a
+    characterisation deck's aborted point is caught by its settle probes and run again)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
     tmp = deck.with_suffix(".sp.tmp")
@@ -31,11 +33,12 @@ def run_deck(deck_text: str, run_dir: Path, name: str) -> dict[str, list[str]]:
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on deck {deck} (log {log})")
-    for line in text.splitlines():
-        # an aborted analysis leaves a plot whose measures can read as numbers
-        if "simulation(s) aborted" in line or "Transient op failed" in line:
-            raise SimulationError(f"deck {deck}: ngspice aborted an analysis ({line.strip()}; "
-                                  f"log {log})")
+    if strict:
+        for line in text.splitlines():
+            # an aborted analysis leaves a plot whose measures can read as numbers
+            if "simulation(s) aborted" in line or "Transient op failed" in line:
+                raise SimulationError(f"deck {deck}: ngspice aborted an analysis "
+                                      f"({line.strip()}; log {log})")
     results: dict[str, list[str]] = {}
     for line in text.splitlines():
         m = RESULT.match(line.strip())

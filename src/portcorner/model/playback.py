@@ -314,7 +314,7 @@ def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name
         model_file=str(model_file.resolve()), pwl=pwl, load=f"{point.load:.9g}",
         elements=elements, before="\n".join(before),
         tstep=f"{step:.4g}", tstop=f"{pulse.t3 + 10e-12:.9g}", measures="\n".join(control))
-    results = run_deck(text, run_dir, name)
+    results = run_deck(text, run_dir, name, strict=True)
     values = numbers(results, "play", run_dir / f"{name}.sp", len(keys))
     return {q: (th.transition_from_measured(v) if q.endswith("_transition") else v) * 1e9
             for q, v in zip(keys, values)}
