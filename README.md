@@ -284,13 +284,15 @@ model), and CI prints the list after every run. The measured numbers are in
 `reports/matrix.md` to its bound, so a figure `make matrix` measured over its bound stands
 as a row of the unmet list too.
 
-Measured for the twins (`reports/matrix.md`, tt, 93 arc models, 84,960 transients, 3.06
-ngspice core-hours): held out, hd extracted 0 misses in every combinational and enable
-class (worst 4.9 %), hdll extracted 12 of 13,524 unate points (worst 7.0 % at 1.93 V,
-120 C); the kit median per class at its worst shipped tt corner 2.0-9.9 % for hd
-extracted except the disable (11.6 %), 3.0-7.8 % for hdll except the enable (14.0 %);
-hd plain within 25 % except the disable (36.8 %). Whole path through all six twins: STA
-within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
+Measured for the twins (`reports/matrix.md`, sections tt and ff, 186 arc models, 169,920
+transients, 5.72 ngspice core-hours; ss not yet run): held out, hd extracted 4 of 12,936
+unate points outside (worst 7.3 %, all ff) and 0 of 7,056 non-unate; hdll extracted 33
+of 27,048 unate (worst 9.3 %); the disable misses at 1.22 V, -35 C in both libraries.
+The kit median per class is within bound at tt (hd extracted 2.0-9.9 % except the
+disable's 11.6 %; hdll 3.0-7.8 % except the enable's 14.0 %) and over it at ff (hd
+extracted 17.6-22.3 %, hdll 10.9-19.4 %), where direct ngspice is as far from the kit
+as the model is (hd ff_100C_1v65 unate 22.4 % direct against 22.3 % ours). Whole path
+through all six twins: STA within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
 
 ## Packages
 
