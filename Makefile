@@ -26,8 +26,8 @@ corners: install
 	$(PYTHON) -m portcorner.cli corners --work $(WORK) --models build/models-corners --out reports/corners.md
 
 # Every arc of the six combinational and three-state twins (hd and hdll), measured afresh
-# into reports/matrix.md and its histograms; SECTIONS=tt,ss,ff for every model section.
-SECTIONS ?= tt
+# into reports/matrix.md and its histograms (tt and ff, as committed; SECTIONS=tt,ss,ff for all).
+SECTIONS ?= tt,ff
 matrix: install
 	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --out reports/matrix.md
 

@@ -61,7 +61,7 @@ Other commands:
 - `make corners`: fits every cell, section and netlist of the corners report and rewrites
   `reports/corners.md` (held out, leave one corner out, below the box).
 - `make gates`: runs every gate's cases and rewrites `reports/gates.md`.
-- `make matrix` (`SECTIONS=tt,ss,ff` for more sections than tt): every arc of the six
+- `make matrix` (sections tt and ff, as committed; `SECTIONS=tt,ss,ff` for every section): every arc of the six
   combinational and three-state twins (a21oi_2, o2bb2ai_1, mux2i_1, xnor2_1, ebufn_2,
   inv_8) in hd (extracted and plain) and hdll (extracted), fitted afresh, and rewrites
   `reports/matrix.md`: held-out and kit errors per cell, arc class and library, the
