@@ -10,11 +10,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from portcorner import gates, spec
-from portcorner.liberty import ComplexAttribute, Library, Quoted, SimpleAttribute, parse_file
+from portcorner.liberty import Quoted, parse_file
 from portcorner.liberty.writer import write_file
 
 import unmet

@@ -17,11 +17,10 @@ import pytest
 from portcorner import spec
 from portcorner.char import capacitance
 from portcorner.char.arcs import Arc, TimingGroup, group_arcs
-from portcorner.flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, cell_tables, fit_many,
-                             group_tables, interface, load_models)
+from portcorner.flow import cell_tables, fit_many, group_tables, interface, load_models
 from portcorner.kit import Corner, find_kit, read_header
 from portcorner.kit.thresholds import Thresholds
-from portcorner.liberty import Quoted, parse_file, parse_text, semantic_equal, write_file, write_text
+from portcorner.liberty import parse_file, parse_text, semantic_equal, write_file, write_text
 from portcorner.output.write import MAX_BYTES, write_run
 from portcorner.signoff import sta
 from portcorner.signoff.verify import check_liberty
