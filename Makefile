@@ -17,19 +17,24 @@ install:
 demo: install
 	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --models $(MODELS) --out $(OUT)
 
-# Regenerate the committed sample (small per-cell and merged files).
+# Regenerate the committed sample (small per-cell and merged files): the demo's cells and
+# the flop (fitted in full where its models are missing: MODELS=build/models-matrix reuses
+# `make matrix`'s).
+SAMPLE_CELLS ?= inv_8,nand2_1,buf_1,sdfrtp_1
 sample: install
-	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --target $(CORNER) --work $(WORK) --models $(MODELS) --out $(SAMPLE)
+	$(PYTHON) -m portcorner.cli scale --library $(LIBRARY) --cells $(SAMPLE_CELLS) --target $(CORNER) --work $(WORK) --models $(MODELS) --out $(SAMPLE)
 
 # Every cell, section and netlist of the corners report, measured afresh into reports/corners.md.
 corners: install
 	$(PYTHON) -m portcorner.cli corners --work $(WORK) --models build/models-corners --out reports/corners.md
 
-# Every arc of the six combinational and three-state twins (hd and hdll), measured afresh
-# into reports/matrix.md and its histograms (tt and ff, as committed; SECTIONS=tt,ss,ff for all).
+# Every arc of the six combinational and three-state twins and every table of sdfrtp_1 (hd
+# and hdll), measured afresh into reports/matrix.md and its histograms (tt and ff, as
+# committed; SECTIONS=tt,ss,ff for all; PART=twins or PART=flop for one of the two).
 SECTIONS ?= tt,ff
+PART ?= all
 matrix: install
-	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --out reports/matrix.md
+	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --part $(PART) --out reports/matrix.md
 
 # Every sign-off gate just inside and just past its limit, into reports/gates.md.
 gates: install

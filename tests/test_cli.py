@@ -72,9 +72,14 @@ def test_unknown_cell(models, workdir, tmp_path):
     one_line_exit_2(proc, "unknown cell sky130_fd_sc_hd__inv_99")
 
 
-def test_flip_flop_is_not_yet_supported(models, workdir, tmp_path):
+def test_flop_without_a_clear_is_not_yet_supported(models, workdir, tmp_path):
     proc = portcorner("fit", "--cells", "dfxtp_1", "--models", models, "--work", workdir)
     one_line_exit_2(proc, "sky130_fd_sc_hd__dfxtp_1", "not yet supported")
+
+
+def test_latch_is_not_yet_supported(models, workdir, tmp_path):
+    proc = portcorner("fit", "--cells", "dlxtp_1", "--models", models, "--work", workdir)
+    one_line_exit_2(proc, "sky130_fd_sc_hd__dlxtp_1", "not yet supported")
 
 
 def test_unknown_library_is_nokit(models, workdir):

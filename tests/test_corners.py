@@ -1,10 +1,10 @@
 """Scale from a fitted supply x temperature model: held out against direct ngspice,
 left-one-corner-out against the kit, and `scale` with no ngspice at all.
 
-CI's fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
-plain), hdll inv_8 in tt, hd nand2_1 in ss (extracted); held out at the three (V, T) of
-`validate.HELD_OUT_VT` for each, and left-one-corner-out at every shipped corner of
-those sections.
+CI's fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted), hd
+inv_8 in tt (plain) and hdll inv_8 in tt; held out at the three (V, T) of `validate.HELD_OUT_VT` for
+each, and left-one-corner-out at every shipped corner of those sections.  The ss and ff
+sections run in `make corners` (`reports/corners.md`), and ff in `make matrix`.
 """
 from __future__ import annotations
 
@@ -30,9 +30,8 @@ HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 #: (library, cells, section, netlist) fitted in CI.
 CI_FITS = {
     "hd-tt-extracted": (HD, SPINE_CELLS, "tt", "extracted"),
-    "hd-tt-plain": (HD, SPINE_CELLS, "tt", "plain"),
+    "hd-tt-plain": (HD, ("inv_8",), "tt", "plain"),
     "hdll-tt-extracted": (HDLL, ("inv_8",), "tt", "extracted"),
-    "hd-ss-extracted": (HD, ("nand2_1",), "ss", "extracted"),
 }
 
 

@@ -52,3 +52,45 @@ def test_matrix_kit_median(row, request):
     bound = spec.KIT_MEDIAN[kind]
     unmet.figure(request.node.name, float(median) / 100 <= bound,
                  f"median {median} % at {corner} ({lib} {kind})", f"{bound:.0%}")
+
+
+# ------------------------------------------------------------ sdfrtp_1's section
+
+_FLOP_ROW = re.compile(r"^\| (hd|hdll) \| (extracted|plain) \| ([^|]+?) \| ([\d.]+) \| ([\d.]+) \| "
+                       r"(\d+) of (\d+) \| (?:([\d.]+) % \((\S+)\)(?: \(over\))?|-) \|")
+FLOP_CLASSES = ("clk->Q", "clear", "setup", "hold", "recovery", "removal", "min_pulse_width",
+                "pin capacitance")
+
+
+def _flop_rows():
+    text = REPORT.read_text()
+    if "## sdfrtp_1" not in text:
+        return []  # test_matrix_report_has_every_flop_class_of_both_libraries fails
+    body = text.split("## sdfrtp_1", 1)[1].split("\n## ", 1)[0]
+    return [m.groups() for m in map(_FLOP_ROW.match, body.splitlines()) if m]
+
+
+def test_matrix_report_has_every_flop_class_of_both_libraries():
+    rows = _flop_rows()
+    for lib in ("hd", "hdll"):
+        assert {r[2] for r in rows if r[0] == lib} == set(FLOP_CLASSES), lib
+
+
+def _flop_case(row) -> str:
+    return f"sdfrtp_1-{row[0]}-{row[1]}-{row[2].replace(' ', '_')}"
+
+
+@pytest.mark.parametrize("row", _flop_rows(), ids=_flop_case)
+def test_matrix_flop_held_out(row, request):
+    lib, kind, cls, worst, ps, misses, points, *_ = row
+    bound = "5 %" if cls == "pin capacitance" else "max(5 %, 2 ps)"
+    unmet.figure(request.node.name, int(misses) == 0,
+                 f"{misses} of {points} outside (worst {worst} %, {ps} ps; sdfrtp_1 {lib} {kind})", bound)
+
+
+@pytest.mark.parametrize("row", [r for r in _flop_rows() if r[7]], ids=_flop_case)
+def test_matrix_flop_kit_median(row, request):
+    lib, kind, cls, *_, median, corner = row
+    bound = spec.KIT_MEDIAN[kind]
+    unmet.figure(request.node.name, float(median) / 100 <= bound,
+                 f"median {median} % at {corner} (sdfrtp_1 {lib} {kind})", f"{bound:.0%}")

@@ -1,11 +1,12 @@
 """The seven twins in hd and hdll: every combinational and three-state timing group of the
 shipped interface, sensitised as Liberty means it, scaled, and checked per arc class.
 
-CI's fixed sample (`CI_CELLS`, tt, extracted, both libraries): a21oi_2 B1 (combinational
-unate, three side-input vectors), xnor2_1 A (non-unate), mux2i_1 S (non-unate, the
-planted rise/fall swap), ebufn_2 TE_B (three-state enable and disable) and inv_8; every
-input pin among them gives the pin-capacitance class.  `make matrix` runs every arc of
-every twin (`reports/matrix.md`).
+CI's fixed sample (`CI_CELLS`, tt, extracted): in hd, a21oi_2 B1 (combinational unate,
+three side-input vectors, the worst-vector test and the planted sense flip), mux2i_1 S
+(non-unate, the planted rise/fall swap), ebufn_2 TE_B (three-state enable and disable)
+and inv_8; in hdll one arc of every class: mux2i_1 S (non-unate), ebufn_2 TE_B and inv_8
+(unate).  Every input pin among them gives the pin-capacitance
+class.  `make matrix` runs every arc of every twin (`reports/matrix.md`).
 """
 from __future__ import annotations
 
@@ -35,7 +36,10 @@ HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 LIBS = (HD, HDLL)
 TWINS = ("a21oi_2", "o2bb2ai_1", "mux2i_1", "xnor2_1", "ebufn_2", "sdfrtp_1", "inv_8")
 COMBINATIONAL_TWINS = tuple(t for t in TWINS if t != "sdfrtp_1")
-CI_CELLS = ("a21oi_2:B1", "xnor2_1:A", "mux2i_1:S", "ebufn_2:TE_B", "inv_8")
+CI_CELLS = {HD: ("a21oi_2:B1", "mux2i_1:S", "ebufn_2:TE_B", "inv_8"),
+            HDLL: ("mux2i_1:S", "ebufn_2:TE_B", "inv_8")}
+#: The instances of the whole-path and SDF designs, per library (the arcs CI fits).
+PATH_STAGES = {HD: ["u_a21oi", "u_mux2i", "u_inv"], HDLL: ["u_mux2i", "u_inv"]}
 CASES = Path(__file__).parent / "cases"
 MODEL_LIB_SECTION = "tt"
 #: Where the written files are checked: a (V, T) no sample holds, inside the box.
@@ -187,21 +191,26 @@ def test_active_high_enable_runs_enable_first_then_disable(workdir):
 
 @pytest.fixture(scope="session")
 def twin_fits(workdir, models):
-    runs = fit_many([(lib, CI_CELLS, MODEL_LIB_SECTION, "extracted") for lib in LIBS], workdir, models)
+    runs = fit_many([(lib, CI_CELLS[lib], MODEL_LIB_SECTION, "extracted") for lib in LIBS], workdir, models)
     return dict(zip(LIBS, runs))
 
 
 def _run(library, corner, workdir, models):
-    return load_models(library, CI_CELLS, corner, "extracted", workdir, models, fit_missing=False)
+    return load_models(library, CI_CELLS[library], corner, "extracted", workdir, models, fit_missing=False)
+
+
+#: CI's held-out (V, T): the cold, low-supply one, where the models bend most (`make
+#: matrix` holds out all three of `validate.HELD_OUT_VT`).
+CI_HELD_OUT_VT = (HELD_OUT_VT[0],)
 
 
 @pytest.fixture(scope="session")
 def held_out_rows(twin_fits, workdir, models):
-    """{library: rows at every held-out (V, T)}: direct ngspice once per (library, V, T)."""
+    """{library: rows at CI's held-out (V, T)}: direct ngspice once per (library, V, T)."""
     out = {}
     for library in LIBS:
         out[library] = []
-        for v, t in HELD_OUT_VT:
+        for v, t in CI_HELD_OUT_VT:
             run = _run(library, Corner(MODEL_LIB_SECTION, t, v), workdir, models)
             out[library] += held_out(run, direct(run, workdir))
     return out
@@ -326,11 +335,10 @@ def test_written_groups_keep_the_shipped_identity(library, twin_files):
         assert "B1->Y combinational negative_unate: cell_fall A1&!A2, cell_rise A1&!A2" in str(per_cell.get("comment"))
 
 
-@pytest.mark.parametrize("library", LIBS)
-def test_worst_vector_of_a21oi_2_b1_is_the_slow_one(library, twin_fits, workdir, models):
-    """a21oi_2 B1 without `when` (hd's group; for hdll, the same group made without its
-    `when`s): the table is the largest over the three vectors, A1=1 A2=0 sets it, and
-    the order the vectors come in does not matter."""
+def test_worst_vector_of_a21oi_2_b1_is_the_slow_one(twin_fits, workdir, models):
+    """hd's a21oi_2 B1 group (no `when`): the table is the largest over the three
+    vectors, A1=1 A2=0 sets it, and the order the vectors come in does not matter."""
+    library = HD
     run = _run(library, TARGET, workdir, models)
     cell = f"{library}__a21oi_2"
     tabs = cell_tables(run, cell)
@@ -404,7 +412,7 @@ def test_whole_path_through_the_twins_against_transistor_level(library, twin_fit
     result = whole_path(merged, mapped, top, netlist, find_kit(library).model_lib, TARGET.section,
                         TARGET.temperature, TARGET.voltage, SDC.input_transition_ns,
                         SDC.load_pf, tmp_path / "ngspice")
-    assert [p.split("/")[0] for p in result.pins[1:-1:2]] == ["u_a21oi", "u_xnor2", "u_mux2i", "u_inv"]
+    assert [p.split("/")[0] for p in result.pins[1:-1:2]] == PATH_STAGES[library]
     errors = {e: result.sta_ns[e] / result.spice_ns[e] - 1.0 for e in ("rise", "fall")}
     worst = max(abs(v) for v in errors.values())
     ok = all(spec.within_whole_path(result.sta_ns[e], result.spice_ns[e]) for e in ("rise", "fall"))
@@ -445,7 +453,7 @@ def test_sdf_written_and_read_back_agrees_with_our_lookup(library, twin_files, t
             assert match, (key, values, mine)
             kinds.add(match[0].timing_type.removesuffix("_rise").removesuffix("_fall"))
     assert {"combinational", "three_state_enable"} <= kinds
-    assert {k[0] for k in written} == {"u_a21oi", "u_xnor2", "u_mux2i", "u_inv", "u_ebufn"}
+    assert {k[0] for k in written} == set(PATH_STAGES[library]) | {"u_ebufn"}
     # OpenSTA's SDF carries enables only; its disable arcs stay unannotated on reading back
     assert all("u_ebufn/TE_B -> u_ebufn/Z" in u for u in unannotated)
 

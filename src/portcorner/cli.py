@@ -80,15 +80,25 @@ def cell_options(func):
 def fit(library, cells, section, netlist_kind, work, models):
     """Sample every arc of CELLS over supply x temperature x grid in one model section,
     fit each arc's model and save it as JSON."""
+    from .flop_flow import fit_flops, partition
     from .flow import fit as run_fit
 
     t0 = time.time()
-    run = run_fit(library, _cells(cells), section, netlist_kind, work, models)
-    for name, path in run.paths.items():
-        click.echo(f"saved {path} ({run.transients[name]} transients, "
-                   f"fit {run.fit_seconds[name]:.1f} s CPU)")
-    click.echo(f"{sum(run.transients.values())} transients in {len(run.paths)} model loads; "
-               f"{time.time() - t0:.0f} s")
+    plain, flops = partition(library, section, _cells(cells))
+    total, loads = 0, 0
+    if plain:
+        run = run_fit(library, plain, section, netlist_kind, work, models)
+        for name, path in run.paths.items():
+            click.echo(f"saved {path} ({run.transients[name]} transients, "
+                       f"fit {run.fit_seconds[name]:.1f} s CPU)")
+        total, loads = sum(run.transients.values()), len(run.paths)
+    for f in fit_flops([(library, r, section, netlist_kind) for r in flops], work, models):
+        for key, path in f.paths.items():
+            click.echo(f"saved {path}")
+        click.echo(f"{f.spec.name}: {f.transients} transients, worst vectors "
+                   + "; ".join(f"{k} {a.vector}" for k, a in f.chosen.items()))
+        total += f.transients
+    click.echo(f"{total} transients; {time.time() - t0:.0f} s")
 
 
 @main.command()
@@ -108,15 +118,22 @@ def scale(library, cells, target, netlist_kind, work, models, out, fit_missing):
     from .flow import check_box, load_models, parse_target
     from .output.write import write_run
 
+    from .flop_flow import load_flops, partition
+
     t0 = time.time()
     corner = parse_target(target)
-    run = load_models(library, _cells(cells), corner, netlist_kind, work, models, fit_missing)
-    check_box(run)
+    plain, flops = partition(library, corner.section, _cells(cells))
+    run = fs = None
+    if plain:
+        run = load_models(library, plain, corner, netlist_kind, work, models, fit_missing)
+        check_box(run)
+    if flops:
+        fs = load_flops(library, flops, corner, netlist_kind, work, models, fit_missing)
     out = out or Path("build") / library / corner.name
-    paths, merged = write_run(run, out)
+    paths, merged = write_run(run, out, fs)
     for p in paths + [merged]:
         click.echo(f"wrote {p} ({p.stat().st_size} bytes)")
-    click.echo(f"grids from the shipped {run.reference.name}; {time.time() - t0:.1f} s")
+    click.echo(f"grids from the shipped {(run or fs).reference.name}; {time.time() - t0:.1f} s")
 
 
 @main.command()
@@ -163,13 +180,17 @@ def corners(work, models, out, full):
               show_default=True)
 @click.option("--sections", default="tt", show_default=True,
               help="model sections to fit and check, comma-separated (tt,ss,ff)")
+@click.option("--part", type=click.Choice(["all", "twins", "flop"]), default="all", show_default=True,
+              help="the six combinational twins and sdfrtp_1, or one of the two (flop rewrites "
+                   "only its section of OUT)")
 @one_line_errors
-def matrix(work, models, out, sections):
-    """Every arc of the six combinational and three-state twins, hd and hdll: held-out and
-    kit errors per arc class, histograms beside OUT, the whole path."""
+def matrix(work, models, out, sections, part):
+    """Every arc of the six combinational and three-state twins and every table of
+    sdfrtp_1, hd and hdll: held-out and kit errors per arc class, histograms beside OUT,
+    the whole path."""
     from .matrix import matrix_report
 
-    click.echo(matrix_report(work, models, out, tuple(_cells(sections))))
+    click.echo(matrix_report(work, models, out, tuple(_cells(sections)), part=part))
 
 
 @main.command()

@@ -99,9 +99,12 @@ def _check_cell(header: Header, name: str) -> None:
     cell = header.library.cell(name)
     if cell is None:
         raise FlowError(f"unknown cell {name}: not in {header.path}")
-    if cell.ff() is not None or cell.latch() is not None or cell.get("is_level_shifter"):
-        raise FlowError(f"cell {name} is sequential: this kind is not yet supported "
-                        "(combinational and three-state cells only)")
+    if cell.latch() is not None or cell.get("is_level_shifter"):
+        raise FlowError(f"cell {name} is a latch or level shifter: this kind is not yet "
+                        "supported (combinational, three-state and flip-flop cells only)")
+    if cell.ff() is not None:
+        raise FlowError(f"cell {name} is a flip-flop: it is fitted by `flop_flow`, not as a "
+                        "combinational cell")
     if not any(p.function for p in cell.output_pins()):
         raise FlowError(f"cell {name} has no output with a function: not yet supported")
 
@@ -142,14 +145,20 @@ def cell_spec(library: str, name: str, section: str, netlist_kind: str, workdir:
     pins, groups, arcs = interface(headers[0][1], name, related)
     netlist = cell_netlist(library, name, netlist_kind, workdir / "netlists" / netlist_kind)
     pins.ports = subckt_ports(netlist.read_text())
+    t_range, c_range = cell_spec_grids(headers, name)
+    return CellSpec(name, pins, groups, arcs, t_range, c_range,
+                    cell_area(find_kit(library).lef, name), netlist)
+
+
+def cell_spec_grids(headers, name: str) -> tuple[tuple[float, float], tuple[float, float]]:
+    """(transition range ns, load range pF) of the cell's delay grids over the corners."""
     t_lo, t_hi, c_lo, c_hi = np.inf, 0.0, np.inf, 0.0
     for _, h in headers:
         i1, i2, _ = h.delay_grid(name)
         t_ns, c_pf = h.time_unit / 1e-9, h.capacitance_unit / 1e-12
         t_lo, t_hi = min(t_lo, i1[0] * t_ns), max(t_hi, i1[-1] * t_ns)
         c_lo, c_hi = min(c_lo, i2[0] * c_pf), max(c_hi, i2[-1] * c_pf)
-    return CellSpec(name, pins, groups, arcs, (float(t_lo), float(t_hi)),
-                    (float(c_lo), float(c_hi)), cell_area(find_kit(library).lef, name), netlist)
+    return (float(t_lo), float(t_hi)), (float(c_lo), float(c_hi))
 
 
 def positions(lo: float, hi: float, step: float) -> np.ndarray:

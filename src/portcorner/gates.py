@@ -17,6 +17,8 @@ from . import spec
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd" / "tt_025C_1v50" / "sky130_fd_sc_hd__inv_8.lib"
+#: The committed flop sample: its D setup (positive) and hold (negative) tables.
+SAMPLE_FLOP = SAMPLE.with_name("sky130_fd_sc_hd__sdfrtp_1.lib")
 
 
 @dataclass(frozen=True)
@@ -44,6 +46,17 @@ def _sample_tables():
         float(lib.cells()[0].pin("A").get("rise_capacitance"))
 
 
+def _check_tables():
+    from .liberty import parse_file
+
+    pin = parse_file(SAMPLE_FLOP).cells()[0].pin("D")
+    out = {}
+    for t in pin.timings():
+        for tab in t.tables():
+            out[f"{t.timing_type} {tab.kind}"] = np.asarray(tab.values)
+    return out
+
+
 def _held_out(got, truth) -> bool:
     from .validate import compare_table
 
@@ -69,6 +82,18 @@ def cases() -> list[Case]:
         for d, ok in ((0.00199, True), (0.00201, False), (-0.00199, True), (-0.00201, False)):
             out.append(Case("held out", held, f"{kind} {small:.4g} ns {d * 1000:+.2f} ps (2 ps > 5 %)", ok,
                             lambda s=small, d=d: _held_out(s + d, s)))
+    for name, table in sorted(_check_tables().items()):
+        if name not in ("setup_rising rise_constraint", "hold_rising rise_constraint"):
+            continue
+        flat = table.ravel()
+        big = float(flat[np.argmax(np.abs(flat))])  # setup: positive, hold: negative
+        small = float(flat[np.argmin(np.abs(flat))])
+        for f, ok in ((1.049, True), (1.051, False), (0.951, True), (0.949, False)):
+            out.append(Case("held out", held, f"{name} {big:.4g} ns x{f:g} (5 % > 2 ps)", ok,
+                            lambda b=big, f=f: _held_out(b * f, b)))
+        for d, ok in ((0.00199, True), (0.00201, False), (-0.00199, True), (-0.00201, False)):
+            out.append(Case("held out", held, f"{name} {small:.4g} ns {d * 1000:+.2f} ps (2 ps > 5 %)",
+                            ok, lambda s=small, d=d: _held_out(s + d, s)))
     for f, ok in ((1.049, True), (1.051, False), (0.951, True), (0.949, False)):
         out.append(Case("pin capacitance", _pc(spec.CAPACITANCE_REL), f"rise_capacitance {cap:.4g} pF x{f:g}",
                         ok, lambda f=f: spec.within_capacitance(cap * f, cap)))
@@ -125,7 +150,7 @@ def gates_report(out: Path | None = None) -> str:
     lines = ["# Gates: each limit, a case just inside and one just past", "",
              "Written by `portcorner gates` from `portcorner/gates.py`; each case is run by the "
              "code the sign-off uses (`spec`, `validate.compare_table`, the writer's size check, "
-             "OpenSTA). Cases are built from the committed sample's inv_8 tables, scaled or "
+             "OpenSTA). Cases are built from the committed sample's inv_8 tables and sdfrtp_1 D setup and hold tables, scaled or "
              "shifted. Tests: `tests/test_gates.py` (and the Yosys-warning, unmet-list, "
              "per-class and SDF gates there and in `tests/test_twins.py`).", "",
              "| gate | limit | case | must | result |", "|---|---|---|---|---|"]

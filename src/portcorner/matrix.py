@@ -47,7 +47,8 @@ class ClassRow:
                 sum(r.misses for r in rows), sum(r.points for r in rows))
 
 
-def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path) -> Path:
+def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path,
+               order=ARC_CLASSES) -> Path:
     """One panel per arc class, hd beside hdll: the distribution of |relative error| (%).
     `errors`: class -> library -> errors.  Written to a temporary name, then renamed."""
     import matplotlib
@@ -55,7 +56,7 @@ def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path) 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    classes = [c for c in ARC_CLASSES if c in errors]
+    classes = [c for c in order if c in errors]
     fig, axes = plt.subplots(len(classes), 1, figsize=(7, 2.2 * len(classes)), squeeze=False)
     for ax, cls in zip(axes[:, 0], classes):
         data = [(lib, 100 * np.abs(np.asarray(v))) for lib, v in sorted(errors[cls].items())]
@@ -106,7 +107,13 @@ def _whole_path(library: str, models: Path, workdir: Path, cases: Path) -> str:
 
 
 def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
-                  cases: Path = Path("tests/cases")) -> str:
+                  cases: Path = Path("tests/cases"), part: str = "all") -> str:
+    """`part`: all (the twins, then sdfrtp_1), twins, or flop (the flop's section of the
+    existing report rewritten, the rest kept as it was measured)."""
+    if part == "flop":
+        text = replace_flop_section(Path(out).read_text(), flop_section(workdir, models, out, sections))
+        write_atomic(Path(out), text)
+        return text
     workdir = Path(workdir).resolve()
     t0 = time.time()
     requests = [(lib, TWINS, s, kind) for lib, kind in KINDS for s in sections]
@@ -205,5 +212,104 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
             lines.append(_whole_path(lib, models, workdir, Path(cases)))
     lines.append("")
     text = "\n".join(lines)
+    if part == "all":
+        text = replace_flop_section(text, flop_section(workdir, models, out, sections))
+    elif Path(out).exists() and FLOP_HEADING in Path(out).read_text():
+        text = replace_flop_section(text, FLOP_HEADING + Path(out).read_text().split(FLOP_HEADING, 1)[1])
     write_atomic(Path(out), text)
     return text
+
+
+# ------------------------------------------------------------------ sdfrtp_1
+
+#: The sequential twin, and the (library, netlist kind) it is measured in.
+FLOPS = ("sdfrtp_1",)
+FLOP_KINDS = ((HD, "extracted"), (HDLL, "extracted"))
+FLOP_HEADING = "## sdfrtp_1: every timing group, hd and hdll"
+
+
+def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> str:
+    """The flop's part of the report: every table of sdfrtp_1 fitted afresh (survey,
+    delay bases, `when` ratios, checks, input capacitance), held out at HELD_OUT_VT
+    against direct ngspice, against the kit at every shipped corner of each section,
+    with histograms hd beside hdll."""
+    from .flop_flow import fit_flops, load_flops
+    from .validate_flop import FLOP_CLASSES, NEAR_ZERO_NS, direct as flop_direct
+    from .validate_flop import held_out as flop_held_out, kit_comparison as flop_kit
+
+    workdir = Path(workdir).resolve()
+    t0 = time.time()
+    fits = fit_flops([(lib, cell, s, kind) for lib, kind in FLOP_KINDS for s in sections
+                      for cell in FLOPS], workdir, models)
+    wall = time.time() - t0
+    rows: dict[tuple, list] = {}
+    kit_rows: dict[tuple, list] = {}
+    held_errors: dict[str, dict[str, list]] = {}
+    kit_errors: dict[str, dict[str, list]] = {}
+    for lib, kind in FLOP_KINDS:
+        for section in sections:
+            for v, t in HELD_OUT_VT:
+                fs = load_flops(lib, list(FLOPS), Corner(section, t, v), kind, workdir, models, False)
+                for h in flop_held_out(fs, flop_direct(fs, workdir)):
+                    rows.setdefault((lib, kind, h.arc_class), []).append(h)
+                    held_errors.setdefault(h.arc_class, {}).setdefault(lib, []).append(h.errors)
+            for corner in find_kit(lib).corners(section):
+                fs = load_flops(lib, list(FLOPS), corner, kind, workdir, models, False)
+                k = flop_kit(fs)
+                for cls, median in k.per_class.items():
+                    kit_rows.setdefault((lib, kind, cls), []).append((median, corner.name,
+                                                                     k.near_zero_ps.get(cls)))
+                    kit_errors.setdefault(cls, {}).setdefault(lib, []).append(k.errors[cls])
+
+    def flat(d):
+        return {c: {l: np.concatenate([np.ravel(x) for x in v]) for l, v in libs.items()}
+                for c, libs in d.items()}
+
+    reports = Path(out).parent
+    histograms(flat(held_errors), "sdfrtp_1 held out against direct ngspice, extracted",
+               reports / "matrix_flop_held_out.png", FLOP_CLASSES)
+    histograms(flat(kit_errors), "sdfrtp_1 against the kit's shipped tables, extracted",
+               reports / "matrix_flop_kit.png", FLOP_CLASSES)
+    transients = sum(f.transients for f in fits)
+    core_h = sum(f.ngspice_seconds for f in fits) / 3600
+    lines = [FLOP_HEADING, "",
+             f"Sections: {', '.join(sections)}; measured by `make matrix` (`portcorner matrix "
+             f"--part flop` rewrites this section alone). Fits: {len(fits)} (library, section) runs, "
+             f"{transients} transients, {core_h:.2f} ngspice core-hours, {wall / 60:.1f} min wall.",
+             f"Held out at {', '.join(f'{v:g} V {t:g} C' for v, t in HELD_OUT_VT)} on the reference "
+             "grids (bound max(5 %, 2 ps); capacitance 5 %). Kit: the class's median relative error "
+             f"at the shipped corner where it is worst (bound {pct(spec.KIT_MEDIAN['extracted'])}); "
+             f"check entries whose kit value is under {NEAR_ZERO_NS * 1000:g} ps are compared in ps "
+             "and shown apart. Histograms: `matrix_flop_held_out.png`, `matrix_flop_kit.png`.", "",
+             "| lib | netlist | class | held-out worst % | worst ps | misses | kit median (corner) | near zero |",
+             "|---|---|---|---|---|---|---|---|"]
+    for lib, kind in FLOP_KINDS:
+        for cls in FLOP_CLASSES:
+            hs = rows.get((lib, kind, cls), [])
+            if not hs:
+                continue
+            kits = kit_rows.get((lib, kind, cls))
+            if kits:
+                median, corner, near = max(kits, key=lambda r: r[0])
+                over = " (over)" if median > spec.KIT_MEDIAN[kind] else ""
+                kit = f"{pct(median)} ({corner}){over}"
+                nears = [r[2] for r in kits if r[2]]
+                near_txt = (f"{max(n[0] for n in nears):.1f} ps median, {sum(n[1] for n in nears)} entries"
+                            if nears else "-")
+            else:
+                kit, near_txt = "-", "-"
+            lines.append(f"| {_short(lib)} | {kind} | {cls} | {100 * max(h.worst_rel for h in hs):.1f} | "
+                         f"{max(h.worst_abs_ps for h in hs):.1f} | {sum(h.misses for h in hs)} of "
+                         f"{sum(h.points for h in hs)} | {kit} | {near_txt} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def replace_flop_section(report: str, section: str) -> str:
+    """The report with its flop section replaced (or appended)."""
+    head, _, rest = report.partition(FLOP_HEADING)
+    tail = ""
+    if rest:
+        nxt = rest.find("\n## ")
+        tail = rest[nxt + 1:] if nxt >= 0 else ""
+    return head.rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n" + (("\n" + tail) if tail else "")

@@ -1,13 +1,10 @@
-// CI's twins path for sky130_fd_sc_hdll: a -> a21oi_2 (B1) -> xnor2_1 (A) -> mux2i_1 (S)
-// -> inv_8 -> y, the arcs CI fits (one of each combinational class).  Side inputs are
-// tied so that each stage has one sense and STA and the circuit agree on every edge:
-// a21oi_2 under A1=1, A2=0 (the vector its B1 tables take their worst from), xnor2_1
-// with B=1, mux2i_1 with A0=1, A1=0 (S positive-unate).  Every cell is instanced by name:
-// a library of only these cells has no buffer or NAND for ABC to map free logic onto.
+// CI's twins path for sky130_fd_sc_hdll: a -> mux2i_1 (S) -> inv_8 -> y, the combinational
+// arcs CI fits in hdll (one of each combinational class).  mux2i_1 is tied A0=1, A1=0 so
+// that S is positive-unate and STA and the circuit agree on every edge.  Every cell is
+// instanced by name: a library of only these cells has no buffer or NAND for ABC to map
+// free logic onto.
 module twins_ci_path_hdll (input a, output y);
-  wire n1, n2, n3;
-  sky130_fd_sc_hdll__a21oi_2 u_a21oi (.A1(1'b1), .A2(1'b0), .B1(a), .Y(n1));
-  sky130_fd_sc_hdll__xnor2_1 u_xnor2 (.A(n1), .B(1'b1), .Y(n2));
-  sky130_fd_sc_hdll__mux2i_1 u_mux2i (.A0(1'b1), .A1(1'b0), .S(n2), .Y(n3));
-  sky130_fd_sc_hdll__inv_8   u_inv   (.A(n3), .Y(y));
+  wire n1;
+  sky130_fd_sc_hdll__mux2i_1 u_mux2i (.A0(1'b1), .A1(1'b0), .S(a), .Y(n1));
+  sky130_fd_sc_hdll__inv_8   u_inv   (.A(n1), .Y(y));
 endmodule

@@ -110,6 +110,7 @@ class TimingGroup:
     timing_sense: str | None
     when: str | None = None
     sdf_cond: str | None = None
+    tables: tuple[str, ...] = field(default=(), compare=False)  # the shipped group's table kinds (cell_rise, rise_constraint...)
 
     @property
     def name(self) -> str:
@@ -133,6 +134,11 @@ class TimingGroup:
         if self.timing_type.endswith("_fall"):
             return ("fall",)
         return ("rise", "fall")
+
+    def tables_edges(self) -> tuple[str, ...]:
+        """A check group's constrained edges: `rise` for a rise_constraint, `fall` for a
+        fall_constraint, in that order."""
+        return tuple(e for e in ("rise", "fall") if f"{e}_constraint" in self.tables)
 
     def accepts(self, arc: Arc) -> bool:
         """Whether `arc` is one of the vectors this group is written from."""
@@ -184,8 +190,9 @@ def liberty_interface(cell) -> tuple[CellPins, list[TimingGroup]]:
                    if p.get("three_state") is not None}
     pins = CellPins(cell.name, [], [p.name for p in cell.input_pins()], outputs, three_state)
     groups = [TimingGroup(cell.name, pin.name, t.related_pin, t.timing_type or COMBINATIONAL,
-                          t.timing_sense, t.when, t.get("sdf_cond") and str(t.get("sdf_cond")))
-              for pin in cell.output_pins() for t in pin.timings()]
+                          t.timing_sense, t.when, t.get("sdf_cond") and str(t.get("sdf_cond")),
+                          tuple(tab.kind for tab in t.tables()))
+              for pin in cell.output_pins() + cell.input_pins() for t in pin.timings()]
     return pins, groups
 
 

@@ -153,7 +153,10 @@ def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
 
 
 def expected_levels(arc: Arc, vdd: float) -> tuple[float, float]:
-    """The output's settled level after the input's rise, and after its fall."""
+    """The output's settled level after the input's rise, and after its fall (a flop's
+    delay arc: Q high after its first measured edge, low at the end)."""
+    if not isinstance(arc, Arc):
+        return vdd, 0.0
     if arc.timing_type == COMBINATIONAL:
         high_first = arc.output_edge("rise") == "rise"
     else:

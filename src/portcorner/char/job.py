@@ -37,6 +37,9 @@ class DeckJob:
     def transients(self) -> int:
         return len(self.points)
 
+    def text(self) -> str:
+        return deck_text(self)
+
 
 def deck_text(job: DeckJob) -> str:
     return fill(job.arc, list(job.ports), job.netlist, job.netlist_kind, job.process,
@@ -51,7 +54,7 @@ ELAPSED = "__elapsed_s__"
 def _run_once(job: DeckJob) -> tuple[dict, Path]:
     """Run (or reuse, when the very same deck already ran) one deck: its raw result lines,
     with ngspice's wall time under ELAPSED (None if the cache predates that record)."""
-    text = deck_text(job)
+    text = job.text()
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     deck = job.run_dir / f"{job.name}.sp"
     cache = job.run_dir / f"{job.name}.{digest}.json"
@@ -73,6 +76,16 @@ def run_job(job: DeckJob) -> dict:
     """{"tables": {quantity: [per point]}, "capacitance": [(rise, fall) per point],
     "stretch": [window stretch per point]} in SI units; every point settled (re-run with
     a longer window where needed)."""
+    results, deck, stretch = run_settled(job, ("p", "q"))
+    points = list(job.points)
+    return {"tables": delay.collect(results, deck, job.arc, points, job.thresholds),
+            "capacitance": capacitance.collect(results, deck, points, job.thresholds),
+            "stretch": stretch, "ngspice_seconds": results[ELAPSED]}
+
+
+def run_settled(job, keys: tuple[str, ...]) -> tuple[dict, Path, list[float]]:
+    """Run a delay deck; points whose output did not settle run again in decks of their
+    own with a longer window, their result lines (`keys`) taking the first's place."""
     results, deck = _run_once(job)
     points = list(job.points)
     stretch = [job.window.stretch] * len(points)
@@ -95,9 +108,8 @@ def run_job(job: DeckJob) -> dict:
         still = delay.unsettled(res2, deck2, job.arc, list(retry.points))
         for n, k in enumerate(idx):
             if n not in still:
-                results[f"p{k}"], results[f"q{k}"] = res2[f"p{n}"], res2[f"q{n}"]
+                for key in keys:
+                    results[f"{key}{k}"] = res2[f"{key}{n}"]
                 stretch[k] = window.stretch
         bad = {idx[n]: what for n, what in still.items()}
-    return {"tables": delay.collect(results, deck, job.arc, points, job.thresholds),
-            "capacitance": capacitance.collect(results, deck, points, job.thresholds),
-            "stretch": stretch, "ngspice_seconds": results[ELAPSED]}
+    return results, deck, stretch

@@ -147,11 +147,19 @@ class ArcModel:
     def quantities(self) -> tuple[str, ...]:
         return tuple(self.at_centre)
 
-    def tables(self, index_1, index_2, vdd: float, temperature: float) -> dict[str, np.ndarray]:
-        """Every quantity's table on index_1 x index_2 (ns, pF) at (vdd, temperature), in ns."""
+    def tables(self, index_1, index_2, vdd: float, temperature: float,
+               at_node: bool = False) -> dict[str, np.ndarray]:
+        """Every quantity's table on index_1 x index_2 (ns, pF) at (vdd, temperature), in ns.
+        `at_node`: (vdd, temperature) is one of the sample's nodes, which may lie just
+        outside the box a target must keep to (a flop's check is normalised there)."""
         index_1 = np.asarray(index_1, float)
         index_2 = np.asarray(index_2, float)
-        self.box.check(vdd, temperature, index_1, index_2)
+        if at_node:
+            if not (np.any(np.isclose(self.supplies, vdd)) and np.any(np.isclose(self.temperatures, temperature))):
+                raise OutsideBox(f"({vdd:g} V, {temperature:g} C) is not a node of the sample")
+            self.box.check(self.box.supply[0], self.box.temperature[0], index_1, index_2)
+        else:
+            self.box.check(vdd, temperature, index_1, index_2)
         return {q: self.normalised(q, index_1, index_2, vdd, temperature)
                 * float(self.time_scales[scale_name(q)].tau(vdd, temperature))
                 for q in self.quantities}

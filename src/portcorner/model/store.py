@@ -89,14 +89,120 @@ def save(path: Path, model: ArcModel, arc: dict, provenance: dict) -> Path:
 
 def load(path: Path) -> tuple[ArcModel, dict]:
     """(model, the whole saved record)."""
+    d = _read(path, FORMAT)
+    try:
+        return from_dict(d), d
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelFileError(f"{path}: saved model lacks or mangles {exc}") from None
+
+
+# ------------------------------------------------------------------ flop checks and inputs
+
+CHECK_FORMAT = "portcorner-check-model/1"
+CAPACITANCE_FORMAT = "portcorner-pin-capacitance/1"
+
+
+def _box(b: dict) -> Box:
+    return Box(tuple(b["supply"]), tuple(b["temperature"]), tuple(b["transition_ns"]),
+               tuple(b["load_pf"]))
+
+
+def _box_dict(box: Box) -> dict:
+    return {"supply": list(box.supply), "temperature": list(box.temperature),
+            "transition_ns": list(box.transition), "load_pf": list(box.load)}
+
+
+def _write(path: Path, record: dict) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(record, separators=(",", ":")) + "\n")
+    os.replace(tmp, path)
+    return path
+
+
+def save_check(path: Path, model, arc: dict, provenance: dict) -> Path:
+    return _write(path, {
+        "format": CHECK_FORMAT, "arc": arc, "timing_type": model.timing_type,
+        "table": model.table, "box": _box_dict(model.box), "supplies": _list(model.supplies),
+        "temperatures": _list(model.temperatures), "index_1_ns": _list(model.index_1),
+        "index_2_ns": _list(model.index_2), "values_ns": _list(model.values),
+        "scale_ns": _list(model.scale), "scale_source": model.scale_source,
+        "floor_per_ns": model.floor_factor, "provenance": provenance})
+
+
+def save_capacitance(path: Path, model, provenance: dict) -> Path:
+    return _write(path, {
+        "format": CAPACITANCE_FORMAT, "pin": model.pin, "box": _box_dict(model.box),
+        "supplies": _list(model.supplies), "temperatures": _list(model.temperatures),
+        "transitions_ns": _list(model.transitions),
+        "values_pf": {e: _list(v) for e, v in model.values.items()}, "provenance": provenance})
+
+
+def _read(path: Path, fmt: str) -> dict:
     path = Path(path)
     try:
         d = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as exc:
         raise ModelFileError(f"{path}: cannot read saved model: {exc}") from None
-    if d.get("format") != FORMAT:
-        raise ModelFileError(f"{path}: not a saved arc model of format {FORMAT}")
+    if d.get("format") != fmt:
+        raise ModelFileError(f"{path}: not a saved {'arc ' if fmt == FORMAT else ''}model of format {fmt}")
+    return d
+
+
+def load_check(path: Path):
+    """(CheckModel, the whole saved record)."""
+    from .check import CheckModel
+
+    d = _read(path, CHECK_FORMAT)
     try:
-        return from_dict(d), d
+        model = CheckModel(d["timing_type"], d["table"], _box(d["box"]), np.array(d["supplies"]),
+                           np.array(d["temperatures"]), np.array(d["index_1_ns"]),
+                           np.array(d["index_2_ns"]), np.array(d["values_ns"]),
+                           np.array(d["scale_ns"]), dict(d["scale_source"]),
+                           float(d["floor_per_ns"]))
     except (KeyError, TypeError, ValueError) as exc:
         raise ModelFileError(f"{path}: saved model lacks or mangles {exc}") from None
+    shape = (model.supplies.size, model.temperatures.size, model.index_1.size, model.index_2.size)
+    if model.values.shape != shape or model.scale.shape != shape[:3]:
+        raise ModelFileError(f"{path}: saved check of shape {model.values.shape}, expected {shape}")
+    return model, d
+
+
+def load_capacitance(path: Path):
+    """(CapacitanceModel, the whole saved record)."""
+    from .check import CapacitanceModel
+
+    d = _read(path, CAPACITANCE_FORMAT)
+    try:
+        model = CapacitanceModel(d["pin"], _box(d["box"]), np.array(d["supplies"]),
+                                 np.array(d["temperatures"]), np.array(d["transitions_ns"]),
+                                 {e: np.array(v) for e, v in d["values_pf"].items()})
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelFileError(f"{path}: saved model lacks or mangles {exc}") from None
+    return model, d
+
+
+RATIO_FORMAT = "portcorner-ratio-model/1"
+
+
+def save_ratio(path: Path, model, arc: dict, provenance: dict) -> Path:
+    return _write(path, {
+        "format": RATIO_FORMAT, "arc": arc, "base": model.base, "supplies": _list(model.supplies),
+        "temperatures": _list(model.temperatures), "transitions_ns": _list(model.transitions),
+        "loads_pf": _list(model.loads), "ratios": {q: _list(v) for q, v in model.ratios.items()},
+        "provenance": provenance})
+
+
+def load_ratio(path: Path):
+    """(RatioModel, the whole saved record)."""
+    from .check import RatioModel
+
+    d = _read(path, RATIO_FORMAT)
+    try:
+        model = RatioModel(d["base"], np.array(d["supplies"]), np.array(d["temperatures"]),
+                           np.array(d["transitions_ns"]), np.array(d["loads_pf"]),
+                           {q: np.array(v) for q, v in d["ratios"].items()})
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelFileError(f"{path}: saved model lacks or mangles {exc}") from None
+    return model, d

@@ -138,6 +138,17 @@ def timing_group(group, tables: dict, template: str, index_1, index_2) -> Group:
     return make_group("timing", [], attrs)
 
 
+def input_numbers(caps: tuple[float, float] | None, max_transition: float) -> list:
+    """An input pin's numbers: our capacitance (mean, rise, fall; none on a pin a partial
+    cell does not measure) and the reference corner's max_transition."""
+    out = []
+    if caps is not None:
+        rise, fall = caps
+        out += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
+                _attr("fall_capacitance", fall)]
+    return out + [_attr("max_transition", max_transition)]
+
+
 def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, groups: list,
                index_1, index_2, template: str, max_transition: float) -> Group:
     """`groups`: [(TimingGroup, {table: values})] in the shipped order; `pins_caps`:
@@ -157,11 +168,7 @@ def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, gro
             if pin.get(name) is not None:
                 attrs.append(_attr(name, str(pin.get(name))))
         if pin.direction == "input":
-            if pins_caps.get(pin.name) is not None:
-                rise, fall = pins_caps[pin.name]
-                attrs += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
-                          _attr("fall_capacitance", fall)]
-            attrs.append(_attr("max_transition", max_transition))
+            attrs += input_numbers(pins_caps.get(pin.name), max_transition)
         else:
             if pin.function:
                 attrs.append(_attr("function", pin.function))

@@ -64,17 +64,59 @@ def cell_library(run: ScaleRun, cell: str) -> Library:
     return lib
 
 
-def write_run(run: ScaleRun, out_dir: Path) -> tuple[list[Path], Path]:
+def flop_comment(fs, fm) -> str:
+    first = next(iter(fm.provenance.values()))
+    parasitics = "Magic C-only extraction" if fs.netlist_kind == "extracted" else "none (schematic)"
+    transients = sum(p["transients"] for p in fm.provenance.values())
+    from ..flop_flow import FLOP_SUPPLIES, FLOP_TEMPERATURES
+    from ..char.constraint import PUSHOUT, RESOLUTION
+
+    chosen = "; ".join(f"{k} {v}" for k, v in sorted(fm.chosen.items()))
+    return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
+            f"models with no new run; model section {fs.corner.section} with netlist "
+            f"{fs.netlist_kind}, parasitics {parasitics}; grids, thresholds and max_transition "
+            f"from the shipped {fs.reference.name}; sampled at supplies "
+            f"{', '.join(f'{v:g}' for v in FLOP_SUPPLIES)} V and temperatures "
+            f"{', '.join(f'{t:g}' for t in FLOP_TEMPERATURES)} C; checks by bisection to "
+            f"{RESOLUTION * 1e12:g} ps against a {PUSHOUT:.0%} clock-to-Q pushout "
+            f"({transients} transients); "
+            f"worst vector of each table (surveyed at the centre node): {chosen}; {first['ngspice']}")
+
+
+def flop_library(fs, fm) -> Library:
+    from ..flop_flow import flop_capacitance, flop_tables
+    from .flop_out import flop_cell_group
+
+    h = fs.header
+    i1, i2, template = h.delay_grid(fm.cell)
+    tables = flop_tables(fm, h, fs.corner)
+    comment = flop_comment(fs, fm)
+    shipped_groups = sum(len(p.timings()) for p in h.cell(fm.cell).pins())
+    if len(fm.groups) < shipped_groups:
+        comment += f"; partial cell: {len(fm.groups)} of {shipped_groups} timing groups"
+    lib = corner_header(h, fs.corner, comment)
+    caps = {p.name: flop_capacitance(fm, h, fs.corner, p.name) for p in h.cell(fm.cell).input_pins()}
+    area = cell_area(find_kit(fs.library).lef, fm.cell)
+    lib.children.append(flop_cell_group(h, fm.cell, area, caps, [(g, tables[g]) for g in fm.groups],
+                                        i1, i2, template, float(h.default_max_transition)))
+    return lib
+
+
+def write_run(run: ScaleRun | None, out_dir: Path, flops=None) -> tuple[list[Path], Path]:
     """Write <out_dir>/<cell>.lib per cell (each under 50 KB) and
     <out_dir>/<library>__<corner>.lib merged from every per-cell file of that corner in
     the folder, so a second run with other cells adds to the merged library instead of
-    replacing it.  Every file is built before the first is written."""
+    replacing it.  Every file is built before the first is written.  `flops`: a
+    `flop_flow.FlopScale` of the same library and target."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    libs = {f"{cell}.lib": cell_library(run, cell) for cell in run.cells}
-    merged_name = f"{run.library}__{run.corner.name}.lib"
+    libs = {f"{cell}.lib": cell_library(run, cell) for cell in (run.cells if run else [])}
+    if flops is not None:
+        libs.update({f"{fm.cell}.lib": flop_library(flops, fm) for fm in flops.cells})
+    first = run or flops
+    merged_name = f"{first.library}__{first.corner.name}.lib"
     corner_lib = str(libs[next(iter(libs))].name)
-    earlier = [parse_file(p) for p in sorted(out_dir.glob(f"{run.library}__*.lib"))
+    earlier = [parse_file(p) for p in sorted(out_dir.glob(f"{first.library}__*.lib"))
                if p.name != merged_name and p.name not in libs]
     earlier = [lib for lib in earlier if str(lib.name) == corner_lib]
     paths = write_files([(lib, out_dir / name) for name, lib in libs.items()], MAX_BYTES, compact=True)

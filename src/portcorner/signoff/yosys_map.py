@@ -27,29 +27,27 @@ def _quote(path: Path) -> str:
     return text
 
 
-def map_design(design: str | os.PathLike, top: str, liberty: str | os.PathLike,
-               netlist: str | os.PathLike) -> Path:
-    """Write the mapped gate-level Verilog of `top` to `netlist` (atomically); return it."""
+def prepare(design, liberty, netlist) -> tuple[Path, Path, Path, Path]:
+    """(design, liberty, netlist, its temporary name): both inputs must exist."""
     design, liberty, netlist = Path(design), Path(liberty), Path(netlist)
     for p in (design, liberty):
         if not p.is_file():
             raise YosysError(f"no such file {p}")
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    tmp = netlist.with_name(netlist.name + ".tmp")
-    text = Template(resources.files("portcorner.signoff").joinpath("map_netlist.ys")
-                    .read_text()).substitute(liberty=_quote(liberty.resolve()),
-                                             design=_quote(design.resolve()), top=top,
-                                             netlist=_quote(tmp.resolve()))
-    with tempfile.TemporaryDirectory(prefix="pc_yosys_", dir="/tmp") as work:
-        ys = Path(work) / "map_netlist.ys"
-        ys.write_text(text)
-        log = Path(work) / "yosys.log"
-        proc = subprocess.run(["yosys", "-q", "-l", str(log), str(ys)], cwd=work,
-                              env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True)
-        lines = (log.read_text(errors="replace") if log.exists() else "").splitlines()
-        lines += (proc.stdout + proc.stderr).splitlines()
-    what = f"design {design} (top {top}) on Liberty {liberty}"
+    return design, liberty, netlist, netlist.with_name(netlist.name + ".tmp")
+
+
+def run_script(text: str, work: Path, what: str, tmp: Path) -> None:
+    """Run one Yosys script in `work`; an error or a warning (in its log or on its output)
+    removes the half-written `tmp` and raises one line naming `what`."""
+    ys = work / "script.ys"
+    ys.write_text(text)
+    log = work / "yosys.log"
+    proc = subprocess.run(["yosys", "-q", "-l", str(log), str(ys)], cwd=work,
+                          env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    lines = (log.read_text(errors="replace") if log.exists() else "").splitlines()
+    lines += (proc.stdout + proc.stderr).splitlines()
     if proc.returncode != 0:
         tmp.unlink(missing_ok=True)
         errors = list(dict.fromkeys(l.strip() for l in lines if "ERROR" in l)) or lines[-5:]
@@ -58,5 +56,17 @@ def map_design(design: str | os.PathLike, top: str, liberty: str | os.PathLike,
     if warnings:
         tmp.unlink(missing_ok=True)
         raise YosysError(f"Yosys warned mapping {what}: " + "; ".join(warnings))
+
+
+def map_design(design: str | os.PathLike, top: str, liberty: str | os.PathLike,
+               netlist: str | os.PathLike) -> Path:
+    """Write the mapped gate-level Verilog of `top` to `netlist` (atomically); return it."""
+    design, liberty, netlist, tmp = prepare(design, liberty, netlist)
+    text = Template(resources.files("portcorner.signoff").joinpath("map_netlist.ys")
+                    .read_text()).substitute(liberty=_quote(liberty.resolve()),
+                                             design=_quote(design.resolve()), top=top,
+                                             netlist=_quote(tmp.resolve()))
+    with tempfile.TemporaryDirectory(prefix="pc_yosys_", dir="/tmp") as work:
+        run_script(text, Path(work), f"design {design} (top {top}) on Liberty {liberty}", tmp)
     os.replace(tmp, netlist)
     return netlist

@@ -45,8 +45,19 @@ Then write any corner in the box, with no ngspice run:
 `scale` fits first where a saved model is missing (unless `--no-fit`). A target outside
 the box, or (with `--no-fit`) of a section that was not fitted, is refused with one line
 that names the box, and nothing is written. Every user error (bad corner name, unknown
-cell, a cell kind not yet supported such as a flip-flop, a failed deck, an unreadable
-model) is one line on stderr and exit 2; a check that fails is exit 1.
+cell, a cell kind not yet supported such as a latch or a flop with a preset, a failed
+deck, an unreadable model) is one line on stderr and exit 2; a check that fails is exit 1.
+
+Flip-flops (sdfrtp_1, from its `ff` group) go through the same two commands:
+
+    portcorner fit --cells sdfrtp_1 --section tt
+    portcorner fit --library sky130_fd_sc_hdll --cells "sdfrtp_1:D/setup_rising/rise+Q/clear/8"
+    portcorner scale --cells sdfrtp_1,inv_8,nand2_1,buf_1 --target tt_050C_1v56
+
+A flop request `cell:PIN[/timing_type[/edge or number]]+...` fits only those tables (a
+check's `rise`/`fall` constraint, or a delay group by its number among the groups of its
+timing_type, hdll stating one per `when`), always with the base (number 0) of each delay
+timing_type, which the checks are normalised by; a request no table matches is refused.
 
 Check a written file by an independent simulation (its arcs and pin capacitances run
 afresh in ngspice through the file's own units, thresholds and operating conditions;
@@ -61,12 +72,13 @@ Other commands:
 - `make corners`: fits every cell, section and netlist of the corners report and rewrites
   `reports/corners.md` (held out, leave one corner out, below the box).
 - `make gates`: runs every gate's cases and rewrites `reports/gates.md`.
-- `make matrix` (sections tt and ff, as committed; `SECTIONS=tt,ss,ff` for every section): every arc of the six
-  combinational and three-state twins (a21oi_2, o2bb2ai_1, mux2i_1, xnor2_1, ebufn_2,
-  inv_8) in hd (extracted and plain) and hdll (extracted), fitted afresh, and rewrites
-  `reports/matrix.md`: held-out and kit errors per cell, arc class and library, the
-  whole path through every twin, and histograms hd beside hdll (`reports/matrix_*.png`,
-  matplotlib).
+- `make matrix` (sections tt and ff; `SECTIONS=tt,ss,ff` for every section): every arc
+  of the six combinational and three-state twins (a21oi_2, o2bb2ai_1, mux2i_1, xnor2_1,
+  ebufn_2, inv_8) in hd (extracted and plain) and hdll (extracted) and every table of
+  sdfrtp_1 in hd and hdll (extracted), fitted afresh, and rewrites `reports/matrix.md`:
+  held-out and kit errors per cell, arc class and library, the whole path through every
+  twin, and histograms hd beside hdll (`reports/matrix_*.png`, matplotlib). `PART=twins`
+  or `PART=flop` runs one of the two (`flop` rewrites only sdfrtp_1's section).
 
 ## Liberty commands
 
@@ -135,7 +147,8 @@ liberty-parser's (`reports/liberty.md`).
    measured under A1&!A2, !A1&A2 and !A1&!A2 and takes A1&!A2, the slow one; the vector
    that set each table is named in the per-cell file's `comment`. A combinational arc of a
    three-state output is measured with the output enabled (ebufn_2 A->Z under !TE_B).
-   Flip-flops and latches are not yet supported (one line, exit 2).
+   Flip-flops: see **Flip-flops** below; latches and flops with a preset are not yet
+   supported (one line, exit 2).
 4. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
    (arc, model section), `set num_threads=1`, models loaded once; `alter` moves the
    supply, load and ramp and `option temp` the temperature between points. The sample is
@@ -204,6 +217,87 @@ liberty-parser's (`reports/liberty.md`).
      step (above), at the grid's middle input transition and load (index 3, 3), the
      largest over the pin's measured side-input vectors; `capacitance` is their mean.
 
+## Flip-flops (sdfrtp_1)
+
+What the cell does is read from its `ff` group (`clocked_on`, `next_state`, `clear`); the
+shipped interface gives the groups: Q's `rising_edge` (CLK->Q) and `clear` (RESET_B->Q),
+the inputs' `setup_rising`/`hold_rising` (D, SCD, SCE against CLK),
+`recovery_rising`/`removal_rising` (RESET_B against CLK) and `min_pulse_width` (CLK high
+and low, RESET_B low). hd states one `rising_edge` group (non_unate) and one `clear`;
+hdll states one per `when` (8 and 16), each measured under its own vector.
+
+- **Stimulus** (`char/flop.py`). Every transient starts cleared (the operating point
+  has RESET_B low), releases the clear and, where Q must start at 1, clocks a 1 in with
+  a fast pulse; then the data pins move to the case's vector and the edges under test
+  follow. Preamble edges use the ramp of a 10 ps transition; waits are sized from the
+  supply (a guess that is checked by every measurement, never assumed).
+- **Delay arcs** (`char/clock_edge.py`). CLK->Q: the clock rises (Q rises); the data
+  flips while the clock is still high (the master closed, so the new data is set up long
+  before the next edge: the setup at 1.22 V, -35 C is near 2 ns), the clock falls and
+  rises again (Q falls): both Q edges in one transient. Clear: a stored 1, the clock at
+  the level the case says, then RESET_B falls. Delay and transition are measured as for
+  a combinational arc, with the same settle probes and retries.
+- **Checks** (`char/constraint.py`): a bisection on the constrained edge's offset, run in
+  ngspice's own control language (one model load per table). Each point runs the safe
+  end (which must pass; it gives the relaxed clock-to-Q), the unsafe end (which must
+  fail), then a fixed count of halvings that leaves a bracket of 1 ps or less; the table
+  value is the bracket's safe end. Offsets run between input-threshold crossings:
+  setup = clock - data, hold = data - clock, recovery = clock - release, removal =
+  release - clock, a pulse width from its first edge to its second. **Criterion**: where
+  the case makes Q change (setup, hold, recovery, every pulse), Q must reach the output
+  threshold within 1.10 x its relaxed delay, timed from the clock edge (from RESET_B's
+  edge for its pulse), and end within 10 % of the new rail; 10 % is the
+  `violation_delay_degrade_pct` the kit's own check groups state (a test holds the two
+  equal). Removal keeps the flop cleared through the clock edge, so Q must stay within
+  10 % of the supply from its rail to the end. A hold case starts Q at the opposite of
+  the old data, so capturing the old data is a Q edge to time. A pulse is never
+  narrower than its own full ramp (it would not reach the rail): where the flop works
+  with that, the table holds the ramp (the kit's tables do the same at 0.5 and 1.5 ns).
+  Check decks run at reltol 1e-3 (1.7x faster; hd setup moved by at most 0.8 ps, under
+  the 1 ps resolution). Q carries the section's delay-grid load at index 3 (9.6 fF in hd
+  tt) during a check.
+- **Worst vector** (Liberty's convention for a group without `when`): every vector of the
+  data pins that sensitises a table (for a clear, also the clock's level) is surveyed at
+  1.64 V, 40 C at the grid's middle position; the largest value's vector is sampled.
+  The survey's values are saved with the model and named in the file's `comment`.
+- **Sample**: a sparse tensor of 4 supplies (1.18, 1.32, 1.64, 1.98 V) x 3 temperatures
+  (-45, 40, 130 C), a subset of the combinational nodes, none at a shipped corner: the
+  base delay arc of each timing_type at every transition x load position (as a
+  combinational arc), every other delay group (hdll's `when`s) at the grid's first and
+  last transition and load, each check at every position of the section's check grid,
+  each input pin's capacitance (the flop cleared, data capturing 0, so no pin moves Q;
+  the slew-window charge over the voltage step) at every transition position.
+- **Model** (`model/check.py`). Delay arcs: the `ArcModel` of a combinational arc (EKV
+  time scale per Q edge, reference 000 eq. 2; Lagrange through the nodes; modified Akima
+  over transition and load). A `when` group: the base's tables times its measured ratio
+  to the base (Lagrange through the nodes, bilinear in log transition and log load).
+  A check is a race inside the flop started by the same clock ramp as its clock-to-Q
+  path, so it is divided by the flop's own delay on that Q edge at the same clock
+  transition and Q load (the delay model's value, whose EKV scale carries the drive
+  current): c(V, T, s_r, s_c) = z(V, T, s_r, s_c) x d_Q(V, T, s_r); z is interpolated
+  through the nodes (polynomial) and linearly between sampled transitions (the written
+  grid is the sampled one wherever the section's corners share it). A pulse width is
+  modelled as its excess over its own ramp. Measured on hd sdfrtp_1 (seven tables, four
+  positions each, seven held-out (V, T)): 5 of 168 values outside max(5 %, 2 ps) with
+  these 4 x 3 nodes, 14 with 3 x 3, 1 with the combinational 6 x 5; a constant plus a
+  term in V / I_EKV (the issue's example) left 10-14 of 20 at 3 x 3. A target outside the
+  box is refused.
+- **Output** (`output/flop_out.py`): the shipped `ff` and `test_cell` groups, `clock`,
+  `nextstate_type`, `signal_type`, `function`, pg_pins and every timing group's keys
+  (`related_pin`, `related_output_pin`, `timing_type`, `timing_sense`, `when`, `sdf_cond`)
+  with our tables on the reference corner's own grids (`vio_3_3_1`, `constraint_3_0_1`),
+  `violation_delay_degrade_pct` 10 (our criterion), our pin capacitances and
+  `max_capacitance` by the rule above.
+- **Scan flop in Yosys** (`signoff/register.py`): Yosys' `dfflibmap` takes only flops
+  whose next_state is one pin, so it skips sdfrtp_1 (`(D&!SCE) | (SCD&SCE)`). A mapping
+  view of the written Liberty shows each scan flop as `<cell>_scan_off`: the ff of its own
+  `test_cell` (next_state `D`), without the scan pins; dfflibmap maps onto that view, a
+  generated techmap puts the real cell back with each scan pin tied to the level that
+  makes the real ff equal the test_cell's (found by evaluating the Liberty functions:
+  SCE=0, SCD=0), and `abc -liberty` maps the logic onto the written file, which must hold
+  a buffer. OpenSTA (`sta/register_checks.tcl`) then reports the worst setup and hold
+  check at a flop's D, whose library times are our own tables' lookups.
+
 ## Sign-off (each a test)
 
 The user's bounds are in `portcorner/spec.py`: held out max(5 %, 2 ps), capacitance 5 %,
@@ -234,6 +328,22 @@ file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   (a21oi_2 -> xnor2_1 -> mux2i_1 -> inv_8) within 10 % of ngspice. Yosys maps these
   designs with every cell instanced by name: a library of only the twins has no buffer
   or NAND for ABC to map free logic onto (it fails), so there is nothing left for ABC.
+- **sdfrtp_1** (`tests/test_flop.py`, CI's sample: Q's delay bases, D setup (rise) and
+  hold (fall), RESET_B recovery and removal, the CLK high pulse, and in hdll one `when`
+  group against its base, tt, extracted, both libraries): the flop and every shipped
+  group's vectors read from the kit; held out per class (clk->Q, clear, setup, hold,
+  recovery, removal, min_pulse_width, pin capacitance) at 1.22 V, -35 C against direct
+  ngspice; the kit median per class at every shipped tt corner (check entries under
+  20 ps compared in ps and reported apart); every check simulated both ways at two
+  seeded entries at 1.56 V, 50 C (the flop passes with the constrained edge 5 ps or 5 %
+  on the safe side of the written value and fails that far on the unsafe side), a setup
+  table halved and setup swapped with hold each caught by that simulation; the written
+  file keeps `ff`, `test_cell`, `clock`, `function` and every group's keys, reads clean in
+  OpenSTA and stays under 50 KB; Yosys maps `tests/cases/register_reset.v` onto it (with
+  inv_8, nand2_1 and buf_1 written at the same target) and OpenSTA reports a setup and a
+  hold check at a flop's D whose library times lie in our tables. The pushout is the
+  kit's own `violation_delay_degrade_pct`; the bisection count reaches 1 ps at the
+  box's corners.
 - Every written file round-trips and every per-cell file stays under 50 KB.
 - What every written file says is checked against where it comes from
   (`portcorner.signoff.facts`): thresholds, `slew_derate_from_library` and units are the
@@ -267,11 +377,14 @@ file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   characterisation's own holding switch, so the enable's delay and transition and the
   disable's 10 % current crossing are measured exactly as on the netlist.
 
-CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted and
-plain), hdll inv_8 in tt, hd nand2_1 in ss, with their held-out and leave-one-corner-out
-checks, and a fixed part of `make matrix`: a21oi_2 B1, xnor2_1 A, mux2i_1 S, ebufn_2 TE_B
-and inv_8 in hd and hdll, tt, extracted (one arc of every class in each library); models
-are fitted afresh in every run. Figures not yet met are listed in
+CI runs a fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted),
+hd inv_8 in tt (plain), hdll inv_8 in tt, with their held-out and leave-one-corner-out
+checks; a fixed part of `make matrix`: in hd a21oi_2 B1, mux2i_1 S, ebufn_2 TE_B and
+inv_8, in hdll mux2i_1 S, ebufn_2 TE_B and inv_8 (one arc of every class in each
+library), tt, extracted, held out at 1.22 V, -35 C; and sdfrtp_1's sample above; models
+are fitted afresh in every run. `tests/test_corners_report.py` holds the committed
+`reports/corners.md` (ss and ff, which only `make corners` measures) to the bounds the
+same way `tests/test_matrix_report.py` holds `reports/matrix.md`. Figures not yet met are listed in
 `tests/unmet.toml` (today: a few held-out points near the box's cold, low-supply corner
 and after 5 ns inputs; the ss corners whose shipped tables disagree with ngspice itself;
 the three-state disable at 1.22 V, -35 C, where the driver current's 10 % crossing jumps
