@@ -1,10 +1,12 @@
 """Scale from a fitted supply x temperature model: held out against direct ngspice,
 left-one-corner-out against the kit, and `scale` with no ngspice at all.
 
-CI's fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 in tt (extracted), hd
-inv_8 in tt (plain) and hdll inv_8 in tt; held out at the three (V, T) of `validate.HELD_OUT_VT` for
-each, and left-one-corner-out at every shipped corner of those sections.  The ss and ff
-sections run in `make corners` (`reports/corners.md`), and ff in `make matrix`.
+CI's fixed part of `make corners`: hd inv_8, nand2_1 and buf_1 and hdll inv_8 in tt
+(extracted), held out at the cold, low-supply (V, T) of `validate.HELD_OUT_VT` and left
+one corner out at every shipped tt corner, and one ss arc for the ss grids.  The plain
+netlist, the ss and ff sections and the other held-out (V, T) run in `make corners`
+(`reports/corners.md`, held to the bounds by tests/test_corners_report.py), and ff in
+`make matrix`.
 """
 from __future__ import annotations
 
@@ -30,16 +32,20 @@ HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 #: (library, cells, section, netlist) fitted in CI.
 CI_FITS = {
     "hd-tt-extracted": (HD, SPINE_CELLS, "tt", "extracted"),
-    "hd-tt-plain": (HD, ("inv_8",), "tt", "plain"),
     "hdll-tt-extracted": (HDLL, ("inv_8",), "tt", "extracted"),
 }
+
+
+#: One ss arc, for the reference-corner and written-file checks on the ss grids (5 ns
+#: slews); its held-out and kit figures are `make corners`'s (tests/test_corners_report.py).
+SS_FIT = (HD, ("nand2_1:A",), "ss", "extracted")
 
 
 @pytest.fixture(scope="session")
 def ci_fits(fitted, workdir, models):
     """The fixed part, all decks in one pool (hd tt extracted is the session's `fitted`)."""
     rest = [k for k in CI_FITS if k != "hd-tt-extracted"]
-    runs = fit_many([CI_FITS[k] for k in rest], workdir, models)
+    runs = fit_many([CI_FITS[k] for k in rest] + [SS_FIT], workdir, models)
     return {"hd-tt-extracted": fitted, **dict(zip(rest, runs))}
 
 
@@ -63,7 +69,7 @@ def test_held_out_vt_pairs_are_unsampled_and_span_the_box():
 
 
 @pytest.mark.parametrize("key", list(CI_FITS))
-@pytest.mark.parametrize("vt", HELD_OUT_VT, ids=lambda vt: f"{vt[0]:g}V_{vt[1]:g}C")
+@pytest.mark.parametrize("vt", HELD_OUT_VT[:1], ids=lambda vt: f"{vt[0]:g}V_{vt[1]:g}C")
 def test_held_out_against_direct_ngspice(key, vt, ci_fits, workdir, models, request):
     library, cells, section, kind = CI_FITS[key]
     run = load_models(library, cells, Corner(section, vt[1], vt[0]), kind, workdir, models,
@@ -120,8 +126,8 @@ def test_scale_picks_the_nearest_shipped_corner_of_the_section(ci_fits, workdir,
     for library, cells, target, reference in (
             (HD, SPINE_CELLS, "tt_090C_1v40", "tt_100C_1v80"),
             (HD, SPINE_CELLS, "tt_n40C_1v95", "tt_025C_1v80"),
-            (HD, ("nand2_1",), "ss_n30C_1v30", "ss_n40C_1v28"),
-            (HD, ("nand2_1",), "ss_110C_1v50", "ss_100C_1v40"),
+            (HD, ("nand2_1:A",), "ss_n30C_1v30", "ss_n40C_1v28"),
+            (HD, ("nand2_1:A",), "ss_110C_1v50", "ss_100C_1v40"),
             (HDLL, ("inv_8",), "tt_125C_1v20", "tt_025C_1v80")):
         run = load_models(library, cells, Corner.parse(target), "extracted", workdir, models,
                           fit_missing=False)
@@ -155,8 +161,8 @@ def written_corners(ci_fits, workdir, models, tmp_path_factory):
     """Files written at a few targets across the fitted sections."""
     out = []
     for library, cells, target in ((HD, SPINE_CELLS, "tt_n40C_1v25"), (HD, SPINE_CELLS, "tt_125C_1v95"),
-                                   (HDLL, ("inv_8",), "tt_070C_1v35"), (HD, ("nand2_1",), "ss_n40C_1v20"),
-                                   (HD, ("nand2_1",), "ss_100C_1v40")):
+                                   (HDLL, ("inv_8",), "tt_070C_1v35"), (HD, ("nand2_1:A",), "ss_n40C_1v20"),
+                                   (HD, ("nand2_1:A",), "ss_100C_1v40")):
         run = load_models(library, cells, Corner.parse(target), "extracted", workdir, models,
                           fit_missing=False)
         paths, merged = write_run(run, tmp_path_factory.mktemp(target))

@@ -5,7 +5,8 @@ CI's fixed sample (`CI_CELLS`, tt, extracted): in hd, a21oi_2 B1 (combinational 
 three side-input vectors, the worst-vector test and the planted sense flip), mux2i_1 S
 (non-unate, the planted rise/fall swap), ebufn_2 TE_B (three-state enable and disable)
 and inv_8; in hdll one arc of every class: mux2i_1 S (non-unate), ebufn_2 TE_B and inv_8
-(unate).  Every input pin among them gives the pin-capacitance
+(unate), with xnor2_1 A (non-unate), without which ABC's library conversion warns on a
+library of only those cells.  Every input pin among them gives the pin-capacitance
 class.  `make matrix` runs every arc of every twin (`reports/matrix.md`).
 """
 from __future__ import annotations
@@ -37,7 +38,7 @@ LIBS = (HD, HDLL)
 TWINS = ("a21oi_2", "o2bb2ai_1", "mux2i_1", "xnor2_1", "ebufn_2", "sdfrtp_1", "inv_8")
 COMBINATIONAL_TWINS = tuple(t for t in TWINS if t != "sdfrtp_1")
 CI_CELLS = {HD: ("a21oi_2:B1", "mux2i_1:S", "ebufn_2:TE_B", "inv_8"),
-            HDLL: ("mux2i_1:S", "ebufn_2:TE_B", "inv_8")}
+            HDLL: ("xnor2_1:A", "mux2i_1:S", "ebufn_2:TE_B", "inv_8")}
 #: The instances of the whole-path and SDF designs, per library (the arcs CI fits).
 PATH_STAGES = {HD: ["u_a21oi", "u_mux2i", "u_inv"], HDLL: ["u_mux2i", "u_inv"]}
 CASES = Path(__file__).parent / "cases"
@@ -127,7 +128,8 @@ def test_worst_vector_is_taken_not_the_first():
 @pytest.mark.parametrize("request_,words", [
     ("a21oi_2:Q", ("sky130_fd_sc_hd__a21oi_2", "no timing group related to Q")),
     ("a21oi_2:B1+", ("'a21oi_2:B1+'", "a pin name is empty")),
-    ("sdfrtp_1", ("sky130_fd_sc_hd__sdfrtp_1", "sequential", "not yet supported"))])
+    ("sdfrtp_1:D/setup_rising/sideways", ("sky130_fd_sc_hd__sdfrtp_1", "no timing table matches")),
+    ("dlxtp_1", ("sky130_fd_sc_hd__dlxtp_1", "latch", "not yet supported"))])
 def test_bad_cell_request_is_one_line_exit_2(request_, words, tmp_path):
     from test_cli import one_line_exit_2, portcorner
 

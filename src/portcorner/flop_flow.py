@@ -448,8 +448,10 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
                 plan.append((f, t.key, _job(CHECK, sp, arc, pts, ctx, f"{arc.stem}.fit")))
             elif t.index == 0:
                 plan.append((f, t.key, _job(DELAY, sp, arc, delay_points(sp), ctx, f"{arc.stem}.fit")))
-            else:
-                plan.append((f, t.key, _job(DELAY, sp, arc, ratio_points(sp), ctx, f"{arc.stem}.ratio")))
+            elif arc.stem not in {f.chosen[b.key].stem for b in sp.tables if b.is_delay and b.index == 0}:
+                # hdll pairs a rise and a fall `when` group on one transient: one run each
+                if not any(j.name == f"{arc.stem}.ratio" for ff_, _, j in plan if ff_ is f):
+                    plan.append((f, t.key, _job(DELAY, sp, arc, ratio_points(sp), ctx, f"{arc.stem}.ratio")))
         for pin in sp.inputs:
             arc = FlopArc(sp.name, pin, pin, CAPACITANCE)
             plan.append((f, pin, _job(CAPACITANCE, sp, arc, input_points(sp), ctx,
@@ -498,6 +500,12 @@ def _save(f: FlopFit, items, models_dir: Path) -> None:
                                 base_files[job.arc.timing_type])
             f.paths[key] = store.save_ratio(folder / f"{job.arc.stem}.ratio.json", model,
                                             flop_record(job.arc), _provenance(f, job, r))
+    # a delay table measured on another's transient (hdll's rise and fall `when` groups of
+    # one vector pair): the base's own model, or the other table's ratio
+    by_stem = {f.chosen[k].stem: p for k, p in f.paths.items() if k in tables and tables[k].is_delay}
+    for t in sp.tables:
+        if t.is_delay and t.key not in f.paths:
+            f.paths[t.key] = by_stem[f.chosen[t.key].stem]
     for key, job, r in items:
         if job.kind == CHECK:
             table = next(t for t in sp.tables if t.key == key)
@@ -581,6 +589,10 @@ def load_flop(library: str, request: str, corner: Corner, netlist_kind: str, wor
             model, record = store.load(file)
             bases[t.group.timing_type] = model
             delays[t.key] = (t, model, None)
+        elif not file.name.endswith(".ratio.json"):
+            # measured on the base's own transient
+            record = store.load(file)[1]
+            delays[t.key] = (t, bases[t.group.timing_type], None)
         else:
             ratio, record = store.load_ratio(file)
             delays[t.key] = (t, bases[t.group.timing_type], ratio)

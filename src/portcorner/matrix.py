@@ -275,7 +275,8 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
     lines = [FLOP_HEADING, "",
              f"Sections: {', '.join(sections)}; measured by `make matrix` (`portcorner matrix "
              f"--part flop` rewrites this section alone). Fits: {len(fits)} (library, section) runs, "
-             f"{transients} transients, {core_h:.2f} ngspice core-hours, {wall / 60:.1f} min wall.",
+             f"{transients} transients, {core_h:.2f} ngspice core-hours, {wall / 60:.1f} min wall "
+             "(decks already run are reused).",
              f"Held out at {', '.join(f'{v:g} V {t:g} C' for v, t in HELD_OUT_VT)} on the reference "
              "grids (bound max(5 %, 2 ps); capacitance 5 %). Kit: the class's median relative error "
              f"at the shipped corner where it is worst (bound {pct(spec.KIT_MEDIAN['extracted'])}); "

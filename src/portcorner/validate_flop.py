@@ -17,7 +17,7 @@ from .char.arcs import Point
 from .char.constraint import CheckPoint
 from .char.deck import Process
 from .char.flop import CLEAR, MIN_PULSE_WIDTH, RISING_EDGE, FlopArc
-from .char.flop_job import CAPACITANCE, CHECK, DELAY, FlopJob, run_flop_job
+from .char.flop_job import CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch, run_flop_job
 from .char.pool import run_all
 from .flop_flow import FlopScale, flop_capacitance, flop_spec, flop_tables
 from .flow import CAPACITANCE_POSITION
@@ -63,7 +63,10 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
                 arc = _sampled_arc(fm, g, "")
                 pts = [Point(v, a, b, float(i1[a]) * t_unit, float(i2[b]) * c_unit, t)
                        for a in range(len(i1)) for b in range(len(i2))]
-                plan.append((fm.cell, g, "", (len(i1), len(i2)),
+                # groups measured on one transient (hdll's rise and fall of one vector
+                # pair) share its run
+                same = next((p for p in plan if p[2] == "" and p[4].name == f"{arc.stem}.direct"), None)
+                plan.append((fm.cell, g, "", (len(i1), len(i2)), same[4] if same else
                              FlopJob(DELAY, sp.flop, arc, tuple(sp.ports), sp.netlist, kind, process,
                                      h.thresholds, window, tuple(pts), 0.0,
                                      folder / f"{arc.stem}.direct", f"{arc.stem}.direct")))
@@ -100,7 +103,9 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
                                  folder / f"{fm.cell}.{pin}.capacitance.direct",
                                  f"{fm.cell}.{pin}.capacitance.direct")))
     out: dict = {fm.cell: {"tables": {}, "capacitance": {}} for fm in fs.cells}
-    for (cell, g, table, shape, job), res in zip(plan, run_all(run_flop_job, [p[-1] for p in plan])):
+    unique = list({id(p[-1]): p[-1] for p in plan}.values())
+    done = dict(zip((id(j) for j in unique), run_all(run_flop_job, unique)))
+    for (cell, g, table, shape, job), res in ((p, done[id(p[-1])]) for p in plan):
         if table == "capacitance":
             r, f = res["capacitance"][0]
             out[cell]["capacitance"][g] = (r / c_unit, f / c_unit)
@@ -265,8 +270,18 @@ def both_ways(fs: FlopScale, tables: dict, workdir: Path, seed: int = 9, count: 
                 job = FlopJob(PROBE, sp.flop, arc, tuple(sp.ports), sp.netlist, kind, process,
                               h.thresholds, window, tuple(pts), load, folder / name, name, tuple(probes))
                 plan.append((keys, job))
+    # one deck (one model load) per cell: every table's probes
+    batches: dict[str, list[int]] = {}
+    for k, (_, job) in enumerate(plan):
+        batches.setdefault(job.flop.cell, []).append(k)
+    results: list = [None] * len(plan)
+    runs = [Batch(tuple(plan[k][1] for k in ks), plan[ks[0]][1].run_dir.with_name(f"{cell}.probe{seed}"),
+                  f"{cell}.probe{seed}") for cell, ks in batches.items()]
+    for ks, rs in zip(batches.values(), run_all(run_batch, runs)):
+        for k, r in zip(ks, rs):
+            results[k] = r
     out = []
-    for (keys, job), res in zip(plan, run_all(run_flop_job, [j for _, j in plan])):
+    for (keys, job), res in zip(plan, results):
         for key, p, (value, margin), (plus, minus) in zip(keys, job.points, job.probes, res["passes"]):
             floor = constraint.case(job.flop, job.arc, p, job.thresholds, job.window.vdd_nominal).lo
             na = job.arc.timing_type == MIN_PULSE_WIDTH and value - margin < floor

@@ -109,9 +109,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0018671539;
-            rise_capacitance : 0.0020033799;
-            fall_capacitance : 0.0017309279;
+            capacitance : 0.0018671545;
+            rise_capacitance : 0.0020033801;
+            fall_capacitance : 0.0017309289;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -128,7 +128,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.10212, 0.109016, 0.123122, 0.152645, 0.220012, 0.385329, 0.803153", "0.107798, 0.114672, 0.128767, 0.158289, 0.225662, 0.390971, 0.808748", "0.122624, 0.129471, 0.143542, 0.173069, 0.240466, 0.405774, 0.823562", "0.159478, 0.166313, 0.180378, 0.209909, 0.277333, 0.442677, 0.860489", "0.240184, 0.247216, 0.261749, 0.29188, 0.35979, 0.525255, 0.943065", "0.399449, 0.4082, 0.42515, 0.458032, 0.528065, 0.693625, 1.11123", "0.673394, 0.685716, 0.708402, 0.747567, 0.822896, 0.990637, 1.40859");
+                    values("0.10212, 0.109016, 0.123122, 0.152645, 0.220012, 0.385329, 0.803153", "0.107798, 0.114672, 0.128767, 0.158289, 0.225662, 0.390971, 0.808748", "0.122624, 0.129471, 0.143542, 0.173069, 0.240466, 0.405775, 0.823562", "0.159478, 0.166313, 0.180378, 0.209909, 0.277333, 0.442677, 0.860489", "0.240184, 0.247216, 0.261749, 0.29188, 0.35979, 0.525254, 0.943065", "0.399449, 0.4082, 0.42515, 0.458032, 0.528065, 0.693625, 1.11123", "0.673394, 0.685717, 0.708402, 0.747567, 0.822896, 0.990637, 1.40859");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -138,7 +138,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223207, 0.0278576, 0.041028, 0.0735452, 0.157272, 0.375406, 0.93088", "0.0223187, 0.0278621, 0.0410442, 0.0735562, 0.157273, 0.375412, 0.930739", "0.0223379, 0.0278868, 0.0410648, 0.0735698, 0.157301, 0.37541, 0.930921", "0.0223562, 0.0279032, 0.0410593, 0.0735492, 0.157297, 0.375414, 0.93112", "0.0240899, 0.0294697, 0.0423264, 0.0742268, 0.157326, 0.375411, 0.931111", "0.0334812, 0.0386521, 0.0508702, 0.0812586, 0.161246, 0.375833, 0.93113", "0.0527631, 0.0586787, 0.0707867, 0.098842, 0.172522, 0.380594, 0.933328");
+                    values("0.0223207, 0.0278576, 0.041028, 0.0735452, 0.157272, 0.375406, 0.93088", "0.0223187, 0.0278621, 0.0410442, 0.0735563, 0.157273, 0.375412, 0.930739", "0.0223379, 0.0278868, 0.0410648, 0.0735698, 0.157301, 0.37541, 0.930921", "0.0223562, 0.0279032, 0.0410593, 0.0735492, 0.157296, 0.375414, 0.93112", "0.0240899, 0.0294697, 0.0423264, 0.0742268, 0.157326, 0.375411, 0.931111", "0.0334812, 0.0386521, 0.0508702, 0.0812586, 0.161246, 0.375833, 0.93113", "0.0527631, 0.0586787, 0.0707867, 0.098842, 0.172522, 0.380594, 0.933328");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");

@@ -18,10 +18,11 @@ from .job import ELAPSED, _run_once, run_settled
 from .ngspice import SimulationError
 
 DELAY, CHECK, CAPACITANCE, PROBE = "delay", "check", "capacitance", "probe"
-#: ngspice's reltol: a delay deck's as a combinational arc's; a check's search, 16
-#: transients a point, runs 1.7x faster at 1e-3 and moved hd setup by at most 0.8 ps
-#: (tt, 1.8 V, 25 C and 1.2 V, -40 C), within its 1 ps resolution.
-DELAY_RELTOL, CHECK_RELTOL = 1e-4, 1e-3
+#: ngspice's reltol, 1e-3 (a combinational arc's decks run at 1e-4): a check's search,
+#: 16 transients a point, runs 1.7x faster and moved hd setup by at most 0.8 ps (tt,
+#: 1.8 V, 25 C and 1.2 V, -40 C), within its 1 ps resolution; a flop's delay deck moved
+#: CLK->Q by 0.003 % and 0.015 % and its transition by 0.005 % (the same two points).
+DELAY_RELTOL = CHECK_RELTOL = 1e-3
 
 
 @dataclass(frozen=True)

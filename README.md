@@ -65,6 +65,9 @@ exit 1 if a value is outside max(5 %, 2 ps), capacitance 5 %):
 
     portcorner verify build/sky130_fd_sc_hd/tt_025C_1v50/sky130_fd_sc_hd__inv_8.lib
 
+(`verify` takes combinational and three-state cells; a flop's file is checked by direct
+simulation and by simulating each check both ways, `tests/test_flop.py`.)
+
 Other commands:
 
 - `make merge OUT=dir CORNER=...`: `portcorner merge` on the per-cell files of one corner.
@@ -406,6 +409,17 @@ disable's 11.6 %; hdll 3.0-7.8 % except the enable's 14.0 %) and over it at ff (
 extracted 17.6-22.3 %, hdll 10.9-19.4 %), where direct ngspice is as far from the kit
 as the model is (hd ff_100C_1v65 unate 22.4 % direct against 22.3 % ours). Whole path
 through all six twins: STA within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
+
+Measured for sdfrtp_1 (`reports/matrix.md`, its own section: every table of hd and hdll,
+tt, extracted, 55,705 transients, 4.28 ngspice core-hours; ff and ss not yet run), held
+out at the three (V, T) on every reference grid: CLK->Q within 3.7 % (hd) and 3.9 %
+(hdll), 0 misses; clear 0 misses in hd, 82 of 4,704 in hdll (its 16 `when` groups as
+ratios, worst 8.1 %); removal within 1.4 %; the other checks miss at a few entries near the
+cold, low-supply corner (hd setup 3 of 162, hold 10 of 162 (worst 40 ps), recovery 2 of
+27, min_pulse_width 1 of 27; hdll setup 20 of 162, hold 9 of 162); pin capacitance within
+2.3 %. Against the kit at the shipped tt corners, the class medians are 1.2-9.4 % except
+hd recovery (13.3 % at tt_100C_1v80, direct ngspice 13.1 %) and hdll setup (10.7 %).
+Each missed figure is a row of `tests/unmet.toml`.
 
 ## Packages
 

@@ -1,6 +1,6 @@
 # Gates: each limit, a case just inside and one just past
 
-Written by `portcorner gates` from `portcorner/gates.py`; each case is run by the code the sign-off uses (`spec`, `validate.compare_table`, the writer's size check, OpenSTA). Cases are built from the committed sample's inv_8 tables, scaled or shifted. Tests: `tests/test_gates.py` (and the Yosys-warning, unmet-list, per-class and SDF gates there and in `tests/test_twins.py`).
+Written by `portcorner gates` from `portcorner/gates.py`; each case is run by the code the sign-off uses (`spec`, `validate.compare_table`, the writer's size check, OpenSTA). Cases are built from the committed sample's inv_8 tables and sdfrtp_1 D setup and hold tables, scaled or shifted. Tests: `tests/test_gates.py` (and the Yosys-warning, unmet-list, per-class and SDF gates there and in `tests/test_twins.py`).
 
 | gate | limit | case | must | result |
 |---|---|---|---|---|
@@ -20,6 +20,22 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | held out | max(5 %, 2 ps) | transition 0.01709 ns +2.01 ps (2 ps > 5 %) | fail | fail |
 | held out | max(5 %, 2 ps) | transition 0.01709 ns -1.99 ps (2 ps > 5 %) | pass | pass |
 | held out | max(5 %, 2 ps) | transition 0.01709 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -2.01 ps (2 ps > 5 %) | fail | fail |
 | pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.049 | pass | pass |
 | pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.051 | fail | fail |
 | pin capacitance | 5 % | rise_capacitance 0.01703 pF x0.951 | pass | pass |

@@ -87,3 +87,27 @@ SDC: set_input_transition 0.1 [all_inputs], set_load 0.01 [all_outputs], no cloc
 |---|---|---|---|---|
 | hd | tt_050C_1v56 | a21oi -> o2bb2ai -> mux2i -> xnor2 -> inv -> ebufn | 1.0692 / 1.0226 (+4.6%) | 1.0196 / 1.0067 (+1.3%) |
 | hdll | tt_050C_1v56 | a21oi -> o2bb2ai -> mux2i -> xnor2 -> inv -> ebufn | 1.2517 / 1.2117 (+3.3%) | 1.1764 / 1.1623 (+1.2%) |
+
+## sdfrtp_1: every timing group, hd and hdll
+
+Sections: tt; measured by `make matrix` (`portcorner matrix --part flop` rewrites this section alone). Fits: 2 (library, section) runs, 55705 transients, 4.28 ngspice core-hours (the fits ran over two tries; decks already run were reused).
+Held out at 1.22 V -35 C, 1.56 V 50 C, 1.93 V 120 C on the reference grids (bound max(5 %, 2 ps); capacitance 5 %). Kit: the class's median relative error at the shipped corner where it is worst (bound 10.0 %); check entries whose kit value is under 20 ps are compared in ps and shown apart. Histograms: `matrix_flop_held_out.png`, `matrix_flop_kit.png`.
+
+| lib | netlist | class | held-out worst % | worst ps | misses | kit median (corner) | near zero |
+|---|---|---|---|---|---|---|---|
+| hd | extracted | clk->Q | 3.7 | 56.2 | 0 of 588 | 8.4 % (tt_025C_1v80) | - |
+| hd | extracted | clear | 3.4 | 34.6 | 0 of 294 | 3.9 % (tt_100C_1v80) | - |
+| hd | extracted | setup | 26.3 | 116.7 | 3 of 162 | 5.5 % (tt_100C_1v80) | - |
+| hd | extracted | hold | 168.1 | 40.2 | 10 of 162 | 8.4 % (tt_025C_1v80) | - |
+| hd | extracted | recovery | 19.9 | 31.3 | 2 of 27 | 13.3 % (tt_100C_1v80) (over) | - |
+| hd | extracted | removal | 1.4 | 19.8 | 0 of 27 | 4.0 % (tt_100C_1v80) | - |
+| hd | extracted | min_pulse_width | 10.5 | 94.3 | 1 of 27 | 1.2 % (tt_100C_1v80) | - |
+| hd | extracted | pin capacitance | 2.3 | 0.0 | 0 of 30 | - | - |
+| hdll | extracted | clk->Q | 3.9 | 71.9 | 0 of 2352 | 9.4 % (tt_025C_1v80) | - |
+| hdll | extracted | clear | 8.1 | 57.9 | 82 of 4704 | 3.1 % (tt_025C_1v80) | - |
+| hdll | extracted | setup | 7.5 | 226.6 | 20 of 162 | 10.7 % (tt_025C_1v80) (over) | - |
+| hdll | extracted | hold | 371.7 | 40.4 | 9 of 162 | 2.9 % (tt_025C_1v80) | - |
+| hdll | extracted | recovery | 2.7 | 23.6 | 0 of 27 | 8.0 % (tt_025C_1v80) | - |
+| hdll | extracted | removal | 0.9 | 16.8 | 0 of 27 | 1.8 % (tt_025C_1v80) | - |
+| hdll | extracted | min_pulse_width | 3.3 | 30.5 | 0 of 27 | 1.6 % (tt_025C_1v80) | - |
+| hdll | extracted | pin capacitance | 0.8 | 0.0 | 0 of 30 | - | - |
