@@ -125,7 +125,8 @@ def test_committed_sample_matches_this_run(written):
         assert committed.stat().st_size < spec.MAX_CELL_FILE_BYTES, committed
         assert sta.read_check(committed) == []
         a, b = parse_file(committed), parse_file(path)
-        for cell in a.cells():
+        # this run's cells (the committed merged sample holds the flop too)
+        for cell in (a.cell(c.name) for c in b.cells()):
             for pin in cell.output_pins():
                 for timing in pin.timings():
                     other = b.cell(cell.name).pin(pin.name).timing(related_pin=timing.related_pin)
