@@ -129,6 +129,7 @@ def test_worst_vector_is_taken_not_the_first():
     ("a21oi_2:Q", ("sky130_fd_sc_hd__a21oi_2", "no timing group related to Q")),
     ("a21oi_2:B1+", ("'a21oi_2:B1+'", "a pin name is empty")),
     ("sdfrtp_1:D/setup_rising/sideways", ("sky130_fd_sc_hd__sdfrtp_1", "no timing table matches")),
+    ("sdfrtp_1:Q/rising_edge/99", ("sky130_fd_sc_hd__sdfrtp_1", "no timing table matches")),
     ("dlxtp_1", ("sky130_fd_sc_hd__dlxtp_1", "latch", "not yet supported"))])
 def test_bad_cell_request_is_one_line_exit_2(request_, words, tmp_path):
     from test_cli import one_line_exit_2, portcorner

@@ -134,15 +134,18 @@ def split_flop_request(library: str, request: str) -> tuple[str, tuple[tuple[str
     return full_name(library, cell), picks
 
 
+def _matches(table: Table, pick: tuple[str, ...]) -> bool:
+    """The table is the one `pick` (pin[/timing_type[/edge or number]]) names."""
+    g = table.group
+    last = table.edge or str(table.index)
+    return (pick[0] == g.pin and (len(pick) < 2 or pick[1] == g.timing_type)
+            and (len(pick) < 3 or pick[2] == last))
+
+
 def _wanted(table: Table, picks) -> bool:
     if picks is None or (table.is_delay and table.index == 0):
         return True
-    g = table.group
-    last = table.edge or str(table.index)
-    for p in picks:
-        if p[0] == g.pin and (len(p) < 2 or p[1] == g.timing_type) and (len(p) < 3 or p[2] == last):
-            return True
-    return False
+    return any(_matches(table, p) for p in picks)
 
 
 def _grid_union(headers, name: str, kind: str) -> tuple[np.ndarray, np.ndarray]:
@@ -173,8 +176,7 @@ def flop_spec(library: str, name: str, section: str, netlist_kind: str, workdir:
         everything = shipped_tables(groups)
         tables = [t for t in everything if _wanted(t, picks)]
         for p in picks or ():
-            if not any(_wanted(t, (p,)) and not (t.is_delay and t.index == 0 and p[0] != t.group.pin)
-                       for t in everything):
+            if not any(_matches(t, p) for t in everything):
                 raise FlowError(f"cell {name}: no timing table matches {'/'.join(p)}")
         cands = {t.key: [a for a in candidates(t.group, flop) if a.edge == t.edge] for t in tables}
     except FlopError as exc:
