@@ -7,7 +7,7 @@ MODELS ?= build/models
 OUT ?= build/$(LIBRARY)/$(CORNER)
 SAMPLE ?= samples/$(LIBRARY)/$(CORNER)
 
-.PHONY: install demo sample merge test corners matrix gates
+.PHONY: install demo sample merge test corners matrix ring gates
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -35,6 +35,13 @@ SECTIONS ?= tt,ff
 PART ?= all
 matrix: install
 	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --part $(PART) --out reports/matrix.md
+
+# The ring bench (reference 000): hd and hdll inv_8 rings of 3, 5, 7, 13 stages at four
+# supplies and two temperatures against OpenSTA on our scaled Liberty, the planted fault,
+# the threshold sensitivities of the homogeneous and NAND-gated 7-stage rings; measured
+# afresh into reports/ring.md and its plots (the models are fitted where missing).
+ring: install
+	$(PYTHON) -m portcorner.cli ring --work $(WORK) --models build/models-ring --out reports/ring.md
 
 # Every sign-off gate just inside and just past its limit, into reports/gates.md.
 gates: install

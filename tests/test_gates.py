@@ -41,6 +41,10 @@ def test_spec_holds_the_bounds_the_readme_states():
         "size": f"{spec.MAX_CELL_FILE_BYTES // 1024} KB per per-cell file",
         "box": f"box {spec.SUPPLY_BOX[0]:.2f}-{spec.SUPPLY_BOX[1]:.2f} V and "
                f"{spec.TEMPERATURE_BOX[0]:g}..{spec.TEMPERATURE_BOX[1]:g} C",
+        "ring": f"ring R^2 >= {spec.RING_R2}, OpenSTA against the ring's slope "
+                f"{spec.RING_STA_REL:.0%}, threshold-sensitivity spread <= "
+                f"{spec.HOMOGENEOUS_SPREAD:.0%} homogeneous and >= {spec.NAND_SPREAD:.0%} "
+                f"NAND-gated, virtual rail within {spec.RAIL_MARGIN:.0%} of VDD",
         "ci": f"CI within {spec.CI_MINUTES} minutes",
     }
     for what, phrase in want.items():
@@ -55,6 +59,9 @@ def test_spec_values_are_the_users():
     assert spec.PLAYBACK_REL == 0.01
     assert spec.SUPPLY_BOX == (1.20, 1.95) and spec.TEMPERATURE_BOX == (-40.0, 125.0)
     assert spec.CI_MINUTES == 60
+    assert (spec.RING_R2, spec.RING_STA_REL, spec.HOMOGENEOUS_SPREAD, spec.NAND_SPREAD) == (
+        0.999, 0.10, 0.02, 0.30)
+    assert spec.RAIL_MARGIN == 0.01  # ours: the header's sizing, stated in reports/ring.md
 
 
 # ------------------------------------------------------------ every gate, just inside and just past

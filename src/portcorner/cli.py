@@ -1,4 +1,5 @@
-"""Command line: `portcorner fit`, `scale`, `verify`, `corners`, `merge`, `roundtrip`.
+"""Command line: `portcorner fit`, `scale`, `verify`, `corners`, `matrix`, `ring`, `gates`,
+`merge`, `roundtrip`.
 
 A user error (bad corner, unknown cell, unsupported cell kind, target outside the fitted
 box, a failed deck, unreadable input) prints one line and exits 2, never a traceback;
@@ -20,14 +21,16 @@ USAGE_ERROR = 2
 
 
 def _user_errors():
+    from .bench.chain import ChainError
     from .char.ngspice import SimulationError
     from .flow import FlowError
+    from .signoff.sta import StaError
     from .kit import CornerError, HeaderError, KitError
     from .layout import LayoutError
     from .liberty import LibertySyntaxError
     from .model.store import ModelFileError
 
-    return (FlowError, CornerError, HeaderError, KitError, LayoutError, SimulationError,
+    return (ChainError, StaError, FlowError, CornerError, HeaderError, KitError, LayoutError, SimulationError,
             LibertySyntaxError, ModelFileError, OSError, ValueError)
 
 
@@ -191,6 +194,31 @@ def matrix(work, models, out, sections, part):
     from .matrix import matrix_report
 
     click.echo(matrix_report(work, models, out, tuple(_cells(sections)), part=part))
+
+
+@main.command()
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
+@click.option("--models", type=click.Path(path_type=Path), default=Path("build/models-ring"),
+              show_default=True)
+@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/ring.md"),
+              show_default=True)
+@click.option("--results", type=click.Path(path_type=Path), default=Path("build/ring/ring.json"),
+              show_default=True, help="every measured value, as JSON (the Liberty beside it)")
+@click.option("--plan", type=click.Choice(["full", "ci"]), default="full", show_default=True,
+              help="everything, or CI's fixed part")
+@one_line_errors
+def ring(work, models, out, results, plan):
+    """The ring bench of reference 000: homogeneous inv_8 rings against OpenSTA on our scaled
+    Liberty, threshold sensitivities, the planted fault; writes OUT and its plots."""
+    from .bench import proof
+    from .bench.report import ring_report
+    from .char.pool import cores
+
+    t0 = time.time()
+    result = proof.run_bench(proof.FULL if plan == "full" else proof.CI, work, models,
+                             Path(results).parent / "liberty")
+    result.save(Path(results))
+    click.echo(ring_report(result, out, cores(), time.time() - t0))
 
 
 @main.command()

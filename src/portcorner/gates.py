@@ -110,6 +110,7 @@ def cases() -> list[Case]:
         out.append(Case("playback against the Python model", _pc(spec.PLAYBACK_REL),
                         f"played = Python x{f:g}", ok,
                         lambda f=f: spec.within_playback(0.2345 * f, 0.2345)))
+    out += _ring_cases()
     for n, ok in ((spec.MAX_CELL_FILE_BYTES - 1, True), (spec.MAX_CELL_FILE_BYTES, False)):
         out.append(Case("per-cell file size", f"< {spec.MAX_CELL_FILE_BYTES} bytes", f"{n} bytes", ok,
                         lambda n=n: _size_ok(n)))
@@ -117,6 +118,29 @@ def cases() -> list[Case]:
                  lambda: _sta_clean(SAMPLE)),
             Case("OpenSTA reads with no warning", "0 warnings", "tests/cases/sta_warn.lib (1 warning)",
                  False, lambda: _sta_clean(ROOT / "tests" / "cases" / "sta_warn.lib"))]
+    return out
+
+
+def _ring_cases() -> list[Case]:
+    """The ring bench's gates, on a slope of 200 ps per stage and a 1.42 V rail."""
+    out = []
+    for f, ok in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
+        out.append(Case("ring: OpenSTA against the slope", _pc(spec.RING_STA_REL),
+                        f"STA = slope x{f:g}", ok,
+                        lambda f=f: spec.within_ring_sta(0.200 * f, 0.200)))
+    for r2, ok in ((spec.RING_R2 + 1e-6, True), (spec.RING_R2, True), (spec.RING_R2 - 1e-6, False)):
+        out.append(Case("ring: period against N", f"R^2 >= {spec.RING_R2}", f"R^2 {r2:.6f}", ok,
+                        lambda r2=r2: spec.ring_linear(r2)))
+    for sp, ok in ((spec.HOMOGENEOUS_SPREAD - 1e-4, True), (spec.HOMOGENEOUS_SPREAD + 1e-4, False)):
+        out.append(Case("ring: homogeneous spread", f"<= {_pc(spec.HOMOGENEOUS_SPREAD)}",
+                        f"spread {_pc(sp)}", ok, lambda sp=sp: spec.homogeneous_enough(sp)))
+    for sp, ok in ((spec.NAND_SPREAD + 1e-4, True), (spec.NAND_SPREAD - 1e-4, False)):
+        out.append(Case("ring: NAND-gated spread", f">= {_pc(spec.NAND_SPREAD)}",
+                        f"spread {_pc(sp)}", ok, lambda sp=sp: spec.nand_inhomogeneous(sp)))
+    for f, ok in ((1 - spec.RAIL_MARGIN + 1e-4, True), (1 - spec.RAIL_MARGIN - 1e-4, False),
+                  (1.0, True)):
+        out.append(Case("ring: virtual rail", f"mean >= {_pc(1 - spec.RAIL_MARGIN)} of VDD",
+                        f"mean = VDD x{f:g}", ok, lambda f=f: spec.within_rail(1.42 * f, 1.42)))
     return out
 
 

@@ -70,12 +70,7 @@ def histograms(errors: dict[str, dict[str, np.ndarray]], title: str, out: Path,
     axes[-1, 0].set_xlabel("|relative error| (%); the last bin holds everything past the 99th percentile")
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.stem + ".tmp.png")
-    fig.savefig(tmp, dpi=90)
-    plt.close(fig)
-    os.replace(tmp, out)
-    return out
+    return save_figure(fig, out)
 
 
 def _whole_path(library: str, models: Path, workdir: Path, cases: Path) -> str:

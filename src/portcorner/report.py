@@ -48,6 +48,18 @@ def write_atomic(out: Path, text: str) -> None:
     os.replace(tmp, out)
 
 
+def save_figure(fig, out: Path) -> Path:
+    """Save a matplotlib figure under a temporary name, then rename it (as `write_atomic`)."""
+    import matplotlib.pyplot as plt
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=90)
+    plt.close(fig)
+    os.replace(tmp, out)
+    return out
+
+
 def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) -> str:
     workdir = Path(workdir).resolve()
     fitted = FULL if full else FULL[:1]

@@ -17,6 +17,16 @@ MAX_CELL_FILE_BYTES = 50 * 1024
 #: The (supply, temperature) box a fit must serve.
 SUPPLY_BOX = (1.20, 1.95)  # V
 TEMPERATURE_BOX = (-40.0, 125.0)  # C
+#: The ring bench (reference 000): period against N straight to R^2 >= RING_R2; OpenSTA's
+#: rise plus fall of one stage within RING_STA_REL of the ring's slope; dT/dVth spread per
+#: polarity over the stages <= HOMOGENEOUS_SPREAD (the paper's figure 7) for the
+#: homogeneous ring and >= NAND_SPREAD (figure 3 shows 37 %) for the NAND-gated one; the
+#: virtual rail's mean while oscillating within RAIL_MARGIN of VDD (the header's sizing).
+RING_R2 = 0.999
+RING_STA_REL = 0.10
+HOMOGENEOUS_SPREAD = 0.02
+NAND_SPREAD = 0.30
+RAIL_MARGIN = 0.01
 #: CI's budget on a 2-core machine.
 CI_MINUTES = 60
 
@@ -39,3 +49,25 @@ def within_playback(played: float, python: float) -> bool:
 def within_capacitance(model: float, truth: float) -> bool:
     """5 % on a pin capacitance (any one unit for both)."""
     return abs(model - truth) <= CAPACITANCE_REL * abs(truth)
+
+
+def within_ring_sta(sta_ns: float, slope_ns: float) -> bool:
+    """OpenSTA's rise plus fall of one stage within 10 % of the ring's slope."""
+    return abs(sta_ns - slope_ns) <= RING_STA_REL * abs(slope_ns)
+
+
+def ring_linear(r2: float) -> bool:
+    return r2 >= RING_R2
+
+
+def homogeneous_enough(spread: float) -> bool:
+    return spread <= HOMOGENEOUS_SPREAD
+
+
+def nand_inhomogeneous(spread: float) -> bool:
+    return spread >= NAND_SPREAD
+
+
+def within_rail(mean_v: float, vdd: float) -> bool:
+    """The virtual rail's mean within 1 % below VDD."""
+    return mean_v >= (1.0 - RAIL_MARGIN) * vdd

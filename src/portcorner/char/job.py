@@ -52,20 +52,25 @@ ELAPSED = "__elapsed_s__"
 
 
 def _run_once(job: DeckJob) -> tuple[dict, Path]:
+    """Run (or reuse) one delay deck: its raw result lines, with ngspice's wall time under
+    ELAPSED."""
+    return cached_deck(job.text(), job.run_dir, job.name)
+
+
+def cached_deck(text: str, run_dir: Path, name: str) -> tuple[dict, Path]:
     """Run (or reuse, when the very same deck already ran) one deck: its raw result lines,
     with ngspice's wall time under ELAPSED (None if the cache predates that record)."""
-    text = job.text()
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    deck = job.run_dir / f"{job.name}.sp"
-    cache = job.run_dir / f"{job.name}.{digest}.json"
+    deck = run_dir / f"{name}.sp"
+    cache = run_dir / f"{name}.{digest}.json"
     if cache.exists():
         results = json.loads(cache.read_text())
         results.setdefault(ELAPSED, None)
         return results, deck
     t0 = time.monotonic()
-    results = run_deck(text, job.run_dir, job.name)
+    results = run_deck(text, run_dir, name)
     results[ELAPSED] = round(time.monotonic() - t0, 3)
-    job.run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_suffix(".tmp")
     tmp.write_text(json.dumps(results))
     os.replace(tmp, cache)

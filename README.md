@@ -82,6 +82,7 @@ Other commands:
   held-out and kit errors per cell, arc class and library, the whole path through every
   twin, and histograms hd beside hdll (`reports/matrix_*.png`, matplotlib). `PART=twins`
   or `PART=flop` runs one of the two (`flop` rewrites only sdfrtp_1's section).
+- `make ring`: the ring bench below, measured afresh into `reports/ring.md`.
 
 ## Liberty commands
 
@@ -301,11 +302,61 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   a buffer. OpenSTA (`sta/register_checks.tcl`) then reports the worst setup and hold
   check at a flop's D, whose library times are our own tables' lookups.
 
+## The ring bench (reference 000)
+
+`make ring` (`portcorner ring`, `portcorner/bench/`, decks `decks/ring_tran.sp` and
+`decks/stage_repeat.sp`) ties our scaled Liberty to transistor-level behaviour with the
+homogeneous ring of reference 000 and writes `reports/ring.md` with its plots
+(`reports/ring_period.png`, `reports/ring_sensitivity.png`):
+
+- **Rings**: N = 3, 5, 7 and 13 stages of `inv_8`, hd and hdll, extracted netlists, tt.
+  The rail is a virtual rail behind a `sky130_fd_pr__pfet_01v8` header (80 fingers of
+  5/0.15 um) that the enable switches; no NAND in the ring. Every stage drives the next
+  stage and one more `inv_8`; the observed stage's second load is the observing buffer
+  (the same cell). A 2 mA, 50 ps current pulse on `n1` starts the ring from its
+  symmetric DC point (the simulator has no mismatch). After 3 settling crossings, 4
+  periods are timed (counts); the transient's length is a count of estimated periods.
+- **Points**: 1.26, 1.42, 1.58 and 1.88 V at 10 and 105 C, none a sample node of `fit`;
+  Liberty for each is written by `scale`.
+- **Linearity**: period against N by least squares, R^2 >= 0.999; the slope is one
+  stage's rise plus fall.
+- **OpenSTA**: the ring broken open into a chain of 11 stages with the same loads, slews
+  propagated until they repeat; one stage's rise plus fall against the slope, 10 %.
+  Beside it, the NLDM view in ngspice: one stage under linear ramps with our Liberty's pin
+  capacitances as its load, slews fed back until they repeat (a perfect table lookup).
+- **Sensitivities** (eq. 1): each transistor's threshold moved +/-10 mV by a DC source in
+  series with its gates, one transient each, central differences; the 7-stage homogeneous
+  ring and the 7-stage ring gated by `nand2_1` (stage 1, enable on B), at 1.26 and 1.88 V,
+  10 C; spread per polarity (max - min) / mean over the stages. Moving every transistor
+  of a polarity at once checks the sum.
+- **Planted fault**: every nMOS of `inv_8` twice as long; the clean Liberty against the
+  faulty rings must miss by value at every point.
+
+CI runs a fixed part (`proof.CI`): hd and hdll, N = 3, 5, 7 at 1.42 V, 10 C; the fault
+in hd there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-gated rings
+in hd there. `tests/test_ring_report.py` holds the committed report's figures to their
+bounds.
+
+Measured (`reports/ring.md`: 600 transients, 4.15 ngspice core-hours): period against N
+has R^2 >= 0.99988 at every library, supply and temperature; the virtual rail's mean is at
+most 0.49 % below VDD (its lowest point 0.65 %). OpenSTA on our scaled Liberty is within
+10 % of the ring's slope at 5 of 16 points (1.88 V in both libraries, -3.2 to -5.9 %; hd
+1.58 V 105 C, -9.6 %) and 10.4 to 19.6 % short at the others, most at 1.26 V. OpenSTA's
+chain is within 2.0 % of the NLDM view in ngspice, which misses the ring by as much: the
+lumped pin capacitance (the charge within the input ramp's slew window) leaves out the
+Miller charge the ring's loads draw while their outputs swing, so the chain's slews are
+short. Those points are rows of `tests/unmet.toml`. The planted fault is caught by value at
+all 16 points (-30.9 to -40.6 %). Sensitivity spreads: homogeneous 0.1-0.8 % (bound 2 %),
+NAND-gated 179-283 % (bound >= 30 %; the NAND stage's pMOS leads); moving every transistor
+of a polarity at once agrees with the per-transistor sum within 0.4 %.
+
 ## Sign-off (each a test)
 
 The user's bounds are in `portcorner/spec.py`: held out max(5 %, 2 ps), capacitance 5 %,
 kit median 10 % extracted and 25 % plain, whole path 10 %, playback 1 %, 50 KB per per-cell
-file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
+file, the box 1.20-1.95 V and -40..125 C, ring R^2 >= 0.999, OpenSTA against the ring's
+slope 10 %, threshold-sensitivity spread <= 2 % homogeneous and >= 30 % NAND-gated,
+virtual rail within 1 % of VDD, CI within 60 minutes on 2 cores.
 
 - Held out against direct ngspice at three (V, T) the sample never saw (1.22 V -35 C,
   1.56 V 50 C, 1.93 V 120 C), all 49 points of the reference grid, every arc and quantity.
@@ -360,7 +411,8 @@ file, the box 1.20-1.95 V and -40..125 C, CI within 60 minutes on 2 cores.
   `tests/test_gates.py`): every gate has a case just inside its limit that passes and one
   just past it that fails, on each side and for each kind of value (delay and transition
   where 5 % rules and where 2 ps rules, capacitance, kit median extracted and plain, whole
-  path, playback, the 50 KB file size, an OpenSTA warning; the Yosys warning and the
+  path, playback, the 50 KB file size, an OpenSTA warning, the ring's R^2, OpenSTA
+  match, both spreads and virtual rail; the Yosys warning and the
   unmet list in their own tests), run by the sign-off's own code on the committed
   sample's tables scaled or shifted. A test compares `spec.py` with the bounds above.
 - **SDF**: OpenSTA writes SDF (`write_sdf`) from our file for `tests/cases/twins_sdf*.v`

@@ -56,6 +56,20 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | playback against the Python model | 1 % | played = Python x1.0101 | fail | fail |
 | playback against the Python model | 1 % | played = Python x0.9901 | pass | pass |
 | playback against the Python model | 1 % | played = Python x0.9899 | fail | fail |
+| ring: OpenSTA against the slope | 10 % | STA = slope x1.0999 | pass | pass |
+| ring: OpenSTA against the slope | 10 % | STA = slope x1.1001 | fail | fail |
+| ring: OpenSTA against the slope | 10 % | STA = slope x0.9001 | pass | pass |
+| ring: OpenSTA against the slope | 10 % | STA = slope x0.8999 | fail | fail |
+| ring: period against N | R^2 >= 0.999 | R^2 0.999001 | pass | pass |
+| ring: period against N | R^2 >= 0.999 | R^2 0.999000 | pass | pass |
+| ring: period against N | R^2 >= 0.999 | R^2 0.998999 | fail | fail |
+| ring: homogeneous spread | <= 2 % | spread 1.99 % | pass | pass |
+| ring: homogeneous spread | <= 2 % | spread 2.01 % | fail | fail |
+| ring: NAND-gated spread | >= 30 % | spread 30.01 % | pass | pass |
+| ring: NAND-gated spread | >= 30 % | spread 29.99 % | fail | fail |
+| ring: virtual rail | mean >= 99 % of VDD | mean = VDD x0.9901 | pass | pass |
+| ring: virtual rail | mean >= 99 % of VDD | mean = VDD x0.9899 | fail | fail |
+| ring: virtual rail | mean >= 99 % of VDD | mean = VDD x1 | pass | pass |
 | per-cell file size | < 51200 bytes | 51199 bytes | pass | pass |
 | per-cell file size | < 51200 bytes | 51200 bytes | fail | fail |
 | OpenSTA reads with no warning | 0 warnings | the committed sample | pass | pass |
