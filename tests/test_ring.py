@@ -1,8 +1,8 @@
-"""The ring bench of reference 000 (issue 10): rings of inv_8 against OpenSTA on our scaled
+"""The ring bench of reference 000: rings of inv_8 against OpenSTA on our scaled
 Liberty, the threshold sensitivities, the planted fault.
 
 CI's fixed part (`proof.CI`): hd and hdll homogeneous rings of 3, 5 and 7 stages at
-1.42 V, 10 C (no sample node), against OpenSTA; the planted fault in hd at that point
+1.42 V, 10 C (no sample node), against OpenSTA; the planted fault in both at that point
 (N = 3, 5); the 3-stage homogeneous and NAND-gated rings' sensitivities in hd at that
 point.  `make ring` measures all of it (`reports/ring.md`, held to its bounds by
 tests/test_ring_report.py)."""
@@ -211,9 +211,10 @@ def test_ring_and_opensta_agree_on_which_edge_is_slower(ring_bench, library):
     assert abs(p.ring_rise_ns - p.ring_fall_ns) > 0.1 * p.ring_fall_ns
 
 
-def test_planted_fault_fails_against_opensta_by_value(ring_bench):
-    p = ring_bench.point(HD, "fault", *proof.CI_POINT)
-    clean = _clean(ring_bench, HD)
+@pytest.mark.parametrize("library", [HD, HDLL], ids=["hd", "hdll"])
+def test_planted_fault_fails_against_opensta_by_value(ring_bench, library):
+    p = ring_bench.point(library, "fault", *proof.CI_POINT)
+    clean = _clean(ring_bench, library)
     assert not p.sta_ok, p.error
     assert p.slope_ns > 1.1 * clean.slope_ns  # slower by value, every period measured
     assert all(np.isfinite(list(p.periods_ns.values())))

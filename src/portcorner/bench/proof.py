@@ -74,7 +74,7 @@ FULL_POINTS = tuple((v, t) for t in RING_TEMPERATURES for v in RING_SUPPLIES)
 FULL = Plan((HD, HDLL), RING_STAGES, FULL_POINTS, FULL_POINTS, RING_STAGES, (HD, HDLL),
             ((RING_SUPPLIES[0], RING_TEMPERATURES[0]), (RING_SUPPLIES[-1], RING_TEMPERATURES[0])))
 #: CI's fixed part: both libraries at one (V, T) for N = 3, 5, 7 (a 13-stage ring costs
-#: as much as the other three); the fault in hd at that point for N = 3, 5; the
+#: as much as the other three); the fault in both at that point for N = 3, 5; the
 #: sensitivities in hd at that point, of the 3-stage homogeneous and NAND-gated rings (a
 #: 7-stage pair takes 68 transients of 7 stages).
 CI_POINT = (RING_SUPPLIES[1], RING_TEMPERATURES[0])

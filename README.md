@@ -333,7 +333,7 @@ homogeneous ring of reference 000 and writes `reports/ring.md` with its plots
   faulty rings must miss by value at every point.
 
 CI runs a fixed part (`proof.CI`): hd and hdll, N = 3, 5, 7 at 1.42 V, 10 C; the fault
-in hd there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-gated rings
+in both there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-gated rings
 in hd there. `tests/test_ring_report.py` holds the committed report's figures to their
 bounds.
 
