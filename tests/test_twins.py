@@ -171,7 +171,7 @@ def test_active_high_enable_runs_enable_first_then_disable(workdir):
     from portcorner.char.arcs import Point
     from portcorner.char.deck import Process
     from portcorner.char.job import DeckJob, run_job
-    from portcorner.flow import _thresholds, _window, cell_spec
+    from portcorner.flow import section_thresholds, _window, cell_spec
 
     cell = f"{HD}__einvp_1"
     cs = cell_spec(HD, cell, "tt", "extracted", workdir, ("TE",))
@@ -180,7 +180,7 @@ def test_active_high_enable_runs_enable_first_then_disable(workdir):
     for arc in cs.arcs:
         assert arc.enabling_edge() == "rise"
         job = DeckJob(arc, tuple(cs.pins.ports), cs.netlist, "extracted", Process(kit.model_lib, "tt"),
-                      _thresholds(HD, "tt", cell), _window(HD, "tt", cs), points,
+                      section_thresholds(HD, "tt", cell), _window(HD, "tt", cs), points,
                       Path(workdir).resolve() / "runs" / "einvp" / arc.stem, arc.stem)
         tables = run_job(job)["tables"]
         (enable,) = [v for k, v in tables.items() if k.startswith("three_state_enable.cell")]

@@ -35,7 +35,7 @@ from .char.constraint import CheckPoint
 from .char.flop_job import CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch, run_flop_job
 from .char.pool import run_all
 from .flow import (CAPACITANCE_POSITION, FlowError,
-                   _thresholds, _window, cell_spec_grids, deck_hashes, full_name,
+                   section_thresholds, _window, cell_spec_grids, deck_hashes, full_name,
                    load_positions, ngspice_version, sample_box, section_headers,
                    sha256_of, transition_positions)
 from .kit import Corner, Header, find_kit, read_header
@@ -292,7 +292,7 @@ def _survey_value(job: FlopJob, result: dict) -> float:
 def _ctx(library, section, netlist_kind, workdir, spec_):
     from .flow import CellSpec
 
-    th = _thresholds(library, section, spec_.name)
+    th = section_thresholds(library, section, spec_.name)
     shim = CellSpec(spec_.name, None, [], [], spec_.transition_range, spec_.load_range, 0.0, spec_.netlist)
     return (library, section, netlist_kind, workdir, th, _window(library, section, shim))
 

@@ -238,7 +238,7 @@ def _window(library: str, section: str, cell: CellSpec) -> delay.Window:
     return delay.Window(max_tr, cell.load_range[1] * 1e-12, max(h.nom_voltage for _, h in headers))
 
 
-def _thresholds(library: str, section: str, cell: str):
+def section_thresholds(library: str, section: str, cell: str):
     """The section's thresholds and derate; every shipped corner of it must agree."""
     headers = section_headers(library, section, (cell,))
     first = headers[0][1].thresholds
@@ -275,7 +275,7 @@ def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path) -
         name, related = split_request(library, c)
         cs = cell_spec(library, name, section, netlist_kind, workdir, related)
         run.cells[name] = cs
-        th = _thresholds(library, section, name)
+        th = section_thresholds(library, section, name)
         window = _window(library, section, cs)
         points = tuple(sample_points(cs))
         for arc in cs.arcs:

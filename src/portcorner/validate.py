@@ -257,7 +257,7 @@ def playback_points(model, seed: int, count: int) -> list[Point]:
 def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> list[Playback]:
     """Every arc of `run` played back from its saved model at seeded points of its box,
     against the Python model and against direct ngspice of the netlist."""
-    from .flow import _thresholds, _window
+    from .flow import section_thresholds, _window
     from .model.playback import play
 
     workdir = Path(workdir).resolve()
@@ -266,7 +266,7 @@ def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> lis
     for cell in run.cells:
         cs = cell_spec(run.library, cell, run.corner.section, run.netlist_kind, workdir,
                        tuple(sorted({a.related_pin for a, _ in run.arcs[cell]})))
-        th = _thresholds(run.library, run.corner.section, cell)
+        th = section_thresholds(run.library, run.corner.section, cell)
         window = _window(run.library, run.corner.section, cs)
         for k, (arc, model) in enumerate(run.arcs[cell]):
             points = playback_points(model, seed + k, count)

@@ -17,8 +17,8 @@ from pathlib import Path
 from .. import spec
 from ..char.deck import Process
 from ..char.pool import run_all
-from ..flow import SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, full_name, load_models
-from ..flow import _thresholds as section_thresholds
+from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, full_name, load_models,
+                    section_thresholds)
 from ..kit import Corner, find_kit
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
