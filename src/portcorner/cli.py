@@ -212,13 +212,11 @@ def ring(work, models, out, results, plan):
     Liberty, threshold sensitivities, the planted fault; writes OUT and its plots."""
     from .bench import proof
     from .bench.report import ring_report
-    from .char.pool import cores
 
-    t0 = time.time()
     result = proof.run_bench(proof.FULL if plan == "full" else proof.CI, work, models,
                              Path(results).parent / "liberty")
     result.save(Path(results))
-    click.echo(ring_report(result, out, cores(), time.time() - t0))
+    click.echo(ring_report(result, out))
 
 
 @main.command()

@@ -46,12 +46,15 @@ def _plot_sensitivity(result: proof.BenchResult, out: Path) -> Path:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rings = result.sensitivities
-    fig, axes = plt.subplots(len(rings), 1, figsize=(7, 2.4 * len(rings)), squeeze=False)
-    for ax, rs in zip(axes[:, 0], rings):
+    libs = sorted({rs.library for rs in result.sensitivities})
+    rows = sorted({(rs.gating, rs.vdd, rs.temperature) for rs in result.sensitivities})
+    fig, axes = plt.subplots(len(rows), len(libs), figsize=(5.2 * len(libs), 2.1 * len(rows)),
+                             squeeze=False)
+    for rs in result.sensitivities:
+        ax = axes[rows.index((rs.gating, rs.vdd, rs.temperature)), libs.index(rs.library)]
         for pol, marker in (("p", "s"), ("n", "o")):
             vals = rs.values(pol)
-            ax.plot([t.stage for t in vals], [t.ps_per_mv for t in vals], marker + "-",
+            ax.plot([t.stage for t in vals], [t.ps_per_mv for t in vals], marker + "-", ms=3,
                     label=f"{pol}MOS (spread {pct(rs.spread(pol))})")
         extra = [t for t in rs.transistors if not t.ring_driven]
         if extra:
@@ -59,10 +62,12 @@ def _plot_sensitivity(result: proof.BenchResult, out: Path) -> Path:
                     label="enable-driven " + ", ".join(f"{t.polarity}MOS" for t in extra))
         fig_no = "7" if rs.gating == HOMOGENEOUS else "3"
         ax.set_title(f"{_short(rs.library)} {rs.gating} {rs.stages}-stage ring, {rs.vdd:g} V "
-                     f"{rs.temperature:g} C (figure {fig_no})", fontsize=9)
-        ax.set_ylabel("dT/dVth (ps/mV)")
-        ax.legend(fontsize=7)
-    axes[-1, 0].set_xlabel("stage")
+                     f"{rs.temperature:g} C (figure {fig_no})", fontsize=8)
+        ax.set_ylabel("dT/dVth (ps/mV)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.legend(fontsize=6)
+    for ax in axes[-1]:
+        ax.set_xlabel("stage", fontsize=8)
     fig.tight_layout()
     return save_figure(fig, out)
 
@@ -88,7 +93,7 @@ def _findings(clean: list) -> list[str]:
         "stages' delays."]
 
 
-def ring_report(result: proof.BenchResult, out: Path, cores: int, seconds: float) -> str:
+def ring_report(result: proof.BenchResult, out: Path) -> str:
     """Write OUT and its plots beside it; return the text."""
     out = Path(out)
     periods_png = _plot_periods(result, out.with_name("ring_period.png"))
@@ -99,8 +104,7 @@ def ring_report(result: proof.BenchResult, out: Path, cores: int, seconds: float
         "# The ring bench: our scaled Liberty against transistor-level rings (reference 000)",
         "",
         f"Measured by `make ring`: {result.transients} ngspice transients, "
-        f"{result.ngspice_seconds / 3600:.2f} ngspice core-hours (the last run took "
-        f"{seconds / 60:.0f} min on {cores} cores, its decks cached where they had run): "
+        f"{result.ngspice_seconds / 3600:.2f} ngspice core-hours (each deck's own run): "
         f"{result.plan}.",
         "",
         "## How",
