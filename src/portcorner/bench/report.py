@@ -103,7 +103,7 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
     lines = [
         "# The ring bench: our scaled Liberty against transistor-level rings (reference 000)",
         "",
-        f"Measured by `make ring`: {result.transients} ngspice transients, "
+        f"Measured by `portcorner ring` (`make ring`): {result.transients} ngspice transients, "
         f"{result.ngspice_seconds / 3600:.2f} ngspice core-hours (each deck's own run): "
         f"{result.plan}.",
         "",
@@ -136,7 +136,7 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
         "",
         "## Period against N, and OpenSTA",
         "",
-        "| lib | V | C | period N=" + "/".join(str(n) for n in proof.RING_STAGES)
+        "| lib | V | C | period N=" + "/".join(str(n) for n in sorted(clean[0].periods_ns))
         + " (ns) | slope (ps) | intercept (ps) | R^2 | STA rise+fall (ps) | error | NLDM view (ps) "
           "| its error | rail mean (min) V | result |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",

@@ -1,6 +1,6 @@
 # The ring bench: our scaled Liberty against transistor-level rings (reference 000)
 
-Measured by `make ring`: 600 ngspice transients, 4.15 ngspice core-hours (each deck's own run): libraries sky130_fd_sc_hd, sky130_fd_sc_hdll; N = 3, 5, 7, 13 at 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C; the planted fault at N = 3, 5, 7, 13, 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C; sensitivities (7 stages) in sky130_fd_sc_hd, sky130_fd_sc_hdll at 1.26 V 10 C, 1.88 V 10 C.
+Measured by `portcorner ring` (`make ring`): 600 ngspice transients, 4.15 ngspice core-hours (each deck's own run): libraries sky130_fd_sc_hd, sky130_fd_sc_hdll; N = 3, 5, 7, 13 at 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C; the planted fault at N = 3, 5, 7, 13, 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C; sensitivities (7 stages) in sky130_fd_sc_hd, sky130_fd_sc_hdll at 1.26 V 10 C, 1.88 V 10 C.
 
 ## How
 
