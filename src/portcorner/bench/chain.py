@@ -4,7 +4,6 @@ slews propagated until they repeat; one stage's rise plus fall delay is what the
 period over N should be."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,8 +16,6 @@ CHAIN_STAGES = 11
 CHAIN_INPUT_TRANSITION_NS = 0.1
 #: Slews of two stages of the same edge closer than this (ns) count as repeated.
 SLEW_REPEAT_NS = 1e-5
-
-_LINE = re.compile(r"^\s*((?:-?[\d.]+(?:e[-+]?\d+)?\s+)+)([\^v])\s+(\S+)\s+\((.+)\)\s*$")
 
 
 class ChainError(RuntimeError):
@@ -63,17 +60,11 @@ def stage_delay(liberty: Path, library: str, cell: str, inp: str, out: str, work
     tmp = netlist.with_suffix(".v.tmp")
     tmp.write_text(chain_verilog(library, cell, inp, out, stages))
     tmp.replace(netlist)
-    env = {"PORTCORNER_LIBERTY": str(liberty), "PORTCORNER_NETLIST": str(netlist),
-           "PORTCORNER_TOP": "ring_chain",
-           "PORTCORNER_INPUT_TRANSITION": repr(CHAIN_INPUT_TRANSITION_NS),
-           "PORTCORNER_LOAD": "0", "PORTCORNER_FROM": "a", "PORTCORNER_FROM_EDGE": "rise"}
-    what = f"chain {netlist} with Liberty {liberty}"
-    text, problems = sta.run_sta("time_path.tcl", env, what)
-    if problems:
-        raise ChainError(f"OpenSTA warned timing {what}: " + "; ".join(problems))
+    text, what = sta.path_report(liberty, netlist, "ring_chain", CHAIN_INPUT_TRANSITION_NS, 0.0,
+                                 start="a", start_edge="rise")
     stage = {}
     for line in text.split("PCSTA-REPORT-BEGIN", 1)[-1].splitlines():
-        m = _LINE.match(line)
+        m = sta.PATH_LINE.match(line)
         if m and m.group(3).endswith(f"/{out}") and m.group(3).startswith("u"):
             nums = [float(x) for x in m.group(1).split()]
             slew, delay = nums[-3], nums[-2]

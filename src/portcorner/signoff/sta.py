@@ -13,7 +13,8 @@ from importlib import resources
 from pathlib import Path
 
 _PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.I)
-_PATH_LINE = re.compile(r"^\s*(?:-?[\d.]+(?:e[-+]?\d+)?\s+)*([\^v])\s+(\S+)\s+\((.+)\)\s*$")
+#: One pin of a path report: its numbers (fields, then delay and time), edge, pin, cell.
+PATH_LINE = re.compile(r"^\s*((?:-?[\d.]+(?:e[-+]?\d+)?\s+)*)([\^v])\s+(\S+)\s+\((.+)\)\s*$")
 _ARRIVAL = re.compile(r"^\s*(-?[\d.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$")
 
 
@@ -64,6 +65,16 @@ def time_path(lib: str | os.PathLike, netlist: str | os.PathLike, top: str,
               input_transition_ns: float, load_pf: float, start: str | None = None,
               start_edge: str | None = None, through: list[str] | None = None) -> TimedPath:
     """Worst max path (optionally from one input edge, through given pins); no warnings."""
+    return parse_path_report(*path_report(lib, netlist, top, input_transition_ns, load_pf,
+                                          start, start_edge, through))
+
+
+def path_report(lib: str | os.PathLike, netlist: str | os.PathLike, top: str,
+                input_transition_ns: float, load_pf: float, start: str | None = None,
+                start_edge: str | None = None, through: list[str] | None = None
+                ) -> tuple[str, str]:
+    """OpenSTA's report of the worst max path (slew, delay and time per pin; see
+    PATH_LINE) and what was timed; a warning is an error."""
     env = {
         "PORTCORNER_LIBERTY": str(lib), "PORTCORNER_NETLIST": str(netlist),
         "PORTCORNER_TOP": top, "PORTCORNER_INPUT_TRANSITION": repr(float(input_transition_ns)),
@@ -76,7 +87,7 @@ def time_path(lib: str | os.PathLike, netlist: str | os.PathLike, top: str,
     out, problems = run_sta("time_path.tcl", env, what)
     if problems:
         raise StaError(f"OpenSTA warned timing {what}: " + "; ".join(problems))
-    return parse_path_report(out, what)
+    return out, what
 
 
 def worst_path(lib, netlist, top: str, input_transition_ns: float,
@@ -92,9 +103,9 @@ def parse_path_report(text: str, what: str) -> TimedPath:
         raise StaError(f"OpenSTA gave no path report for {what}") from None
     pins, edges, arrival = [], [], None
     for line in body.splitlines():
-        if arrival is None and (m := _PATH_LINE.match(line)):
-            pins.append(m.group(2))
-            edges.append("rise" if m.group(1) == "^" else "fall")
+        if arrival is None and (m := PATH_LINE.match(line)):
+            pins.append(m.group(3))
+            edges.append("rise" if m.group(2) == "^" else "fall")
         elif arrival is None and (m := _ARRIVAL.match(line)):
             arrival = float(m.group(1))
     if arrival is None or len(pins) < 2:
