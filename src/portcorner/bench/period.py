@@ -15,10 +15,9 @@ from pathlib import Path
 
 from ..char.deck import Process, template
 from ..char.job import ELAPSED, cached_deck
-from ..kit.thresholds import Thresholds
 from ..char.ngspice import MISSING, SimulationError, numbers
-from . import ring as ring_mod
-from .ring import HOMOGENEOUS, Ring
+from ..kit.thresholds import Thresholds
+from .ring import HEADER_FINGERS, HEADER_L, HEADER_MODEL, HEADER_W, HOMOGENEOUS, Ring
 
 #: Counts, not times: rising crossings of the observed node after the kick before the
 #: first timed one, and periods timed (measured: the second period after the kick is
@@ -82,8 +81,8 @@ def _gating(ring: Ring) -> str:
         return "\n".join([
             "* the header (figure 4): on while the enable is high; the ring's rail is vvdd",
             "Ben_b en_b 0 V = v(vdd)*(1-v(enable_unit))",
-            f"Xheader vvdd en_b vdd vdd {ring_mod.HEADER_MODEL} w={ring_mod.HEADER_W:g} "
-            f"l={ring_mod.HEADER_L:g} m={ring_mod.HEADER_FINGERS}"])
+            f"Xheader vvdd en_b vdd vdd {HEADER_MODEL} w={HEADER_W:g} "
+            f"l={HEADER_L:g} m={HEADER_FINGERS}"])
     return "* NAND-gated (figure 1): the enable drives stage 1's other input; the real rail"
 
 

@@ -20,6 +20,7 @@ from ..char.pool import run_all
 from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, full_name, load_models,
                     section_thresholds)
 from ..kit import Corner, find_kit
+from ..kit.thresholds import Thresholds
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
 from ..output.write import write_run
@@ -175,6 +176,7 @@ class BenchResult:
         os.replace(tmp, path)
         return path
 
+
 # ------------------------------------------------------------------ cells
 
 
@@ -186,6 +188,7 @@ class Cells:
     texts: dict[str, str]  # short cell name -> subckt text
     ports: dict[str, list[str]]
     names: dict[str, str]  # short -> subckt name
+    thresholds: Thresholds  # the section's, read from the kit's headers
 
     @property
     def ring_input(self) -> str:
@@ -200,7 +203,8 @@ def cells_of(library: str, workdir: Path) -> Cells:
         texts[cell] = path.read_text()
         ports[cell] = subckt_ports(texts[cell])
         names[cell] = full_name(library, cell)
-    return Cells(library, texts, ports, names)
+    return Cells(library, texts, ports, names,
+                 section_thresholds(library, SECTION, names[RING_CELL]))
 
 
 def _subckts(cells: Cells, ring: Ring, variant: str, shifted: bool) -> tuple[str, dict | None, dict]:
@@ -222,18 +226,17 @@ def _subckts(cells: Cells, ring: Ring, variant: str, shifted: bool) -> tuple[str
 
 
 def _deck(cells: Cells, ring: Ring, variant: str, runs: list[Run], workdir: Path, name: str,
-          purpose: str, shifted: bool = False) -> tuple[RingDeck, dict]:
-    text, names, groups = _subckts(cells, ring, variant, shifted)
+          purpose: str, shifted: bool = False) -> RingDeck:
+    text, names, _ = _subckts(cells, ring, variant, shifted)
     inst = instances(ring, cells.ports, cells.names, names)
     fault = (f"; planted fault: every nMOS of {ring.cell} {FAULT_LENGTH_FACTOR:g}x as long"
              if variant == "fault" else "")
     desc = (f"{ring.stages} stages of {cells.names[ring.cell]} ({ring.gating}), fanout 2, "
             f"netlist {NETLIST_KIND}{fault}")
     kit = find_kit(cells.library)
-    run_dir = Path(workdir).resolve() / "runs" / "ring" / cells.library / name
-    th = section_thresholds(cells.library, SECTION, cells.names[ring.cell])
+    run_dir = Path(workdir) / "runs" / "ring" / cells.library / name
     return RingDeck(ring, text, inst, Process(kit.model_lib, SECTION), tuple(runs), run_dir,
-                    name, purpose, desc, th), groups
+                    name, purpose, desc, cells.thresholds)
 
 
 # ------------------------------------------------------------------ the bench
@@ -252,10 +255,9 @@ def _stage_repeat_job(cells: Cells, liberty: Path, vdd: float, temperature: floa
     c_rise = 2 * float(pin.get("rise_capacitance")) * unit
     c_fall = 2 * float(pin.get("fall_capacitance")) * unit
     kit = find_kit(cells.library)
-    th = section_thresholds(cells.library, SECTION, cells.names[RING_CELL])
     text = stage_repeat.deck_text(cells.texts[RING_CELL], cells.names[RING_CELL],
                                   cells.ports[RING_CELL], cells.ring_input, OUTPUT,
-                                  Process(kit.model_lib, SECTION), th, vdd, temperature,
+                                  Process(kit.model_lib, SECTION), cells.thresholds, vdd, temperature,
                                   c_rise, c_fall, 8 * sta.rise_plus_fall * 1e-9)
     name = f"{cells.library.removeprefix('sky130_fd_sc_')}.{RING_CELL}.stage_repeat.{vdd:g}V.{temperature:g}C"
     return text, Path(workdir) / "runs" / "ring" / cells.library / name, name
@@ -263,7 +265,6 @@ def _stage_repeat_job(cells: Cells, liberty: Path, vdd: float, temperature: floa
 
 def _run_stage_repeat(job: tuple) -> tuple[chain.StageDelay, float | None]:
     return stage_repeat.repeated_stage(*job)
-
 
 
 def liberty_at(library: str, vdd: float, temperature: float, workdir: Path, models: Path,
@@ -276,7 +277,7 @@ def liberty_at(library: str, vdd: float, temperature: float, workdir: Path, mode
     return paths[0]
 
 
-def _period_decks(plan: Plan, cells: dict, stage_sta: dict, workdir: Path, stages_of,
+def _period_decks(plan: Plan, cells: dict, workdir: Path, stages_of,
                   estimate) -> list[tuple[RingDeck, tuple]]:
     """One deck per (library, variant, N, temperature), its supplies in the deck's loop."""
     jobs = []
@@ -288,7 +289,7 @@ def _period_decks(plan: Plan, cells: dict, stage_sta: dict, workdir: Path, stage
                 for t in sorted({t for _, t in points}):
                     runs = [estimate(lib, variant, n, v, t) for v, tt in points if tt == t]
                     name = f"{ring.name}.{variant}.{t:g}C"
-                    jobs.append((_deck(cells[lib], ring, variant, runs, workdir, name, "period")[0],
+                    jobs.append((_deck(cells[lib], ring, variant, runs, workdir, name, "period"),
                                  (lib, variant, n, t)))
     return jobs
 
@@ -320,7 +321,7 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
     def from_chain(lib, variant, n, v, t):
         return Run(v, t, n * stage_sta[lib, v, t].rise_plus_fall * 1e-9)
 
-    jobs = _period_decks(plan, cells, stage_sta, workdir, lambda var: (first[var],), from_chain)
+    jobs = _period_decks(plan, cells, workdir, lambda var: (first[var],), from_chain)
     for lib in plan.sensitivity_libraries:
         for gating in (HOMOGENEOUS, NAND_GATED):
             ring = Ring(lib, RING_CELL, plan.sensitivity_stages, gating)
@@ -328,7 +329,7 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
             runs = [Run(v, t, factor * ring.stages * stage_sta[lib, v, t].rise_plus_fall * 1e-9)
                     for v, t in plan.sensitivity_points]
             jobs.append((_deck(cells[lib], ring, "clean", runs, workdir, f"{ring.name}.nominal",
-                               "nominal period")[0], (lib, "nominal", gating)))
+                               "nominal period"), (lib, "nominal", gating)))
     measured = result.tally(run_all(run_ring_deck, [d for d, _ in jobs]))
     by_key = {key: (deck, m) for (deck, key), m in zip(jobs, measured)}
 
@@ -339,7 +340,7 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
     def from_shortest(lib, variant, n, v, t):
         return Run(v, t, shortest(lib, variant, v, t) * n / first[variant], margin=SIZED_MARGIN)
 
-    more = _period_decks(plan, cells, stage_sta, workdir,
+    more = _period_decks(plan, cells, workdir,
                          lambda var: tuple(n for n in stages[var] if n != first[var]), from_shortest)
     measured = result.tally(run_all(run_ring_deck, [d for d, _ in more]))
     by_key.update({key: (deck, m) for (deck, key), m in zip(more, measured)})
@@ -359,7 +360,7 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
                 result.points.append(PointResult(
                     lib, variant, v, t, periods, mean, low, fit.slope, fit.intercept, fit.r2,
                     s.rise, s.fall, s.rise_slew, s.fall_slew,
-                    section_thresholds(lib, SECTION, cells[lib].names[RING_CELL]).slew_derate,
+                    cells[lib].thresholds.slew_derate,
                     m.rise * 1e9, m.fall * 1e9,
                     m.rise_slew * 1e9, m.fall_slew * 1e9,
                     ideal.rise if ideal else float("nan"),
@@ -376,7 +377,7 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
                 for c, runs in sensitivity.chunks(ring, groups, v, t, period, SHIFT_V):
                     name = f"{ring.name}.shift.{v:g}V.{t:g}C.{c}"
                     sens_jobs.append((_deck(cells[lib], ring, "clean", runs, workdir, name,
-                                            "threshold sensitivity", shifted=True)[0],
+                                            "threshold sensitivity", shifted=True),
                                       (lib, gating, v, t, period)))
     measured = result.tally(run_all(run_ring_deck, [d for d, _ in sens_jobs]))
     result.transients += sum(len(d.runs) for d, _ in sens_jobs)
