@@ -160,11 +160,25 @@ def verify(file, netlist_kind, work):
     click.echo(f"{file}: every checked value within tolerance")
 
 
+def report_options(models: Path, out: str):
+    """--work, --models and --out of a command that measures afresh into a report."""
+    def apply(func):
+        for option in reversed([
+            click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"),
+                         show_default=True),
+            click.option("--models", type=click.Path(path_type=Path), default=models,
+                         show_default=True),
+            click.option("--out", type=click.Path(path_type=Path), default=Path(out),
+                         show_default=True),
+        ]):
+            func = option(func)
+        return func
+
+    return apply
+
+
 @main.command()
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
-@click.option("--models", type=click.Path(path_type=Path), default=MODEL_DIR, show_default=True)
-@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/corners.md"),
-              show_default=True)
+@report_options(MODEL_DIR, "reports/corners.md")
 @click.option("--full/--ci", default=True, show_default=True,
               help="every cell, section and netlist, or CI's fixed part")
 @one_line_errors
@@ -176,11 +190,7 @@ def corners(work, models, out, full):
 
 
 @main.command()
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
-@click.option("--models", type=click.Path(path_type=Path), default=Path("build/models-matrix"),
-              show_default=True)
-@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/matrix.md"),
-              show_default=True)
+@report_options(Path("build/models-matrix"), "reports/matrix.md")
 @click.option("--sections", default="tt", show_default=True,
               help="model sections to fit and check, comma-separated (tt,ss,ff)")
 @click.option("--part", type=click.Choice(["all", "twins", "flop"]), default="all", show_default=True,
@@ -197,11 +207,7 @@ def matrix(work, models, out, sections, part):
 
 
 @main.command()
-@click.option("--work", type=click.Path(path_type=Path), default=Path("build/work"), show_default=True)
-@click.option("--models", type=click.Path(path_type=Path), default=Path("build/models-ring"),
-              show_default=True)
-@click.option("--out", type=click.Path(path_type=Path), default=Path("reports/ring.md"),
-              show_default=True)
+@report_options(Path("build/models-ring"), "reports/ring.md")
 @click.option("--results", type=click.Path(path_type=Path), default=Path("build/ring/ring.json"),
               show_default=True, help="every measured value, as JSON (the Liberty beside it)")
 @click.option("--plan", type=click.Choice(["full", "ci"]), default="full", show_default=True,
