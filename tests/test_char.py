@@ -11,6 +11,7 @@ from portcorner.char.deck import Process
 from portcorner.char.job import DeckJob, run_job
 from portcorner.char.logic import FunctionError
 from portcorner.char.ngspice import SimulationError, numbers, run_deck
+from portcorner.char.stimulus import LinearRamp
 from portcorner.kit import find_kit
 from portcorner.kit.thresholds import Thresholds
 
@@ -66,7 +67,7 @@ def _inv_job(tmp_path, points, window, name):
     netlist = tmp_path / "inv.spice"
     netlist.write_text(plain_netlist("sky130_fd_sc_hd", INV.cell))
     return DeckJob(INV, tuple(KIT_PORTS), netlist, "plain", Process(kit.model_lib, "tt"), TH,
-                   window, tuple(points), tmp_path / name, name)
+                   window, tuple(points), tmp_path / name, name, LinearRamp(TH))
 
 
 def test_unsettled_point_is_run_again_with_a_longer_window(tmp_path):

@@ -54,10 +54,12 @@ def test_ring_points_are_no_sample_node_and_inside_the_box(plan):
     assert len({v for v, _ in proof.FULL.points}) >= 4 and len({t for _, t in proof.FULL.points}) >= 2
     for v, t in points:
         assert v not in SAMPLE_SUPPLIES and t not in SAMPLE_TEMPERATURES
-        assert spec.SUPPLY_BOX[0] < v < spec.SUPPLY_BOX[1]
-        assert spec.TEMPERATURE_BOX[0] < t < spec.TEMPERATURE_BOX[1]
+        assert spec.SUPPLY_BOX[0] <= v <= spec.SUPPLY_BOX[1]  # the box's ends are in it
+        assert spec.TEMPERATURE_BOX[0] <= t <= spec.TEMPERATURE_BOX[1]
     with pytest.raises(ValueError, match="sample node"):
         proof._check_points([(SAMPLE_SUPPLIES[2], 10.0)])
+    with pytest.raises(ValueError, match="outside the fitted box"):
+        proof._check_points([(spec.SUPPLY_BOX[1] + 0.01, 10.0)])
 
 
 def test_gate_shift_puts_one_source_per_pin_and_polarity_in_front_of_every_gate():
@@ -156,6 +158,28 @@ def test_run_names_its_shift_sources_as_ngspice_flattens_them():
     assert f"rise={SETTLE_CYCLES} " in text and f"rise={SETTLE_CYCLES + MEASURED_CYCLES} " in text
 
 
+def test_stage_deck_plays_each_input_corner_at_the_slew_fed_back():
+    """Each corner of the stage deck's input edges is an ngspice vector (`$&pf<k>`) that
+    follows the slew the other stage's output measured; `$$` is the deck template's own
+    escape and must not reach the deck (ngspice would read it as something else)."""
+    from pathlib import Path
+
+    from portcorner.bench import stage_repeat
+    from portcorner.char.deck import Process
+    from portcorner.char.stimulus import LinearRamp
+    from portcorner.kit.thresholds import Thresholds
+
+    th = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    text = stage_repeat.deck_text(INV, "cellx", PORTS["inv_8"], "A", "Y",
+                                  Process(Path("/nonexistent/nokit.lib"), "tt"), th, 1.42, 10.0,
+                                  2e-15, 3e-15, 1e-9, LinearRamp(th).shapes(1.42, 10.0), "a ramp")
+    assert "$$" not in text
+    assert "alter @vinf[pwl] = [ 0 1.42 $&pf0 1.42 $&pf1 0 ]" in text
+    assert "alter @vinr[pwl] = [ 0 0 $&pr0 0 $&pr1 1.42 ]" in text
+    assert "let pf1 = 1e-10 + 1.66666667 * slew_f" in text  # a 20-80 % slew is 0.6 of the ramp
+    assert "let slew_f = pc_sf" in text and "let slew_r = pc_sr" in text
+
+
 # ------------------------------------------------------------ CI's part, ngspice
 
 
@@ -196,11 +220,24 @@ def test_virtual_rail_stays_within_its_margin(ring_bench, library):
 
 
 @pytest.mark.parametrize("library", [HD, HDLL], ids=["hd", "hdll"])
-def test_ring_against_opensta(ring_bench, library, request):
+def test_ring_against_opensta(ring_bench, library):
+    """An accuracy gate (never a row of the unmet list); tests/test_ring_planted.py shows it
+    fails with the linear ramp put back."""
     p = _clean(ring_bench, library)
-    unmet.figure(request.node.name, p.sta_ok,
-                 f"OpenSTA {1000 * p.sta_ns:.1f} ps against slope {1000 * p.slope_ns:.1f} ps "
-                 f"({100 * p.error:+.1f} %) at {p.vdd:g} V {p.temperature:g} C", "10 %")
+    assert p.sta_ok, (f"OpenSTA {1000 * p.sta_ns:.1f} ps against slope {1000 * p.slope_ns:.1f} ps "
+                      f"({100 * p.error:+.1f} %) at {p.vdd:g} V {p.temperature:g} C, bound 10 %")
+
+
+@pytest.mark.parametrize("library", [HD, HDLL], ids=["hd", "hdll"])
+def test_every_pin_charge_convention_is_measured_at_cis_point(ring_bench, library):
+    """The written convention is the one the chain used: its error is the point's own."""
+    from portcorner.bench.conventions import CONVENTIONS, WRITTEN
+
+    p = _clean(ring_bench, library)
+    assert set(p.conventions) == set(CONVENTIONS)
+    rise, fall, sta = p.conventions[WRITTEN]
+    assert sta == pytest.approx(p.sta_ns, rel=1e-4)
+    assert all(0 < c[0] and 0 < c[1] for c in p.conventions.values())
 
 
 @pytest.mark.parametrize("library", [HD, HDLL], ids=["hd", "hdll"])

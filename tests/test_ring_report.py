@@ -1,6 +1,7 @@
-"""The committed reports/ring.md held to the issue's bounds: every figure `make ring`
-measured (hd and hdll, 4 supplies x 2 temperatures, the planted fault, the 7-stage
-sensitivities) passes its bound or stands as a row of tests/unmet.toml; the planted fault
+"""The committed reports/ring.md held to the specification's bounds: every figure `make
+ring` measured (hd and hdll, 4 supplies x 2 temperatures and the box's four corners, the
+planted fault, the 7-stage sensitivities) passes its bound (OpenSTA against the ring is an
+accuracy gate) or, for the sensitivities, stands as a row of tests/unmet.toml; the planted fault
 is caught at every point.  CI measures its own fixed part afresh (tests/test_ring.py)."""
 from __future__ import annotations
 
@@ -80,10 +81,35 @@ def test_ring_report_virtual_rail(row):
 
 
 @pytest.mark.parametrize("row", _periods(), ids=_id)
-def test_ring_report_against_opensta(row, request):
+def test_ring_report_against_opensta(row):
+    """An accuracy gate: never a row of the unmet list."""
     lib, v, t, _, slope, _, _, sta, err, *_ = row
-    unmet.figure(request.node.name, spec.within_ring_sta(float(sta), float(slope)),
-                 f"OpenSTA {sta} ps against slope {slope} ps ({err} %; {lib} {v} V {t} C)", "10 %")
+    assert spec.within_ring_sta(float(sta), float(slope)), (
+        f"OpenSTA {sta} ps against slope {slope} ps ({err} %; {lib} {v} V {t} C), bound 10 %")
+
+
+def _conventions():
+    rows = []
+    for line in _section("## Pin-charge conventions"):
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) >= 4 and cells[0] in ("hd", "hdll"):
+            rows.append(cells)
+    return rows
+
+
+def test_ring_report_states_each_pin_charge_convention_at_every_point():
+    """The written convention's errors are the table's own; every convention is measured
+    at every point (a missing or garbled section fails here)."""
+    rows = _conventions()
+    assert {(r[0], float(r[1]), float(r[2])) for r in rows} == _expected_points()
+    period = {(r[0], r[1], r[2]): r[8] for r in _periods()}
+    from portcorner.bench.conventions import CONVENTIONS, WRITTEN
+
+    for r in rows:
+        errs = [float(x.split("%")[0]) for x in r[3:3 + len(CONVENTIONS)]]
+        assert len(errs) == len(CONVENTIONS), r
+        written = errs[CONVENTIONS.index(WRITTEN)]
+        assert abs(written - float(period[(r[0], r[1], r[2])])) <= 0.15, (r, period)
 
 
 @pytest.mark.parametrize("row", _faults(), ids=_id)

@@ -17,8 +17,9 @@ import numpy as np
 import pytest
 
 from portcorner import spec
-from portcorner.char import capacitance
+from portcorner.char import capacitance, delay
 from portcorner.char.arcs import Arc, TimingGroup, group_arcs
+from portcorner.char.stimulus import LinearRamp, linear_shape
 from portcorner.flow import cell_tables, fit_many, group_tables, interface, load_models
 from portcorner.kit import Corner, find_kit, read_header
 from portcorner.kit.thresholds import Thresholds
@@ -139,9 +140,13 @@ def test_bad_cell_request_is_one_line_exit_2(request_, words, tmp_path):
 
 
 def test_pin_capacitance_window_is_the_ramp_between_slew_thresholds():
+    """On a linear ramp of thresholded slew 1.2 (rise from 1.0, fall from 5.0), each
+    window is that slew long and starts at the edge's lower slew threshold."""
     th = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.1, 0.9, 1.0)
-    assert capacitance.window(th, 1.0, 2.0, "rise") == pytest.approx((1.4, 2.6, 0.6))
-    assert capacitance.window(th, 5.0, 2.0, "fall") == pytest.approx((5.2, 6.8, 0.8))
+    rise, fall = linear_shape(th, "rise"), linear_shape(th, "fall")
+    pulse = delay.Pulse(1.0, 5.0, 9.0, rise.duration(1.2), fall.duration(1.2), 0.1, 1.2, rise, fall)
+    assert capacitance.window(th, pulse, "rise") == pytest.approx((1.4, 2.6, 0.6))
+    assert capacitance.window(th, pulse, "fall") == pytest.approx((5.15, 6.35, 0.8))
 
 
 @pytest.mark.parametrize("ref_ns,got_ns,misses", [
@@ -181,7 +186,8 @@ def test_active_high_enable_runs_enable_first_then_disable(workdir):
         assert arc.enabling_edge() == "rise"
         job = DeckJob(arc, tuple(cs.pins.ports), cs.netlist, "extracted", Process(kit.model_lib, "tt"),
                       section_thresholds(HD, "tt", cell), _window(HD, "tt", cs), points,
-                      Path(workdir).resolve() / "runs" / "einvp" / arc.stem, arc.stem)
+                      Path(workdir).resolve() / "runs" / "einvp" / arc.stem, arc.stem,
+                      LinearRamp(section_thresholds(HD, "tt", cell)))
         tables = run_job(job)["tables"]
         (enable,) = [v for k, v in tables.items() if k.startswith("three_state_enable.cell")]
         (disable,) = [v for k, v in tables.items() if k.startswith("three_state_disable")]

@@ -662,6 +662,7 @@ class FlopScale:
     reference: Corner
     header: Header
     cells: list[FlopModels]
+    driver: object = None  # the library's driver (`char.stimulus`), stated in the header
 
 
 def load_flops(library: str, requests, corner: Corner, netlist_kind: str, workdir: Path,
@@ -674,7 +675,10 @@ def load_flops(library: str, requests, corner: Corner, netlist_kind: str, workdi
     header = read_header(find_kit(library).liberty(reference.name), names)
     cells = [load_flop(library, r, corner, netlist_kind, workdir, models_dir, fit_missing)
              for r in requests]
-    fs = FlopScale(library, corner, netlist_kind, reference, header, cells)
+    from .flow import driver_model
+
+    fs = FlopScale(library, corner, netlist_kind, reference, header, cells,
+                   driver_model(library, corner.section, netlist_kind, workdir, models_dir, fit_missing))
     check_flop_box(fs)
     return fs
 

@@ -24,8 +24,11 @@ from . import __version__, spec
 from .char import delay
 from .char.arcs import (Arc, ArcError, CellPins, Point, TimingGroup, cell_arcs,
                          liberty_interface)
+from .char import driver
 from .char.deck import Process
 from .char.job import DeckJob, run_job
+from .char.stimulus import (DRIVER_CELL, EDGES as STIMULUS_EDGES, DriverModel, StimulusError,
+                            window_fractions)
 from .char.pool import run_all
 from .kit import Corner, Header, find_kit, read_header
 from .kit.corner import CornerError, nearest
@@ -45,9 +48,17 @@ SAMPLE_SUPPLIES = (1.18, 1.32, 1.48, 1.64, 1.81, 1.98)
 SAMPLE_TEMPERATURES = (-45.0, -3.0, 40.0, 85.0, 130.0)
 TRANSITION_STEP = 2.75
 LOAD_STEP = 4.0
-#: Where on the written grid the pin capacitance is taken: the input transition and
-#: load of this (index_1, index_2) position (the middle of the 7x7 grid).
-CAPACITANCE_POSITION = (3, 3)
+#: Where the pin capacitance is taken: at the input transition the driver itself gives at
+#: the written corner (`DriverModel.own_transition`: the field's gate-typical edge, which
+#: grows as the supply falls, as the edges a pin sees in a path do) and at the load of
+#: this index_2 position of the written grid (the middle of the 7x7 grid).  Measured on
+#: the ring bench against the grid's fixed middle transition (reports/ring.md).
+CAPACITANCE_LOAD_POSITION = 3
+#: A flop's pins (still on linear ramps, `flop_flow`) take theirs at this (index_1,
+#: index_2) position of the written grid.
+CAPACITANCE_POSITION = (3, CAPACITANCE_LOAD_POSITION)
+#: The saved driver waveform of a (library, section, netlist kind), beside its models.
+DRIVER_FILE = "driver_waveform.json"
 #: The demo's cells: inv_8 is the spine; nand2_1 and buf_1 let Yosys map a design.
 SPINE_CELLS = ("inv_8", "nand2_1", "buf_1")
 MODEL_DIR = Path("build/models")
@@ -267,9 +278,52 @@ def _build_one(args) -> tuple[ArcModel, float]:
     return model, time.process_time() - t0
 
 
-def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path) -> tuple[FitRun, list[DeckJob]]:
+def driver_path(models_dir: Path, library: str, section: str, netlist_kind: str) -> Path:
+    return Path(models_dir) / library / section / netlist_kind / DRIVER_FILE
+
+
+def driver_model(library: str, section: str, netlist_kind: str, workdir: Path,
+                 models_dir: Path = MODEL_DIR, fit_missing: bool = True) -> DriverModel:
+    """The driver waveform every table of the section is measured under
+    (`char.stimulus`): the saved one, or (unless `fit_missing` is False) calibrated now,
+    one ngspice process over the sample's (V, T) nodes, and saved beside the models."""
+    path = driver_path(models_dir, library, section, netlist_kind)
+    th = section_thresholds(library, section, full_name(library, DRIVER_CELL))
+    window = {e: window_fractions(th, e) for e in STIMULUS_EDGES}
+    if path.exists():
+        try:
+            model = DriverModel.load(path)
+        except StimulusError as exc:
+            raise FlowError(str(exc)) from None
+        if (model.supplies == tuple(SAMPLE_SUPPLIES) and model.temperatures == tuple(SAMPLE_TEMPERATURES)
+                and model.window == window and model.library == library):
+            return model
+        if not fit_missing:
+            raise FlowError(f"{path}: calibrated on other nodes or thresholds than this sample's; "
+                            "run `portcorner fit` again")
+    elif not fit_missing:
+        raise FlowError(f"no saved driver waveform for {library} section {section} ({netlist_kind}): "
+                        f"{path}; run `portcorner fit` first")
+    kit = find_kit(library)
+    workdir = Path(workdir).resolve()
+    netlist = cell_netlist(library, full_name(library, DRIVER_CELL), netlist_kind,
+                           workdir / "netlists" / netlist_kind)
+    model = driver.calibrate(library, netlist, Process(kit.model_lib, section), th,
+                             SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES,
+                             workdir / "runs" / library / section / netlist_kind / "driver",
+                             {"portcorner": __version__, "model_file": str(kit.model_lib),
+                              "section": section, "netlist_kind": netlist_kind,
+                              "netlist": str(netlist), "netlist_sha256": sha256_of(netlist),
+                              "ngspice": ngspice_version()})
+    model.save(path)
+    return model
+
+
+def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path,
+          models_dir: Path = MODEL_DIR) -> tuple[FitRun, list[DeckJob]]:
     kit = find_kit(library)
     run = FitRun(library, section, netlist_kind)
+    stimulus = None
     jobs = []
     for c in cells:
         name, related = split_request(library, c)
@@ -278,11 +332,14 @@ def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path) -
         th = section_thresholds(library, section, name)
         window = _window(library, section, cs)
         points = tuple(sample_points(cs))
+        if stimulus is None:  # after the request is checked: no calibration for a bad one
+            stimulus = driver_model(library, section, netlist_kind, workdir, models_dir)
         for arc in cs.arcs:
             deck = f"{arc.stem}.fit"
             jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, netlist_kind,
                                 Process(kit.model_lib, section), th, window, points,
-                                workdir / "runs" / library / section / netlist_kind / deck, deck))
+                                workdir / "runs" / library / section / netlist_kind / deck, deck,
+                                stimulus))
     return run, jobs
 
 
@@ -291,7 +348,10 @@ def _save(run: FitRun, jobs: list[DeckJob], results: list[dict], built, models_d
     design = {"supplies_v": list(SAMPLE_SUPPLIES), "temperatures_c": list(SAMPLE_TEMPERATURES),
               "transition_step": TRANSITION_STEP, "load_step": LOAD_STEP,
               "spacing": "geometric over the section's grids",
-              "capacitance": "input charge over each edge / supply at every sample point"}
+              "capacitance": "input charge over each edge's slew window / its voltage step at "
+                             "every sample point",
+              "stimulus": f"{DRIVER_CELL} fanout-4 chain's edges (char.stimulus), "
+                          f"{driver_path(models_dir, run.library, run.section, run.netlist_kind).name}"}
     for job, result, (model, seconds) in zip(jobs, results, built):
         cs = run.cells[job.arc.cell]
         prov = {"portcorner": __version__, "kit": run.library, "kit_root": str(kit.root),
@@ -317,7 +377,8 @@ def fit_many(requests, workdir: Path, models_dir: Path = MODEL_DIR) -> list[FitR
     """fit() for several (library, cells, section, netlist kind) at once: every deck of
     every request shares one pool, so the cores stay busy."""
     workdir = Path(workdir).resolve()  # decks run in their own folders and name files absolutely
-    plans = [_plan(library, cells, section, kind, workdir) for library, cells, section, kind in requests]
+    plans = [_plan(library, cells, section, kind, workdir, models_dir)
+             for library, cells, section, kind in requests]
     pairs = [(run, j) for run, js in plans for j in js]
     results = run_all(run_job, [j for _, j in pairs])
     built = run_all(_build_one, [(j.arc, run.cells[j.arc.cell], j.points, r)
@@ -351,6 +412,7 @@ class ScaleRun:
     arcs: dict[str, list[tuple[Arc, ArcModel]]]  # cell -> arcs with models
     provenance: dict[str, dict]  # arc name -> the saved record's provenance
     groups: dict[str, list[TimingGroup]] = field(default_factory=dict)  # cell -> shipped groups
+    driver: DriverModel | None = None  # the input waveform the tables were measured under
 
     def grid(self, cell: str) -> tuple[np.ndarray, np.ndarray, str]:
         return self.header.delay_grid(cell)
@@ -431,8 +493,9 @@ def load_models(library: str, cells, corner: Corner, netlist_kind: str, workdir:
             model, record = store.load(path)
             arcs[n].append((a, model))
             prov[a.name] = record["provenance"]
+    drv = driver_model(library, corner.section, netlist_kind, workdir, models_dir, fit_missing)
     return ScaleRun(library, corner, netlist_kind, reference, header, list(names), arcs, prov,
-                    groups)
+                    groups, drv)
 
 
 def check_box(run: ScaleRun) -> None:
@@ -463,15 +526,22 @@ def cell_tables(run: ScaleRun, cell: str) -> dict[Arc, dict[str, np.ndarray]]:
     return {arc: tables_at(run, cell, arc, model) for arc, model in run.arcs[cell]}
 
 
+def capacitance_transition(run: ScaleRun) -> float:
+    """The input transition (s, table units) the pin capacitance is taken at: the
+    driver's own at the target."""
+    return run.driver.own_transition(run.header.thresholds, run.corner.voltage,
+                                     run.corner.temperature)
+
+
 def capacitance_at(run: ScaleRun, cell: str, pin: str) -> tuple[float, float] | None:
-    """(rise, fall) input capacitance of `pin` in Liberty units, at the reference grid's
-    CAPACITANCE_POSITION (input transition, load): the largest over the pin's measured
-    vectors (the input charge moves a little with the side inputs, through the Miller
-    coupling); None for a pin no measured arc toggles."""
-    i1, i2, _ = run.grid(cell)
-    t_ns, c_pf = run.header.time_unit / 1e-9, run.header.capacitance_unit / 1e-12
-    a, b = CAPACITANCE_POSITION
-    caps = [model.pin_capacitance(float(i1[a]) * t_ns, float(i2[b]) * c_pf,
+    """(rise, fall) input capacitance of `pin` in Liberty units, at the driver's own
+    transition and the reference grid's CAPACITANCE_LOAD_POSITION load: the largest over
+    the pin's measured vectors (the input charge moves a little with the side inputs,
+    through the Miller coupling); None for a pin no measured arc toggles."""
+    _, i2, _ = run.grid(cell)
+    c_pf = run.header.capacitance_unit / 1e-12
+    transition_ns = capacitance_transition(run) / 1e-9
+    caps = [model.pin_capacitance(transition_ns, float(i2[CAPACITANCE_LOAD_POSITION]) * c_pf,
                                   run.corner.voltage, run.corner.temperature)
             for arc, model in run.arcs[cell] if arc.related_pin == pin]
     if not caps:

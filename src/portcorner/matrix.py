@@ -13,7 +13,7 @@ import numpy as np
 from . import spec
 from .flow import fit_many, load_models
 from .kit import Corner, find_kit
-from .report import pct, write_atomic
+from .report import pct, stimulus_line, write_atomic
 from .signoff.whole_path import SDC
 from .validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, HeldOut, direct, held_out,
                        kit_comparison, pin_capacitance_comparison)
@@ -160,7 +160,7 @@ def matrix_report(workdir: Path, models: Path, out: Path, sections=("tt",),
     histograms(flat(kit_errors), "against the kit's shipped tables, extracted (every shipped corner)",
                reports / "matrix_kit.png")
 
-    lines = ["# Matrix: every arc of the six combinational and three-state twins, hd and hdll", "",
+    lines = [stimulus_line(), "", "# Matrix: every arc of the six combinational and three-state twins, hd and hdll", "",
              f"Machine: {len(os.sched_getaffinity(0))} cores. Sections: {', '.join(sections)}. "
              "Written by `make matrix` (`portcorner matrix`); every figure measured in that run.", "",
              f"- Fits: {len(fits)} (library, section, netlist) runs, "

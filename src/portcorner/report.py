@@ -40,6 +40,30 @@ def pct(x: float) -> str:
     return f"{100 * x:.1f} %"
 
 
+#: What every report's first line states of the input edges its tables were measured under.
+STIMULUS = ("combinational and three-state tables and pin capacitances under the library's "
+            "driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps")
+
+
+def commit() -> str:
+    """This checkout's commit (short), `+changes` where the tree differs from it."""
+    import subprocess
+
+    here = Path(__file__).resolve().parent
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True,
+                             text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git history)"
+    return rev + (" +changes" if dirty else "")
+
+
+def stimulus_line() -> str:
+    return f"Stimulus and commit: measured at commit {commit()}, {STIMULUS}."
+
+
 def write_atomic(out: Path, text: str) -> None:
     """Write a report under a temporary name, then rename it: a failed run leaves the old one."""
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -64,7 +88,7 @@ def corners_report(workdir: Path, models: Path, out: Path, full: bool = True) ->
     workdir = Path(workdir).resolve()
     fitted = FULL if full else FULL[:1]
     sections = SECTIONS if full else ("tt",)
-    lines = ["# Corners: one fit per (cell, model section) serves every corner in the box", "",
+    lines = [stimulus_line(), "", "# Corners: one fit per (cell, model section) serves every corner in the box", "",
              f"Machine: {len(os.sched_getaffinity(0))} cores. Box: {spec.SUPPLY_BOX[0]:g}-"
              f"{spec.SUPPLY_BOX[1]:g} V, {spec.TEMPERATURE_BOX[0]:g}..{spec.TEMPERATURE_BOX[1]:g} C. "
              "Written by `make corners` (`portcorner corners`); every figure measured in that run.", "",

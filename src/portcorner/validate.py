@@ -13,8 +13,8 @@ from .char.arcs import COMBINATIONAL, Arc, Point, TimingGroup
 from .char.deck import Process
 from .char.job import DeckJob, run_job
 from .char.pool import run_all
-from .flow import (CAPACITANCE_POSITION, ScaleRun, capacitance_at, cell_spec, cell_tables,
-                   group_tables)
+from .flow import (CAPACITANCE_LOAD_POSITION, ScaleRun, capacitance_at, capacitance_transition,
+                   cell_spec, cell_tables, group_tables)
 from .kit import Corner, find_kit, read_header
 from .model.arc import EDGES, Box
 
@@ -25,14 +25,17 @@ HELD_OUT_VT = ((1.22, -35.0), (1.56, 50.0), (1.93, 120.0))
 @dataclass
 class Direct:
     """Direct ngspice on one arc at one corner: tables (quantity key -> table, Liberty
-    units) on the grid and the related pin's capacitance at CAPACITANCE_POSITION (pF)."""
+    units) on the grid and the related pin's capacitance (pF) where `scale` takes it: the
+    driver's own transition, the grid's CAPACITANCE_LOAD_POSITION load."""
 
     tables: dict[str, np.ndarray]
     capacitance: tuple[float, float]
 
 
 def direct(run: ScaleRun, workdir: Path, netlist_kind: str | None = None) -> dict[Arc, Direct]:
-    """Direct ngspice of every arc of `run` at its target, on the reference grid."""
+    """Direct ngspice of every arc of `run` at its target, on the reference grid, under
+    the same input waveform as the fit (`run.driver` at the target), plus one point where
+    the pin capacitance is taken."""
     workdir = Path(workdir).resolve()
     kind = netlist_kind or run.netlist_kind
     kit = find_kit(run.library)
@@ -46,19 +49,22 @@ def direct(run: ScaleRun, workdir: Path, netlist_kind: str | None = None) -> dic
         i1, i2, _ = run.grid(cell)
         pts = [Point(v, a, b, float(i1[a]) * t_unit, float(i2[b]) * c_unit, t)
                for a in range(len(i1)) for b in range(len(i2))]
+        pts.append(Point(v, -1, CAPACITANCE_LOAD_POSITION, capacitance_transition(run),
+                         float(i2[CAPACITANCE_LOAD_POSITION]) * c_unit, t))
         window = delay.Window(h.default_max_transition * t_unit, float(i2[-1]) * c_unit, h.nom_voltage)
         for arc, _ in run.arcs[cell]:
             name = f"{arc.stem}.direct"
             jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, kind,
                                 Process(kit.model_lib, run.corner.section), h.thresholds, window,
                                 tuple(pts), workdir / "runs" / run.library / run.corner.name / kind / name,
-                                name))
+                                name, run.driver))
     out = {}
     for job, res in zip(jobs, run_all(run_job, jobs)):
         i1, i2, _ = run.grid(job.arc.cell)
-        tabs = {q: np.array(vals).reshape(len(i1), len(i2)) / t_unit for q, vals in res["tables"].items()}
-        a, b = CAPACITANCE_POSITION
-        r, f = res["capacitance"][a * len(i2) + b]
+        n = len(i1) * len(i2)
+        tabs = {q: np.array(vals[:n]).reshape(len(i1), len(i2)) / t_unit
+                for q, vals in res["tables"].items()}
+        r, f = res["capacitance"][n]
         out[job.arc] = Direct(tabs, (r / 1e-12, f / 1e-12))
     return out
 
@@ -274,14 +280,15 @@ def playback(run: ScaleRun, workdir: Path, seed: int = 7, count: int = 3) -> lis
             run_dir = workdir / "runs" / run.library / "playback" / run.netlist_kind / name
             jobs.append(DeckJob(arc, tuple(cs.pins.ports), cs.netlist, run.netlist_kind,
                                 Process(kit.model_lib, run.corner.section), th, window,
-                                tuple(points), run_dir / "netlist", f"{name}.netlist"))
+                                tuple(points), run_dir / "netlist", f"{name}.netlist", run.driver))
             plays.append((arc, model, th, window, points, run_dir))
     truths = run_all(run_job, jobs)
     out = []
     for (arc, model, th, window, points, run_dir), truth in zip(plays, truths):
         for n, p in enumerate(points):
             py = model.tables([p.transition * 1e9], [p.load * 1e12], p.vdd, p.temperature)
-            got = play(arc, model, th, p, window, run_dir, f"p{n}")
+            got = play(arc, model, th, p, window, run_dir, f"p{n}",
+                       run.driver.shapes(p.vdd, p.temperature))
             for q in got:
                 out.append(Playback(arc.name, p, q, float(py[q][0, 0]), got[q],
                                     truth["tables"][q][n] * 1e9))

@@ -17,14 +17,14 @@ from pathlib import Path
 from .. import spec
 from ..char.deck import Process
 from ..char.pool import run_all
-from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, full_name, load_models,
-                    section_thresholds)
+from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, driver_model, full_name,
+                    load_models, section_thresholds)
 from ..kit import Corner, find_kit
 from ..kit.thresholds import Thresholds
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
 from ..output.write import write_run
-from . import chain, linearity, sensitivity, stage_repeat
+from . import chain, conventions, linearity, sensitivity, stage_repeat
 from .netlist import gate_shifted, nfet_length_scaled
 from .period import Run, RingDeck, run_ring_deck
 from .ring import HOMOGENEOUS, NAND_CELL, NAND_GATED, OUTPUT, RAILS, Ring, instances
@@ -35,6 +35,8 @@ RING_STAGES = (3, 5, 7, 13)
 #: Four supplies and two temperatures inside the box, none a sample node of `fit`.
 RING_SUPPLIES = (1.26, 1.42, 1.58, 1.88)
 RING_TEMPERATURES = (10.0, 105.0)
+#: The box's own corners, supply and temperature both at an end of the box.
+RING_EXTREMES = ((1.20, -40.0), (1.95, -40.0), (1.20, 125.0), (1.95, 125.0))
 #: The threshold step of the central differences (V), one pair of runs per transistor.
 SHIFT_V = 0.010
 #: The planted fault: every nMOS of the ring's cell this many times as long.
@@ -71,8 +73,10 @@ class Plan:
 
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
-FULL_POINTS = tuple((v, t) for t in RING_TEMPERATURES for v in RING_SUPPLIES)
-FULL = Plan((HD, HDLL), RING_STAGES, FULL_POINTS, FULL_POINTS, RING_STAGES, (HD, HDLL),
+INNER_POINTS = tuple((v, t) for t in RING_TEMPERATURES for v in RING_SUPPLIES)
+FULL_POINTS = INNER_POINTS + RING_EXTREMES
+#: the planted fault at the inner points (it is caught by value there by 30-41 %)
+FULL = Plan((HD, HDLL), RING_STAGES, FULL_POINTS, INNER_POINTS, RING_STAGES, (HD, HDLL),
             ((RING_SUPPLIES[0], RING_TEMPERATURES[0]), (RING_SUPPLIES[-1], RING_TEMPERATURES[0])))
 #: CI's fixed part: both libraries at one (V, T) for N = 3, 5, 7 (a 13-stage ring costs
 #: as much as the other three); the fault in both at that point for N = 3, 5; the
@@ -125,6 +129,8 @@ class PointResult:
     nldm_rise_ns: float
     nldm_fall_ns: float
     liberty: str
+    #: each pin-charge convention (`conventions`): (rise pF, fall pF, OpenSTA rise+fall ns)
+    conventions: dict = field(default_factory=dict)
 
     @property
     def nldm_ns(self) -> float:
@@ -243,7 +249,7 @@ def _deck(cells: Cells, ring: Ring, variant: str, runs: list[Run], workdir: Path
 
 
 def _stage_repeat_job(cells: Cells, liberty: Path, vdd: float, temperature: float,
-                      sta: chain.StageDelay, workdir: Path) -> tuple:
+                      sta: chain.StageDelay, workdir: Path, drv) -> tuple:
     """(deck text, run folder, name) of the NLDM view of one stage at (V, T), its loads the
     pin capacitances our Liberty states (two pins: the next stage and the load)."""
     from ..kit.header import capacitance_unit_of
@@ -258,13 +264,20 @@ def _stage_repeat_job(cells: Cells, liberty: Path, vdd: float, temperature: floa
     text = stage_repeat.deck_text(cells.texts[RING_CELL], cells.names[RING_CELL],
                                   cells.ports[RING_CELL], cells.ring_input, OUTPUT,
                                   Process(kit.model_lib, SECTION), cells.thresholds, vdd, temperature,
-                                  c_rise, c_fall, 8 * sta.rise_plus_fall * 1e-9)
+                                  c_rise, c_fall, 8 * sta.rise_plus_fall * 1e-9,
+                                  drv.shapes(vdd, temperature), drv.describe())
     name = f"{cells.library.removeprefix('sky130_fd_sc_')}.{RING_CELL}.stage_repeat.{vdd:g}V.{temperature:g}C"
     return text, Path(workdir) / "runs" / "ring" / cells.library / name, name
 
 
 def _run_stage_repeat(job: tuple) -> tuple[chain.StageDelay, float | None]:
     return stage_repeat.repeated_stage(*job)
+
+
+def _run_conventions(job: tuple) -> tuple[dict, float | None]:
+    library, vdd, temperature, liberty, pin, workdir, models = job
+    return conventions.measure(library, RING_CELL, pin, OUTPUT, SECTION, NETLIST_KIND, vdd,
+                               temperature, Path(liberty), workdir, models)
 
 
 def liberty_at(library: str, vdd: float, temperature: float, workdir: Path, models: Path,
@@ -314,7 +327,8 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
     first = {k: min(v) for k, v in stages.items()}
     nldm_keys = [(lib, v, t) for lib in plan.libraries for v, t in plan.points]
     nldm = dict(zip(nldm_keys, result.tally(run_all(_run_stage_repeat, [
-        _stage_repeat_job(cells[lib], libs[lib, v, t], v, t, stage_sta[lib, v, t], workdir)
+        _stage_repeat_job(cells[lib], libs[lib, v, t], v, t, stage_sta[lib, v, t], workdir,
+                          driver_model(lib, SECTION, NETLIST_KIND, workdir, models))
         for lib, v, t in nldm_keys]))))
     result.transients += stage_repeat.ITERATIONS * 2 * len(nldm_keys)
 
@@ -365,6 +379,13 @@ def run_bench(plan: Plan, workdir: Path, models: Path, out: Path) -> BenchResult
                     m.rise_slew * 1e9, m.fall_slew * 1e9,
                     ideal.rise if ideal else float("nan"),
                     ideal.fall if ideal else float("nan"), str(libs[lib, v, t])))
+    # each pin-charge convention in OpenSTA against the same rings
+    clean = [p for p in result.points if p.variant == "clean"]
+    found = result.tally(run_all(_run_conventions, [
+        (p.library, p.vdd, p.temperature, p.liberty, cells[p.library].ring_input, workdir, models)
+        for p in clean]))
+    for p, conv in zip(clean, found):
+        p.conventions = conv
     # the shifted runs, central differences
     sens_jobs = []
     for lib in plan.sensitivity_libraries:

@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import spec
-from ..report import pct, save_figure, write_atomic
+from ..report import pct, save_figure, stimulus_line, write_atomic
 from . import period, proof, sensitivity
 from .ring import HEADER_FINGERS, HEADER_L, HEADER_MODEL, HEADER_W, HOMOGENEOUS, NAND_GATED
 
@@ -73,24 +73,80 @@ def _plot_sensitivity(result: proof.BenchResult, out: Path) -> Path:
 
 
 def _findings(clean: list) -> list[str]:
-    """What the table says, in numbers: which points miss, and whose error it is."""
+    """What the table says, in numbers: the worst point, and whose error it is."""
     miss = [p for p in clean if not p.sta_ok]
+    worst = max(clean, key=lambda p: abs(p.error))
     model = max(abs(p.sta_ns - p.nldm_ns) / p.nldm_ns for p in clean)
     view = [(p.nldm_ns - p.slope_ns) / p.slope_ns for p in clean]
-    slews = [p.ring_fall_slew_ns / (p.sta_fall_slew_ns * p.slew_derate) - 1 for p in clean]
+    within5 = sum(abs(p.error) <= 0.05 for p in clean)
     return [
-        f"OpenSTA misses the ring by more than {spec.RING_STA_REL:.0%} at {len(miss)} of "
-        f"{len(clean)} points: " + ", ".join(f"{_short(p.library)} {p.vdd:g} V {p.temperature:g} C"
-                                             for p in miss) + ". "
-        f"OpenSTA's chain is within {100 * model:.1f} % of the NLDM view (our model and the "
-        f"table interpolation), while the NLDM view itself misses the ring by "
-        f"{100 * min(view):+.1f} % to {100 * max(view):+.1f} %, most at the lowest supply: the "
-        "lumped pin capacitance, not the model. In the ring each load's output swings while its "
-        "input still moves, and the loads' Miller charge slows the driver's edge; the pin "
-        "capacitance (`char/capacitance.py`) counts the charge within the input ramp's slew "
-        "window only, so the chain's slews come out short (the ring's fall slew is "
-        f"{100 * min(slews):.0f} % to {100 * max(slews):.0f} % longer) and so do the next "
-        "stages' delays."]
+        f"OpenSTA is within {spec.RING_STA_REL:.0%} of the ring at {len(clean) - len(miss)} of "
+        f"{len(clean)} points" + (": it misses at " + ", ".join(
+            f"{_short(p.library)} {p.vdd:g} V {p.temperature:g} C" for p in miss) if miss else "")
+        + f", within 5 % at {within5}; the worst is {_short(worst.library)} {worst.vdd:g} V "
+        f"{worst.temperature:g} C, {100 * worst.error:+.1f} %. OpenSTA's chain is within "
+        f"{100 * model:.1f} % of the NLDM view (our model and the table interpolation); the "
+        f"NLDM view misses the ring by {100 * min(view):+.1f} % to {100 * max(view):+.1f} %: "
+        "what is left is the lumped-capacitor view's own (one pin capacitance per edge for a "
+        "load whose Miller charge depends on how fast its own output moves)."]
+
+
+def _before() -> dict:
+    """The committed report before the driver waveform (commit BEFORE_COMMIT, linear
+    ramps, pin capacitance at the grid's middle transition): {(lib, V, T): error %}, or
+    {} where the history is not there."""
+    import re
+    import subprocess
+
+    try:
+        text = subprocess.run(["git", "show", f"{BEFORE_COMMIT}:reports/ring.md"],
+                              capture_output=True, text=True, check=True,
+                              cwd=Path(__file__).resolve().parent).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return {}
+    row = re.compile(r"^\| (hd|hdll) \| ([\d.]+) \| ([-\d.]+) \| [\d./]+ \| [-\d.]+ \| [-+\d.]+ \| "
+                     r"[\d.]+ \| [\d.]+ \| ([-+\d.]+) % \|")
+    return {(m.group(1), float(m.group(2)), float(m.group(3))): float(m.group(4))
+            for m in map(row.match, text.splitlines()) if m}
+
+
+#: The last commit whose tables were measured under linear ramps.
+BEFORE_COMMIT = "c14bfde"
+
+
+def _conventions(clean: list) -> list[str]:
+    from .conventions import CONVENTIONS, WRITTEN
+
+    before = _before()
+    lines = [
+        "## Pin-charge conventions",
+        "",
+        "Each convention measured under the driver's edges into the grid's middle load "
+        "(`bench/conventions.py`), put in turn into a copy of our Liberty and timed by "
+        "OpenSTA as the chain above: its error against the ring's slope, then the pin's "
+        "rise / fall capacitance (fF). The written one is marked; the last column is the "
+        f"committed report of commit {BEFORE_COMMIT} (linear ramps, slew window at the "
+        "grid's middle transition), where it measured that point.",
+        "",
+        "| lib | V | C | " + " | ".join(
+            f"{c}{' (written)' if c == WRITTEN and 'written' not in c else ''}" for c in CONVENTIONS)
+        + " | linear ramp (before) |",
+        "|---|---|---|" + "---|" * (len(CONVENTIONS) + 1),
+    ]
+    worst = {c: 0.0 for c in CONVENTIONS}
+    for p in clean:
+        cells = []
+        for c in CONVENTIONS:
+            rise, fall, sta = p.conventions[c]
+            err = (sta - p.slope_ns) / p.slope_ns
+            worst[c] = max(worst[c], abs(err))
+            cells.append(f"{100 * err:+.1f} % ({1000 * rise:.2f} / {1000 * fall:.2f})")
+        old = before.get((_short(p.library), p.vdd, p.temperature))
+        cells.append(f"{old:+.1f} %" if old is not None else "not measured")
+        lines.append(f"| {_short(p.library)} | {p.vdd:g} | {p.temperature:g} | " + " | ".join(cells) + " |")
+    lines += ["", "Worst over the points: " + "; ".join(
+        f"{c} {100 * w:.1f} %" for c, w in worst.items()) + ".", ""]
+    return lines
 
 
 def ring_report(result: proof.BenchResult, out: Path) -> str:
@@ -101,6 +157,7 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
     clean = [p for p in result.points if p.variant == "clean"]
     fault = [p for p in result.points if p.variant == "fault"]
     lines = [
+        stimulus_line(), "",
         "# The ring bench: our scaled Liberty against transistor-level rings (reference 000)",
         "",
         f"Measured by `portcorner ring` (`make ring`): {result.transients} ngspice transients, "
@@ -123,8 +180,15 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
         f"(counts); a timed window where the node swings less than "
         f"{period.SWING_MIN:.0%} of the rail is an error.",
         f"- Supplies {', '.join(f'{v:g}' for v in proof.RING_SUPPLIES)} V and temperatures "
-        f"{', '.join(f'{t:g}' for t in proof.RING_TEMPERATURES)} C: no sample node of `fit` "
-        f"(a test holds this). Liberty for each is written by `scale` from the saved models.",
+        f"{', '.join(f'{t:g}' for t in proof.RING_TEMPERATURES)} C, and the box's corners "
+        + ", ".join(f"{v:g} V {t:g} C" for v, t in proof.RING_EXTREMES)
+        + ": no sample node of `fit` (a test holds this). Liberty for each is written by "
+        "`scale` from the saved models.",
+        "- Stimulus of every table (`char/stimulus.py`): the edges of a uniform fanout-4 chain "
+        "of the library's `inv_1`, calibrated at each (V, T) node of the sample and "
+        "interpolated between, stretched to each index slew and played at the pin; the pin "
+        "capacitance is the slew-window charge at the transition the driver itself gives at "
+        "that (V, T), at the grid's middle load (the conventions below).",
         f"- OpenSTA: the ring broken open into a chain of {proof.chain.CHAIN_STAGES} stages "
         f"with the same loads, input slew {proof.chain.CHAIN_INPUT_TRANSITION_NS:g} ns, the "
         f"slews propagated until two stages of one edge agree to "
@@ -154,9 +218,10 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
     lines += [
         "",
         "The NLDM view (`bench/stage_repeat.py`, `decks/stage_repeat.sp`) is one stage in "
-        "ngspice with a linear ramp at its input and, at its output, a capacitor of the two "
+        "ngspice with the driver's edges at its input (as every table is measured) and, at "
+        "its output, a capacitor of the two "
         "pin capacitances our Liberty states, each edge's output slew fed back as the other "
-        f"edge's input ramp ({proof.stage_repeat.ITERATIONS} rounds): a perfect table lookup. "
+        f"edge's input edge ({proof.stage_repeat.ITERATIONS} rounds): a perfect table lookup. "
         "OpenSTA against it is our model's error; it against the ring is the lumped-capacitor "
         "view's own.",
         "",
@@ -176,6 +241,7 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
                      f"{1000 * p.ring_rise_slew_ns:.1f} / {1000 * p.ring_fall_slew_ns:.1f} | "
                      f"{1000 * p.sta_rise_slew_ns * p.slew_derate:.1f} / "
                      f"{1000 * p.sta_fall_slew_ns * p.slew_derate:.1f} |")
+    lines += ["", *_conventions(clean)]
     lines += [
         "",
         f"## The planted fault: every nMOS of `inv_8` {proof.FAULT_LENGTH_FACTOR:g}x as long",

@@ -1,5 +1,5 @@
-"""The NLDM view of one ring stage, in ngspice: the stage with a linear ramp at its input
-and a lumped capacitor at its output (the pin capacitances the Liberty states for the
+"""The NLDM view of one ring stage, in ngspice: the stage with the stimulus's edges at its
+input (`char.stimulus`, as every table is measured) and a lumped capacitor at its output (the pin capacitances the Liberty states for the
 stage's two loads), each edge's output slew fed back as the other edge's input ramp, a
 fixed count of times, until the slews repeat.  This is what a perfect table lookup gives,
 so it checks OpenSTA's chain on our Liberty (model error only) and measures how far the
@@ -14,15 +14,15 @@ from ..char.ngspice import SimulationError, numbers
 from ..kit.thresholds import Thresholds
 from .chain import SLEW_REPEAT_NS, StageDelay
 
-#: Feedback rounds (a count), the first ramp (s), the transient.
-ITERATIONS = 6
-RAMP0 = 0.1e-9
+#: Feedback rounds (a count), the first thresholded slew (s), the transient's start.
+ITERATIONS = 10
+SLEW0 = 0.1e-9
 T0 = 0.1e-9
 
 
 def deck_text(subckt: str, cell: str, ports: list[str], inp: str, out: str, process: Process,
               th: Thresholds, vdd: float, temperature: float, c_rise: float, c_fall: float,
-              window: float) -> str:
+              window: float, shapes: dict, stimulus: str) -> str:
     def wired(i, o):
         net = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", inp: i, out: o}
         return " ".join(net[p] for p in ports)
@@ -38,15 +38,24 @@ def deck_text(subckt: str, cell: str, ports: list[str], inp: str, out: str, proc
         f"  meas tran pc_sf trig v(outf) val={th.slew_upper_fall * v:.6g} fall=1 "
         f"targ v(outf) val={th.slew_lower_fall * v:.6g} fall=1",
     ]
+    # each edge's corners follow the slew fed back (ngspice vectors pf<k>, pr<k>); these
+    # are substituted values, so `$&` is written as ngspice reads it (`$$` is the
+    # template's own escape only)
+    times = []
+    for tag, edge, var in (("pf", "fall", "slew_f"), ("pr", "rise", "slew_r")):
+        times += [f"  let {tag}{k} = {T0:g} + {t:.9g} * {var}"
+                  for k, t in enumerate(shapes[edge].times)]
+    fall = " ".join([f"0 {v:g}"] + [f"$&pf{k} {v * (1 - f):.6g}"
+                                    for k, f in enumerate(shapes["fall"].levels)])
+    rise = " ".join(["0 0"] + [f"$&pr{k} {v * f:.6g}" for k, f in enumerate(shapes["rise"].levels)])
     return template("stage_repeat.sp").substitute(
+        stimulus=stimulus, slew0=f"{SLEW0:g}", edge_times="\n".join(times),
+        pwl_fall=fall, pwl_rise=rise,
         cell=cell, vdd=f"{v:g}", temperature=f"{temperature:g}", c_rise=f"{c_rise:.6g}",
         c_fall=f"{c_fall:.6g}", model_lib=str(process.model_lib), section=process.section,
-        subckt=subckt.strip(), t0=f"{T0:g}", t1=f"{T0 + RAMP0:g}", ports_r=wired("inf", "outr"),
-        ports_f=wired("inr", "outf"), ramp0=f"{RAMP0:g}", iterations=ITERATIONS,
-        step=f"{window / 2000:.4g}", stop=f"{T0 + window:.4g}", measures="\n".join(meas),
-        # a measured slew (threshold to threshold) is the table value times the derate
-        ramp_per_slew_fall=f"{th.ramp_time(th.transition_from_measured(1.0), 'fall'):.6g}",
-        ramp_per_slew_rise=f"{th.ramp_time(th.transition_from_measured(1.0), 'rise'):.6g}")
+        subckt=subckt.strip(), t0=f"{T0:g}", t1=f"{T0 + SLEW0:g}", ports_r=wired("inf", "outr"),
+        ports_f=wired("inr", "outf"), iterations=ITERATIONS,
+        step=f"{window / 2000:.4g}", stop=f"{T0 + window:.4g}", measures="\n".join(meas))
 
 
 def repeated_stage(text: str, run_dir: Path, name: str) -> tuple[StageDelay, float | None]:

@@ -14,22 +14,20 @@ from pathlib import Path
 from ..kit.thresholds import Thresholds
 from .arcs import Point
 from .ngspice import MISSING, numbers
+from .stimulus import window_fractions
 
 
-def window(th: Thresholds, t_start: float, ramp: float, edge: str) -> tuple[float, float, float]:
-    """(from, to, voltage step as a fraction of the supply) of one edge's slew window on
-    a linear ramp that starts at `t_start` and lasts `ramp`."""
-    if edge == "rise":
-        lo, hi = th.slew_lower_rise, th.slew_upper_rise
-        return t_start + lo * ramp, t_start + hi * ramp, hi - lo
-    lo, hi = th.slew_lower_fall, th.slew_upper_fall
-    return t_start + (1.0 - hi) * ramp, t_start + (1.0 - lo) * ramp, hi - lo
+def window(th: Thresholds, pulse, edge: str) -> tuple[float, float, float]:
+    """(from, to, voltage step as a fraction of the supply) of one input edge's slew
+    window, on the point's own input waveform (`delay.Pulse`)."""
+    lo, hi = window_fractions(th, edge)
+    return pulse.edge_time(edge, lo), pulse.edge_time(edge, hi), hi - lo
 
 
-def measures(k: int, th: Thresholds, t1: float, r_up: float, t2: float, r_dn: float) -> list[str]:
+def measures(k: int, th: Thresholds, pulse) -> list[str]:
     """ngspice lines that integrate the input source's current over each edge's slew window."""
-    a1, b1, _ = window(th, t1, r_up, "rise")
-    a2, b2, _ = window(th, t2, r_dn, "fall")
+    a1, b1, _ = window(th, pulse, "rise")
+    a2, b2, _ = window(th, pulse, "fall")
     return [
         f"let q_rise = {MISSING:g}",
         f"let q_fall = {MISSING:g}",

@@ -2,7 +2,8 @@
 
 One deck per (arc, netlist, process): the models load once and the body steps through
 every (supply, input transition, load) point with `alter`, one `tran` each.  The input
-pin sees a rising then a falling ramp, so one transient gives both output edges (of a
+pin sees a rising then a falling edge of the stimulus (`char.stimulus`: the library's
+driver waveform, stretched to the point's transition), so one transient gives both output edges (of a
 three-state enable pin: one disable and one enable, measured by `three_state`).
 """
 from __future__ import annotations
@@ -14,6 +15,7 @@ from ..kit.thresholds import Thresholds
 from . import capacitance, three_state
 from .arcs import COMBINATIONAL, Arc, Point, node_of
 from .ngspice import MISSING, SimulationError, numbers
+from .stimulus import Shape, measured_slew, pwl_text
 
 #: Tables of a combinational arc, in the order echoed per point.
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -74,36 +76,51 @@ def _meas_transition(tag, arc, th, vdd, out_edge):
 
 @dataclass(frozen=True)
 class Pulse:
-    """The input's rising then falling ramp for one point, and the transient that holds it."""
+    """The input's rising then falling edge for one point (the stimulus's shapes,
+    stretched to the point's transition), and the transient that holds it."""
 
     t1: float  # rise starts
     t2: float  # fall starts (the output has settled after the rise)
     t3: float  # the output has settled after the fall
-    r_up: float
+    r_up: float  # the rising edge's duration, start to end
     r_dn: float
     tmax: float
+    slew: float  # the edges' thresholded slew (s): the transition times the derate
+    rise: Shape
+    fall: Shape
 
     @classmethod
-    def at(cls, p: Point, th: Thresholds, window: Window) -> "Pulse":
-        r_up = th.ramp_time(p.transition, "rise")
-        r_dn = th.ramp_time(p.transition, "fall")
+    def at(cls, p: Point, th: Thresholds, window: Window, shapes: dict[str, Shape]) -> "Pulse":
+        slew = measured_slew(th, p.transition)
+        r_up = shapes["rise"].duration(slew)
+        r_dn = shapes["fall"].duration(slew)
         w = window.settle(max(r_up, r_dn), p)
         t1 = 0.05e-9
         t2 = t1 + r_up + w
-        # the step resolves the output's edge (40 steps); the ramp's corners are breakpoints
+        # the step resolves the output's edge (40 steps); the edge's corners are breakpoints
         tmax = max(0.1e-12, window.output_edge(p) / 40)
-        return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax)
+        return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax, slew, shapes["rise"], shapes["fall"])
+
+    def edge_time(self, edge: str, fraction: float) -> float:
+        """When the input's `edge` has done `fraction` of its swing (s)."""
+        shape, start = (self.rise, self.t1) if edge == "rise" else (self.fall, self.t2)
+        return start + shape.at(fraction) * self.slew
+
+    def pwl(self, vdd: float) -> str:
+        """The input source's corners: low, the rising edge, high, the falling edge."""
+        pts = [(0.0, 0.0)] + self.rise.points(self.t1, self.slew, 0.0, vdd)
+        pts += self.fall.points(self.t2, self.slew, vdd, 0.0)
+        return pwl_text(pts)
 
     def stimulus(self, p: Point, arc: Arc) -> list[str]:
-        """`alter` the supply, load and input ramp (and a three-state output's pull),
+        """`alter` the supply, load and input edges (and a three-state output's pull),
         then run the transient."""
         pull = [] if arc.timing_type == COMBINATIONAL else three_state.stimulus(arc, p, self)
         return [
             f"option temp = {p.temperature:.6g}",
             f"alter vpwr dc = {p.vdd:.6g}",
             f"alter cload = {p.load:.6g}",
-            f"alter @vin[pwl] = [ 0 0 {self.t1:.6g} 0 {self.t1 + self.r_up:.6g} {p.vdd:.6g} "
-            f"{self.t2:.6g} {p.vdd:.6g} {self.t2 + self.r_dn:.6g} 0 ]",
+            f"alter @vin[pwl] = [ {self.pwl(p.vdd)} ]",
             *pull,
             f"tran {self.tmax:.4g} {self.t3 + 10e-12:.6g} 0 {self.tmax:.4g}",
         ]
@@ -126,12 +143,14 @@ def _tag(key: str) -> str:
     return "m_" + key.replace(".", "_")
 
 
-def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
+def body(arc: Arc, points: list[Point], th: Thresholds, window: Window, stimulus) -> str:
+    """Every point's transient and measures; `stimulus.shapes(V, T)` gives the input's
+    edges (`char.stimulus`)."""
     lines = []
     out = node_of(arc.pin)
     quantities = arc.quantities()
     for k, p in enumerate(points):
-        pulse = Pulse.at(p, th, window)
+        pulse = Pulse.at(p, th, window, stimulus.shapes(p.vdd, p.temperature))
         t2, t3 = pulse.t2, pulse.t3
         lines.append(f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
                      f"transition={p.transition:.6g} load={p.load:.6g}")
@@ -147,7 +166,7 @@ def body(arc: Arc, points: list[Point], th: Thresholds, window: Window) -> str:
         lines.append(f"meas tran v_mid find v({out}) at={probe_mid:.6g}")
         lines.append(f"meas tran v_end find v({out}) at={probe_end:.6g}")
         lines.append("echo PCRES p%d " % k + " ".join(f"$&{t}" for t in tags))
-        lines += capacitance.measures(k, th, pulse.t1, pulse.r_up, t2, pulse.r_dn)
+        lines += capacitance.measures(k, th, pulse)
         lines.append("destroy all")
     return "\n".join(lines)
 

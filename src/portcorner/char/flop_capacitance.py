@@ -3,9 +3,9 @@
 The flop is cleared and holds a 0 with data that captures a 0, so no pin's edge
 changes Q; the pin then rises and falls with the point's transition (the clear pin
 falls and rises), and the charge its source delivers while the ramp crosses the slew
-thresholds, divided by that voltage step, is the capacitance: the same window as a
-combinational pin's (`capacitance.window`), so the charge of whatever switches inside
-after the ramp is not counted.
+thresholds, divided by that voltage step, is the capacitance: the same slew window as a
+combinational pin's (`capacitance.window`, here on the linear ramp), so the charge of
+whatever switches inside after the ramp is not counted.
 """
 from __future__ import annotations
 
@@ -17,6 +17,7 @@ from .arcs import Point
 from .constraint import DELAY_GUESS, point_lines, slowdown, source_name
 from .flop import Edge, Flop, FlopArc, Timing, preamble
 from .ngspice import MISSING
+from .stimulus import window_fractions
 
 
 def body(flop: Flop, pin: str, points: list[Point], th: Thresholds, vdd_nominal: float) -> str:
@@ -36,8 +37,9 @@ def body(flop: Flop, pin: str, points: list[Point], th: Thresholds, vdd_nominal:
         pre.edges += [Edge(pin, t1 + first / 2, first, 1 - start), Edge(pin, t2 + second / 2, second, start)]
         t_end = t2 + second + g
         t_rise, t_fall = (t1, t2) if start == 0 else (t2, t1)
-        a1, b1, _ = capacitance.window(th, t_rise, r_up, "rise")
-        a2, b2, _ = capacitance.window(th, t_fall, r_dn, "fall")
+        (lo_r, hi_r), (lo_f, hi_f) = window_fractions(th, "rise"), window_fractions(th, "fall")
+        a1, b1 = t_rise + lo_r * r_up, t_rise + hi_r * r_up
+        a2, b2 = t_fall + lo_f * r_dn, t_fall + hi_f * r_dn
         # no output moves: short waits, and a step bound that only keeps the quiet
         # stretches coarse (0.1 % on hd sdfrtp_1's CLK against ramp / 40)
         tmax = max(min(r_up, r_dn) / 40, g / 50)

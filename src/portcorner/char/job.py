@@ -32,6 +32,7 @@ class DeckJob:
     points: tuple[Point, ...]
     run_dir: Path
     name: str
+    stimulus: object  # `char.stimulus`: the input's edges at each point's (V, T)
 
     @property
     def transients(self) -> int:
@@ -43,7 +44,7 @@ class DeckJob:
 
 def deck_text(job: DeckJob) -> str:
     return fill(job.arc, list(job.ports), job.netlist, job.netlist_kind, job.process,
-                delay.body(job.arc, list(job.points), job.thresholds, job.window),
+                delay.body(job.arc, list(job.points), job.thresholds, job.window, job.stimulus),
                 "delay, transition, input charge", list(job.points))
 
 

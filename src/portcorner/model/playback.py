@@ -12,7 +12,7 @@ leaves the far rail on its fall; each output edge is linear between the slew thr
 at the slope the model's transition gives, and steep outside them, placed so that it
 crosses the output threshold the model's delay after the input crossed its input
 threshold.  So the deck measures the model's numbers through ngspice's own
-`meas`, under the same ramps and loads as the transistor netlist.
+`meas`, under the same input edges (`char.stimulus`) and loads as the transistor netlist.
 """
 from __future__ import annotations
 
@@ -142,16 +142,21 @@ def _slew_span(th: Thresholds, out_edge: str) -> tuple[float, float, float, floa
     return (lo, hi) + ((lo, hi) if out_edge == "rise" else (1.0 - hi, 1.0 - lo))
 
 
+def _lead(th: Thresholds, in_edge: str, shapes) -> float:
+    """From the timer's start (START of the swing) to the input threshold, per ns of the
+    input transition, on the input edge's own shape (`char.stimulus`)."""
+    shape = shapes[in_edge]
+    in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
+    return (shape.at(in_th) - shape.at(START)) * th.slew_derate
+
+
 def _edge(tag: str, in_edge: str, out_edge: str, delay: str, transition: str | None,
-          th: Thresholds) -> list[str]:
+          th: Thresholds, shapes) -> list[str]:
     """`.param`s of one output edge: its full ramp `ramp_<tag>` (ns) and its start
     `start_<tag>` after its timer starts (ns), so that it crosses the output threshold
     `delay` after the input crossed its threshold.  Without a transition (a disable) the
     edge is a step, `start_<tag>` its moment."""
-    in_lo, in_hi, _, _ = _slew_span(th, in_edge)
-    ramp_in = f"x_s*{_f(th.slew_derate / (in_hi - in_lo))}"
-    in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
-    lead = f"({_f(in_th - START)})*{ramp_in}"
+    lead = f"x_s*{_f(_lead(th, in_edge, shapes))}"
     if transition is None:
         return [f".param start_{tag} = {{{delay}+{lead}}}"]
     lo, hi, _, _ = _slew_span(th, out_edge)
@@ -192,7 +197,7 @@ DRIVE_S = 1.0
 TURN_OFF_NS = 0.001
 
 
-def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
+def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds, shapes) -> str:
     """The `.subckt name in out vpwr vgnd` text of one arc's model: combinational (a
     behavioural voltage output) or three-state (a behavioural driver behind a conductance
     that the enable turns on and the disable turns off)."""
@@ -208,7 +213,7 @@ def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
         e1, e2 = arc.output_edge("rise"), arc.output_edge("fall")
         for tag, in_edge, out_edge in (("a", "rise", e1), ("b", "fall", e2)):
             lines += _edge(tag, in_edge, out_edge, value[f"cell_{out_edge}"],
-                           value[f"{out_edge}_transition"], th)
+                           value[f"{out_edge}_transition"], th, shapes)
             lines.append(_progress(tag, th, out_edge))
         before = 0.0 if e1 == "rise" else 1.0  # the output's level before the input's rise
         lines += _timers() + [
@@ -218,8 +223,8 @@ def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
     else:
         (delay, transition, off) = arc.quantities()
         en, dis = arc.enabling_edge(), ("rise" if arc.enabling_edge() == "fall" else "fall")
-        lines += _edge("e", en, delay.edge, value[delay.key], value[transition.key], th)
-        lines += _edge("d", dis, off.edge, value[off.key], None, th)
+        lines += _edge("e", en, delay.edge, value[delay.key], value[transition.key], th, shapes)
+        lines += _edge("d", dis, off.edge, value[off.key], None, th, shapes)
         lines.append(_progress("e", th, delay.edge))
         level, far = float(arc.level), float(1 - arc.level)
         ramp = f"prog_e(({timer[en]}-{{start_e}})/{{ramp_e}})"
@@ -241,7 +246,7 @@ def subckt(name: str, arc: Arc, model: ArcModel, th: Thresholds) -> str:
     return "\n".join(lines)
 
 
-def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str) -> None:
+def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str, shapes) -> None:
     """Refuse a point where an output edge would have to start moving before its input
     did (the steep part before the lower slew threshold, or a disable's turn-off, would
     begin before the input left its rail)."""
@@ -258,9 +263,7 @@ def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str) -
         edges = [(en, delay_q.edge, values[delay_q.key], values[tr_q.key]),
                  (dis, off_q.edge, values[off_q.key], None)]
     for in_edge, out_edge, delay_ns, transition in edges:
-        in_lo, in_hi, _, _ = _slew_span(th, in_edge)
-        in_th = th.input_rise if in_edge == "rise" else 1.0 - th.input_fall
-        start = delay_ns + (in_th - START) * s_ns * th.slew_derate / (in_hi - in_lo)
+        start = delay_ns + _lead(th, in_edge, shapes) * s_ns
         if transition is not None:
             lo, hi, first, _ = _slew_span(th, out_edge)
             ramp_out = transition * th.slew_derate / (hi - lo)
@@ -274,9 +277,9 @@ def _check_causal(arc: Arc, model: ArcModel, th: Thresholds, point, name: str) -
 
 
 def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name: str,
-         model_file=None) -> dict[str, float]:
+         shapes, model_file=None) -> dict[str, float]:
     """Run the played-back model at one `Point` (SI units) under the characterisation's own
-    ramp (`char.delay.Pulse`) and, for a three-state arc, its own holding switch;
+    input edges (`char.delay.Pulse` of `shapes`, the stimulus at the point) and, for a three-state arc, its own holding switch;
     {quantity key: value in ns} measured by ngspice."""
     from dataclasses import replace
     from pathlib import Path
@@ -287,11 +290,11 @@ def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    _check_causal(arc, model, th, point, name)
+    _check_causal(arc, model, th, point, name, shapes)
     sub = f"pc_{name}".replace(".", "_").replace("-", "_").lower()
     model_file = Path(model_file or run_dir / f"{name}.model.sp")
-    model_file.write_text(subckt(sub, arc, model, th))
-    pulse = delay.Pulse.at(point, th, window)
+    model_file.write_text(subckt(sub, arc, model, th, shapes))
+    pulse = delay.Pulse.at(point, th, window, shapes)
     # the same measurements as a transistor deck, on the model's `in` and `out`
     probe = replace(arc, related_pin="IN", pin="OUT", side_inputs=())
     keys = [q.key for q in arc.quantities()]
@@ -305,8 +308,7 @@ def play(arc: Arc, model: ArcModel, th: Thresholds, point, window, run_dir, name
         before = three_state.stimulus(probe, point, pulse)
         control += three_state.measures(probe, point, th, pulse, lambda q: tags[q])
     control.append("echo PCRES play " + " ".join(f"$&{tags[q]}" for q in keys))
-    pwl = (f"0 0 {pulse.t1:.9g} 0 {pulse.t1 + pulse.r_up:.9g} {point.vdd:.6g} {pulse.t2:.9g} "
-           f"{point.vdd:.6g} {pulse.t2 + pulse.r_dn:.9g} 0")
+    pwl = pulse.pwl(point.vdd)
     step = min(pulse.tmax, 0.5e-12)
     text = template("playback.sp").substitute(
         arc=arc.name, subckt=sub, vdd=f"{point.vdd:.6g}", temperature=f"{point.temperature:.6g}",

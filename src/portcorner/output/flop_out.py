@@ -7,6 +7,12 @@ import numpy as np
 from ..char.constraint import PUSHOUT
 from ..liberty import ComplexAttribute, Group, Quoted, SimpleAttribute
 from ..liberty.tree import make_group
+from ..char.stimulus import EDGES
+from . import driver_waveform
+#: What a flop's pins are driven with in its decks (`char/flop.py`, `char/clock_edge.py`,
+#: `char/constraint.py`, `char/flop_capacitance.py`: linear ramps), as its file states.
+PIN_WAVEFORM = driver_waveform.RAMP
+
 from .liberty_out import _attr, as_written, input_numbers, max_capacitance, short_list, timing_group
 
 #: A pin's attributes that state what it is (kept from the shipped cell); every number
@@ -68,7 +74,8 @@ def flop_cell_group(header, cell_name: str, area: float, pins_caps: dict,
                 attrs.append(_attr(name, str(pin.get(name))))
         mine = [(g, t) for g, t in groups if g.pin == pin.name]
         if pin.direction == "input":
-            attrs += input_numbers(pins_caps.get(pin.name), max_transition)
+            attrs += input_numbers(pins_caps.get(pin.name), max_transition,
+                                   {e: PIN_WAVEFORM for e in EDGES})
             for g, tables in mine:
                 timing = next(t for t in pin.timings(related_pin=g.related_pin, timing_type=g.timing_type)
                               if t.when == g.when)

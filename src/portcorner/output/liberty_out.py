@@ -13,6 +13,8 @@ import numpy as np
 from ..kit import Corner, Header
 from ..liberty import ComplexAttribute, Group, Library, Number, Quoted, SimpleAttribute
 from ..liberty.tree import format_list, make_group
+from . import driver_waveform
+from .driver_waveform import WrittenDriver
 
 #: Header groups and attributes that hold shipped tables or refer to them.
 DROP_GROUPS = {"wire_load", "wire_load_selection", "normalized_driver_waveform",
@@ -20,6 +22,8 @@ DROP_GROUPS = {"wire_load", "wire_load_selection", "normalized_driver_waveform",
 DROP_ATTRIBUTES = {"default_wire_load", "default_wire_load_mode", "default_wire_load_selection",
                    "default_operating_conditions", "nom_voltage", "nom_temperature", "comment",
                    "default_cell_leakage_power", "default_leakage_power_density"}
+#: The kit's statements of its own stimulus, replaced by ours where a driver is given.
+DRIVER_ATTRIBUTES = {"driver_model", "snps_predriver_ratio"}
 #: Voltage maps at the supply; the rest are grounds (0).
 SUPPLY_PG_TYPES = {"primary_power", "nwell", "backup_power", "internal_power"}
 
@@ -34,14 +38,18 @@ def _attr(name, value):
     return SimpleAttribute(name, value)
 
 
-def corner_header(header: Header, corner: Corner, comment: str) -> Library:
-    """The shipped header, re-stated for `corner`."""
+def corner_header(header: Header, corner: Corner, comment: str,
+                  driver: WrittenDriver | None = None) -> Library:
+    """The shipped header, re-stated for `corner`; with `driver`, the input waveform our
+    tables were measured under replaces the kit's (`driver_model`, its waveforms)."""
     src = header.library
     children = []
     for child in src.header():
         if isinstance(child, Group) and child.kind in DROP_GROUPS:
             continue
         if isinstance(child, SimpleAttribute) and child.name in DROP_ATTRIBUTES:
+            continue
+        if driver is not None and isinstance(child, SimpleAttribute) and child.name in DRIVER_ATTRIBUTES:
             continue
         if isinstance(child, ComplexAttribute) and child.name == "voltage_map":
             name = str(child.values[0])
@@ -70,6 +78,15 @@ def corner_header(header: Header, corner: Corner, comment: str) -> Library:
              _attr("nom_temperature", corner.temperature),
              oc]
     lib.children[idx:idx] = extra
+    if driver is not None:
+        templates = [i for i, c in enumerate(lib.children)
+                     if isinstance(c, Group) and c.kind == "lu_table_template"]
+        has = any(lib.children[i].name == driver_waveform.TEMPLATE for i in templates)
+        groups = driver_waveform.header_groups(driver, header.thresholds,
+                                               float(header.default_max_transition), has)
+        at = templates[-1] + 1
+        lib.children[at:at] = groups
+        lib.children.insert(at, _attr("driver_model", driver.name))
     return lib
 
 
@@ -138,10 +155,12 @@ def timing_group(group, tables: dict, template: str, index_1, index_2) -> Group:
     return make_group("timing", [], attrs)
 
 
-def input_numbers(caps: tuple[float, float] | None, max_transition: float) -> list:
+def input_numbers(caps: tuple[float, float] | None, max_transition: float,
+                  waveforms: dict[str, str] | None = None) -> list:
     """An input pin's numbers: our capacitance (mean, rise, fall; none on a pin a partial
-    cell does not measure) and the reference corner's max_transition."""
-    out = []
+    cell does not measure), the reference corner's max_transition and (`waveforms`: edge
+    -> name) the driver waveforms its tables were measured under."""
+    out = driver_waveform.pin_attributes(waveforms) if waveforms else []
     if caps is not None:
         rise, fall = caps
         out += [_attr("capacitance", (rise + fall) / 2.0), _attr("rise_capacitance", rise),
@@ -150,7 +169,8 @@ def input_numbers(caps: tuple[float, float] | None, max_transition: float) -> li
 
 
 def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, groups: list,
-               index_1, index_2, template: str, max_transition: float) -> Group:
+               index_1, index_2, template: str, max_transition: float,
+               waveforms: dict[str, str] | None = None) -> Group:
     """`groups`: [(TimingGroup, {table: values})] in the shipped order; `pins_caps`:
     {pin: (rise, fall)} in Liberty units (a pin without one gets no capacitance: a partial
     cell); `max_transition`: the reference corner's, for every pin."""
@@ -168,7 +188,7 @@ def cell_group(header: Header, cell_name: str, area: float, pins_caps: dict, gro
             if pin.get(name) is not None:
                 attrs.append(_attr(name, str(pin.get(name))))
         if pin.direction == "input":
-            attrs += input_numbers(pins_caps.get(pin.name), max_transition)
+            attrs += input_numbers(pins_caps.get(pin.name), max_transition, waveforms)
         else:
             if pin.function:
                 attrs.append(_attr("function", pin.function))

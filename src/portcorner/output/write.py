@@ -4,15 +4,21 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import __version__, spec
-from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at, cell_tables,
-                    group_tables)
+from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at,
+                    capacitance_transition, cell_tables, group_tables)
 from ..kit import find_kit
 from ..kit.lef import cell_area
 from ..liberty import Library, merge, parse_file, write_file, write_files
+from .driver_waveform import WrittenDriver
 from .liberty_out import cell_group, corner_header
 
 #: The brief's limit on a per-cell per-corner Liberty file; a larger one is refused unwritten.
 MAX_BYTES = spec.MAX_CELL_FILE_BYTES
+
+
+def written_driver(model, corner) -> WrittenDriver:
+    """The driver's edges at the written corner (interpolated: no new run)."""
+    return WrittenDriver(model.name, model.shapes(corner.voltage, corner.temperature))
 
 
 def run_comment(run: ScaleRun, cell: str) -> str:
@@ -29,7 +35,10 @@ def run_comment(run: ScaleRun, cell: str) -> str:
             f"{first['positions'][1]} transition x load positions at supplies "
             f"{', '.join(f'{v:g}' for v in SAMPLE_SUPPLIES)} V and temperatures "
             f"{', '.join(f'{t:g}' for t in SAMPLE_TEMPERATURES)} C ({transients} transients in "
-            f"{len(mine)} model loads); {first['ngspice']}")
+            f"{len(mine)} model loads); inputs driven by {run.driver.describe()} "
+            f"(normalized_driver_waveform), pin capacitance at its own transition "
+            f"{capacitance_transition(run) / run.header.time_unit:.4g} and the grid's middle "
+            f"load; {first['ngspice']}")
 
 
 def worst_vectors(run: ScaleRun, cell: str) -> list[tuple]:
@@ -54,13 +63,15 @@ def cell_library(run: ScaleRun, cell: str) -> Library:
         related = sorted({g.related_pin for g in run.groups[cell]})
         comment += (f"; partial cell: only the {len(run.groups[cell])} of {shipped_groups} timing "
                     f"groups related to {', '.join(related)}")
-    lib = corner_header(run.header, run.corner, comment)
+    drv = written_driver(run.driver, run.corner)
+    lib = corner_header(run.header, run.corner, comment, drv)
     shipped = run.header.cell(cell)
     caps = {p.name: capacitance_at(run, cell, p.name) for p in shipped.input_pins()}
     area = cell_area(find_kit(run.library).lef, cell)
     max_tr = float(run.header.default_max_transition)
     lib.children.append(cell_group(run.header, cell, area, caps, [(g, t) for g, t, _ in groups],
-                                   i1, i2, template, max_tr))
+                                   i1, i2, template, max_tr,
+                                   {e: drv.waveform_name(e) for e in ("rise", "fall")}))
     return lib
 
 
@@ -94,7 +105,7 @@ def flop_library(fs, fm) -> Library:
     shipped_groups = sum(len(p.timings()) for p in h.cell(fm.cell).pins())
     if len(fm.groups) < shipped_groups:
         comment += f"; partial cell: {len(fm.groups)} of {shipped_groups} timing groups"
-    lib = corner_header(h, fs.corner, comment)
+    lib = corner_header(h, fs.corner, comment, written_driver(fs.driver, fs.corner))
     caps = {p.name: flop_capacitance(fm, h, fs.corner, p.name) for p in h.cell(fm.cell).input_pins()}
     area = cell_area(find_kit(fs.library).lef, fm.cell)
     lib.children.append(flop_cell_group(h, fm.cell, area, caps, [(g, tables[g]) for g in fm.groups],

@@ -17,7 +17,10 @@ import numpy as np
 
 from ..kit import Corner, find_kit, read_header
 from ..kit.corner import nearest
+from ..char.stimulus import StimulusError
+from ..kit.header import thresholds_of, unit_scale
 from ..liberty import parse_file
+from ..output.driver_waveform import library_shapes, read_shapes
 
 #: Header attributes copied from the shipped corner, compared as written.
 FROM_SHIPPED = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -94,10 +97,22 @@ def written_facts(path: str | Path, netlist_kind: str) -> list[str]:
             f"{PARASITICS[netlist_kind]}")
     if pair not in comment:
         out.append(f"{path}: comment does not state '{pair}'")
+    # the stimulus the file says its tables assumed: every waveform an input pin names,
+    # and those the header's driver_model names, are there and read back as edges
+    th, t_unit = thresholds_of(lib), unit_scale(lib.get("time_unit"), "s")
+    try:
+        library_shapes(lib, th, t_unit)
+    except StimulusError as exc:
+        out.append(str(exc))
     # per pin: max_transition, and max_capacitance by the rule
     max_tr = float(shipped.get("default_max_transition"))
     for cell in lib.cells():
         for pin in cell.pins():
+            if pin.direction == "input":
+                try:
+                    read_shapes(lib, pin, th, t_unit)
+                except StimulusError as exc:
+                    out.append(f"{cell.name}: {exc}")
             if _num(pin.get("max_transition")) != max_tr:
                 out.append(f"{path}: {cell.name} pin {pin.name} max_transition "
                            f"{pin.get('max_transition')}, expected {max_tr:g}")

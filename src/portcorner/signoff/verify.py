@@ -22,12 +22,16 @@ from ..kit import Corner, find_kit
 from ..kit.header import capacitance_unit_of, thresholds_of, unit_scale
 from ..layout import cell_netlist
 from ..layout.extract import subckt_ports
-from ..flow import group_tables
+from ..char import driver
+from ..char.stimulus import FileWaveform
+from ..flow import CAPACITANCE_LOAD_POSITION, full_name, group_tables
+from ..output.driver_waveform import read_shapes
 from ..liberty import parse_file
 
-#: Interior grid positions checked per arc; the pin capacitance is checked at (3, 3).
+#: Interior grid positions checked per arc; the pin capacitance is checked at one more
+#: point, where `scale` takes it: the driver's own transition (its chain run afresh at
+#: the file's (V, T)) and the grid's CAPACITANCE_LOAD_POSITION load.
 CHECK_POINTS = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))
-CAPACITANCE_POINT = 1  # index of (3, 3) in CHECK_POINTS
 
 
 @dataclass
@@ -63,6 +67,16 @@ def _arcs_for(group: TimingGroup, pins: CellPins) -> tuple[list[Arc], bool]:
     return group_arcs(replace(group, timing_sense=other), pins), False
 
 
+def _driver_transition(library: str, netlist_kind: str, process: Process, th, vdd: float,
+                       temperature: float, workdir: Path) -> float:
+    """The driver's own transition (s, table units) at (V, T), its chain run afresh."""
+    netlist = cell_netlist(library, full_name(library, driver.DRIVER_CELL), netlist_kind,
+                           Path(workdir) / "netlists" / netlist_kind)
+    model = driver.calibrate(library, netlist, process, th, (vdd,), (temperature,),
+                             Path(workdir) / "verify" / "driver")
+    return model.own_transition(th, vdd, temperature)
+
+
 def check_liberty(path: Path, netlist_kind: str, workdir: Path,
                   points=CHECK_POINTS) -> list[Violation]:
     """Violations of max(5 %, 2 ps) for delays/transitions and 5 % for pin capacitance.
@@ -82,12 +96,14 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     temperature = float(oc.get("temperature"))
     th = thresholds_of(lib)
     process = Process(kit.model_lib, corner.section)
+    own = _driver_transition(library, netlist_kind, process, th, vdd, temperature, workdir)
     jobs: dict[Arc, DeckJob] = {}
     checks = []
     for cell in lib.cells():
         netlist = cell_netlist(library, cell.name, netlist_kind, Path(workdir) / "netlists" / netlist_kind)
         ports = subckt_ports(netlist.read_text())
         pins, groups = liberty_interface(cell)
+        stimuli = {}
         for group in groups:
             timing = cell.pin(group.pin).timing(related_pin=group.related_pin,
                                                 timing_type=group.timing_type,
@@ -96,18 +112,26 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
             i1, i2 = np.asarray(t.index_1), np.asarray(t.index_2)
             pts = tuple(Point(vdd, i, j, float(i1[i]) * t_unit, float(i2[j]) * c_unit, temperature)
                         for i, j in points)
+            cap_point = Point(vdd, -1, CAPACITANCE_LOAD_POSITION, own,
+                              float(i2[CAPACITANCE_LOAD_POSITION]) * c_unit, temperature)
+            if group.related_pin not in stimuli:
+                shapes, name = read_shapes(lib, cell.pin(group.related_pin), th, t_unit)
+                stimuli[group.related_pin] = FileWaveform(shapes, name)
             window = delay.Window(float(i1[-1]) * t_unit, float(i2[-1]) * c_unit, vdd)
             arcs, same_sense = _arcs_for(group, pins)
             for arc in arcs:
                 if arc not in jobs:
                     name = f"{arc.stem}.verify"
                     jobs[arc] = DeckJob(arc, tuple(ports), netlist, netlist_kind, process, th, window,
-                                        pts, Path(workdir) / "verify" / Path(path).stem / name, name)
+                                        pts + (cap_point,),
+                                        Path(workdir) / "verify" / Path(path).stem / name, name,
+                                        stimuli[group.related_pin])
             checks.append((cell, group, timing, pts, arcs, same_sense))
     results = dict(zip(jobs, run_all(run_job, list(jobs.values()))))
     out = []
     for cell, group, timing, pts, arcs, same_sense in checks:
-        arc_tables = {a: {q: np.asarray(v) for q, v in results[a]["tables"].items()} for a in arcs}
+        arc_tables = {a: {q: np.asarray(v[:len(pts)]) for q, v in results[a]["tables"].items()}
+                      for a in arcs}
         if same_sense:
             truth_tables = group_tables(group, arc_tables)[0]
         else:
@@ -126,7 +150,7 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
             mine = [a for a in results if a.cell == cell.name and a.related_pin == pin_in.name]
             if not mine or pin_in.get("rise_capacitance") is None:
                 continue
-            caps = [results[a]["capacitance"][CAPACITANCE_POINT] for a in mine]
+            caps = [results[a]["capacitance"][-1] for a in mine]
             for q, truth in (("rise_capacitance", max(r for r, _ in caps)),
                              ("fall_capacitance", max(f for _, f in caps))):
                 got = float(pin_in.get(q)) * c_unit

@@ -18,7 +18,9 @@ from string import Template
 
 from ..char.logic import evaluate, parse_function
 from ..char.ngspice import SimulationError, run_deck
-from ..kit.header import thresholds_of
+from ..char.stimulus import StimulusError, measured_slew, pwl_text
+from ..kit.header import thresholds_of, unit_scale
+from ..output.driver_waveform import library_shapes
 from ..kit.thresholds import Thresholds
 from ..liberty import Library, parse_file
 from . import sta
@@ -230,7 +232,13 @@ def whole_path(lib: str | Path, mapped: str | Path, top: str, cell_netlist: str 
         sta_ns[edge] = timed.arrival_ns
         end_edge[edge] = timed.edges[-1]
 
-    ramp = {e: th.ramp_time(input_transition_ns * 1e-9, e) for e in ("rise", "fall")}
+    # the start pin is driven as the file says its tables were measured (driver_model)
+    try:
+        shapes, _ = library_shapes(library, th, unit_scale(library.get("time_unit"), "s"))
+    except StimulusError as exc:
+        raise PathError(str(exc)) from None
+    slew = measured_slew(th, input_transition_ns * 1e-9)
+    ramp = {e: shapes[e].duration(slew) for e in ("rise", "fall")}
     hold = 1e-9 + 3 * max(sta_ns.values()) * 1e-9
     t1 = 0.1e-9
     t2 = t1 + ramp["rise"] + hold
@@ -249,8 +257,8 @@ def whole_path(lib: str | Path, mapped: str | Path, top: str, cell_netlist: str 
         f"meas tran v_mid find v({end_node}) at={t2:.6g}",
         f"meas tran v_end find v({end_node}) at={t3:.6g}",
     ]
-    pwl = (f"0 0 {t1:.6g} 0 {t1 + ramp['rise']:.6g} {vdd:.6g} {t2:.6g} {vdd:.6g} "
-           f"{t2 + ramp['fall']:.6g} 0")
+    pwl = pwl_text([(0.0, 0.0)] + shapes["rise"].points(t1, slew, 0.0, vdd)
+                   + shapes["fall"].points(t2, slew, vdd, 0.0))
     deck_text = Template(resources.files("portcorner.decks").joinpath("whole_path.sp")
                          .read_text()).substitute(
         top=top, start=start, end=end, start_edges="rise, fall", netlist=str(cell_netlist),

@@ -60,8 +60,10 @@ timing_type, hdll stating one per `when`), always with the base (number 0) of ea
 timing_type, which the checks are normalised by; a request no table matches is refused.
 
 Check a written file by an independent simulation (its arcs and pin capacitances run
-afresh in ngspice through the file's own units, thresholds and operating conditions;
-exit 1 if a value is outside max(5 %, 2 ps), capacitance 5 %):
+afresh in ngspice through the file's own units, thresholds, operating conditions and
+stated input waveforms, `normalized_driver_waveform`; the pin capacitance at the driver's
+own transition, its chain run afresh at the file's supply and temperature; exit 1 if a
+value is outside max(5 %, 2 ps), capacitance 5 %):
 
     portcorner verify build/sky130_fd_sc_hd/tt_025C_1v50/sky130_fd_sc_hd__inv_8.lib
 
@@ -155,7 +157,7 @@ liberty-parser's (`reports/liberty.md`).
    supported (one line, exit 2).
 4. **Sample** (`portcorner.char`, decks in `portcorner/decks/`). One ngspice process per
    (arc, model section), `set num_threads=1`, models loaded once; `alter` moves the
-   supply, load and ramp and `option temp` the temperature between points. The sample is
+   supply, load and input edges and `option temp` the temperature between points. The sample is
    fixed by count: input transitions and loads geometric over every grid of the section's
    shipped corners (ss runs slews to 10 ns), neighbours at most x2.75 (transition) and x4
    (load) apart (6 to 8 positions each), at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V
@@ -167,11 +169,30 @@ liberty-parser's (`reports/liberty.md`).
    box, where a direct 7x7 characterisation costs 49 transients per arc and corner.
    No sample point lies at a shipped corner's (V, T), so every shipped corner is a
    held-out check. Each transient gives both output edges and the input pin's charge.
-   The ramp follows the header's slew thresholds and derate. Settling is checked, never
+   Settling is checked, never
    assumed: a point whose output has not reached the rail before the next edge runs
    again with a window 4 times longer, at most 3 times; then it is an error that names
    the deck, the point and the levels seen. A failed measurement is an error too, never
    a default.
+   - **Stimulus** (`char/stimulus.py`, `char/driver.py`, `decks/driver_chain.sp`). Every
+     combinational and three-state table, and the pin capacitance, is measured under the
+     edges of a driver made of the library's own cells, not a linear ramp: a uniform
+     chain of the library's `inv_1`, each stage driving the next and three more copies
+     (fanout 4), started by a ramp; the edges at the input of stage 4 of 6 are recorded
+     at 23 swing fractions (0.5 % to 99.5 %). *Calibration per (V, T) node*: one ngspice
+     process runs the chain at the sample's 30 supply and temperature nodes; each edge is
+     normalised to its own thresholded slew (the header's slew thresholds) and saved
+     beside the models (`driver_waveform.json`); between nodes the normalised times and
+     the chain's own slew are interpolated linearly in (V, T). *Each index slew*: the
+     normalised edge is stretched in time so that its thresholded slew is the table's
+     index times `slew_derate_from_library`, and an ideal source plays it at the pin, so
+     the pin sees exactly the stated waveform at exactly the index slew, with no search
+     per point. Delays are timed from the waveform at the pin (the source's node is the
+     pin). A gate's edge leaves the rail fast and creeps into the other one (hd at
+     1.26 V, 10 C: the rising edge does 20-50 % in 0.37 of its slew and 50-80 % in 0.63),
+     so a stage switches later under it than under a ramp of the same slew.
+     Flip-flop tables are still measured under linear ramps (see **Flip-flops**), a row
+     of `tests/unmet.toml`.
    - **Three-state** (`char/three_state.py`). One transient of the enable pin gives one
      enable and one disable, for the level the data inputs set (ebufn_2 TE_B under A and
      under !A). *Enable* (Z -> driven, `three_state_enable`, `cell_rise` Z->1 and
@@ -191,9 +212,9 @@ liberty-parser's (`reports/liberty.md`).
      pull resistor to the far rail (the data-sheet way) made the delay depend on R and on
      the load.
    - **Pin capacitance** (`char/capacitance.py`): the charge the input source delivers
-     while the ramp crosses the slew thresholds (lower to upper on a rise, upper to lower
-     on a fall), divided by that voltage step. The window is the ramp's own, so the Miller
-     charge the output's settling pulls after the ramp is not counted.
+     while the driver's edge crosses the slew thresholds (lower to upper on a rise, upper
+     to lower on a fall), divided by that voltage step. The window is the edge's own, so
+     the Miller charge the output's settling pulls after it is not counted.
 5. **Model** (`portcorner.model`). Each output edge of an arc gets an EKV time scale
    tau(V, T) = V / I(V, T), with I the drive current of reference 000's eq. 2,
    k(T) ln^alpha(1 + exp((V - Vth(T)) / (alpha n V_T))), V_T = kT/q, a threshold linear
@@ -213,13 +234,27 @@ liberty-parser's (`reports/liberty.md`).
    `comment` together with the model section, netlist kind and parasitics. One Liberty
    per cell per corner (each under 50 KB) and a merged one. Shipped tables of any kind
    (wire loads, driver waveforms, power) are left out.
+   - **What the tables assumed**: the header's `driver_model` names our driver
+     (`sky130_fd_sc_hd__inv_1_fo4`; the kits' `"ramp"` and `"snps_predriver"` with its
+     `snps_predriver_ratio` are removed) and two `normalized_driver_waveform` groups carry
+     its rise and fall edges at the written corner (interpolated from the calibration: no
+     new run), plus a linear `ramp` for the flop's pins; every input pin names its edges
+     in `driver_waveform_rise` and `driver_waveform_fall`. Each edge scales with the
+     transition exactly, so two rows (1 % of `default_max_transition` and all of it)
+     state it for every transition.
    - `max_capacitance` (rule): the largest load at which the output transition after the
      fastest input (`index_1[0]`), rise or fall, worst over the pin's timing groups that
      have transitions (combinational and enable), is still within `max_transition`; linear
      between grid loads, at most the grid's last load.
    - Pin `rise_capacitance`/`fall_capacitance`: the slew-window charge over the voltage
-     step (above), at the grid's middle input transition and load (index 3, 3), the
-     largest over the pin's measured side-input vectors; `capacitance` is their mean.
+     step (above), at the input transition the driver itself gives at the written corner
+     (the mean of its two edges' thresholded slews over the derate: 0.25 ns at hd 1.26 V,
+     10 C, 0.093 ns at 1.88 V) and the grid's middle load (index 3), the largest over the
+     pin's measured side-input vectors; `capacitance` is their mean. A gate-typical edge
+     grows as the supply falls, as the edges a pin sees in a path do; the grid's fixed
+     middle transition left OpenSTA from -7 % to +7 % of the ring over 1.26-1.88 V,
+     the driver's own transition within 5 % (`reports/ring.md`, each convention tried).
+     A flop's pins take theirs at the grid's middle transition and load (index 3, 3).
 
 ## Flip-flops (sdfrtp_1)
 
@@ -316,21 +351,33 @@ homogeneous ring of reference 000 and writes `reports/ring.md` with its plots
   (the same cell). A 2 mA, 50 ps current pulse on `n1` starts the ring from its
   symmetric DC point (the simulator has no mismatch). After 3 settling crossings, 4
   periods are timed (counts); the transient's length is a count of estimated periods.
-- **Points**: 1.26, 1.42, 1.58 and 1.88 V at 10 and 105 C, none a sample node of `fit`;
-  Liberty for each is written by `scale`.
+- **Points**: 1.26, 1.42, 1.58 and 1.88 V at 10 and 105 C, and the box's four corners
+  (1.20 and 1.95 V at -40 and 125 C), none a sample node of `fit`; Liberty for each is
+  written by `scale`.
+- **Pin-charge conventions** (`bench/conventions.py`): each measured under the driver's
+  edges into the grid's middle load and put in turn into a copy of our Liberty that
+  OpenSTA times as below: the slew-window charge at the grid's middle transition, the
+  same at the driver's own transition (written), the charge up to the input threshold,
+  and the whole edge's charge until the output settles over the supply (one value for
+  both edges).
 - **Linearity**: period against N by least squares, R^2 >= 0.999; the slope is one
   stage's rise plus fall.
 - **OpenSTA**: the ring broken open into a chain of 11 stages with the same loads, slews
   propagated until they repeat; one stage's rise plus fall against the slope, 10 %.
-  Beside it, the NLDM view in ngspice: one stage under linear ramps with our Liberty's pin
-  capacitances as its load, slews fed back until they repeat (a perfect table lookup).
+  Beside it, the NLDM view in ngspice: one stage under the driver's edges (as every table
+  is measured) with our Liberty's pin capacitances as its load, slews fed back until they
+  repeat (a perfect table lookup).
 - **Sensitivities** (eq. 1): each transistor's threshold moved +/-10 mV by a DC source in
   series with its gates, one transient each, central differences; the 7-stage homogeneous
   ring and the 7-stage ring gated by `nand2_1` (stage 1, enable on B), at 1.26 and 1.88 V,
   10 C; spread per polarity (max - min) / mean over the stages. Moving every transistor
   of a polarity at once checks the sum.
 - **Planted fault**: every nMOS of `inv_8` twice as long; the clean Liberty against the
-  faulty rings must miss by value at every point.
+  faulty rings must miss by value at every inner point.
+- **Planted stimulus bug** (`tests/test_ring_planted.py`): a patch that puts the linear
+  ramp back (`tests/cases/planted_linear_ramp.patch`, whose first lines say it is a
+  deliberate test bug) is applied to a copy of the code, which fits hd inv_8 afresh; the
+  ring gate must then fail at CI's point.
 
 CI runs a fixed part (`proof.CI`): hd and hdll, N = 3, 5, 7 at 1.42 V, 10 C; the fault
 in both there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-gated rings
@@ -425,7 +472,8 @@ virtual rail within 1 % of VDD, CI within 60 minutes on 2 cores.
   equations (EKV time scales, the Lagrange polynomial in supply and temperature, the
   modified Akima cubic in transition and load) and whose output is timed from the input
   (timers from the input's 1 % crossings; each edge linear between the slew thresholds,
-  steep outside). Played back under the characterisation's own ramps and loads at seeded
+  steep outside). Played back under the characterisation's own input edges (the driver's,
+  the timers' lead from the edge's own shape) and loads at seeded
   points of the box, it is within 1 % of the Python model and within max(5 %, 2 ps) of
   the transistor netlist. A three-state arc plays back as a behavioural driver behind a
   conductance (1 S) that its enable edge turns on and its disable turns off, under the

@@ -1,3 +1,5 @@
+Stimulus and commit: measured at commit 39213c9, every table under linear input ramps (before the driver waveform of char/stimulus.py); not re-run since.
+
 # Corners: one fit per (cell, model section) serves every corner in the box
 
 Machine: 6 cores. Box: 1.2-1.95 V, -40..125 C. Written by `make corners` (`portcorner corners`); every figure measured in that run.

@@ -1,3 +1,5 @@
+Stimulus and commit: the twins' sections measured at commit 5d729c8 and sdfrtp_1's at commit 1348fd0, every table under linear input ramps (before the driver waveform of char/stimulus.py); not re-run since.
+
 # Matrix: every arc of the six combinational and three-state twins, hd and hdll
 
 Machine: 6 cores. Sections: tt, ff. Written by `make matrix` (`portcorner matrix`); every figure measured in that run.
