@@ -112,9 +112,10 @@ def measure(library: str, cell: str, pin: str, out_pin: str, section: str, kind:
     caps.update({k: (r / 1e-12 / c_pf, f / 1e-12 / c_pf) for k, (r, f) in found.items()})
     out = {}
     where = Path(workdir) / "runs" / "ring" / library / "conventions"
-    for k in CONVENTIONS:
-        tag = k.split(",")[0].replace(" ", "_") + ("_own" if k == WRITTEN else "")
-        lib = with_capacitance(liberty, name, pin, caps[k], where / f"{cell}.{vdd:g}V.{temperature:g}C.{tag}.lib")
-        s = chain.stage_delay(lib, library, cell, pin, out_pin, where / tag)
+    for n, k in enumerate(CONVENTIONS):
+        # one folder per (point, convention): points run in parallel
+        folder = where / f"{cell}.{vdd:g}V.{temperature:g}C.{n}"
+        lib = with_capacitance(liberty, name, pin, caps[k], folder / f"{cell}.lib")
+        s = chain.stage_delay(lib, library, cell, pin, out_pin, folder)
         out[k] = (caps[k][0], caps[k][1], s.rise_plus_fall)
     return out, seconds
