@@ -1,4 +1,4 @@
-Stimulus and commit: measured at commit ca9ed7c +changes, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
+Stimulus and commit: measured at commit 0cf89c6, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
 
 # The ring bench: our scaled Liberty against transistor-level rings (reference 000)
 
