@@ -21,6 +21,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT_BOUND = "10 % extracted (portcorner/spec.py)"
 
 CHILD = r"""
 import json, sys
@@ -86,8 +87,19 @@ def main() -> None:
     args = ap.parse_args()
     before = measure(args.before, args.work / "before")
     after = measure(args.after, args.work / "after")
-    lines = table(before, after, f"linear ramp ({commit_of(args.before)})",
-                  f"driver waveform ({commit_of(args.after)})")
+    b, a = commit_of(args.before), commit_of(args.after)
+    lines = [f"# Kit median of CI's sample arcs at the shipped tt corners, before and after the "
+             "driver waveform", "",
+             f"Measured by `python3 bench/kit_median.py --before <checkout of {b}>` at commit {a}: "
+             "each checkout fits CI's sample arcs (tests/test_twins.py's CI_CELLS: hd a21oi_2 B1, "
+             "mux2i_1 S, ebufn_2 TE_B, inv_8; hdll xnor2_1 A, mux2i_1 S, ebufn_2 TE_B, inv_8; tt, "
+             "Magic-extracted) and compares its tables with the shipped ones (median relative "
+             f"error per arc class; bound {KIT_BOUND}). Before: linear ramps, pin capacitance at "
+             "the grid's middle transition. After: the library's driver waveform "
+             "(char/stimulus.py), pin capacitance at the driver's own transition. The hd kit "
+             "states `driver_model : \"ramp\"` (its tables were made under linear ramps), hdll "
+             "`\"snps_predriver\"`.", ""]
+    lines += table(before, after, f"linear ramp ({b})", f"driver waveform ({a})")
     text = "\n".join(lines) + "\n"
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -315,8 +315,9 @@ def driver_model(library: str, section: str, netlist_kind: str, workdir: Path,
                               "section": section, "netlist_kind": netlist_kind,
                               "netlist": str(netlist), "netlist_sha256": sha256_of(netlist),
                               "ngspice": ngspice_version()})
-    model.save(path)
-    return model
+    # every deck reads the saved (rounded) numbers, so a deck written in this process is
+    # the very deck a later process writes, and its cached result is found again
+    return DriverModel.load(model.save(path))
 
 
 def _plan(library: str, cells, section: str, netlist_kind: str, workdir: Path,

@@ -265,11 +265,17 @@ the inputs' `setup_rising`/`hold_rising` (D, SCD, SCE against CLK),
 and low, RESET_B low). hd states one `rising_edge` group (non_unate) and one `clear`;
 hdll states one per `when` (8 and 16), each measured under its own vector.
 
-- **Stimulus** (`char/flop.py`). Every transient starts cleared (the operating point
-  has RESET_B low), releases the clear and, where Q must start at 1, clocks a 1 in with
-  a fast pulse; then the data pins move to the case's vector and the edges under test
-  follow. Preamble edges use the ramp of a 10 ps transition; waits are sized from the
-  supply (a guess that is checked by every measurement, never assumed).
+- **Stimulus** (`char/flop.py`). Every edge of a flop deck is a linear ramp of the
+  header's slew thresholds, not yet the library's driver waveform that the combinational
+  and three-state tables use (`char/stimulus.py`): the flop's delay, check and
+  pin-capacitance tables are measured under ramps, its written pins say so
+  (`driver_waveform_rise/fall : "ramp"`, a `ramp` waveform in the header), and this stands
+  as a row of `tests/unmet.toml`. Its input set-up (`char/flop.py`'s `Edge` and `Plan`)
+  is still its own, not `char/stimulus.py`'s. Every transient starts cleared (the
+  operating point has RESET_B low), releases the clear and, where Q must start at 1,
+  clocks a 1 in with a fast pulse; then the data pins move to the case's vector and the
+  edges under test follow. Preamble edges use the ramp of a 10 ps transition; waits are
+  sized from the supply (a guess that is checked by every measurement, never assumed).
 - **Delay arcs** (`char/clock_edge.py`). CLK->Q: the clock rises (Q rises); the data
   flips while the clock is still high (the master closed, so the new data is set up long
   before the next edge: the setup at 1.22 V, -35 C is near 2 ns), the clock falls and
@@ -384,16 +390,21 @@ in both there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-
 in hd there. `tests/test_ring_report.py` holds the committed report's figures to their
 bounds.
 
-Measured (`reports/ring.md`: 600 transients, 4.15 ngspice core-hours): period against N
-has R^2 >= 0.99988 at every library, supply and temperature; the virtual rail's mean is at
-most 0.49 % below VDD (its lowest point 0.65 %). OpenSTA on our scaled Liberty is within
-10 % of the ring's slope at 5 of 16 points (1.88 V in both libraries, -3.2 to -5.9 %; hd
-1.58 V 105 C, -9.6 %) and 10.4 to 19.6 % short at the others, most at 1.26 V. OpenSTA's
-chain is within 2.0 % of the NLDM view in ngspice, which misses the ring by as much: the
-lumped pin capacitance (the charge within the input ramp's slew window) leaves out the
-Miller charge the ring's loads draw while their outputs swing, so the chain's slews are
-short. Those points are rows of `tests/unmet.toml`. The planted fault is caught by value at
-all 16 points (-30.9 to -40.6 %). Sensitivity spreads: homogeneous 0.1-0.8 % (bound 2 %),
+Measured (`reports/ring.md`, `make ring` at commit 0cf89c6: 920 transients, 2.42 ngspice
+core-hours): period against N has R^2 >= 0.99984 at every library, supply and
+temperature; the virtual rail's mean is at most 0.51 % below VDD. OpenSTA on our scaled
+Liberty is within 5 % of the ring's slope at all 24 (library, V, T) points, the box's
+four corners among them: -3.8 % to +4.5 % (worst hdll 1.95 V 125 C, +4.5 %; hd 1.26 V
+10 C -3.8 %, 1.20 V -40 C -3.1 %). Before the driver waveform (commit c14bfde: linear
+ramps, pin capacitance from the slew window at the grid's middle transition) it was within
+10 % at 5 of 16 points and -19.6 % at hd 1.26 V 10 C. OpenSTA's chain is within 1.8 % of
+the NLDM view in ngspice, which is -3.1 % to +6.5 % from the ring: what is left is the
+lumped pin capacitance's own. Each pin-charge convention, measured under the driver's
+edges and timed by OpenSTA against the same rings (worst over the 24 points): slew window
+at the grid's middle transition 13.1 %, at the driver's own transition (written) 4.5 %,
+charge up to the input threshold 9.7 %, the whole edge's charge until the output settles
+over the supply 5.3 % (always slow, +3.0 to +5.3 %). The planted fault is caught by value
+at all 16 inner points (-22.1 to -30.3 %). Sensitivity spreads: homogeneous 0.1-0.8 % (bound 2 %),
 NAND-gated 179-283 % (bound >= 30 %; the NAND stage's pMOS leads); moving every transistor
 of a polarity at once agrees with the per-transistor sum within 0.4 %.
 
