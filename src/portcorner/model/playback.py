@@ -28,6 +28,11 @@ from .ekv import BOLTZMANN_OVER_Q, T_REF
 START = 0.01
 #: Width of the smooth step that starts a timer (V); its timing error is width / slope.
 STEP_WIDTH = 1e-4
+#: The fall timer counts only once the input has been past its far-rail level this long
+#: (ns): a driver edge creeps into the rail, and while it creeps through that level the
+#: step's tails would otherwise start the fall timer early (1.6 ps on hd inv_8 at a
+#: 0.28 ns input, 1.30 V, 90 C).
+HIGH_HOLD_NS = 0.01
 #: Outside its slew thresholds an output edge moves this many times faster than between
 #: them: what a table states is the delay and the thresholded transition only.
 STEEP = 40.0
@@ -185,7 +190,7 @@ def _timers() -> list[str]:
         "Chigh thigh 0 1",
         "Rhigh thigh 0 1e15",
         f"Bfall 0 tfall I = 1e9*0.5*(1+tanh(({_f(1 - START)}*{{x_v}}-v(in))/{step}))"
-        "*min(max(v(thigh)*1e6,0),1)",
+        f"*min(max((v(thigh)-{_f(HIGH_HOLD_NS)})*1e6,0),1)",
         "Cfall tfall 0 1",
         "Rfall tfall 0 1e15"]
 
