@@ -502,16 +502,27 @@ same way `tests/test_matrix_report.py` holds `reports/matrix.md`. Figures not ye
 `tests/unmet.toml` (today: a few held-out points near the box's cold, low-supply corner
 and after 5 ns inputs; the ss corners whose shipped tables disagree with ngspice itself;
 the three-state disable at 1.22 V, -35 C, where the driver current's 10 % crossing jumps
-between neighbouring input transitions; and the kit medians of hd's disable at
-tt_100C_1v80 and hdll's enable, where direct ngspice is as far from the kit as our
-model), and CI prints the list after every run. The measured numbers are in
-`reports/corners.md` (issue 5's cells) and `reports/matrix.md` (every twin arc, tt).
+between neighbouring input transitions; the kit median of hdll's enable, where direct
+ngspice is as far from the kit as our model; and sdfrtp_1's tables, still measured under
+linear ramps), and CI prints the list after every run. The measured numbers are in
+`reports/corners.md` (issue 5's cells) and `reports/matrix.md` (every twin arc, tt); both
+were measured under linear ramps, before the driver waveform, and say so on their first
+line (they are not re-run here).
+
+CI's sample arcs against the kit at the shipped tt corners, before and after the driver
+waveform (`reports/kit_median.md`, `bench/kit_median.py`, commits c14bfde and dc08aa0):
+hd tt_025C_1v80 unate 2.6 -> 5.0 %, non-unate 5.4 -> 4.8 %, enable 9.9 -> 9.8 %, disable
+8.5 -> 5.7 %, pin capacitance 3.4 -> 2.3 %; hd tt_100C_1v80 disable 11.6 -> 7.7 % (its row
+left the unmet list); hdll tt_025C_1v80 unate 7.5 -> 4.5 %, non-unate 3.4 -> 3.9 %,
+enable 14.0 -> 13.8 % (still a row), disable 7.8 -> 6.0 %, pin capacitance 4.5 -> 4.9 %.
+The hd kit states `driver_model : "ramp"`: its tables were made under linear ramps, so a
+part of the unate class's 2.6 -> 5.0 % is the stimulus itself, not an error.
 
 `tests/test_matrix_report.py` holds every per-class figure of the committed
 `reports/matrix.md` to its bound, so a figure `make matrix` measured over its bound stands
 as a row of the unmet list too.
 
-Measured for the twins (`reports/matrix.md`, sections tt and ff, 186 arc models, 169,920
+Measured for the twins under linear ramps (`reports/matrix.md`, sections tt and ff, 186 arc models, 169,920
 transients, 5.72 ngspice core-hours; ss not yet run): held out, hd extracted 4 of 12,936
 unate points outside (worst 7.3 %, all ff) and 0 of 7,056 non-unate; hdll extracted 33
 of 27,048 unate (worst 9.3 %); the disable misses at 1.22 V, -35 C in both libraries.
@@ -521,7 +532,7 @@ extracted 17.6-22.3 %, hdll 10.9-19.4 %), where direct ngspice is as far from th
 as the model is (hd ff_100C_1v65 unate 22.4 % direct against 22.3 % ours). Whole path
 through all six twins: STA within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
 
-Measured for sdfrtp_1 (`reports/matrix.md`, its own section: every table of hd and hdll,
+Measured for sdfrtp_1 under linear ramps (`reports/matrix.md`, its own section: every table of hd and hdll,
 tt, extracted, 55,705 transients, 4.28 ngspice core-hours; ff and ss not yet run), held
 out at the three (V, T) on every reference grid: CLK->Q within 3.7 % (hd) and 3.9 %
 (hdll), 0 misses; clear 0 misses in hd, 82 of 4,704 in hdll (its 16 `when` groups as
