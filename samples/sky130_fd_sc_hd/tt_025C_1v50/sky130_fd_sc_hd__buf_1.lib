@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1080 transients in 1 model loads); ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1080 transients in 1 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -58,6 +58,25 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    driver_model : "sky130_fd_sc_hd__inv_1_fo4";
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "ramp";
+        index_1("0.015, 1.5");
+        index_2("0, 1");
+        values("0, 0.025", "0, 2.5");
+    }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
     voltage_map("KAPWR", 1.5000000000);
@@ -67,7 +86,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
     voltage_map("VPB", 1.5000000000);
     voltage_map("VPWR", 1.5000000000);
     voltage_map("VPWRIN", 1.5000000000);
-    driver_model : "ramp";
     in_place_swap_mode : "match_footprint";
     input_threshold_pct_fall : 50.000000000;
     input_threshold_pct_rise : 50.000000000;
@@ -109,9 +127,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0018671545;
-            rise_capacitance : 0.0020033801;
-            fall_capacitance : 0.0017309289;
+            driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
+            driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
+            capacitance : 0.0019308230;
+            rise_capacitance : 0.0021291188;
+            fall_capacitance : 0.0017325273;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -119,7 +139,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759873864;
+            max_capacitance : 0.0759871929;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -128,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.10212, 0.109016, 0.123122, 0.152645, 0.220012, 0.385329, 0.803153", "0.107798, 0.114672, 0.128767, 0.158289, 0.225662, 0.390971, 0.808748", "0.122624, 0.129471, 0.143542, 0.173069, 0.240466, 0.405775, 0.823562", "0.159478, 0.166313, 0.180378, 0.209909, 0.277333, 0.442677, 0.860489", "0.240184, 0.247216, 0.261749, 0.29188, 0.35979, 0.525254, 0.943065", "0.399449, 0.4082, 0.42515, 0.458032, 0.528065, 0.693625, 1.11123", "0.673394, 0.685717, 0.708402, 0.747567, 0.822896, 0.990637, 1.40859");
+                    values("0.103285, 0.110183, 0.124287, 0.153808, 0.221176, 0.386502, 0.804314", "0.110806, 0.11769, 0.131795, 0.161332, 0.228718, 0.394058, 0.811816", "0.129808, 0.136721, 0.150891, 0.180508, 0.247948, 0.413296, 0.831063", "0.169009, 0.176132, 0.190657, 0.220706, 0.288532, 0.454002, 0.871758", "0.242625, 0.250376, 0.265891, 0.297109, 0.365953, 0.531703, 0.949438", "0.380507, 0.389467, 0.406761, 0.440005, 0.510491, 0.676703, 1.09479", "0.630944, 0.642959, 0.665172, 0.703872, 0.77878, 0.946336, 1.36413");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0755974, 0.0874061, 0.115627, 0.184277, 0.354862, 0.784585, 1.8702", "0.0812082, 0.0929558, 0.121167, 0.189902, 0.360607, 0.790305, 1.8759", "0.0945599, 0.106164, 0.134286, 0.203135, 0.374159, 0.803991, 1.8896", "0.122725, 0.134274, 0.162307, 0.231186, 0.402582, 0.832812, 1.91852", "0.171838, 0.183603, 0.21172, 0.280542, 0.452191, 0.882857, 1.96873", "0.247351, 0.259628, 0.288253, 0.357487, 0.529306, 0.96008, 2.0463", "0.361396, 0.375998, 0.40623, 0.476035, 0.646665, 1.07793, 2.1645");
+                    values("0.0773694, 0.0891501, 0.117364, 0.186037, 0.356644, 0.786373, 1.87201", "0.0853031, 0.0969991, 0.1252, 0.194002, 0.364815, 0.794574, 1.88018", "0.101947, 0.113555, 0.141698, 0.210619, 0.38176, 0.811697, 1.89731", "0.132723, 0.144313, 0.172421, 0.241434, 0.412959, 0.843238, 1.92897", "0.181024, 0.192823, 0.221076, 0.290145, 0.461921, 0.892632, 1.97859", "0.252971, 0.265576, 0.294387, 0.363572, 0.535261, 0.966413, 2.05259", "0.358521, 0.37335, 0.40383, 0.473707, 0.644295, 1.07553, 2.16229");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223207, 0.0278576, 0.041028, 0.0735452, 0.157272, 0.375406, 0.93088", "0.0223187, 0.0278621, 0.0410442, 0.0735563, 0.157273, 0.375412, 0.930739", "0.0223379, 0.0278868, 0.0410648, 0.0735698, 0.157301, 0.37541, 0.930921", "0.0223562, 0.0279032, 0.0410593, 0.0735492, 0.157296, 0.375414, 0.93112", "0.0240899, 0.0294697, 0.0423264, 0.0742268, 0.157326, 0.375411, 0.931111", "0.0334812, 0.0386521, 0.0508702, 0.0812586, 0.161246, 0.375833, 0.93113", "0.0527631, 0.0586787, 0.0707867, 0.098842, 0.172522, 0.380594, 0.933328");
+                    values("0.0223214, 0.0278622, 0.041035, 0.0735548, 0.157306, 0.375497, 0.930916", "0.0223223, 0.0278651, 0.0410462, 0.0735689, 0.157328, 0.375535, 0.93095", "0.0226564, 0.0281531, 0.041234, 0.0736505, 0.157328, 0.375569, 0.931097", "0.0240618, 0.0295105, 0.0424754, 0.0746383, 0.157747, 0.375565, 0.930949", "0.0274751, 0.0329018, 0.0456939, 0.077386, 0.159528, 0.375928, 0.930921", "0.0344625, 0.039807, 0.0521218, 0.08259, 0.162551, 0.377189, 0.932051", "0.0508956, 0.0568381, 0.0690911, 0.0974546, 0.171748, 0.379981, 0.932683");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349063, 0.0495237, 0.0867782, 0.181271, 0.420233, 1.02388, 2.54887", "0.0349131, 0.0495254, 0.0867706, 0.181263, 0.420242, 1.0239, 2.54879", "0.0349244, 0.049533, 0.0867693, 0.181255, 0.420243, 1.0239, 2.54884", "0.0353384, 0.0498427, 0.0869268, 0.181264, 0.4202, 1.02386, 2.54885", "0.037405, 0.0514269, 0.0878404, 0.181546, 0.420185, 1.02382, 2.54883", "0.0421593, 0.0551308, 0.0903192, 0.182679, 0.421181, 1.02395, 2.54886", "0.0569336, 0.0676997, 0.0983044, 0.185327, 0.421044, 1.02577, 2.54947");
+                    values("0.0349133, 0.0495241, 0.086776, 0.18127, 0.420241, 1.02389, 2.54886", "0.0349155, 0.0495234, 0.0867746, 0.181263, 0.420233, 1.0239, 2.54896", "0.0351498, 0.0497163, 0.0868726, 0.181266, 0.420212, 1.02391, 2.54902", "0.0359471, 0.0503294, 0.0872686, 0.181431, 0.420257, 1.02389, 2.54896", "0.038225, 0.0520651, 0.0884083, 0.181994, 0.420708, 1.02392, 2.54876", "0.0443456, 0.0569451, 0.0914528, 0.183211, 0.42144, 1.02461, 2.54886", "0.0577253, 0.0685539, 0.0990361, 0.185729, 0.421184, 1.02588, 2.54991");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (2160 transients in 2 model loads); ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (2160 transients in 2 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -58,6 +58,25 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    driver_model : "sky130_fd_sc_hd__inv_1_fo4";
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "ramp";
+        index_1("0.015, 1.5");
+        index_2("0, 1");
+        values("0, 0.025", "0, 2.5");
+    }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
     voltage_map("KAPWR", 1.5000000000);
@@ -67,7 +86,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
     voltage_map("VPB", 1.5000000000);
     voltage_map("VPWR", 1.5000000000);
     voltage_map("VPWRIN", 1.5000000000);
-    driver_model : "ramp";
     in_place_swap_mode : "match_footprint";
     input_threshold_pct_fall : 50.000000000;
     input_threshold_pct_rise : 50.000000000;
@@ -109,18 +127,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0019819375;
-            rise_capacitance : 0.0019799279;
-            fall_capacitance : 0.0019839471;
+            driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
+            driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
+            capacitance : 0.0019959565;
+            rise_capacitance : 0.0020092911;
+            fall_capacitance : 0.0019826219;
             max_transition : 1.5000000000;
         }
         pin ("B") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            capacitance : 0.0020866527;
-            rise_capacitance : 0.0021824195;
-            fall_capacitance : 0.0019908860;
+            driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
+            driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
+            capacitance : 0.0020938269;
+            rise_capacitance : 0.0021964226;
+            fall_capacitance : 0.0019912312;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -128,7 +150,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941224417;
+            max_capacitance : 0.0941183400;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -137,22 +159,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0299115, 0.0361387, 0.052167, 0.0938667, 0.203187, 0.490808, 1.24805", "0.0347618, 0.0410853, 0.0572724, 0.0991535, 0.208572, 0.496219, 1.25349", "0.0469167, 0.0535825, 0.0698393, 0.111586, 0.221079, 0.508821, 1.26613", "0.0688836, 0.0774467, 0.0973076, 0.141234, 0.250645, 0.538001, 1.29535", "0.100567, 0.11597, 0.146944, 0.20294, 0.319118, 0.605969, 1.36301", "0.144847, 0.169739, 0.219765, 0.310059, 0.463587, 0.762055, 1.52135", "0.191067, 0.234776, 0.320958, 0.470967, 0.712185, 1.11917, 1.89841");
+                    values("0.0315765, 0.03778, 0.0537852, 0.0954672, 0.204776, 0.492395, 1.24966", "0.0385482, 0.0449864, 0.0611275, 0.102845, 0.212183, 0.499837, 1.25709", "0.0521345, 0.0596585, 0.0774013, 0.120349, 0.229688, 0.517109, 1.27437", "0.0739179, 0.0851333, 0.10839, 0.157199, 0.270304, 0.557429, 1.3145", "0.104165, 0.121733, 0.157142, 0.223778, 0.355558, 0.650713, 1.40828", "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852206, 1.62574", "0.191713, 0.233746, 0.319363, 0.479971, 0.757587, 1.2308, 2.11674");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0418933, 0.0516427, 0.0762405, 0.139452, 0.30428, 0.737368, 1.87744", "0.047631, 0.0574857, 0.0824115, 0.146086, 0.311263, 0.744476, 1.88462", "0.0627585, 0.0723948, 0.0973681, 0.161353, 0.327095, 0.760647, 1.90088", "0.0987559, 0.109221, 0.133867, 0.198153, 0.363611, 0.797824, 1.93832", "0.168746, 0.185268, 0.21652, 0.284892, 0.450326, 0.883757, 2.02469", "0.291538, 0.320177, 0.376687, 0.469227, 0.65224, 1.0831, 2.22458", "0.509964, 0.561096, 0.660145, 0.826693, 1.0849, 1.5475, 2.6944");
+                    values("0.0431691, 0.0529056, 0.077524, 0.140799, 0.305684, 0.738787, 1.87889", "0.0509696, 0.0606676, 0.0855132, 0.149124, 0.314411, 0.747708, 1.88786", "0.0675187, 0.0783626, 0.104508, 0.169196, 0.334386, 0.768026, 1.90836", "0.099891, 0.113221, 0.143734, 0.213412, 0.382022, 0.814799, 1.95544", "0.160274, 0.178152, 0.217785, 0.30186, 0.48673, 0.924529, 2.06504", "0.272555, 0.300305, 0.356679, 0.467996, 0.690518, 1.17232, 2.32064", "0.473587, 0.521719, 0.616163, 0.781641, 1.07787, 1.65852, 2.90361");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232176, 0.031147, 0.0519917, 0.106832, 0.251194, 0.631315, 1.6321", "0.0229939, 0.0310584, 0.0520048, 0.106853, 0.251211, 0.631308, 1.63211", "0.0254757, 0.0323273, 0.0521861, 0.10651, 0.251117, 0.631318, 1.63188", "0.0363032, 0.0424201, 0.0588092, 0.108043, 0.250399, 0.63114, 1.63178", "0.0614367, 0.0704704, 0.0883672, 0.131615, 0.252258, 0.630192, 1.63148", "0.108792, 0.122238, 0.150305, 0.200738, 0.315613, 0.629659, 1.62832", "0.202015, 0.222921, 0.264664, 0.341728, 0.478222, 0.767333, 1.64381");
+                    values("0.0232113, 0.0311427, 0.0519954, 0.106846, 0.251204, 0.631265, 1.63194", "0.0241703, 0.0317601, 0.0521498, 0.106636, 0.251129, 0.631248, 1.63195", "0.0285882, 0.0359248, 0.0554751, 0.108317, 0.251011, 0.631205, 1.63196", "0.042044, 0.049868, 0.0687842, 0.118594, 0.254013, 0.631065, 1.63166", "0.0684163, 0.0796784, 0.102894, 0.153164, 0.281308, 0.63584, 1.63081", "0.109663, 0.127561, 0.166353, 0.233535, 0.365419, 0.695634, 1.64191", "0.189099, 0.213553, 0.265923, 0.371653, 0.556751, 0.894577, 1.77063");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0355204, 0.0481956, 0.0815808, 0.169489, 0.400942, 1.01036, 2.61509", "0.0355579, 0.0482115, 0.0815872, 0.16949, 0.400938, 1.01036, 2.61491", "0.0354016, 0.0481138, 0.0815145, 0.169269, 0.400922, 1.01033, 2.615", "0.0423731, 0.0521924, 0.082624, 0.16865, 0.400105, 1.01031, 2.61509", "0.0709937, 0.0792104, 0.102451, 0.174787, 0.397538, 1.01019, 2.61473", "0.129428, 0.144012, 0.170115, 0.232702, 0.412039, 1.00858, 2.61323", "0.241051, 0.263823, 0.309102, 0.385987, 0.560123, 1.02738, 2.60779");
+                    values("0.0355202, 0.0482003, 0.0815842, 0.169486, 0.40094, 1.01038, 2.615", "0.036272, 0.0485097, 0.0814659, 0.169266, 0.400933, 1.01032, 2.61497", "0.0412916, 0.053336, 0.0849481, 0.169988, 0.400408, 1.0103, 2.61499", "0.0524344, 0.0652846, 0.097091, 0.179313, 0.401558, 1.00991, 2.61465", "0.0746419, 0.0889269, 0.124528, 0.209805, 0.425539, 1.00992, 2.61344", "0.124309, 0.140492, 0.178514, 0.272189, 0.498677, 1.06021, 2.61768", "0.224401, 0.247685, 0.296341, 0.400637, 0.642185, 1.23934, 2.71963");
                 }
             }
             timing () {
@@ -162,22 +184,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0347606, 0.0409048, 0.0568374, 0.098468, 0.207758, 0.495367, 1.25261", "0.0403078, 0.0465259, 0.0625883, 0.104355, 0.213711, 0.501334, 1.25858", "0.0522942, 0.0586585, 0.0748347, 0.116596, 0.226016, 0.513711, 1.27101", "0.0749948, 0.0825123, 0.100608, 0.143924, 0.253655, 0.54119, 1.29854", "0.112594, 0.124586, 0.149921, 0.201252, 0.315986, 0.604255, 1.36166", "0.170432, 0.190201, 0.231334, 0.307418, 0.448455, 0.746475, 1.50781", "0.246151, 0.282649, 0.35554, 0.483217, 0.69295, 1.06593, 1.84719");
+                    values("0.036478, 0.0426019, 0.0585134, 0.100127, 0.209404, 0.49702, 1.25426", "0.0434276, 0.0496862, 0.0657045, 0.10736, 0.216665, 0.504288, 1.26156", "0.0569093, 0.0636901, 0.0805529, 0.122972, 0.232403, 0.519918, 1.27722", "0.0806777, 0.0897417, 0.109876, 0.15578, 0.267459, 0.555258, 1.31249", "0.117574, 0.131562, 0.160548, 0.218921, 0.342734, 0.635494, 1.39393", "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810707, 1.58086", "0.243609, 0.279541, 0.353408, 0.493365, 0.736033, 1.15971, 2.00308");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0539598, 0.0633818, 0.0877152, 0.150892, 0.315959, 0.74936, 1.88969", "0.0601942, 0.0697046, 0.0941711, 0.157505, 0.322716, 0.756198, 1.89655", "0.0755472, 0.0851173, 0.109706, 0.17323, 0.338656, 0.77229, 1.91269", "0.112978, 0.122504, 0.146898, 0.210499, 0.375762, 0.809684, 1.95021", "0.19141, 0.203931, 0.231921, 0.297734, 0.463133, 0.896127, 2.03677", "0.332491, 0.355099, 0.402655, 0.487386, 0.665724, 1.09628, 2.23706", "0.585125, 0.624445, 0.707009, 0.857832, 1.10483, 1.56127, 2.7065");
+                    values("0.0552304, 0.0646701, 0.0890345, 0.152244, 0.317325, 0.750734, 1.89105", "0.0633769, 0.0728513, 0.0973245, 0.160699, 0.325955, 0.759439, 1.89979", "0.0819258, 0.0920817, 0.117198, 0.181021, 0.346071, 0.779737, 1.92019", "0.118262, 0.130234, 0.158814, 0.226569, 0.394119, 0.826758, 1.9673", "0.185685, 0.201177, 0.237615, 0.318354, 0.500137, 0.936931, 2.07704", "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33291", "0.544393, 0.581871, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232201, 0.0311437, 0.0519964, 0.106856, 0.251204, 0.631195, 1.63209", "0.0231681, 0.0311348, 0.0519995, 0.106858, 0.251222, 0.631286, 1.63217", "0.0240329, 0.0315647, 0.0520764, 0.106724, 0.251169, 0.631275, 1.63207", "0.0299728, 0.0369069, 0.0554781, 0.107364, 0.250816, 0.63118, 1.63201", "0.0474473, 0.0554028, 0.0737968, 0.120907, 0.252124, 0.630654, 1.63174", "0.0842502, 0.0951632, 0.118758, 0.168067, 0.290241, 0.631706, 1.62951", "0.160184, 0.17632, 0.209931, 0.274503, 0.405319, 0.716982, 1.64029");
+                    values("0.0232204, 0.0311483, 0.0519965, 0.10684, 0.251182, 0.631239, 1.63202", "0.0236352, 0.0314172, 0.0520575, 0.106754, 0.251179, 0.631288, 1.6319", "0.0258678, 0.0334711, 0.053671, 0.1076, 0.25115, 0.631288, 1.63201", "0.0345413, 0.0421139, 0.0613533, 0.112789, 0.252586, 0.631192, 1.63192", "0.0548565, 0.0639993, 0.0848688, 0.134584, 0.267265, 0.633676, 1.63143", "0.0894031, 0.103744, 0.135296, 0.194225, 0.323043, 0.665157, 1.63665", "0.155333, 0.174186, 0.216595, 0.304931, 0.468132, 0.795914, 1.70786");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0449174, 0.0576967, 0.0912579, 0.179437, 0.41126, 1.0211, 2.62613", "0.0449242, 0.0576975, 0.0912576, 0.179437, 0.411276, 1.02113, 2.6262", "0.0448179, 0.0576919, 0.0912092, 0.179405, 0.411275, 1.02114, 2.62628", "0.0477692, 0.0594455, 0.0915558, 0.17908, 0.410704, 1.02115, 2.62629", "0.0707291, 0.0802909, 0.105778, 0.182515, 0.408739, 1.02092, 2.62609", "0.127888, 0.142525, 0.1687, 0.234084, 0.419742, 1.01939, 2.62454", "0.234332, 0.258044, 0.305225, 0.384389, 0.560994, 1.0364, 2.6194");
+                    values("0.0449175, 0.0576991, 0.091263, 0.179445, 0.411269, 1.02111, 2.62632", "0.0450969, 0.0576441, 0.0911133, 0.179341, 0.411279, 1.02113, 2.62613", "0.0492848, 0.0616082, 0.093707, 0.179824, 0.410871, 1.02111, 2.62615", "0.0597708, 0.0726747, 0.104892, 0.188101, 0.411836, 1.0207, 2.62601", "0.0804453, 0.0954819, 0.131651, 0.217705, 0.434195, 1.02083, 2.62485", "0.125662, 0.142754, 0.183015, 0.279002, 0.507247, 1.06956, 2.62874", "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.7298");
                 }
             }
         }

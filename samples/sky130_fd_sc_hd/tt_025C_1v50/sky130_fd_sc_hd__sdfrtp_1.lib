@@ -58,6 +58,25 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    driver_model : "sky130_fd_sc_hd__inv_1_fo4";
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
+        index_1("0.015, 1.5");
+        index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
+        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "ramp";
+        index_1("0.015, 1.5");
+        index_2("0, 1");
+        values("0, 0.025", "0, 2.5");
+    }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
     voltage_map("KAPWR", 1.5000000000);
@@ -67,7 +86,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
     voltage_map("VPB", 1.5000000000);
     voltage_map("VPWR", 1.5000000000);
     voltage_map("VPWRIN", 1.5000000000);
-    driver_model : "ramp";
     in_place_swap_mode : "match_footprint";
     input_threshold_pct_fall : 50.000000000;
     input_threshold_pct_rise : 50.000000000;
@@ -115,6 +133,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             clock : "true";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            driver_waveform_rise : "ramp";
+            driver_waveform_fall : "ramp";
             capacitance : 0.0021437296;
             rise_capacitance : 0.0022354173;
             fall_capacitance : 0.0020520419;
@@ -140,6 +160,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             nextstate_type : "data";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            driver_waveform_rise : "ramp";
+            driver_waveform_fall : "ramp";
             capacitance : 0.0013211664;
             rise_capacitance : 0.0013610767;
             fall_capacitance : 0.0012812560;
@@ -151,7 +173,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.539105, 0.758461, 1.22671", "0.357096, 0.578374, 1.04992", "0.176205, 0.398375, 0.872365");
+                    values("0.539106, 0.758455, 1.22672", "0.357093, 0.578374, 1.04993", "0.176205, 0.398375, 0.872366");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
@@ -171,7 +193,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.122807, -0.309796, -0.538997", "-0.0341016, -0.221944, -0.456802", "0.0379315, -0.147635, -0.382125");
+                    values("-0.122807, -0.309796, -0.538969", "-0.0341017, -0.221897, -0.456802", "0.0379622, -0.147636, -0.382126");
                 }
             }
         }
@@ -189,7 +211,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.466258, 0.477185, 0.498948, 0.54002, 0.621753, 0.806042, 1.28022", "0.471929, 0.482931, 0.504659, 0.545629, 0.627373, 0.811745, 1.28589", "0.48523, 0.496237, 0.517944, 0.558889, 0.640602, 0.824972, 1.29908", "0.515628, 0.526602, 0.548307, 0.589284, 0.671006, 0.855286, 1.32942", "0.577078, 0.588033, 0.609791, 0.650868, 0.732652, 0.916851, 1.39109", "0.684596, 0.695586, 0.717247, 0.758243, 0.840117, 1.02441, 1.49809", "0.853044, 0.864023, 0.885765, 0.92676, 1.00849, 1.19277, 1.66624");
+                    values("0.466264, 0.477187, 0.49894, 0.540012, 0.621758, 0.806048, 1.28024", "0.47193, 0.482933, 0.504662, 0.545629, 0.627371, 0.811748, 1.28589", "0.485229, 0.496239, 0.517945, 0.558889, 0.640599, 0.824973, 1.29908", "0.515628, 0.526603, 0.548307, 0.589284, 0.671007, 0.855287, 1.32942", "0.577078, 0.588034, 0.609793, 0.650871, 0.732652, 0.916851, 1.39109", "0.684597, 0.695586, 0.717248, 0.758244, 0.840117, 1.02442, 1.49808", "0.853045, 0.864024, 0.885767, 0.926761, 1.00849, 1.19277, 1.66624");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -199,7 +221,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0417115, 0.0482013, 0.0627669, 0.0954506, 0.176061, 0.393994, 1.0136", "0.0416493, 0.0482328, 0.0628335, 0.0954735, 0.176011, 0.393833, 1.01354", "0.0416355, 0.0480986, 0.0626517, 0.0954265, 0.176037, 0.393939, 1.01364", "0.0417396, 0.0480555, 0.0626929, 0.0955129, 0.175938, 0.393954, 1.01366", "0.0418346, 0.0480919, 0.0629541, 0.0956917, 0.175675, 0.393911, 1.01363", "0.0415531, 0.0479392, 0.0628398, 0.0957299, 0.175595, 0.394011, 1.01373", "0.041768, 0.0481083, 0.06279, 0.0955575, 0.175826, 0.393958, 1.01354");
+                    values("0.0417199, 0.0481835, 0.0627516, 0.0954606, 0.176054, 0.393903, 1.01359", "0.0416433, 0.0482307, 0.0628303, 0.0954747, 0.176013, 0.393825, 1.01354", "0.0416334, 0.0480952, 0.0626512, 0.095428, 0.176039, 0.393938, 1.01363", "0.0417359, 0.0480559, 0.0626948, 0.0955128, 0.175942, 0.39396, 1.01368", "0.0418349, 0.0480921, 0.0629543, 0.0956919, 0.175675, 0.393909, 1.01364", "0.0415532, 0.0479393, 0.0628399, 0.0957307, 0.175595, 0.394001, 1.01373", "0.0417681, 0.0481084, 0.0627901, 0.0955576, 0.175827, 0.393958, 1.01354");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -214,12 +236,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.245971, 0.257378, 0.280655, 0.325909, 0.411741, 0.592535, 1.06529", "0.251376, 0.262735, 0.286038, 0.331384, 0.417211, 0.597961, 1.07066", "0.265275, 0.276594, 0.299868, 0.345199, 0.431082, 0.611857, 1.08455", "0.300303, 0.311631, 0.334902, 0.380192, 0.466082, 0.646919, 1.11962", "0.386454, 0.397878, 0.421164, 0.466376, 0.552148, 0.733013, 1.20552", "0.581771, 0.59351, 0.617046, 0.66261, 0.749296, 0.930113, 1.40191", "0.987834, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
+                    values("0.245973, 0.257379, 0.280656, 0.32591, 0.411742, 0.592536, 1.06529", "0.251375, 0.262736, 0.286037, 0.331379, 0.417201, 0.597963, 1.07066", "0.265274, 0.276595, 0.299868, 0.345194, 0.431073, 0.611859, 1.08455", "0.300304, 0.311632, 0.334903, 0.380193, 0.466083, 0.64692, 1.11962", "0.386456, 0.397879, 0.421165, 0.466378, 0.552152, 0.733013, 1.20552", "0.581793, 0.593511, 0.617045, 0.662612, 0.749296, 0.930115, 1.40191", "0.987833, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0433461, 0.0517068, 0.0683684, 0.102008, 0.179659, 0.386853, 1.00916", "0.0434458, 0.0514479, 0.068256, 0.102107, 0.179574, 0.38682, 1.00915", "0.0435632, 0.0509729, 0.0678931, 0.102359, 0.179636, 0.386929, 1.00916", "0.0435323, 0.0509974, 0.0677276, 0.102385, 0.179831, 0.386991, 1.00915", "0.0433606, 0.0518129, 0.0681322, 0.102037, 0.180068, 0.386919, 1.00915", "0.0450947, 0.052137, 0.0688267, 0.103043, 0.17933, 0.386843, 1.00922", "0.0629745, 0.0697959, 0.0870358, 0.118645, 0.18766, 0.386154, 1.00861");
+                    values("0.0433398, 0.0517292, 0.0683776, 0.102006, 0.179673, 0.386855, 1.00915", "0.0434633, 0.0514632, 0.0682599, 0.102112, 0.179599, 0.386817, 1.00915", "0.0435652, 0.0509776, 0.0678938, 0.102361, 0.179652, 0.386927, 1.00916", "0.0435264, 0.0509925, 0.0677248, 0.102387, 0.17984, 0.386995, 1.00916", "0.0433987, 0.0518109, 0.068114, 0.102038, 0.180071, 0.386929, 1.00915", "0.045414, 0.0522057, 0.0687597, 0.103006, 0.179331, 0.38684, 1.00922", "0.0629573, 0.0697878, 0.0870339, 0.118645, 0.18766, 0.386155, 1.00863");
                 }
             }
         }
@@ -228,6 +250,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             clock : "false";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            driver_waveform_rise : "ramp";
+            driver_waveform_fall : "ramp";
             capacitance : 0.0036021709;
             rise_capacitance : 0.0036115641;
             fall_capacitance : 0.0035927777;
@@ -259,7 +283,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.268899, 0.856001, 2.5");
+                    values("0.2689, 0.856001, 2.5");
                 }
             }
         }
@@ -269,6 +293,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             nextstate_type : "scan_in";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            driver_waveform_rise : "ramp";
+            driver_waveform_fall : "ramp";
             capacitance : 0.0018101456;
             rise_capacitance : 0.0018600969;
             fall_capacitance : 0.0017601944;
@@ -280,7 +306,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.708951, 0.929632, 1.37342", "0.528855, 0.750641, 1.19759", "0.346632, 0.569137, 1.02075");
+                    values("0.708953, 0.929635, 1.37384", "0.528855, 0.750642, 1.19759", "0.346633, 0.569173, 1.02076");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
@@ -300,7 +326,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.244023, -0.398067, -0.62784", "-0.170939, -0.327959, -0.563497", "-0.109552, -0.267674, -0.513479");
+                    values("-0.244023, -0.398067, -0.627835", "-0.170936, -0.328016, -0.563498", "-0.10949, -0.267674, -0.51348");
                 }
             }
         }
@@ -310,6 +336,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            driver_waveform_rise : "ramp";
+            driver_waveform_fall : "ramp";
             capacitance : 0.0037903926;
             rise_capacitance : 0.0042712923;
             fall_capacitance : 0.0033094929;
@@ -321,12 +349,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.564035, 0.768148, 1.19316", "0.38223, 0.588308, 1.0167", "0.19952, 0.406321, 0.837381");
+                    values("0.563955, 0.76815, 1.19317", "0.38223, 0.588309, 1.0167", "0.19952, 0.406322, 0.837382");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.668482, 0.822426, 0.975781", "0.48736, 0.643121, 0.798325", "0.304502, 0.462329, 0.618479");
+                    values("0.668477, 0.822427, 0.975783", "0.487361, 0.643122, 0.798293", "0.304502, 0.461861, 0.61848");
                 }
             }
             timing () {

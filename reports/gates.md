@@ -4,22 +4,22 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 
 | gate | limit | case | must | result |
 |---|---|---|---|---|
-| held out | max(5 %, 2 ps) | delay 2.287 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 2.287 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 2.287 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 2.287 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 0.02643 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 0.02643 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 0.02643 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 0.02643 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 2.026 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 2.026 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 2.026 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 2.026 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 0.01709 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 0.01709 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 0.01709 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 0.01709 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 2.478 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.478 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 2.478 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.478 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02784 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02784 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02784 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02784 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.17 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.17 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.17 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.17 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01729 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01729 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01729 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01729 ns -2.01 ps (2 ps > 5 %) | fail | fail |
 | held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.049 (5 % > 2 ps) | pass | pass |
 | held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.051 (5 % > 2 ps) | fail | fail |
 | held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x0.951 (5 % > 2 ps) | pass | pass |
@@ -36,10 +36,10 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns +2.01 ps (2 ps > 5 %) | fail | fail |
 | held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -1.99 ps (2 ps > 5 %) | pass | pass |
 | held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.049 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01703 pF x1.051 | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01703 pF x0.951 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01703 pF x0.949 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.049 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.051 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01792 pF x0.951 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01792 pF x0.949 | fail | fail |
 | kit median, extracted | 10 % | every table x1.0999 | pass | pass |
 | kit median, extracted | 10 % | every table x1.1001 | fail | fail |
 | kit median, extracted | 10 % | every table x0.9001 | pass | pass |
