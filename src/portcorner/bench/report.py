@@ -145,7 +145,10 @@ def _conventions(clean: list) -> list[str]:
         cells.append(f"{old:+.1f} %" if old is not None else "not measured")
         lines.append(f"| {_short(p.library)} | {p.vdd:g} | {p.temperature:g} | " + " | ".join(cells) + " |")
     lines += ["", "Worst over the points: " + "; ".join(
-        f"{c} {100 * w:.1f} %" for c, w in worst.items()) + ".", ""]
+        f"{c} {100 * w:.1f} %" for c, w in worst.items()) + ".", "",
+              "CI's sample arcs against the kit's shipped tables at the tt corners, before and "
+              "after the driver waveform: `reports/kit_median.md` (`bench/kit_median.py`, which "
+              "fits both checkouts; `make ring` does not).", ""]
     return lines
 
 
