@@ -1,4 +1,4 @@
-Stimulus and commit: measured at commit 0cf89c6, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
+Stimulus and commit: measured at commit 78fa557, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
 
 # The ring bench: our scaled Liberty against transistor-level rings (reference 000)
 
@@ -108,6 +108,8 @@ Each convention measured under the driver's edges into the grid's middle load (`
 | hdll | 1.95 | 125 | +2.5 % (23.18 / 19.31) | +4.5 % (23.91 / 19.59) | -8.0 % (19.95 / 16.87) | +3.0 % (21.76 / 21.76) | not measured |
 
 Worst over the points: window, grid middle 13.1 %; window, driver's own (written) 4.5 %; to input threshold 9.7 %; until settled 5.3 %.
+
+CI's sample arcs against the kit's shipped tables at the tt corners, before and after the driver waveform: `reports/kit_median.md` (`bench/kit_median.py`, which fits both checkouts; `make ring` does not).
 
 
 ## The planted fault: every nMOS of `inv_8` 2x as long
