@@ -390,7 +390,8 @@ in both there (N = 3, 5); the sensitivities of the 3-stage homogeneous and NAND-
 in hd there. `tests/test_ring_report.py` holds the committed report's figures to their
 bounds.
 
-Measured (`reports/ring.md`, `make ring` at commit 0cf89c6: 920 transients, 2.42 ngspice
+Measured (`reports/ring.md`, `make ring`: its decks ran at commit 0cf89c6, and the report
+was written again at 78fa557 from the same decks, unchanged; 920 transients, 2.42 ngspice
 core-hours): period against N has R^2 >= 0.99984 at every library, supply and
 temperature; the virtual rail's mean is at most 0.51 % below VDD. OpenSTA on our scaled
 Liberty is within 5 % of the ring's slope at all 24 (library, V, T) points, the box's
