@@ -27,7 +27,7 @@ from ..char.arcs import Point
 from ..char.deck import Process, fill
 from ..char.job import ELAPSED, cached_deck
 from ..char.ngspice import MISSING, numbers
-from ..char.stimulus import input_fraction, window_fractions
+from ..char.stimulus import input_fraction
 from ..flow import (CAPACITANCE_LOAD_POSITION, _window, capacitance_at, capacitance_transition,
                     cell_spec, full_name, load_models, section_thresholds)
 from ..kit import Corner, find_kit

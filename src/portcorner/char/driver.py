@@ -8,8 +8,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
+
 from ..kit.thresholds import Thresholds
 from .deck import Process, template
+from .constraint import slowdown
 from .delay import SETTLE_STRETCH, SETTLE_TRIES
 from .job import cached_deck
 from .ngspice import MISSING, SimulationError, numbers
@@ -22,10 +25,8 @@ from .stimulus import (DRIVER_CELL, DRIVER_FANOUT, DRIVER_OBSERVED, DRIVER_STAGE
 START_RAMP = 0.2e-9
 EDGE_WINDOW = 1.5e-9
 STEPS_PER_WINDOW = 500
-
-
-def _slowdown(vdd: float, nominal: float = 1.8) -> float:
-    return ((nominal - 0.5) / max(vdd - 0.5, 0.1)) ** 2
+#: The supply EDGE_WINDOW is sized at.
+NOMINAL_V = 1.8
 
 
 def instances(library: str) -> str:
@@ -49,7 +50,7 @@ def body(nodes: list[tuple[float, float]], stretch: float = 1.0) -> str:
     obs = f"n{DRIVER_OBSERVED}"
     lines = []
     for k, (v, t) in enumerate(nodes):
-        w = EDGE_WINDOW * _slowdown(v) * stretch
+        w = EDGE_WINDOW * slowdown(v, NOMINAL_V) * stretch
         t1, t2 = 0.1e-9, 0.1e-9 + w
         stop = t2 + w
         lines += [f"* node {k}: vdd={v:g} temp={t:g}",
@@ -90,8 +91,6 @@ def calibrate(library: str, netlist: Path, process: Process, th: Thresholds,
               supplies: tuple[float, ...], temperatures: tuple[float, ...],
               run_dir: Path, provenance: dict | None = None) -> DriverModel:
     """Run the chain at every (supply, temperature) node and normalise its edges."""
-    import numpy as np
-
     nodes = [(v, t) for v in supplies for t in temperatures]
     name = f"{library.removeprefix('sky130_fd_sc_')}.driver.{process.section}"
     shape = (len(supplies), len(temperatures))
