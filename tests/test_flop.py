@@ -20,15 +20,22 @@ from portcorner.kit import Corner, find_kit, read_header
 from portcorner.liberty import parse_file
 from portcorner.validate import CAPACITANCE_CLASS
 from portcorner.validate_flop import (FLOP_CLASSES, NEAR_ZERO_NS, both_ways, direct, held_out,
-                                      kit_comparison, margin_ns)
+                                      kit_comparison, margin_ns, signed_check_errors)
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
 LIBS = (HD, HDLL)
 #: CI's fixed sample: Q's delay arcs (CLK -> Q, clear) and one table of every check class;
-#: in hdll also one `when` group measured against the base (a falling CLK -> Q).
+#: in hd also SCE's setup fall and CLK's low pulse (FIXED_ENTRIES), in hdll one `when`
+#: group measured against the base (a falling CLK -> Q).
 CHECKS = "D/setup_rising/rise+D/hold_rising/fall+RESET_B/recovery_rising+RESET_B/removal_rising+CLK/min_pulse_width/rise"
-CI_FLOP = {"sky130_fd_sc_hd": f"sdfrtp_1:{CHECKS}",
+CI_FLOP = {"sky130_fd_sc_hd": f"sdfrtp_1:{CHECKS}+SCE/setup_rising/fall+CLK/min_pulse_width/fall",
            "sky130_fd_sc_hdll": f"sdfrtp_1:{CHECKS}+Q/rising_edge/4"}
+#: Two hd entries whose worst vector the one-vector survey missed, at a corner no sample
+#: node holds: (pin, timing_type, table, related-pin transition, constrained-pin
+#: transition) in ns.
+FIXED = Corner.parse("tt_060C_1v52")
+FIXED_ENTRIES = (("SCE", "setup_rising", "fall_constraint", 1.5, 0.5),
+                 ("CLK", "min_pulse_width", "fall_constraint", 0.01, None))
 #: Held out: no sample node holds it; the cold, low-supply end, where the models bend most.
 HELD_OUT = Corner("tt", -35.0, 1.22)
 #: Where the both-ways probes and the register design run.
@@ -139,12 +146,31 @@ def _scale(library, corner, workdir, models):
 
 
 @pytest.fixture(scope="session")
-def flop_held_out(flop_fits, workdir, models):
+def flop_direct(flop_fits, workdir, models):
     out = {}
     for library in LIBS:
         fs = _scale(library, HELD_OUT, workdir, models)
-        out[library] = held_out(fs, direct(fs, workdir))
+        out[library] = (fs, direct(fs, workdir))
     return out
+
+
+@pytest.fixture(scope="session")
+def flop_held_out(flop_direct):
+    return {library: held_out(fs, truth) for library, (fs, truth) in flop_direct.items()}
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_check_model_error_is_not_one_sided(library, flop_direct, request):
+    """Written minus direct at the held-out corner, per check class: the signed mean no
+    further to the optimistic side than the bisection's resolution."""
+    fs, truth = flop_direct[library]
+    errors = signed_check_errors(fs, truth)
+    res = constraint.RESOLUTION / 1e-12
+    low = {c: float(e.mean()) for c, e in errors.items() if e.mean() < -res}
+    what = "; ".join(f"{c} mean {e.mean():+.1f} ps, worst {e.min():+.1f} ps over {e.size}"
+                     for c, e in sorted(errors.items()))
+    unmet.figure(request.node.name, not low,
+                 f"{library} at {HELD_OUT.name}: {what}", f"signed mean at least -{res:g} ps")
 
 
 def test_ci_sample_covers_every_flop_class_in_both_libraries(flop_held_out):
@@ -153,10 +179,16 @@ def test_ci_sample_covers_every_flop_class_in_both_libraries(flop_held_out):
 
 
 def test_survey_recorded_and_the_worst_vector_chosen(flop_fits):
+    """Delay tables without `when` are sampled under the slowest surveyed vector; check
+    tables under every vector (no survey)."""
     for library, f in flop_fits.items():
         for key, values in f.survey.items():
             chosen = f.chosen[key].vector
             assert values[chosen] == max(values.values()), (library, key)
+            assert "_rising/" not in key and "min_pulse_width" not in key, key
+        for t in f.spec.tables:
+            if not t.is_delay:
+                assert [a.vector for a in f.vectors[t.key]] == [a.vector for a in f.spec.candidates[t.key]]
     # hd's CLK->Q and clear have no `when`: every vector (and, for the clear, the clock's
     # level) surveyed; hdll's groups state their vector, so nothing is surveyed for them
     assert len(flop_fits[HD].survey["Q/CLK/rising_edge/0"]) == 6
@@ -201,6 +233,73 @@ def test_flop_kit_median_per_class(library, corner, arc_class, flop_fits, workdi
                  f"extracted){note}", f"{bound:.0%}")
 
 
+def test_fixed_entries_are_no_smaller_than_the_worst_direct_value(flop_fits, workdir, models, request):
+    """SCE's setup fall at (CLK 1.5 ns, SCE 0.5 ns) and CLK's low pulse at 0.01 ns, hd at
+    tt_060C_1v52: the written value against direct ngspice under every vector."""
+    fs = _scale(HD, FIXED, workdir, models)
+    ns = fs.header.time_unit / 1e-9
+    written = _written(fs)[fs.cells[0].cell]
+    truth = direct(fs, workdir, only_checks=True)[fs.cells[0].cell]
+    shipped = fs.header.cell(fs.cells[0].cell)
+    misses, seen = [], []
+    for pin, timing_type, table, s1, s2 in FIXED_ENTRIES:
+        g = next(g for g in written if g.pin == pin and g.timing_type == timing_type)
+        ref = next(t for t in shipped.pin(pin).timings(related_pin=g.related_pin,
+                                                       timing_type=timing_type)).table(table)
+        a = int(np.argmin(np.abs(np.asarray(ref.index_1) * ns - s1)))
+        at = (a,) if s2 is None else (a, int(np.argmin(np.abs(np.asarray(ref.index_2) * ns - s2))))
+        ours = float(np.asarray(written[g][table])[at]) * ns
+        per_vector = {v: float(np.asarray(x)[at]) * ns for v, x in truth["vectors"][g][table].items()}
+        assert len(per_vector) == len(fs.cells[0].check_arcs[f"{pin}/{g.related_pin}/{timing_type}/{table.split('_')[0]}"])
+        # the direct value is the safe end of a 1 ps bracket whose unsafe end failed: the
+        # written value must lie above every offset where some vector was seen to fail
+        failed = float(np.asarray(truth["unsafe"][g][table])[at]) * ns
+        worst = max(per_vector, key=per_vector.get)
+        assert per_vector[worst] - failed <= constraint.RESOLUTION / 1e-9 + 1e-9
+        what = (f"{pin} {timing_type} {table} at {at}: written {ours * 1000:.1f} ps, direct worst "
+                f"{per_vector[worst] * 1000:.1f} ps under {worst} (failing at {failed * 1000:.1f} ps)")
+        seen.append(what)
+        if ours <= failed:
+            misses.append(what)
+    unmet.figure(request.node.name, not misses, "; ".join(seen) + f" ({FIXED.name}, hd)",
+                 "written above every offset where direct ngspice saw a vector fail")
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_no_entry_is_optimistic_against_its_own_sample(library, flop_fits, workdir, models):
+    """At the sample's nodes inside the box, every written check entry is at least the
+    largest sampled value over the vectors, less the bisection's resolution."""
+    for v in (1.32, 1.64):
+        fs = _scale(library, Corner("tt", 40.0, v), workdir, models)
+        fm = fs.cells[0]
+        ns = fs.header.time_unit / 1e-9
+        written = _written(fs)[fm.cell]
+        iv, it = FLOP_SUPPLIES.index(v), FLOP_TEMPERATURES.index(40.0)
+        for key, (table, model) in fm.checks.items():
+            sampled, _ = model.sampled()
+            ours = np.asarray(written[table.group][model.table], float) * ns
+            mine = sampled[iv, it].reshape(ours.shape)
+            assert np.all(ours >= mine - constraint.RESOLUTION / 1e-9 - 1e-6), (library, key, v)
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_check_points_take_at_most_6_transients(library, flop_fits, request):
+    """The predicted brackets' cost over CI's check tables: transients per check point
+    (a table entry at a node under one vector), the relaxed runs included."""
+    f = flop_fits[library]
+    import json
+
+    per = []
+    for key, path in f.paths.items():
+        if key in f.vectors:
+            prov = json.loads(path.read_text())["provenance"]
+            per += [n for runs in prov["transients_per_vector"].values() for n in runs]
+    mean = sum(per) / len(per)
+    unmet.figure(request.node.name, mean <= 6.0,
+                 f"{mean:.2f} transients per check point over {len(per)} points "
+                 f"({library}, CI's check tables, every vector)", "at most 6")
+
+
 @pytest.fixture(scope="session")
 def flop_target(flop_fits, workdir, models):
     return {lib: _scale(lib, TARGET, workdir, models) for lib in LIBS}
@@ -228,7 +327,8 @@ def test_every_check_simulated_both_ways(library, flop_target, workdir, request)
 def _planted(fs, change):
     tables = _written(fs)
     cell = next(iter(tables))
-    by_type = {g.timing_type: g for g in tables[cell]}
+    # D's setup and hold (hd's sample also has SCE's setup)
+    by_type = {g.timing_type: g for g in tables[cell] if g.pin != "SCE"}
     change(tables[cell], by_type)
     return tables
 
@@ -293,11 +393,17 @@ def test_written_flop_keeps_its_interface_reads_clean_and_is_small(library, flop
     # every group we write is a shipped group, keys and all (related_output_pin too)
     assert ours <= theirs
     # CI's partial cell: Q's delay groups, D's setup and hold, RESET_B's recovery and
-    # removal, CLK's pulse
+    # removal, CLK's pulse (hd: SCE's setup too)
     kinds = {(k[0], k[2]) for k in ours}
     assert {("Q", "rising_edge"), ("Q", "clear"), ("D", "setup_rising"), ("D", "hold_rising"),
             ("RESET_B", "recovery_rising"), ("RESET_B", "removal_rising"),
-            ("CLK", "min_pulse_width")} == kinds
+            ("CLK", "min_pulse_width")} | ({("SCE", "setup_rising")} if library == HD else set()) == kinds
+    # the check load and the vector that sets each check entry are stated
+    comment = str(parse_file(path).get("comment"))
+    load = float(read_header(find_kit(library).liberty("tt_025C_1v80"),
+                             (shipped.name,)).delay_grid(shipped.name)[1][0])
+    assert f"Q loaded by {load:.4g} (the grid's smallest load" in comment
+    assert "CLK->D setup_rising rise_constraint: [0]" in comment
     for p in cell.pins():
         for t in p.timings():
             mine = {x.kind for x in t.tables()}

@@ -98,8 +98,9 @@ def fit(library, cells, section, netlist_kind, work, models):
     for f in fit_flops([(library, r, section, netlist_kind) for r in flops], work, models):
         for key, path in f.paths.items():
             click.echo(f"saved {path}")
-        click.echo(f"{f.spec.name}: {f.transients} transients, worst vectors "
-                   + "; ".join(f"{k} {a.vector}" for k, a in f.chosen.items()))
+        click.echo(f"{f.spec.name}: {f.transients} transients; delay tables under their slowest "
+                   "vector: " + "; ".join(f"{k} {a.vector}" for k, a in f.chosen.items())
+                   + f"; {len(f.vectors)} check tables under every vector that sensitises them")
         total += f.transients
     click.echo(f"{total} transients; {time.time() - t0:.0f} s")
 

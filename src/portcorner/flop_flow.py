@@ -4,16 +4,17 @@ fit, per (library, section, netlist kind):
 1. the shipped interface: every timing group of the cell (Q's `rising_edge` and `clear`,
    the inputs' setup, hold, recovery, removal and min_pulse_width), each check group's
    tables (rise_constraint, fall_constraint) measured on their own;
-2. a survey at SURVEY_NODE (the grid's middle position) of every vector of the data pins
-   (and, for a clear, the clock's level) that sensitises each table without `when`: the
-   largest value is the worst case Liberty's convention asks for, and that vector alone
-   is sampled (the survey's values are saved with the model);
+2. a survey at SURVEY_NODE (the grid's middle position) of every vector that
+   sensitises each delay table without `when` (and, for a clear, the clock's level):
+   the slowest is sampled (the survey's values are saved with the model);
 3. on a sparse tensor of (V, T) nodes (FLOP_SUPPLIES x FLOP_TEMPERATURES): the base
    delay arc of each timing_type at every transition x load position (an `ArcModel`);
    every other delay group (hdll states one per `when`) at the grid's corners, as its
-   ratio to the base (`model.check.RatioModel`); each check table at every position of
-   the section's check grid, modelled as its value over the flop's own delay on that Q
-   edge (`model.check.CheckModel`); each input pin's capacitance;
+   ratio to the base (`model.check.RatioModel`); each check table under every vector
+   that sensitises it (a pulse width: both captured values) at every position of the
+   section's check grid, each vector modelled as its value over the flop's own delay on
+   its Q edge (`model.check.CheckModel`), the table written as their entrywise largest
+   (`model.check.WorstCheck`); each input pin's capacitance;
 4. an index file per cell naming every table's model file and chosen vector, read by
    `scale`.
 """
@@ -32,7 +33,8 @@ from .char.deck import Process
 from .char.flop import (CLEAR, MIN_PULSE_WIDTH, RISING_EDGE, Flop, FlopArc, FlopError,
                         candidates)
 from .char.constraint import CheckPoint
-from .char.flop_job import CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch, run_flop_job
+from .char.flop_job import (CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch,
+                             run_flop_jobs)
 from .char.pool import run_all
 from .flow import (CAPACITANCE_POSITION, FlowError,
                    section_thresholds, _window, cell_spec_grids, deck_hashes, full_name,
@@ -44,7 +46,7 @@ from .layout import cell_netlist
 from .layout.extract import subckt_ports
 from .model import store
 from .model.arc import ArcModel, Box, build
-from .model.check import CapacitanceModel, CheckModel
+from .model.check import CapacitanceModel, CheckModel, WorstCheck
 
 #: The sparse (V, T) nodes of every flop sample (delay arcs, check tables, input
 #: capacitance): four supplies, closer at the low end where the race bends fastest, and
@@ -58,9 +60,12 @@ FLOP_SUPPLIES = (1.18, 1.32, 1.64, 1.98)
 FLOP_TEMPERATURES = (-45.0, 40.0, 130.0)
 #: Where the vectors are surveyed: a node near the box's centre.
 SURVEY_NODE = (1.64, 40.0)
-#: Q's load while a check is measured: this position of the section's delay-grid loads
-#: (the middle of the 7: 9.6 fF in hd tt), stated with every check model.
-CHECK_LOAD_POSITION = 3
+#: Q's load while a check is measured: this position of the section's delay-grid loads,
+#: the smallest (0.5 fF in hd tt), stated with every check model and in the written
+#: file's comment.  Under a percentage pushout the smallest load is the strictest: its
+#: relaxed clock-to-Q is the shortest, so it allows the least extra delay (the README's
+#: "Check stimulus" gives the measured difference against the grid's middle load).
+CHECK_LOAD_POSITION = 0
 INDEX_FORMAT = "portcorner-flop-index/1"
 
 
@@ -245,7 +250,8 @@ class FlopFit:
     section: str
     netlist_kind: str
     spec: FlopSpec
-    chosen: dict[str, FlopArc] = field(default_factory=dict)
+    chosen: dict[str, FlopArc] = field(default_factory=dict)  # delay table key -> its vector
+    vectors: dict[str, list[FlopArc]] = field(default_factory=dict)  # check table key -> every vector
     survey: dict[str, dict[str, float]] = field(default_factory=dict)
     paths: dict[str, Path] = field(default_factory=dict)  # table key or pin -> model file
     transients: int = 0
@@ -268,24 +274,16 @@ def _survey_jobs(spec_: FlopSpec, ctx) -> list[tuple[str, FlopArc, FlopJob]]:
     out = []
     for table in spec_.tables:
         arcs = spec_.candidates[table.key]
-        if len(arcs) < 2:
+        if len(arcs) < 2 or not table.is_delay:
             continue
         for arc in arcs:
-            if arc.is_check:
-                pts = [p for p in check_points(spec_, table, (v,), (t,))]
-                mid = pts[len(pts) // 2]
-                job = _job(CHECK, spec_, arc, [mid], ctx, f"{arc.stem}.survey")
-            else:
-                pt = Point(v, s.size // 2, c.size // 2, float(s[s.size // 2]) * 1e-9,
-                           float(c[c.size // 2]) * 1e-12, t)
-                job = _job(DELAY, spec_, arc, [pt], ctx, f"{arc.stem}.survey")
-            out.append((table.key, arc, job))
+            pt = Point(v, s.size // 2, c.size // 2, float(s[s.size // 2]) * 1e-9,
+                       float(c[c.size // 2]) * 1e-12, t)
+            out.append((table.key, arc, _job(DELAY, spec_, arc, [pt], ctx, f"{arc.stem}.survey")))
     return out
 
 
 def _survey_value(job: FlopJob, result: dict) -> float:
-    if job.kind == CHECK:
-        return float(result["values"][0])
     return float(sum(v[0] for q, v in result["tables"].items() if q.startswith("cell_")))
 
 
@@ -321,7 +319,7 @@ def scale_source(arc: FlopArc, flop: Flop) -> dict:
     # setup / hold / clock pulses: the captured value's edge
     side = dict(arc.side_inputs)
     if arc.timing_type == MIN_PULSE_WIDTH:
-        edge = "rise"
+        edge = "rise" if flop.captures(side) else "fall"
     else:
         start = 0 if arc.edge == "rise" else 1
         value = flop.captures({**side, arc.pin: 1 - start}) if arc.timing_type.startswith("setup") \
@@ -405,8 +403,14 @@ def index_path(models_dir, library, section, netlist_kind, cell: str) -> Path:
 
 
 def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
-    """(library, cell request, section, netlist kind) each: survey, sample, fit, save."""
+    """(library, cell request, section, netlist kind) each: survey, sample, fit, save;
+    and the section's driver waveform, which the written file states (calibrated where
+    it is not saved yet)."""
+    from .flow import driver_model
+
     workdir = Path(workdir).resolve()
+    for library, section, kind in dict.fromkeys((r[0], r[2], r[3]) for r in requests):
+        driver_model(library, section, kind, workdir, models_dir, fit_missing=True)
     fits, ctxs = [], []
     for library, request, section, kind in requests:
         name, picks = split_flop_request(library, request)
@@ -434,7 +438,9 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
     for f in fits:
         for t in f.spec.tables:
             arcs = f.spec.candidates[t.key]
-            if len(arcs) == 1:
+            if not t.is_delay:
+                f.vectors[t.key] = arcs
+            elif len(arcs) == 1:
                 f.chosen[t.key] = arcs[0]
             else:
                 worst = max(f.survey[t.key], key=f.survey[t.key].get)
@@ -444,11 +450,13 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
     for f, ctx in zip(fits, ctxs):
         sp = f.spec
         for t in sp.tables:
-            arc = f.chosen[t.key]
-            if arc.is_check:
+            if not t.is_delay:
                 pts = check_points(sp, t, FLOP_SUPPLIES, FLOP_TEMPERATURES)
-                plan.append((f, t.key, _job(CHECK, sp, arc, pts, ctx, f"{arc.stem}.fit")))
-            elif t.index == 0:
+                plan += [(f, t.key, _job(CHECK, sp, arc, pts, ctx, f"{arc.stem}.fit"))
+                         for arc in f.vectors[t.key]]
+                continue
+            arc = f.chosen[t.key]
+            if t.index == 0:
                 plan.append((f, t.key, _job(DELAY, sp, arc, delay_points(sp), ctx, f"{arc.stem}.fit")))
             elif arc.stem not in {f.chosen[b.key].stem for b in sp.tables if b.is_delay and b.index == 0}:
                 # hdll pairs a rise and a fall `when` group on one transient: one run each
@@ -458,12 +466,9 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
             arc = FlopArc(sp.name, pin, pin, CAPACITANCE)
             plan.append((f, pin, _job(CAPACITANCE, sp, arc, input_points(sp), ctx,
                                       f"{sp.name}.{pin}.capacitance.fit")))
-    # the longest decks first, so the pool's tail is short
-    order = sorted(range(len(plan)), key=lambda k: -plan[k][2].transients)
-    done = run_all(run_flop_job, [plan[k][2] for k in order])
-    results = [None] * len(plan)
-    for k, r in zip(order, done):
-        results[k] = r
+    # the longest decks first, so the pool's tail is short; a check table's vectors
+    # after their lead (`flop_job.run_flop_jobs`)
+    results = run_flop_jobs([job for _, _, job in plan])
     for f in fits:
         _save(f, [(key, job, r) for (ff, key, job), r in zip(plan, results) if ff is f], models_dir)
     return fits
@@ -474,7 +479,8 @@ def _provenance(f: FlopFit, job: FlopJob, result: dict) -> dict:
     return {"portcorner": __version__, "kit": f.library, "kit_root": str(kit.root),
             "model_file": str(kit.model_lib), "section": f.section, "netlist_kind": f.netlist_kind,
             "netlist": str(f.spec.netlist), "netlist_sha256": sha256_of(f.spec.netlist),
-            "ngspice": ngspice_version(), "transients": job.transients,
+            "ngspice": ngspice_version(),
+            "transients": sum(result["transients"]) if job.kind == CHECK else job.transients,
             "ngspice_seconds": result["ngspice_seconds"], "decks": deck_hashes(),
             "check_nodes": {"supplies_v": list(FLOP_SUPPLIES), "temperatures_c": list(FLOP_TEMPERATURES)},
             "shipped_corners": [c.name for c in kit.corners(f.section)]}
@@ -487,7 +493,7 @@ def _save(f: FlopFit, items, models_dir: Path) -> None:
     base_files: dict[str, str] = {}
     tables = {t.key: t for t in sp.tables}
     for key, job, r in items:
-        f.transients += job.transients
+        f.transients += sum(r["transients"]) if job.kind == CHECK else job.transients
         f.ngspice_seconds += r["ngspice_seconds"] or 0.0
         if job.kind == DELAY and tables[key].index == 0:
             model = delay_model(job.arc, sp, r)
@@ -508,22 +514,35 @@ def _save(f: FlopFit, items, models_dir: Path) -> None:
     for t in sp.tables:
         if t.is_delay and t.key not in f.paths:
             f.paths[t.key] = by_stem[f.chosen[t.key].stem]
+    checks: dict[str, list] = {}
     for key, job, r in items:
         if job.kind == CHECK:
-            table = next(t for t in sp.tables if t.key == key)
-            model = check_model(job.arc, table, sp, r, delays, job.thresholds)
-            prov = {**_provenance(f, job, r), "survey": f.survey.get(key, {}),
-                    "relaxed_ns": [None if d is None else d / 1e-9 for d in r["relaxed"]]}
-            f.paths[key] = store.save_check(folder / f"{job.arc.stem}.json", model,
-                                            flop_record(job.arc), prov)
-        elif job.kind == CAPACITANCE:
+            checks.setdefault(key, []).append((job, r))
+    for key, runs in checks.items():
+        table = tables[key]
+        models = [check_model(job.arc, table, sp, r, delays, job.thresholds) for job, r in runs]
+        worst = WorstCheck([job.arc.vector for job, _ in runs], models)
+        job0 = runs[0][0]
+        prov = {**_provenance(f, job0, runs[0][1]),
+                "transients": sum(sum(r["transients"]) for _, r in runs),
+                "ngspice_seconds": sum(r["ngspice_seconds"] or 0.0 for _, r in runs),
+                "transients_per_vector": {job.arc.vector: r["transients"] for job, r in runs},
+                "relaxed_ns": {job.arc.vector: [None if d is None else d / 1e-9 for d in r["relaxed"]]
+                               for job, r in runs}}
+        stem = job0.arc.stem.rsplit(".", 1)[0] if job0.arc.side_inputs else job0.arc.stem
+        f.paths[key] = store.save_check(folder / f"{stem}.worst.json", worst,
+                                        [flop_record(job.arc) for job, _ in runs], prov)
+    for key, job, r in items:
+        if job.kind == CAPACITANCE:
             model = capacitance_model(key, sp, r)
             f.paths[key] = store.save_capacitance(folder / f"{sp.name}.{key}.capacitance.json",
                                                   model, _provenance(f, job, r))
     index = {"format": INDEX_FORMAT, "cell": sp.name,
              "tables": {t.key: f.paths[t.key].name for t in sp.tables},
              "capacitance": {p: f.paths[p].name for p in sp.inputs},
-             "chosen": {k: a.vector for k, a in f.chosen.items()}, "survey": f.survey,
+             "chosen": {**{k: a.vector for k, a in f.chosen.items()},
+                        **{k: [a.vector for a in arcs] for k, arcs in f.vectors.items()}},
+             "survey": f.survey,
              "check_load_pf": sp.check_load}
     path = index_path(models_dir, f.library, f.section, f.netlist_kind, sp.name)
     old = json.loads(path.read_text()) if path.exists() else None
@@ -546,11 +565,12 @@ class FlopModels:
     cell: str
     groups: list[TimingGroup]
     delays: dict[str, tuple[Table, ArcModel, object]]  # table key -> table, base model, ratio or None
-    checks: dict[str, tuple[Table, CheckModel]]  # table key -> model
+    checks: dict[str, tuple[Table, WorstCheck]]  # table key -> every vector's model
     capacitance: dict[str, CapacitanceModel]
     provenance: dict[str, dict]
     chosen: dict[str, str]
-    arcs: dict[str, FlopArc] = field(default_factory=dict)  # table key -> sampled vector
+    arcs: dict[str, FlopArc] = field(default_factory=dict)  # delay table key -> sampled vector
+    check_arcs: dict[str, list[FlopArc]] = field(default_factory=dict)  # check key -> every vector
     bases: dict[str, ArcModel] = field(default_factory=dict)  # delay timing_type -> dense model
 
     def table_of(self, group: TimingGroup) -> list[tuple[str, Table]]:
@@ -581,12 +601,15 @@ def load_flop(library: str, request: str, corner: Corner, netlist_kind: str, wor
         raise FlowError(f"no saved flop models for {name} in section {corner.section} "
                         f"({netlist_kind}): {path}; run `portcorner fit` first")
     folder = path.parent
-    delays, checks, caps, prov, arcs, bases = {}, {}, {}, {}, {}, {}
+    delays, checks, caps, prov, arcs, bases, check_arcs = {}, {}, {}, {}, {}, {}, {}
     for t in sorted(tables, key=lambda t: t.index):
         file = folder / index["tables"][t.key]
         if t.edge:
             model, record = store.load_check(file)
             checks[t.key] = (t, model)
+            check_arcs[t.key] = [arc_of(v["arc"]) for v in record["vectors"]]
+            prov[t.key] = record["provenance"]
+            continue
         elif t.index == 0:
             model, record = store.load(file)
             bases[t.group.timing_type] = model
@@ -603,17 +626,16 @@ def load_flop(library: str, request: str, corner: Corner, netlist_kind: str, wor
     for pin, file in index["capacitance"].items():
         caps[pin], _ = store.load_capacitance(folder / file)
     used = [g for g in groups if any(t.group == g for t in tables)]
-    return FlopModels(name, used, delays, checks, caps, prov, index["chosen"], arcs, bases)
+    return FlopModels(name, used, delays, checks, caps, prov, index["chosen"], arcs, bases=bases,
+                      check_arcs=check_arcs)
 
 
 def flop_tables(models: FlopModels, header: Header, corner: Corner) -> dict[TimingGroup, dict[str, np.ndarray]]:
     """Every group's tables on the reference corner's own grids at the target (Liberty units)."""
     t_ns = header.time_unit / 1e-9
     c_pf = header.capacitance_unit / 1e-12
-    shipped = header.cell(models.cell)
     out: dict[TimingGroup, dict[str, np.ndarray]] = {}
     i1d, i2d, _ = header.delay_grid(models.cell)
-    delay_models = models.bases
     for g in models.groups:
         if g.timing_type in (RISING_EDGE, CLEAR):
             ((key, _),) = models.table_of(g)
@@ -625,19 +647,34 @@ def flop_tables(models: FlopModels, header: Header, corner: Corner) -> dict[Timi
             # the shipped group's own tables (hdll states one Q edge per `when`)
             out[g] = {q: v / t_ns for q, v in tabs.items() if not g.tables or q in g.tables}
             continue
-        timing = next(t for t in shipped.pin(g.pin).timings(related_pin=g.related_pin,
-                                                               timing_type=g.timing_type))
-        out[g] = {}
-        for key, (table, model) in models.checks.items():
-            if table.group != g:
-                continue
-            ref = timing.table(model.table)
-            i1 = np.asarray(ref.index_1) * t_ns
-            i2 = np.asarray(ref.index_2) * t_ns if ref.index_2 is not None else np.array([0.0])
-            d = delay_at(delay_models, model.scale_source, i1, model.scale_source["load_pf"],
-                         corner.voltage, corner.temperature)
-            values = model.at(corner.voltage, corner.temperature, i1, i2, d) / t_ns
-            out[g][model.table] = values if ref.index_2 is not None else values[:, 0]
+        out[g] = {table: values for table, (values, _) in check_tables(models, header, corner, g).items()}
+    return out
+
+
+def check_tables(models: FlopModels, header: Header, corner: Corner, g: TimingGroup
+                 ) -> dict[str, tuple[np.ndarray, list[str]]]:
+    """A check group's tables on the reference corner's grid at the target (Liberty
+    units), each with the vector that sets every entry (row-major)."""
+    t_ns = header.time_unit / 1e-9
+    shipped = header.cell(models.cell)
+    timing = next(t for t in shipped.pin(g.pin).timings(related_pin=g.related_pin,
+                                                           timing_type=g.timing_type))
+    out = {}
+    for key, (table, model) in models.checks.items():
+        if table.group != g:
+            continue
+        ref = timing.table(model.table)
+        i1 = np.asarray(ref.index_1) * t_ns
+        i2 = np.asarray(ref.index_2) * t_ns if ref.index_2 is not None else np.array([0.0])
+
+        def scale_at(source):
+            return delay_at(models.bases, source, i1, source["load_pf"], corner.voltage,
+                            corner.temperature)
+
+        values, which = model.at(corner.voltage, corner.temperature, i1, i2, scale_at)
+        values = values / t_ns
+        setting = [model.vectors[int(w)] for w in np.ravel(which)]
+        out[model.table] = (values if ref.index_2 is not None else values[:, 0], setting)
     return out
 
 

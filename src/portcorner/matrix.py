@@ -231,6 +231,7 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
     from .flop_flow import fit_flops, load_flops
     from .validate_flop import FLOP_CLASSES, NEAR_ZERO_NS, direct as flop_direct
     from .validate_flop import held_out as flop_held_out, kit_comparison as flop_kit
+    from .validate_flop import signed_check_errors
 
     workdir = Path(workdir).resolve()
     t0 = time.time()
@@ -241,13 +242,17 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
     kit_rows: dict[tuple, list] = {}
     held_errors: dict[str, dict[str, list]] = {}
     kit_errors: dict[str, dict[str, list]] = {}
+    signed: dict[tuple, list] = {}
     for lib, kind in FLOP_KINDS:
         for section in sections:
             for v, t in HELD_OUT_VT:
                 fs = load_flops(lib, list(FLOPS), Corner(section, t, v), kind, workdir, models, False)
-                for h in flop_held_out(fs, flop_direct(fs, workdir)):
+                truth = flop_direct(fs, workdir)
+                for h in flop_held_out(fs, truth):
                     rows.setdefault((lib, kind, h.arc_class), []).append(h)
                     held_errors.setdefault(h.arc_class, {}).setdefault(lib, []).append(h.errors)
+                for cls, e in signed_check_errors(fs, truth).items():
+                    signed.setdefault((lib, kind, cls), []).append(e)
             for corner in find_kit(lib).corners(section):
                 fs = load_flops(lib, list(FLOPS), corner, kind, workdir, models, False)
                 k = flop_kit(fs)
@@ -297,8 +302,80 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
             lines.append(f"| {_short(lib)} | {kind} | {cls} | {100 * max(h.worst_rel for h in hs):.1f} | "
                          f"{max(h.worst_abs_ps for h in hs):.1f} | {sum(h.misses for h in hs)} of "
                          f"{sum(h.points for h in hs)} | {kit} | {near_txt} |")
+    lines += ["", "Check model minus direct ngspice at the same held-out (V, T), signed (a negative "
+              "value is optimistic: the file allows less margin than the flop needs); both sides "
+              "are the worst over every vector. Transients per check point: a table entry at a "
+              "sample node under one vector, the relaxed runs included (`char/bracket.py`).", "",
+              "| lib | netlist | class | entries | signed mean ps | most optimistic ps | most pessimistic ps | "
+              "optimistic entries | transients per check point |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    per_point = _transients_per_check_point(fits)
+    load_rows = _check_load_effect(workdir, models, sections[0])
+    for lib, kind in FLOP_KINDS:
+        for cls in FLOP_CLASSES:
+            es = signed.get((lib, kind, cls))
+            if not es:
+                continue
+            e = np.concatenate(es)
+            n = per_point.get((lib, kind, cls))
+            lines.append(f"| {_short(lib)} | {kind} | {cls} | {e.size} | {e.mean():+.1f} | {e.min():+.1f} | "
+                         f"{e.max():+.1f} | {int((e < 0).sum())} | "
+                         f"{'-' if not n else f'{sum(n) / len(n):.2f} ({len(n)} points)'} |")
+    lines += ["", f"Q load of the checks: direct ngspice at {LOAD_TARGET} (every table, every vector), "
+              "the written load (the grid's smallest) against the grid's middle load (the load "
+              "used before): the smallest minus the middle, per class.", "",
+              "| lib | class | entries | mean ps | min ps | max ps | entries larger at the smallest load |",
+              "|---|---|---|---|---|---|---|"] + load_rows
     lines.append("")
     return "\n".join(lines)
+
+
+#: Where the check load's effect is measured (no sample node holds it).
+LOAD_TARGET = "tt_060C_1v52"
+
+
+def _check_load_effect(workdir: Path, models: Path, section: str) -> list[str]:
+    """Rows: per library and check class, direct check values at the written load minus
+    those at the grid's middle load (position 3), at LOAD_TARGET."""
+    from .flop_flow import load_flops
+    from .validate_flop import CLASS_OF, direct as flop_direct
+
+    rows = []
+    target = Corner.parse(LOAD_TARGET)
+    for lib, kind in FLOP_KINDS:
+        fs = load_flops(lib, list(FLOPS), Corner(section, target.temperature, target.voltage), kind,
+                        workdir, models, False)
+        fm = fs.cells[0]
+        middle = float(fs.header.delay_grid(fm.cell)[1][3]) * fs.header.capacitance_unit / 1e-12
+        ps = fs.header.time_unit / 1e-12
+        small = flop_direct(fs, workdir, only_checks=True)[fm.cell]["tables"]
+        mid = flop_direct(fs, workdir, only_checks=True, check_load_pf=middle)[fm.cell]["tables"]
+        per: dict[str, list] = {}
+        for g, tabs in small.items():
+            for q, v in tabs.items():
+                per.setdefault(CLASS_OF[g.timing_type], []).append(
+                    np.ravel((np.asarray(v) - np.asarray(mid[g][q])) * ps))
+        for cls, parts in per.items():
+            d = np.concatenate(parts)
+            rows.append(f"| {_short(lib)} | {cls} | {d.size} | {d.mean():+.1f} | {d.min():+.1f} | "
+                        f"{d.max():+.1f} | {int((d > 0).sum())} |")
+    return rows
+
+
+def _transients_per_check_point(fits) -> dict[tuple, list[int]]:
+    """(library, netlist kind, class) -> transients of every check point the fits ran."""
+    import json
+
+    from .validate_flop import CLASS_OF
+
+    out: dict[tuple, list[int]] = {}
+    for f in fits:
+        for key, arcs in f.vectors.items():
+            prov = json.loads(f.paths[key].read_text())["provenance"]
+            cls = CLASS_OF[arcs[0].timing_type]
+            out.setdefault((f.library, f.netlist_kind, cls), []).extend(
+                n for runs in prov["transients_per_vector"].values() for n in runs)
+    return out
 
 
 def replace_flop_section(report: str, section: str) -> str:

@@ -17,7 +17,8 @@ from .char.arcs import Point
 from .char.constraint import CheckPoint
 from .char.deck import Process
 from .char.flop import CLEAR, MIN_PULSE_WIDTH, RISING_EDGE, FlopArc
-from .char.flop_job import CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch, run_flop_job
+from .char.flop_job import (CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch,
+                             run_flop_jobs)
 from .char.pool import run_all
 from .flop_flow import FlopScale, flop_capacitance, flop_spec, flop_tables
 from .flow import CAPACITANCE_POSITION
@@ -43,10 +44,16 @@ def _jobs_ctx(fs: FlopScale, fm, workdir: Path, kind: str):
     return sp, Process(kit.model_lib, fs.corner.section), window
 
 
-def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
+def direct(fs: FlopScale, workdir: Path, kind: str | None = None, only_checks: bool = False,
+           check_load_pf: float | None = None) -> dict:
     """Direct ngspice of every table the run writes at its target, on the reference grids:
-    {cell: {"tables": {group: {table: values}}, "capacitance": {pin: (rise, fall)}}} in
-    Liberty units; each under the vector its model was sampled with."""
+    {cell: {"tables": {group: {table: values}}, "capacitance": {pin: (rise, fall)},
+    "vectors": {group: {table: {vector: values}}}, "unsafe": {group: {table: values}}} in
+    Liberty units; a delay table under the vector its model was sampled with, a check
+    table the largest over every vector that sensitises it (each vector's own under
+    "vectors"; under "unsafe" the largest offset at which some vector was seen to fail,
+    the unsafe end of its final bracket, -inf where a pulse works at its own ramp), Q
+    loaded as the model states (`check_load_pf`: another load, in pF)."""
     workdir = Path(workdir).resolve()
     kind = kind or fs.netlist_kind
     h = fs.header
@@ -60,6 +67,8 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
         shipped = h.cell(fm.cell)
         for g in fm.groups:
             if g.timing_type in (RISING_EDGE, CLEAR):
+                if only_checks:
+                    continue
                 arc = _sampled_arc(fm, g, "")
                 pts = [Point(v, a, b, float(i1[a]) * t_unit, float(i2[b]) * c_unit, t)
                        for a in range(len(i1)) for b in range(len(i2))]
@@ -77,7 +86,6 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
                 key = f"{g.pin}/{g.related_pin}/{g.timing_type}/{edge}"
                 if key not in fm.checks:
                     continue
-                arc = _sampled_arc(fm, g, edge)
                 ref = timing.table(f"{edge}_constraint")
                 r1 = np.asarray(ref.index_1) * t_unit
                 if ref.index_2 is None:
@@ -88,13 +96,15 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
                     pts = [CheckPoint(v, t, float(s1), float(s2), a, b)
                            for a, s1 in enumerate(r1) for b, s2 in enumerate(r2)]
                     shape = (len(r1), len(r2))
-                load = fm.checks[key][1].scale_source["load_pf"] * 1e-12
-                plan.append((fm.cell, g, f"{edge}_constraint", shape,
-                             FlopJob(CHECK, sp.flop, arc, tuple(sp.ports), sp.netlist, kind, process,
-                                     h.thresholds, window, tuple(pts), load,
-                                     folder / f"{arc.stem}.direct", f"{arc.stem}.direct")))
+                load = (check_load_pf if check_load_pf is not None
+                        else fm.checks[key][1].first.scale_source["load_pf"]) * 1e-12
+                for arc in fm.check_arcs[key]:
+                    plan.append((fm.cell, g, f"{edge}_constraint", shape,
+                                 FlopJob(CHECK, sp.flop, arc, tuple(sp.ports), sp.netlist, kind,
+                                         process, h.thresholds, window, tuple(pts), load,
+                                         folder / f"{arc.stem}.direct", f"{arc.stem}.direct")))
         a = CAPACITANCE_POSITION[0]
-        for pin in fm.capacitance:
+        for pin in ([] if only_checks else fm.capacitance):
             arc = FlopArc(fm.cell, pin, pin, CAPACITANCE)
             pt = Point(v, a, -1, float(i1[a]) * t_unit, 0.0, t)
             plan.append((fm.cell, pin, "capacitance", (1,),
@@ -102,15 +112,23 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
                                  h.thresholds, window, (pt,), 0.0,
                                  folder / f"{fm.cell}.{pin}.capacitance.direct",
                                  f"{fm.cell}.{pin}.capacitance.direct")))
-    out: dict = {fm.cell: {"tables": {}, "capacitance": {}} for fm in fs.cells}
+    out: dict = {fm.cell: {"tables": {}, "capacitance": {}, "vectors": {}, "unsafe": {}}
+                 for fm in fs.cells}
     unique = list({id(p[-1]): p[-1] for p in plan}.values())
-    done = dict(zip((id(j) for j in unique), run_all(run_flop_job, unique)))
+    done = dict(zip((id(j) for j in unique), run_flop_jobs(unique)))
     for (cell, g, table, shape, job), res in ((p, done[id(p[-1])]) for p in plan):
         if table == "capacitance":
             r, f = res["capacitance"][0]
             out[cell]["capacitance"][g] = (r / c_unit, f / c_unit)
         elif table:
-            out[cell]["tables"].setdefault(g, {})[table] = np.array(res["values"]).reshape(shape) / t_unit
+            # a check: the entrywise largest over every vector (each kept under "vectors")
+            values = np.array(res["values"]).reshape(shape) / t_unit
+            out[cell]["vectors"].setdefault(g, {}).setdefault(table, {})[job.arc.vector] = values
+            unsafe = np.array([-np.inf if u is None else u for u in res["unsafe"]]).reshape(shape) / t_unit
+            seen = out[cell]["unsafe"].setdefault(g, {}).get(table)
+            out[cell]["unsafe"][g][table] = unsafe if seen is None else np.maximum(seen, unsafe)
+            have = out[cell]["tables"].setdefault(g, {}).get(table)
+            out[cell]["tables"][g][table] = values if have is None else np.maximum(have, values)
         else:
             out[cell]["tables"][g] = {q: np.array(vals).reshape(shape) / t_unit
                                       for q, vals in res["tables"].items() if not g.tables or q in g.tables}
@@ -118,10 +136,18 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None) -> dict:
 
 
 def _sampled_arc(fm, group, edge: str) -> FlopArc:
-    """The arc (vector) a group's table was sampled under, from the saved record."""
+    """The arc (vector) a delay group's table was sampled under, from the saved record."""
     for key, table in fm.table_of(group):
         if table.edge == edge:
             return fm.arcs[key]
+    raise LookupError(f"{group.name}: no saved table {edge}")
+
+
+def _check_arcs(fm, group, edge: str) -> tuple[str, list[FlopArc]]:
+    """(table key, every vector it was sampled under) of a check group's table."""
+    for key, table in fm.table_of(group):
+        if table.edge == edge:
+            return key, fm.check_arcs[key]
     raise LookupError(f"{group.name}: no saved table {edge}")
 
 
@@ -147,6 +173,22 @@ def held_out(fs: FlopScale, truth: dict) -> list[HeldOut]:
                                    int(not spec.within_capacitance(mine * c_pf, ref * c_pf)),
                                    CAPACITANCE_CLASS, np.array([rel])))
     return out
+
+
+def signed_check_errors(fs: FlopScale, truth: dict) -> dict[str, np.ndarray]:
+    """Per check class, written minus direct (ps) over every entry at the target: a
+    negative value is optimistic (the flop is allowed less margin than it needs)."""
+    ps = fs.header.time_unit / 1e-12
+    out: dict[str, list] = {}
+    for fm in fs.cells:
+        for g, tables in flop_tables(fm, fs.header, fs.corner).items():
+            if g.timing_type in (RISING_EDGE, CLEAR):
+                continue
+            for q, got in tables.items():
+                ref = truth[fm.cell]["tables"][g][q]
+                out.setdefault(CLASS_OF[g.timing_type], []).append(
+                    np.ravel((np.asarray(got, float) - np.asarray(ref, float)) * ps))
+    return {c: np.concatenate(v) for c, v in out.items()}
 
 
 @dataclass
@@ -212,8 +254,11 @@ class BothWays:
     constrained: float  # ns
     value: float  # ns, as written
     margin: float  # ns
-    safe_passes: bool
-    unsafe_fails: bool | None  # None: a pulse at its own ramp (no narrower full pulse)
+    safe_passes: bool  # under every vector
+    unsafe_fails: bool | None  # under at least one; None: a pulse at its own ramp (no
+    # narrower full pulse)
+    safe_failing: tuple[str, ...] = ()  # the vectors that fail on the safe side
+    unsafe_failing: tuple[str, ...] = ()  # the vectors that fail on the unsafe side
 
     @property
     def ok(self) -> bool:
@@ -229,8 +274,9 @@ def both_ways(fs: FlopScale, tables: dict, workdir: Path, seed: int = 9, count: 
               kind: str | None = None) -> list[BothWays]:
     """Every check table in `tables` (cell -> {group: {table: values}}, Liberty units: as
     written, or with a fault planted) at `count` seeded positions of its grid at the
-    target: the flop must pass with the constrained edge `margin_ns` on the safe side of
-    the table's value and fail with it that far on the unsafe side."""
+    target, under every vector that sensitises the table: the flop must pass under all of
+    them with the constrained edge `margin_ns` on the safe side of the table's value, and
+    fail under at least one with it that far on the unsafe side."""
     from .char.flop_job import PROBE
 
     workdir = Path(workdir).resolve()
@@ -250,7 +296,7 @@ def both_ways(fs: FlopScale, tables: dict, workdir: Path, seed: int = 9, count: 
                                                                  timing_type=g.timing_type))
             for q, values in sorted(tabs.items()):
                 edge = q.split("_")[0]
-                arc = _sampled_arc(fm, g, edge)
+                key, arcs = _check_arcs(fm, g, edge)
                 ref = timing.table(q)
                 values = np.atleast_2d(np.asarray(values, float).T).T if np.ndim(values) == 1 else np.asarray(values, float)
                 r1 = np.asarray(ref.index_1) * t_unit
@@ -264,27 +310,29 @@ def both_ways(fs: FlopScale, tables: dict, workdir: Path, seed: int = 9, count: 
                     value = float(values[a, b]) * t_unit
                     probes.append((value, margin_ns(value / 1e-9) * 1e-9))
                     keys.append(f"{g.name} {q} [{a},{b}]")
-                load = fm.checks[f"{g.pin}/{g.related_pin}/{g.timing_type}/{edge}"][1].scale_source["load_pf"] * 1e-12
+                load = fm.checks[key][1].first.scale_source["load_pf"] * 1e-12
                 folder = workdir / "runs" / fs.library / fs.corner.name / kind
-                name = f"{arc.stem}.probe{seed}"
-                job = FlopJob(PROBE, sp.flop, arc, tuple(sp.ports), sp.netlist, kind, process,
-                              h.thresholds, window, tuple(pts), load, folder / name, name, tuple(probes))
-                plan.append((keys, job))
-    # one deck (one model load) per cell: every table's probes
-    batches: dict[str, list[int]] = {}
-    for k, (_, job) in enumerate(plan):
-        batches.setdefault(job.flop.cell, []).append(k)
-    results: list = [None] * len(plan)
-    runs = [Batch(tuple(plan[k][1] for k in ks), plan[ks[0]][1].run_dir.with_name(f"{cell}.probe{seed}"),
-                  f"{cell}.probe{seed}") for cell, ks in batches.items()]
-    for ks, rs in zip(batches.values(), run_all(run_batch, runs)):
-        for k, r in zip(ks, rs):
-            results[k] = r
+                jobs = []
+                for arc in arcs:
+                    name = f"{arc.stem}.probe{seed}"
+                    jobs.append(FlopJob(PROBE, sp.flop, arc, tuple(sp.ports), sp.netlist, kind, process,
+                                        h.thresholds, window, tuple(pts), load, folder / name, name,
+                                        tuple(probes)))
+                plan.append((keys, jobs))
+    # one deck (one model load) per table: every vector's probes
+    runs = [Batch(tuple(jobs), jobs[0].run_dir.with_name(f"{jobs[0].arc.stem}.probes{seed}"),
+                  f"{jobs[0].arc.stem}.probes{seed}") for _, jobs in plan]
     out = []
-    for (keys, job), res in zip(plan, results):
-        for key, p, (value, margin), (plus, minus) in zip(keys, job.points, job.probes, res["passes"]):
-            floor = constraint.case(job.flop, job.arc, p, job.thresholds, job.window.vdd_nominal).lo
+    for (keys, jobs), per_vector in zip(plan, run_all(run_batch, runs)):
+        job = jobs[0]
+        for n, (key, p, (value, margin)) in enumerate(zip(keys, job.points, job.probes)):
+            plus = [r["passes"][n][0] for r in per_vector]
+            minus = [r["passes"][n][1] for r in per_vector]
+            floor = min(constraint.case(j.flop, j.arc, p, j.thresholds, j.window.vdd_nominal).lo
+                        for j in jobs)
             na = job.arc.timing_type == MIN_PULSE_WIDTH and value - margin < floor
             out.append(BothWays(key, p.vdd, p.temperature, p.related / 1e-9, p.constrained / 1e-9,
-                                value / 1e-9, margin / 1e-9, plus, None if na else not minus))
+                                value / 1e-9, margin / 1e-9, all(plus), None if na else not all(minus),
+                                tuple(j.arc.vector for j, ok in zip(jobs, plus) if not ok),
+                                tuple(j.arc.vector for j, ok in zip(jobs, minus) if not ok)))
     return out

@@ -16,12 +16,16 @@ The criterion (the README states it too):
 Offsets run between the input-threshold crossings of the two edges (Liberty's
 convention): setup is clock minus data, hold data minus clock, recovery clock minus
 release, removal release minus clock, a pulse width from its first edge to its second.
-A larger offset is always the safe side.  Each point's deck runs the safe end (which
-must pass; it gives the relaxed delay), the unsafe end (which must fail, except a pulse
-that reaches its rails and still works: its width is the ramp itself, as in the kit's
-tables), then a fixed count of bisections that leaves a bracket of RESOLUTION or less;
-the table value is the bracket's safe end.  The loop runs in ngspice's own control
-language, so a point costs one process start for all its transients.
+A larger offset is always the safe side.  Each point runs the range's safe end once
+(which must pass; it gives the relaxed delay; points at one node and one related-pin
+transition share it, the far-safe run not seeing the constrained ramp), then the two
+ends of a bracket predicted from the points already found (`bracket`), each moved out
+while it does not hold, then bisection to a bracket of RESOLUTION or less; the table
+value is the bracket's safe end.  Both ends are always simulated: the safe end passes,
+the unsafe end fails, except a pulse that reaches its rails and still works at the
+range's own end (its width is the ramp itself, as in the kit's tables).  The loop runs
+in ngspice's own control language, so a deck costs one process start for all its
+transients; each point echoes how many it took.
 """
 from __future__ import annotations
 
@@ -30,9 +34,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit.thresholds import Thresholds
+from . import bracket
 from .arcs import node_of
+from .bracket import Guess
 from .flop import (HOLD, MIN_PULSE_WIDTH, RECOVERY, REMOVAL, SETUP, Edge, Flop, FlopArc, Plan,
-                   Timing, preamble)
+                   Timing)
 from .ngspice import MISSING, SimulationError
 
 #: Allowed growth of the clock-to-Q delay at the boundary (the kit states 10 %).
@@ -90,11 +96,66 @@ def _frac(th: Thresholds, level: int) -> float:
     return th.input_rise if level else 1.0 - th.input_fall
 
 
+class _History:
+    """The edges before a check's own: the operating point starts cleared, the clear is
+    released, then real clock pulses and data changes with fast (10 ps) edges, each
+    followed by a settle, as a running design leaves the flop's inside nodes."""
+
+    def __init__(self, flop: Flop, data: dict[str, int], th: Thresholds, tm: Timing):
+        self.flop, self.th, self.tm = flop, th, tm
+        self.initial = {**data, flop.clock: 0}
+        self.levels = dict(self.initial)
+        self.edges: list[Edge] = []
+        self.t = tm.fast
+        if flop.clear:
+            self.initial[flop.clear] = self.levels[flop.clear] = flop.clear_active
+            self.move(flop.clear, 1 - flop.clear_active)
+
+    def move(self, pin: str, level: int) -> None:
+        if self.levels[pin] != level:
+            self.edges.append(Edge(pin, self.t + self.tm.fast / 2, self.tm.fast, level,
+                                   _frac(self.th, level)))
+            self.levels[pin] = level
+        self.t += self.tm.fast + self.tm.settle
+
+    def data(self, vector: dict[str, int]) -> None:
+        if any(self.levels[p] != v for p, v in vector.items()):
+            for p, v in vector.items():
+                if self.levels[p] != v:
+                    self.edges.append(Edge(p, self.t + self.tm.fast / 2, self.tm.fast, v, _frac(self.th, v)))
+                    self.levels[p] = v
+            self.t += self.tm.fast + self.tm.settle
+
+    def pulse(self) -> None:
+        self.move(self.flop.clock, 1)
+        self.move(self.flop.clock, 0)
+
+    def plan(self) -> Plan:
+        return Plan(self.initial, self.edges, t_ready=self.t)
+
+
 def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: float) -> Case:
-    """The plan of one check at one point (see the module's docstring for each kind)."""
+    """The plan of one check at one point.  Each history brings the constrained pin to
+    its level before the test from its opposite level after a real clock pulse (the
+    README's "Check stimulus" states each):
+
+    - setup: data with the pin at its final level, a pulse; the pin to its first level,
+      a pulse (Q now holds the other value); the test edge before the clock;
+    - hold: data with the pin at its final level, a pulse (Q holds what the pin's final
+      level captures); the pin to its first level; the clock, then the test edge;
+    - recovery, removal: a pulse capturing a 1, the clear asserted, released near the
+      clock;
+    - a high clock pulse: the previous cycle's data (`Flop.nearest`) captured by a pulse,
+      the data to the vector, the pulse under test; a low clock pulse: the previous
+      data captured by a rising clock left high, the data to the vector, the clock's
+      fall and rise under test; a clear pulse: a pulse capturing a 1, the data to the
+      vector, the clear's assertion and release under test."""
     g = DELAY_GUESS * slowdown(p.vdd, vdd_nominal)
     fast = th.ramp_time(10e-12, "rise")
     tm = Timing(fast=fast, settle=2 * g)
+    # each wait of the history is as long as the search's own range (hdll does not
+    # capture a 0 on D changed 2 g before the clock at 1.18 V, -45 C)
+    paced = Timing(fast=fast, settle=3 * g)
     side = dict(arc.side_inputs)
     tt = arc.timing_type
     rising = arc.edge == "rise"
@@ -102,12 +163,13 @@ def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: f
     if tt in (SETUP, HOLD):
         pin = arc.pin
         start = 0 if rising else 1
-        data0 = {**side, pin: start}
+        captured = flop.captures({**side, pin: 1 - start} if tt == SETUP else {**side, pin: start})
+        h = _History(flop, {**side, pin: 1 - start}, th, paced)
+        h.pulse()
+        h.move(pin, start)
         if tt == SETUP:
-            captured = flop.captures({**side, pin: 1 - start})
-        else:
-            captured = flop.captures(data0)
-        pre = preamble(flop, arc, 1 - captured, data0, tm)
+            h.pulse()
+        pre = h.plan()
         r_con = _ramp(th, p.constrained, 1 - start)
         w = 3 * g + r_rel + r_con
         t0 = pre.t_ready + w + r_rel + r_con
@@ -123,7 +185,10 @@ def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: f
         release = 1 - flop.clear_active
         if arc.edge != ("rise" if release else "fall"):
             raise SimulationError(f"{arc.name}: the {arc.edge} edge of {arc.pin} does not release the clear")
-        pre = preamble(flop, arc, 0, side, tm, release_clear=False)
+        h = _History(flop, side, th, paced)
+        h.pulse()
+        h.move(flop.clear, flop.clear_active)
+        pre = h.plan()
         r_con = _ramp(th, p.constrained, release)
         w = 3 * g + r_rel + r_con
         t0 = pre.t_ready + w + r_rel + r_con
@@ -138,33 +203,33 @@ def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: f
         level = 1 if rising else 0  # the pulse's level
         r = max(_ramp(th, p.related, 1), _ramp(th, p.related, 0))
         w = 3 * g + r
-        if arc.pin == flop.clock and level == 1:
-            pre = preamble(flop, arc, 0, side, tm)
-            t0 = pre.t_ready + r
-            first = Edge(flop.clock, t0, r, 1, _frac(th, 1))
-            moving = Edge(flop.clock, t0, r, 0, _frac(th, 0))
+        value = flop.captures(side)
+        if arc.pin == flop.clock:
+            h = _History(flop, flop.nearest(side, 1 - value), th, paced)
+            if level == 1:
+                h.pulse()
+                h.data(side)
+                pre = h.plan()
+                t0 = pre.t_ready + r
+                first = Edge(flop.clock, t0, r, 1, _frac(th, 1))
+                moving = Edge(flop.clock, t0, r, 0, _frac(th, 0))
+                pre.trigger, moves = first, False
+            else:
+                # Q's delay is timed from the pulse's rising (second) edge
+                h.move(flop.clock, 1)
+                h.data(side)
+                pre = h.plan()
+                t0 = pre.t_ready + r
+                first = Edge(flop.clock, t0, r, 0, _frac(th, 0))
+                moving = Edge(flop.clock, t0, r, 1, _frac(th, 1))
+                pre.trigger, moves = moving, True
             pre.edges.append(first)
-            pre.trigger, pre.q_edge, pre.q_before = first, "rise", 0
-            moves = False
-        elif arc.pin == flop.clock:
-            # a low pulse: capture a 0 with the clock left high, set the data to capture
-            # a 1, then the pulse; Q's delay is timed from the pulse's rising edge
-            zero = next(iter(flop.capturing(0)))
-            pre = preamble(flop, arc, 0, zero, tm)
-            t = pre.t_ready
-            pre.edges.append(Edge(flop.clock, t + tm.fast / 2, tm.fast, 1, _frac(th, 1)))
-            t += tm.fast + tm.settle
-            for pin in flop.data:
-                if zero[pin] != side[pin]:
-                    pre.edges.append(Edge(pin, t + tm.fast / 2, tm.fast, side[pin], _frac(th, side[pin])))
-            t += tm.fast + tm.settle
-            t0 = t + r
-            pre.edges.append(Edge(flop.clock, t0, r, 0, _frac(th, 0)))
-            moving = Edge(flop.clock, t0, r, 1, _frac(th, 1))
-            pre.trigger, pre.q_edge, pre.q_before = moving, "rise", 0
-            moves = True
+            pre.q_edge, pre.q_before = ("rise" if value else "fall"), 1 - value
         elif arc.pin == flop.clear and level == flop.clear_active:
-            pre = preamble(flop, arc, 1, side, tm)
+            h = _History(flop, flop.nearest(side, 1), th, paced)
+            h.pulse()
+            h.data(side)
+            pre = h.plan()
             t0 = pre.t_ready + r
             active = flop.clear_active
             first = Edge(arc.pin, t0, r, active, _frac(th, active))
@@ -259,69 +324,127 @@ def _run(c: Case, p: CheckPoint, th: Thresholds, off: str, tag: str) -> list[str
     return lines
 
 
+#: How many times an end of a predicted bracket that does not hold moves out (each time
+#: by twice its last step) before the search takes the range's own end.
+WIDENINGS = 12
+#: The bisection's cap by count (the bracket reaches RESOLUTION long before).
+MAX_BISECTIONS = 40
+
+
+def _guess_lines(g: Guess, c: Case) -> list[str]:
+    """Sets gs (the bracket's centre) and hw (its half-width), in seconds."""
+    if g.full:
+        return [f"let gs = ({c.lo:.9g} + {c.hi:.9g}) / 2", f"let hw = ({c.hi:.9g} - {c.lo:.9g}) / 2"]
+    expr = " + ".join([f"({w:.9g}) * pv{j}" for w, j in g.terms]
+                      + ([f"({g.const:.9g})"] if g.const is not None else []))
+    if g.rescale is not None:
+        expr = f"({expr}) * pr{g.k} / pr{g.rescale}"
+    return [f"let gs = {expr}", f"let hw = {g.floor:.6g}",
+            f"if abs(gs) * {g.width:g} > hw", f"  let hw = abs(gs) * {g.width:g}", "end"]
+
+
 def body(flop: Flop, arc: FlopArc, points: list[CheckPoint], th: Thresholds, vdd_nominal: float,
-         load: float) -> str:
-    """Every point's search; each echoes `PCRES c<k> relaxed safe_pass unsafe_pass lo hi`."""
+         load: float, lead=None) -> str:
+    """Every point's search, in `bracket.plan`'s order: the relaxed run at the range's safe
+    end (or the one it shares), the predicted bracket's two ends, each moved out while it
+    does not hold, then bisection to RESOLUTION.  Each point echoes `PCRES c<k> relaxed
+    relaxed_pass safe_pass at_floor unsafe_end safe_end transients`."""
+    cases = [case(flop, arc, p, th, vdd_nominal) for p in points]
+    moves = cases[0].plan.q_edge is not None if cases else True
+    guesses = bracket.plan(points, shares_relaxed=arc.timing_type != MIN_PULSE_WIDTH,
+                           has_relaxed=moves, lead=lead)
     lines = []
-    for k, p in enumerate(points):
-        c = case(flop, arc, p, th, vdd_nominal)
+    for g in guesses:
+        k, p, c = g.k, points[g.k], cases[g.k]
         plan = c.plan
+        how = ("whole range" if g.full else " + ".join(
+            [f"{w:.3g} v{j}" for w, j in g.terms] + ([f"{g.const:.4g}"] if g.const is not None else []))
+            + (f" x r{k}/r{g.rescale}" if g.rescale is not None else ""))
         lines.append(f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} related={p.related:.6g} "
-                     f"constrained={p.constrained:.6g}; search {c.lo:.6g}..{c.hi:.6g} s, "
-                     f"{c.iterations} bisections")
+                     f"constrained={p.constrained:.6g}; range {c.lo:.6g}..{c.hi:.6g} s; guess {how}")
         lines += point_lines(p, plan, load)
-        lines += [f"let lo = {c.lo:.9g}", f"let hi = {c.hi:.9g}", "let mid = 0",
-                  f"let lim = {1e9:g}", f"let window = {c.timing.settle * 3:.9g}",
-                  "let safe_pass = 0", f"let safe_dq = {MISSING:g}",
-                  "let unsafe_pass = 0", f"let unsafe_dq = {MISSING:g}",
-                  "let it_pass = 0", f"let it_dq = {MISSING:g}", "let relaxed = 0", "let it = 0"]
-        lines += _run(c, p, th, "hi", "safe")
-        if plan.q_edge is not None:
-            lines += ["let relaxed = safe_dq",
-                      f"let lim = safe_dq * {1 + PUSHOUT:g}",
-                      "let window = safe_dq * 2.5"]
-        lines += _run(c, p, th, "lo", "unsafe")
-        if plan.q_edge is None:
-            lines.append("let relaxed = unsafe_dq")
-        lines += ["if safe_pass > 0 & unsafe_pass < 1",
-                  f"  while it < {c.iterations}",
-                  "    let mid = (lo + hi) / 2"]
-        lines += ["    " + line for line in _run(c, p, th, "mid", "it")]
-        lines += ["    if it_pass > 0", "      let hi = mid", "    else", "      let lo = mid", "    end",
-                  "    let it = it + 1", "  end", "end",
-                  f"echo PCRES c{k} $&relaxed $&safe_pass $&unsafe_pass $&lo $&hi"]
+        lines += [f"let lofar = {c.lo:.9g}", f"let hifar = {c.hi:.9g}", f"let lim = {1e9:g}",
+                  f"let window = {c.timing.settle * 3:.9g}", "let nrun = 0", "let rxok = 1",
+                  "let s_pass = 0", f"let s_dq = {MISSING:g}", "let u_pass = 0", f"let u_dq = {MISSING:g}",
+                  "let m_pass = 0", f"let m_dq = {MISSING:g}", "let rx_pass = 0", f"let rx_dq = {MISSING:g}"]
+        if moves and g.relaxed_from is None:
+            lines += ["let xo = hifar"] + _run(c, p, th, "xo", "rx")
+            lines += ["let nrun = nrun + 1", f"let pr{k} = rx_dq", "let rxok = rx_pass"]
+        elif moves:
+            lines.append(f"let pr{k} = pr{g.relaxed_from}")
+        else:
+            lines.append(f"let pr{k} = 0")
+        if moves:
+            lines += [f"let lim = pr{k} * {1 + PUSHOUT:g}", f"let window = pr{k} * 2.5"]
+        lines += _guess_lines(g, c)
+        lines += ["let sx = gs + hw", "if sx > hifar", "  let sx = hifar", "end",
+                  "let ux = gs - hw", "if ux < lofar", "  let ux = lofar", "end",
+                  "let uknown = 0", "let atfl = 0", "let stp = 2 * hw", "let gal = 0"]
+        # the safe end: out while it fails (each failing end is a known unsafe end)
+        lines += _run(c, p, th, "sx", "s") + ["let nrun = nrun + 1"]
+        lines += [f"while s_pass < 1 & sx < hifar & gal < {WIDENINGS}",
+                  "  let ux = sx", "  let uknown = 1", "  let sx = sx + stp",
+                  "  if sx > hifar", "    let sx = hifar", "  end", "  let stp = stp * 2"]
+        lines += ["  " + x for x in _run(c, p, th, "sx", "s")]
+        lines += ["  let nrun = nrun + 1", "  let gal = gal + 1", "end"]
+        # the unsafe end: out while it passes (each passing end is a known safe end)
+        lines += ["if s_pass > 0 & uknown < 1", "  let stp = 2 * hw", "  let gal = 0"]
+        lines += ["  " + x for x in _run(c, p, th, "ux", "u")]
+        lines += ["  let nrun = nrun + 1",
+                  f"  while u_pass > 0 & ux > lofar & gal < {WIDENINGS}",
+                  "    let sx = ux", "    let ux = ux - stp", "    if ux < lofar", "      let ux = lofar",
+                  "    end", "    let stp = stp * 2"]
+        lines += ["    " + x for x in _run(c, p, th, "ux", "u")]
+        lines += ["    let nrun = nrun + 1", "    let gal = gal + 1", "  end",
+                  "  if u_pass > 0", "    let atfl = 1", "    let sx = ux", "  end", "end"]
+        lines += ["let it = 0", "if s_pass > 0 & atfl < 1",
+                  f"  while sx - ux > {RESOLUTION * 1.000001:.9g} & it < {MAX_BISECTIONS}",
+                  "    let mx = (sx + ux) / 2"]
+        lines += ["    " + x for x in _run(c, p, th, "mx", "m")]
+        lines += ["    let nrun = nrun + 1", "    if m_pass > 0", "      let sx = mx", "    else",
+                  "      let ux = mx", "    end", "    let it = it + 1", "  end", "end",
+                  f"let pv{k} = sx"]
+        lines.append(f"let rec = {f'pr{k}' if moves else 'u_dq'}")
+        lines.append(f"echo PCRES c{k} $&rec $&rxok $&s_pass $&atfl $&ux $&sx $&nrun")
     return "\n".join(lines)
 
 
 @dataclass(frozen=True)
 class CheckResult:
     value: float  # the table value (s)
-    relaxed: float | None  # Q's delay at the safe end (removal: where Q does change, the
-    # unsafe end), s
+    relaxed: float | None  # Q's delay at the range's safe end (removal: where Q does
+    # change, the bracket's unsafe end), s
+    transients: int = 0
+    unsafe: float | None = None  # the final bracket's unsafe end, where the flop failed
+    # (None: a pulse at its own ramp, which works), s
 
 
 def collect(results: dict, deck: Path | str, arc: FlopArc, points: list[CheckPoint],
             cases: list[Case]) -> list[CheckResult]:
-    """Per point the safe end of the final bracket; a safe end that fails, or an unsafe
-    end that passes where the check cannot be met by a pulse's own ramp, is an error
-    that names the deck and the point."""
+    """Per point the safe end of the final bracket; a relaxed run that fails, a safe end
+    that fails out to the range's end, or an unsafe end that passes where the check
+    cannot be met by a pulse's own ramp, is an error that names the deck and the point."""
     out = []
     for k, (p, c) in enumerate(zip(points, cases)):
         fields = results.get(f"c{k}")
-        if fields is None or len(fields) != 5:
+        if fields is None or len(fields) != 7:
             raise SimulationError(f"deck {deck}: no result line for point c{k}")
-        relaxed, safe, unsafe, lo, hi = (float(f) for f in fields)
+        relaxed, relaxed_ok, safe, at_floor, lo, hi, runs = (float(f) for f in fields)
         where = (f"point c{k} of {arc.name} (vdd={p.vdd:g} V, temp={p.temperature:g} C, "
                  f"related={p.related:.4g} s, constrained={p.constrained:.4g} s)")
-        if safe < 0.5:
+        if relaxed_ok < 0.5 or safe < 0.5:
             raise SimulationError(f"deck {deck}: {where}: the flop fails even at the safe end "
                                   f"of the search (offset {c.hi:.4g} s)")
-        if unsafe > 0.5:
-            if arc.timing_type != MIN_PULSE_WIDTH:
+        if at_floor > 0.5:
+            if arc.timing_type != MIN_PULSE_WIDTH or lo > c.lo * (1 + 1e-9):
                 raise SimulationError(f"deck {deck}: {where}: the flop passes even at the unsafe "
-                                      f"end of the search (offset {c.lo:.4g} s)")
+                                      f"end of the search (offset {lo:.4g} s)")
             hi = c.lo  # the narrowest pulse that still reaches its rails works
-        out.append(CheckResult(hi, relaxed if relaxed > MISSING / 10 else None))
+        elif hi - lo > RESOLUTION * 1.01:
+            raise SimulationError(f"deck {deck}: {where}: the bisection ended with a bracket of "
+                                  f"{(hi - lo) * 1e12:.2f} ps")
+        out.append(CheckResult(hi, relaxed if relaxed > MISSING / 10 and relaxed > 0 else None,
+                               int(runs), None if at_floor > 0.5 else lo))
     return out
 
 

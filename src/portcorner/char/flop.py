@@ -93,6 +93,14 @@ class Flop:
         """Data vectors whose next_state is `value`."""
         return [v for v in self.vectors() if self.captures(v) == value]
 
+    def nearest(self, vector: dict[str, int], value: int) -> dict[str, int]:
+        """The vector that captures `value` with the fewest data pins changed from
+        `vector`, the earliest pin changed among equals (a data pin before a select):
+        the previous cycle's data of a running design whose next cycle is `vector`."""
+        return min(self.capturing(value),
+                   key=lambda v: (sum(v[p] != vector[p] for p in self.data),
+                                  [v[p] == vector[p] for p in self.data]))
+
 
 @dataclass(frozen=True)
 class FlopArc:
@@ -188,9 +196,16 @@ def candidates(group, flop: Flop) -> list[FlopArc]:
         for edge in group.tables_edges():
             for side in flop.toggling(group.pin):
                 out.append(FlopArc(cell, group.pin, group.related_pin, tt, edge, _sorted(side)))
-    elif tt in (RECOVERY, REMOVAL, MIN_PULSE_WIDTH):
+    elif tt in (RECOVERY, REMOVAL):
+        # Q must rise where the clear is released in time: the vectors that capture a 1
         for edge in group.tables_edges():
             for vec in flop.capturing(1):
+                out.append(FlopArc(cell, group.pin, group.related_pin, tt, edge, _sorted(vec)))
+    elif tt == MIN_PULSE_WIDTH:
+        # every vector: a clock pulse captures a 0 under half of them and a 1 under the
+        # other half, and each value has its own race through the master latch
+        for edge in group.tables_edges():
+            for vec in flop.vectors():
                 out.append(FlopArc(cell, group.pin, group.related_pin, tt, edge, _sorted(vec)))
     else:
         raise FlopError(f"{group.name}: timing_type {tt} is not yet supported")

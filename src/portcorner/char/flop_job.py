@@ -6,11 +6,12 @@ Results are cached by the deck's text, as every deck's are.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit.thresholds import Thresholds
-from . import clock_edge, constraint, delay, flop_capacitance
+from . import bracket, clock_edge, constraint, delay, flop_capacitance
 from .arcs import node_of
 from .deck import Process, template
 from .flop import Flop, FlopArc
@@ -41,15 +42,23 @@ class FlopJob:
     run_dir: Path
     name: str
     probes: tuple = ()  # probe: (value, margin) per point, seconds
+    lead: tuple = ()  # check, a follower: its lead vector's value per point, seconds
 
     @property
     def transients(self) -> int:
+        """A check's is an estimate (its deck echoes the count it ran): the whole-range
+        search where nothing predicts the bracket, 6 where something does."""
         if self.kind == PROBE:
             return 3 * len(self.points)
         if self.kind != CHECK:
             return len(self.points)
-        return sum(2 + constraint.case(self.flop, self.arc, p, self.thresholds,
-                                       self.window.vdd_nominal).iterations for p in self.points)
+        points = list(self.points)
+        if self.lead:
+            return 4 * len(points)
+        guesses = bracket.plan(points, True, True)
+        return sum(2 + constraint.case(self.flop, self.arc, points[g.k], self.thresholds,
+                                       self.window.vdd_nominal).iterations if g.full else 10
+                   for g in guesses)
 
     def text(self) -> str:
         body, what = self.body()
@@ -66,8 +75,9 @@ class FlopJob:
             what = "check probed both ways"
         elif self.kind == CHECK:
             body = constraint.body(self.flop, self.arc, points, self.thresholds,
-                                   self.window.vdd_nominal, self.load)
-            what = f"check, bisection to {constraint.RESOLUTION * 1e12:g} ps"
+                                   self.window.vdd_nominal, self.load, self.lead or None)
+            what = (f"check, bisection to {constraint.RESOLUTION * 1e12:g} ps"
+                    + (", bracket from the lead vector" if self.lead else ""))
         else:
             body = flop_capacitance.body(self.flop, self.arc.pin, points, self.thresholds,
                                          self.window.vdd_nominal)
@@ -155,6 +165,83 @@ def _collect(job: FlopJob, results: dict, deck) -> dict:
                  for p in points]
         found = constraint.collect(results, deck, job.arc, points, cases)
         return {"values": [r.value for r in found], "relaxed": [r.relaxed for r in found],
+                "transients": [r.transients for r in found], "unsafe": [r.unsafe for r in found],
                 "ngspice_seconds": results[ELAPSED]}
     return {"capacitance": flop_capacitance.collect(results, deck, points, job.thresholds),
             "ngspice_seconds": results[ELAPSED]}
+
+
+def _table_key(job: FlopJob) -> tuple:
+    a = job.arc
+    return (job.flop.cell, job.netlist, job.process.section, a.pin, a.related_pin, a.timing_type,
+            a.edge, job.points, job.load)
+
+
+def _edge_class(job: FlopJob) -> tuple:
+    """The Q edge a check's case makes (its vectors with one edge share a lead)."""
+    plan = constraint.case(job.flop, job.arc, job.points[0], job.thresholds,
+                           job.window.vdd_nominal).plan
+    return plan.q_edge, plan.q_before
+
+
+def leads(jobs: list[FlopJob]) -> dict[int, list[int]]:
+    """Check jobs of one table (same flop, pins, timing_type, edge, points and load)
+    grouped by the Q edge they make: {lead's index: its followers' indices}; the lead is
+    the first of its group in `jobs`; every other job leads itself."""
+    out: dict[int, list[int]] = {}
+    first: dict[tuple, int] = {}
+    for i, job in enumerate(jobs):
+        if job.kind != CHECK or job.lead:
+            out[i] = []
+            continue
+        key = (_table_key(job), _edge_class(job))
+        if key in first:
+            out[first[key]].append(i)
+        else:
+            first[key] = i
+            out[i] = []
+    return out
+
+
+def run_flop_jobs(jobs: list[FlopJob], workers: int | None = None) -> list[dict]:
+    """Every job's result, in order, one ngspice process per core at most; a check
+    table's followers (`leads`) start once their lead is done, with brackets centred on
+    its values (`bracket`).  The longest ready job starts first; the first failure is
+    raised as is."""
+    from .pool import cores
+
+    jobs = list(jobs)
+    groups = leads(jobs)
+    results: list = [None] * len(jobs)
+    ready = sorted(groups, key=lambda i: -jobs[i].transients)
+
+    def follow(i: int) -> None:
+        for f in groups.get(i, []):
+            ready.append(f)
+            jobs[f] = replace(jobs[f], lead=tuple(results[i]["values"]))
+        ready.sort(key=lambda k: -jobs[k].transients)
+
+    workers = min(workers or cores(), len(jobs)) or 1
+    if workers == 1:
+        while ready:
+            i = ready.pop(0)
+            results[i] = run_flop_job(jobs[i])
+            follow(i)
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        running = {}
+        while ready or running:
+            while ready and len(running) < workers:
+                i = ready.pop(0)
+                running[ex.submit(run_flop_job, jobs[i])] = i
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for fut in done:
+                i = running.pop(fut)
+                try:
+                    results[i] = fut.result()
+                except BaseException:
+                    for other in running:
+                        other.cancel()
+                    raise
+                follow(i)
+    return results

@@ -90,6 +90,51 @@ class CheckModel:
         return excess + self.floor_factor * np.asarray(index_1, float)[:, None]
 
 
+def worst_of(tables) -> tuple[np.ndarray, np.ndarray]:
+    """The entrywise largest of several vectors' tables (Liberty's worst case for a
+    check table without `when`: the most demanding vector) and, per entry, the index of
+    the vector that set it (the first among equals)."""
+    stack = np.stack([np.asarray(t, float) for t in tables])
+    which = np.argmax(stack, axis=0)
+    return np.take_along_axis(stack, which[None], axis=0)[0], which
+
+
+@dataclass
+class WorstCheck:
+    """A check table without `when`: one CheckModel per vector that sensitises it, each
+    normalised by the delay of its own Q edge; written as their entrywise largest at the
+    target, so a vector that is worst at one corner or position and not at another is
+    followed where it changes."""
+
+    vectors: list[str]
+    models: list[CheckModel]
+
+    def __post_init__(self):
+        if not self.models or len(self.models) != len(self.vectors):
+            raise ValueError("a worst-case check needs one model per vector")
+
+    @property
+    def first(self) -> CheckModel:
+        return self.models[0]
+
+    def __getattr__(self, name):
+        # timing_type, table, box, nodes, grids: shared by every vector's model
+        if name in ("timing_type", "table", "box", "supplies", "temperatures", "index_1",
+                    "index_2", "floor_factor"):
+            return getattr(self.models[0], name)
+        raise AttributeError(name)
+
+    def at(self, vdd: float, temperature: float, index_1, index_2, scale_at) -> tuple[np.ndarray, np.ndarray]:
+        """(table, setting vector index per entry); `scale_at(source)`: that delay on
+        index_1 at the target, ns."""
+        return worst_of([m.at(vdd, temperature, index_1, index_2, scale_at(m.scale_source))
+                         for m in self.models])
+
+    def sampled(self) -> tuple[np.ndarray, np.ndarray]:
+        """At the sample's own nodes and positions: (largest, setting vector index)."""
+        return worst_of([m.values for m in self.models])
+
+
 @dataclass
 class CapacitanceModel:
     """One input pin's rise and fall capacitance (pF) over (V, T) at sampled transitions."""

@@ -98,7 +98,7 @@ def load(path: Path) -> tuple[ArcModel, dict]:
 
 # ------------------------------------------------------------------ flop checks and inputs
 
-CHECK_FORMAT = "portcorner-check-model/1"
+CHECK_FORMAT = "portcorner-check-model/2"
 CAPACITANCE_FORMAT = "portcorner-pin-capacitance/1"
 
 
@@ -121,14 +121,20 @@ def _write(path: Path, record: dict) -> Path:
     return path
 
 
-def save_check(path: Path, model, arc: dict, provenance: dict) -> Path:
+def save_check(path: Path, model, arcs: list[dict], provenance: dict) -> Path:
+    """A WorstCheck: the shared nodes and grids, then per vector its arc, values and
+    scale; `worst_vector` records which vector sets each sampled entry."""
+    first = model.first
+    _, which = model.sampled()
     return _write(path, {
-        "format": CHECK_FORMAT, "arc": arc, "timing_type": model.timing_type,
-        "table": model.table, "box": _box_dict(model.box), "supplies": _list(model.supplies),
-        "temperatures": _list(model.temperatures), "index_1_ns": _list(model.index_1),
-        "index_2_ns": _list(model.index_2), "values_ns": _list(model.values),
-        "scale_ns": _list(model.scale), "scale_source": model.scale_source,
-        "floor_per_ns": model.floor_factor, "provenance": provenance})
+        "format": CHECK_FORMAT, "timing_type": first.timing_type,
+        "table": first.table, "box": _box_dict(first.box), "supplies": _list(first.supplies),
+        "temperatures": _list(first.temperatures), "index_1_ns": _list(first.index_1),
+        "index_2_ns": _list(first.index_2), "floor_per_ns": first.floor_factor,
+        "vectors": [{"vector": v, "arc": a, "values_ns": _list(m.values), "scale_ns": _list(m.scale),
+                     "scale_source": m.scale_source}
+                    for v, a, m in zip(model.vectors, arcs, model.models)],
+        "worst_vector": _list(which), "provenance": provenance})
 
 
 def save_capacitance(path: Path, model, provenance: dict) -> Path:
@@ -151,21 +157,23 @@ def _read(path: Path, fmt: str) -> dict:
 
 
 def load_check(path: Path):
-    """(CheckModel, the whole saved record)."""
-    from .check import CheckModel
+    """(WorstCheck, the whole saved record)."""
+    from .check import CheckModel, WorstCheck
 
     d = _read(path, CHECK_FORMAT)
     try:
-        model = CheckModel(d["timing_type"], d["table"], _box(d["box"]), np.array(d["supplies"]),
-                           np.array(d["temperatures"]), np.array(d["index_1_ns"]),
-                           np.array(d["index_2_ns"]), np.array(d["values_ns"]),
-                           np.array(d["scale_ns"]), dict(d["scale_source"]),
-                           float(d["floor_per_ns"]))
+        shared = (d["timing_type"], d["table"], _box(d["box"]), np.array(d["supplies"]),
+                  np.array(d["temperatures"]), np.array(d["index_1_ns"]), np.array(d["index_2_ns"]))
+        models = [CheckModel(*shared, np.array(v["values_ns"]), np.array(v["scale_ns"]),
+                             dict(v["scale_source"]), float(d["floor_per_ns"]))
+                  for v in d["vectors"]]
+        model = WorstCheck([str(v["vector"]) for v in d["vectors"]], models)
     except (KeyError, TypeError, ValueError) as exc:
         raise ModelFileError(f"{path}: saved model lacks or mangles {exc}") from None
-    shape = (model.supplies.size, model.temperatures.size, model.index_1.size, model.index_2.size)
-    if model.values.shape != shape or model.scale.shape != shape[:3]:
-        raise ModelFileError(f"{path}: saved check of shape {model.values.shape}, expected {shape}")
+    for m in models:
+        shape = (m.supplies.size, m.temperatures.size, m.index_1.size, m.index_2.size)
+        if m.values.shape != shape or m.scale.shape != shape[:3]:
+            raise ModelFileError(f"{path}: saved check of shape {m.values.shape}, expected {shape}")
     return model, d
 
 

@@ -75,6 +75,22 @@ def cell_library(run: ScaleRun, cell: str) -> Library:
     return lib
 
 
+def check_vectors(fs, fm) -> str:
+    """Per check table, the vector that sets each entry (row-major), the vectors numbered."""
+    from ..flop_flow import check_tables
+
+    out = []
+    for g in fm.groups:
+        if g.timing_type in ("rising_edge", "clear"):
+            continue
+        for table, (_, setting) in check_tables(fm, fs.header, fs.corner, g).items():
+            names = list(dict.fromkeys(setting))
+            out.append(f"{g.related_pin}->{g.pin} {g.timing_type} {table}: "
+                       + ", ".join(f"[{k}] {v}" for k, v in enumerate(names)) + " = "
+                       + " ".join(str(names.index(v)) for v in setting))
+    return "; ".join(out)
+
+
 def flop_comment(fs, fm) -> str:
     first = next(iter(fm.provenance.values()))
     parasitics = "Magic C-only extraction" if fs.netlist_kind == "extracted" else "none (schematic)"
@@ -82,16 +98,24 @@ def flop_comment(fs, fm) -> str:
     from ..flop_flow import FLOP_SUPPLIES, FLOP_TEMPERATURES
     from ..char.constraint import PUSHOUT, RESOLUTION
 
-    chosen = "; ".join(f"{k} {v}" for k, v in sorted(fm.chosen.items()))
+    delays = "; ".join(f"{k} {v}" for k, v in sorted(fm.chosen.items()) if isinstance(v, str))
+    load = next(iter(fm.checks.values()))[1].first.scale_source["load_pf"] if fm.checks else None
+    c_unit = fs.header.capacitance_unit / 1e-12
+    checks = (f"checks by bisection to {RESOLUTION * 1e12:g} ps against a {PUSHOUT:.0%} "
+              f"clock-to-Q pushout with Q loaded by {load / c_unit:.4g} (the grid's smallest load, "
+              f"the strictest under a percentage pushout), each check table the entrywise largest "
+              f"over every vector that sensitises it (a pulse width: both captured values), "
+              f"measured after a running history (a real clock pulse, then the constrained pin "
+              f"from its opposite level); the vector that sets each entry: {check_vectors(fs, fm)}; "
+              if fm.checks else "")
     return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
             f"models with no new run; model section {fs.corner.section} with netlist "
             f"{fs.netlist_kind}, parasitics {parasitics}; grids, thresholds and max_transition "
             f"from the shipped {fs.reference.name}; sampled at supplies "
             f"{', '.join(f'{v:g}' for v in FLOP_SUPPLIES)} V and temperatures "
-            f"{', '.join(f'{t:g}' for t in FLOP_TEMPERATURES)} C; checks by bisection to "
-            f"{RESOLUTION * 1e12:g} ps against a {PUSHOUT:.0%} clock-to-Q pushout "
-            f"({transients} transients); "
-            f"worst vector of each table (surveyed at the centre node): {chosen}; {first['ngspice']}")
+            f"{', '.join(f'{t:g}' for t in FLOP_TEMPERATURES)} C ({transients} transients); "
+            f"{checks}the slowest vector of each delay table without when (surveyed at the "
+            f"centre node): {delays}; {first['ngspice']}")
 
 
 def flop_library(fs, fm) -> Library:

@@ -265,46 +265,74 @@ the inputs' `setup_rising`/`hold_rising` (D, SCD, SCE against CLK),
 and low, RESET_B low). hd states one `rising_edge` group (non_unate) and one `clear`;
 hdll states one per `when` (8 and 16), each measured under its own vector.
 
-- **Stimulus** (`char/flop.py`). Every edge of a flop deck is a linear ramp of the
-  header's slew thresholds, not yet the library's driver waveform that the combinational
-  and three-state tables use (`char/stimulus.py`): the flop's delay, check and
-  pin-capacitance tables are measured under ramps, its written pins say so
-  (`driver_waveform_rise/fall : "ramp"`, a `ramp` waveform in the header), and this stands
-  as a row of `tests/unmet.toml`. Its input set-up (`char/flop.py`'s `Edge` and `Plan`)
-  is still its own, not `char/stimulus.py`'s. Every transient starts cleared (the
-  operating point has RESET_B low), releases the clear and, where Q must start at 1,
-  clocks a 1 in with a fast pulse; then the data pins move to the case's vector and the
-  edges under test follow. Preamble edges use the ramp of a 10 ps transition; waits are
-  sized from the supply (a guess that is checked by every measurement, never assumed).
-- **Delay arcs** (`char/clock_edge.py`). CLK->Q: the clock rises (Q rises); the data
-  flips while the clock is still high (the master closed, so the new data is set up long
-  before the next edge: the setup at 1.22 V, -35 C is near 2 ns), the clock falls and
-  rises again (Q falls): both Q edges in one transient. Clear: a stored 1, the clock at
-  the level the case says, then RESET_B falls. Delay and transition are measured as for
-  a combinational arc, with the same settle probes and retries.
-- **Checks** (`char/constraint.py`): a bisection on the constrained edge's offset, run in
-  ngspice's own control language (one model load per table). Each point runs the safe
-  end (which must pass; it gives the relaxed clock-to-Q), the unsafe end (which must
-  fail), then a fixed count of halvings that leaves a bracket of 1 ps or less; the table
-  value is the bracket's safe end. Offsets run between input-threshold crossings:
-  setup = clock - data, hold = data - clock, recovery = clock - release, removal =
-  release - clock, a pulse width from its first edge to its second. **Criterion**: where
-  the case makes Q change (setup, hold, recovery, every pulse), Q must reach the output
-  threshold within 1.10 x its relaxed delay, timed from the clock edge (from RESET_B's
-  edge for its pulse), and end within 10 % of the new rail; 10 % is the
-  `violation_delay_degrade_pct` the kit's own check groups state (a test holds the two
-  equal). Removal keeps the flop cleared through the clock edge, so Q must stay within
-  10 % of the supply from its rail to the end. A hold case starts Q at the opposite of
-  the old data, so capturing the old data is a Q edge to time. A pulse is never
-  narrower than its own full ramp (it would not reach the rail): where the flop works
-  with that, the table holds the ramp (the kit's tables do the same at 0.5 and 1.5 ns).
-  Check decks run at reltol 1e-3 (1.7x faster; hd setup moved by at most 0.8 ps, under
-  the 1 ps resolution). Q carries the section's delay-grid load at index 3 (9.6 fF in hd
-  tt) during a check.
-- **Worst vector** (Liberty's convention for a group without `when`): every vector of the
-  data pins that sensitises a table (for a clear, also the clock's level) is surveyed at
-  1.64 V, 40 C at the grid's middle position; the largest value's vector is sampled.
-  The survey's values are saved with the model and named in the file's `comment`.
+- **Stimulus** (`char/flop.py`, `char/constraint.py`). Every edge of a flop deck is a
+  linear ramp of the header's slew thresholds, not yet the library's driver waveform that
+  the combinational and three-state tables use (`char/stimulus.py`): the flop's delay,
+  check and pin-capacitance tables are measured under ramps, its written pins say so
+  (`driver_waveform_rise/fall : "ramp"`, a `ramp` waveform in the header), and this
+  stands as a row of `tests/unmet.toml`. Its input set-up (`char/flop.py`'s `Edge` and
+  `Plan`) is still its own, not `char/stimulus.py`'s. Preamble edges use the ramp of a
+  10 ps transition; waits are sized from the supply (a guess that is checked by every
+  measurement, never assumed).
+- **Check history** (`constraint.case`). Every check transient starts cleared (the
+  operating point has RESET_B low) and releases the clear; then, before the edges under
+  test, the flop runs as a design would leave it, so the constrained pin reaches its
+  level from its opposite level after a real clock pulse (full rise and fall):
+  - setup: the data vector with the pin at its final level, a clock pulse; the pin to
+    its first level, a second pulse (Q now holds the other value); then the pin's edge
+    before the clock's;
+  - hold: the pin at its final level, a clock pulse (Q holds what that level captures);
+    the pin to its first level; then the clock's edge and the pin's after it;
+  - recovery and removal: a clock pulse capturing a 1, RESET_B asserted (Q falls), then
+    its release near the clock's edge;
+  - a high clock pulse: the previous cycle's data (the vector with the fewest pins
+    changed, a data pin before a select, that captures the other value) captured by a
+    pulse, the data to the case's vector, then the pulse under test; a low clock pulse:
+    the previous data captured by a rising clock left high, the data to the vector, then
+    the clock's fall and rise; a RESET_B pulse: a pulse capturing a 1, the data to the
+    vector, then RESET_B's fall and rise.
+- **Checks** (`char/constraint.py`, `char/bracket.py`): a search on the constrained
+  edge's offset in ngspice's own control language (one model load per table and
+  vector). Each point runs the range's safe end once (it must pass; it gives the relaxed
+  clock-to-Q; the points of one node and one related-pin transition share it, the
+  far-safe run not seeing the constrained ramp), then the two ends of a predicted
+  bracket, each simulated: the safe end must pass and the unsafe end fail, an end that
+  does not hold moving out by twice its last step (at most 12 times, to the range's end),
+  then halvings to a bracket of 1 ps or less; the table value is the bracket's safe end.
+  Where the bracket comes from: a table's vectors that make the same Q edge differ
+  little and alike from point to point, so the first of them (the lead) is searched on
+  its own, its points in an order that steps to a neighbouring node or grid position
+  each time and guessed from the points already found (a parallelogram of neighbours,
+  or the previous node's value scaled by the ratio of relaxed delays), and every other
+  vector (a follower) starts from the lead's value at the same point shifted by the
+  difference the two showed at the point before. Offsets run between input-threshold
+  crossings: setup = clock - data, hold = data - clock, recovery = clock - release,
+  removal = release - clock, a pulse width from its first edge to its second.
+  **Criterion**: where the case makes Q change (setup, hold, recovery, every pulse), Q
+  must reach the output threshold within 1.10 x its relaxed delay, timed from the clock
+  edge (from RESET_B's edge for its pulse), and end within 10 % of the new rail; 10 % is
+  the `violation_delay_degrade_pct` the kit's own check groups state (a test holds the
+  two equal). Removal keeps the flop cleared through the clock edge, so Q must stay
+  within 10 % of the supply from its rail to the end. A pulse is never narrower than its
+  own full ramp (it would not reach the rail): where the flop works with that, the table
+  holds the ramp (the kit's tables do the same at 0.5 and 1.5 ns). Check decks run at
+  reltol 1e-3 (1.7x faster; hd setup moved by at most 0.8 ps, under the 1 ps
+  resolution).
+- **Q load of a check**: the section's smallest delay-grid load (0.5 fF in hd tt, 0.5 fF
+  in hdll tt), stated in every check model and in the written file's `comment`. Under a
+  percentage pushout the smallest load is the strictest: its relaxed clock-to-Q is the
+  shortest, so 10 % of it allows the least extra delay. Q_LOAD_EFFECT
+- **Worst vector** (Liberty's convention for a group without `when`; the file says
+  `default_constraint_arc_mode : "worst"`): every check table is sampled under every
+  vector of the data pins that sensitises it (a pulse width: every vector, so both
+  captured values) at every point of the sample; each vector has its own model, and the
+  written table is their entrywise largest at the target, so a vector that is worst at
+  one corner or position and not at another is followed where the order changes. The
+  vector that sets each entry is saved with the model (at every sampled point) and named
+  in the written file's `comment` (per table, row-major). Delay tables without `when`
+  (hd's CLK->Q and clear) are still surveyed at 1.64 V, 40 C at the grid's middle
+  position, every vector (for the clear, also the clock's level), and the slowest is
+  sampled.
 - **Sample**: a sparse tensor of 4 supplies (1.18, 1.32, 1.64, 1.98 V) x 3 temperatures
   (-45, 40, 130 C), a subset of the combinational nodes, none at a shipped corner: the
   base delay arc of each timing_type at every transition x load position (as a
@@ -441,22 +469,34 @@ virtual rail within 1 % of VDD, CI within 60 minutes on 2 cores.
   (a21oi_2 -> xnor2_1 -> mux2i_1 -> inv_8) within 10 % of ngspice. Yosys maps these
   designs with every cell instanced by name: a library of only the twins has no buffer
   or NAND for ABC to map free logic onto (it fails), so there is nothing left for ABC.
-- **sdfrtp_1** (`tests/test_flop.py`, CI's sample: Q's delay bases, D setup (rise) and
-  hold (fall), RESET_B recovery and removal, the CLK high pulse, and in hdll one `when`
+- **sdfrtp_1** (`tests/test_flop.py`, `tests/test_flop_search.py`; CI's sample: Q's
+  delay bases, D setup (rise) and hold (fall), RESET_B recovery and removal, the CLK
+  high pulse, in hd also SCE setup (fall) and the CLK low pulse, in hdll one `when`
   group against its base, tt, extracted, both libraries): the flop and every shipped
-  group's vectors read from the kit; held out per class (clk->Q, clear, setup, hold,
-  recovery, removal, min_pulse_width, pin capacitance) at 1.22 V, -35 C against direct
-  ngspice; the kit median per class at every shipped tt corner (check entries under
-  20 ps compared in ps and reported apart); every check simulated both ways at two
-  seeded entries at 1.56 V, 50 C (the flop passes with the constrained edge 5 ps or 5 %
-  on the safe side of the written value and fails that far on the unsafe side), a setup
-  table halved and setup swapped with hold each caught by that simulation; the written
-  file keeps `ff`, `test_cell`, `clock`, `function` and every group's keys, reads clean in
-  OpenSTA and stays under 50 KB; Yosys maps `tests/cases/register_reset.v` onto it (with
-  inv_8, nand2_1 and buf_1 written at the same target) and OpenSTA reports a setup and a
-  hold check at a flop's D whose library times lie in our tables. The pushout is the
-  kit's own `violation_delay_degrade_pct`; the bisection count reaches 1 ps at the
-  box's corners.
+  group's vectors read from the kit; every check table under every vector that
+  sensitises it, a pulse width under both captured values; each check's history (a
+  real clock pulse, the constrained pin from its opposite level) read from its plan; the
+  worst vector taken entrywise on unequal inputs in both orders (fast vector first, then
+  slow first, and a model whose worst vector changes with the supply); the predicted
+  brackets visit every point once, step to a neighbour each time and guess only from
+  points already found; held out per class (clk->Q, clear, setup, hold, recovery,
+  removal, min_pulse_width, pin capacitance) at 1.22 V, -35 C against direct ngspice
+  under every vector, with the signed check error per class; the kit median per class
+  at every shipped tt corner (check entries under 20 ps compared in ps and reported
+  apart); at tt_060C_1v52 (hd), SCE's setup fall at (CLK 1.5 ns, SCE 0.5 ns) and CLK's
+  low pulse at 0.01 ns no smaller than the worst direct value over every vector; at the
+  sample's nodes inside the box no written check entry under the largest sampled value
+  less 1 ps; every check simulated both ways at two seeded entries at 1.56 V, 50 C (the
+  flop passes under every vector with the constrained edge 5 ps or 5 % on the safe side
+  of the written value and fails under at least one that far on the unsafe side), a
+  setup table halved and setup swapped with hold each caught by that simulation; the
+  transients per check point; the written file keeps `ff`, `test_cell`, `clock`,
+  `function` and every group's keys, states the check load and the vector that sets
+  each check entry, reads clean in OpenSTA and stays under 50 KB; Yosys maps
+  `tests/cases/register_reset.v` onto it (with inv_8, nand2_1 and buf_1 written at the
+  same target) and OpenSTA reports a setup and a hold check at a flop's D whose library
+  times lie in our tables. The pushout is the kit's own `violation_delay_degrade_pct`;
+  the whole-range bisection count reaches 1 ps at the box's corners.
 - Every written file round-trips and every per-cell file stays under 50 KB.
 - What every written file says is checked against where it comes from
   (`portcorner.signoff.facts`): thresholds, `slew_derate_from_library` and units are the
