@@ -94,3 +94,25 @@ def test_matrix_flop_kit_median(row, request):
     bound = spec.KIT_MEDIAN[kind]
     unmet.figure(request.node.name, float(median) / 100 <= bound,
                  f"median {median} % at {corner} (sdfrtp_1 {lib} {kind})", f"{bound:.0%}")
+
+
+_SIGNED_ROW = re.compile(r"^\| (hd|hdll) \| (extracted|plain) \| ([a-z_]+) \| (\d+) \| ([+-][\d.]+) \| "
+                         r"([+-][\d.]+) \| ([+-][\d.]+) \| (\d+) \| ([\d.]+) \((\d+) points\) \|")
+_LOAD_ROW = re.compile(r"^\| (hd|hdll) \| ([a-z_]+) \| (\d+) \| ([+-][\d.]+) \| ([+-][\d.]+) \| "
+                       r"([+-][\d.]+) \| (\d+) \|")
+CHECK_CLASSES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+
+
+def test_matrix_flop_section_states_the_signed_check_error_and_the_load_effect():
+    """Per library and check class: written minus direct (signed mean, both extremes, the
+    optimistic count) with the transients per check point, and the check load's effect."""
+    body = REPORT.read_text().split("## sdfrtp_1", 1)[1].split("\n## ", 1)[0]
+    signed = [m.groups() for m in map(_SIGNED_ROW.match, body.splitlines()) if m]
+    load = [m.groups() for m in map(_LOAD_ROW.match, body.splitlines()) if m]
+    for lib in ("hd", "hdll"):
+        assert {r[2] for r in signed if r[0] == lib} == set(CHECK_CLASSES), lib
+        assert {r[1] for r in load if r[0] == lib} == set(CHECK_CLASSES), lib
+    for r in signed:
+        mean, low, high = float(r[4]), float(r[5]), float(r[6])
+        assert low <= mean <= high, r
+    assert "at commit " in body and "Check model minus direct ngspice" in body

@@ -13,7 +13,7 @@ import numpy as np
 from . import spec
 from .flow import fit_many, load_models
 from .kit import Corner, find_kit
-from .report import pct, stimulus_line, write_atomic
+from .report import pct, save_figure, stimulus_line, write_atomic
 from .signoff.whole_path import SDC
 from .validate import (ARC_CLASSES, CAPACITANCE_CLASS, HELD_OUT_VT, HeldOut, direct, held_out,
                        kit_comparison, pin_capacitance_comparison)
@@ -224,7 +224,7 @@ FLOP_HEADING = "## sdfrtp_1: every timing group, hd and hdll"
 
 
 def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> str:
-    """The flop's part of the report: every table of sdfrtp_1 fitted afresh (survey,
+    """The flop's part of the report: every table of sdfrtp_1 fitted afresh (delay survey,
     delay bases, `when` ratios, checks, input capacitance), held out at HELD_OUT_VT
     against direct ngspice, against the kit at every shipped corner of each section,
     with histograms hd beside hdll."""
@@ -272,9 +272,13 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
                reports / "matrix_flop_kit.png", FLOP_CLASSES)
     transients = sum(f.transients for f in fits)
     core_h = sum(f.ngspice_seconds for f in fits) / 3600
+    from .report import commit
+
     lines = [FLOP_HEADING, "",
              f"Sections: {', '.join(sections)}; measured by `make matrix` (`portcorner matrix "
-             f"--part flop` rewrites this section alone). Fits: {len(fits)} (library, section) runs, "
+             f"--part flop` rewrites this section alone) at commit {commit()}, the flop's decks "
+             "under linear input ramps (not yet the driver waveform). Fits: "
+             f"{len(fits)} (library, section) runs, "
              f"{transients} transients, {core_h:.2f} ngspice core-hours, {wall / 60:.1f} min wall "
              "(decks already run are reused).",
              f"Held out at {', '.join(f'{v:g} V {t:g} C' for v, t in HELD_OUT_VT)} on the reference "

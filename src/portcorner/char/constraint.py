@@ -208,37 +208,25 @@ def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: f
             h = _History(flop, flop.nearest(side, 1 - value), th, paced)
             if level == 1:
                 h.pulse()
-                h.data(side)
-                pre = h.plan()
-                t0 = pre.t_ready + r
-                first = Edge(flop.clock, t0, r, 1, _frac(th, 1))
-                moving = Edge(flop.clock, t0, r, 0, _frac(th, 0))
-                pre.trigger, moves = first, False
             else:
-                # Q's delay is timed from the pulse's rising (second) edge
-                h.move(flop.clock, 1)
-                h.data(side)
-                pre = h.plan()
-                t0 = pre.t_ready + r
-                first = Edge(flop.clock, t0, r, 0, _frac(th, 0))
-                moving = Edge(flop.clock, t0, r, 1, _frac(th, 1))
-                pre.trigger, moves = moving, True
-            pre.edges.append(first)
-            pre.q_edge, pre.q_before = ("rise" if value else "fall"), 1 - value
+                h.move(flop.clock, 1)  # left high: the pulse under test is low
+            q = ("rise" if value else "fall"), 1 - value
         elif arc.pin == flop.clear and level == flop.clear_active:
             h = _History(flop, flop.nearest(side, 1), th, paced)
             h.pulse()
-            h.data(side)
-            pre = h.plan()
-            t0 = pre.t_ready + r
-            active = flop.clear_active
-            first = Edge(arc.pin, t0, r, active, _frac(th, active))
-            moving = Edge(arc.pin, t0, r, 1 - active, _frac(th, 1 - active))
-            pre.edges.append(first)
-            pre.trigger, pre.q_edge, pre.q_before = first, "fall", 1
-            moves = False
+            q = "fall", 1
         else:
             raise SimulationError(f"{arc.name}: no pulse of that level on {arc.pin} is a check")
+        h.data(side)
+        pre = h.plan()
+        t0 = pre.t_ready + r
+        first = Edge(arc.pin, t0, r, level, _frac(th, level))
+        moving = Edge(arc.pin, t0, r, 1 - level, _frac(th, 1 - level))
+        pre.edges.append(first)
+        # a low clock pulse's Q delay is timed from its rising (second) edge
+        moves = arc.pin == flop.clock and level == 0
+        pre.trigger = moving if moves else first
+        pre.q_edge, pre.q_before = q
         pre.moving, pre.sign = moving, 1.0
         return Case(pre, r, r + 2 * w, moves, node_of(flop.output), tm)
     raise SimulationError(f"{arc.name}: {tt} is not a check")
