@@ -233,6 +233,9 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
     from .validate_flop import held_out as flop_held_out, kit_comparison as flop_kit
     from .validate_flop import signed_check_errors
 
+    from .report import commit
+
+    measured_at = commit()  # before this run writes its figures
     workdir = Path(workdir).resolve()
     t0 = time.time()
     fits = fit_flops([(lib, cell, s, kind) for lib, kind in FLOP_KINDS for s in sections
@@ -272,11 +275,9 @@ def flop_section(workdir: Path, models: Path, out: Path, sections=("tt",)) -> st
                reports / "matrix_flop_kit.png", FLOP_CLASSES)
     transients = sum(f.transients for f in fits)
     core_h = sum(f.ngspice_seconds for f in fits) / 3600
-    from .report import commit
-
     lines = [FLOP_HEADING, "",
              f"Sections: {', '.join(sections)}; measured by `make matrix` (`portcorner matrix "
-             f"--part flop` rewrites this section alone) at commit {commit()}, the flop's decks "
+             f"--part flop` rewrites this section alone) at commit {measured_at}, the flop's decks "
              "under linear input ramps (not yet the driver waveform). Fits: "
              f"{len(fits)} (library, section) runs, "
              f"{transients} transients, {core_h:.2f} ngspice core-hours, {wall / 60:.1f} min wall "
