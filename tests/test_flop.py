@@ -400,9 +400,9 @@ def test_written_flop_keeps_its_interface_reads_clean_and_is_small(library, flop
             ("CLK", "min_pulse_width")} | ({("SCE", "setup_rising")} if library == HD else set()) == kinds
     # the check load and the vector that sets each check entry are stated
     comment = str(parse_file(path).get("comment"))
-    load = float(read_header(find_kit(library).liberty("tt_025C_1v80"),
-                             (shipped.name,)).delay_grid(shipped.name)[1][0])
-    assert f"Q loaded by {load:.4g} (the grid's smallest load" in comment
+    header = read_header(find_kit(library).liberty("tt_025C_1v80"), (shipped.name,))
+    load_ff = float(header.delay_grid(shipped.name)[1][0]) * header.capacitance_unit / 1e-15
+    assert f"Q loaded by {load_ff:.4g} fF (the grid's smallest load" in comment
     assert "CLK->D setup_rising rise_constraint: [0]" in comment
     for p in cell.pins():
         for t in p.timings():

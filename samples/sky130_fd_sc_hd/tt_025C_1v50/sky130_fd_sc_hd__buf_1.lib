@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019308230;
-            rise_capacitance : 0.0021291188;
-            fall_capacitance : 0.0017325273;
+            capacitance : 0.0019307238;
+            rise_capacitance : 0.0021290537;
+            fall_capacitance : 0.0017323939;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -139,7 +139,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759871929;
+            max_capacitance : 0.0759846201;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -148,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.103285, 0.110183, 0.124287, 0.153808, 0.221176, 0.386502, 0.804314", "0.110806, 0.11769, 0.131795, 0.161332, 0.228718, 0.394058, 0.811816", "0.129808, 0.136721, 0.150891, 0.180508, 0.247948, 0.413296, 0.831063", "0.169009, 0.176132, 0.190657, 0.220706, 0.288532, 0.454002, 0.871758", "0.242625, 0.250376, 0.265891, 0.297109, 0.365953, 0.531703, 0.949438", "0.380507, 0.389467, 0.406761, 0.440005, 0.510491, 0.676703, 1.09479", "0.630944, 0.642959, 0.665172, 0.703872, 0.77878, 0.946336, 1.36413");
+                    values("0.103285, 0.110183, 0.124286, 0.153809, 0.221182, 0.386503, 0.804277", "0.110806, 0.11769, 0.131795, 0.161333, 0.228714, 0.39406, 0.811858", "0.129808, 0.136721, 0.15089, 0.180509, 0.247948, 0.413298, 0.831103", "0.169009, 0.176132, 0.190656, 0.220707, 0.288543, 0.454015, 0.871719", "0.242625, 0.250376, 0.265891, 0.29711, 0.365955, 0.531715, 0.949359", "0.380507, 0.389467, 0.40676, 0.440004, 0.51049, 0.6767, 1.0948", "0.630943, 0.642959, 0.665172, 0.703871, 0.77878, 0.946335, 1.36411");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0773694, 0.0891501, 0.117364, 0.186037, 0.356644, 0.786373, 1.87201", "0.0853031, 0.0969991, 0.1252, 0.194002, 0.364815, 0.794574, 1.88018", "0.101947, 0.113555, 0.141698, 0.210619, 0.38176, 0.811697, 1.89731", "0.132723, 0.144313, 0.172421, 0.241434, 0.412959, 0.843238, 1.92897", "0.181024, 0.192823, 0.221076, 0.290145, 0.461921, 0.892632, 1.97859", "0.252971, 0.265576, 0.294387, 0.363572, 0.535261, 0.966413, 2.05259", "0.358521, 0.37335, 0.40383, 0.473707, 0.644295, 1.07553, 2.16229");
+                    values("0.0773691, 0.089149, 0.117363, 0.186038, 0.356648, 0.786379, 1.87196", "0.0853028, 0.0969991, 0.1252, 0.194001, 0.364817, 0.794562, 1.88015", "0.101946, 0.113555, 0.141698, 0.210616, 0.381758, 0.811692, 1.89731", "0.132723, 0.144313, 0.172421, 0.241431, 0.412956, 0.84325, 1.92896", "0.181024, 0.192823, 0.221076, 0.290148, 0.461931, 0.892642, 1.97851", "0.252971, 0.265576, 0.294387, 0.363572, 0.535259, 0.96641, 2.0526", "0.358521, 0.37335, 0.40383, 0.473706, 0.644295, 1.07553, 2.1623");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223214, 0.0278622, 0.041035, 0.0735548, 0.157306, 0.375497, 0.930916", "0.0223223, 0.0278651, 0.0410462, 0.0735689, 0.157328, 0.375535, 0.93095", "0.0226564, 0.0281531, 0.041234, 0.0736505, 0.157328, 0.375569, 0.931097", "0.0240618, 0.0295105, 0.0424754, 0.0746383, 0.157747, 0.375565, 0.930949", "0.0274751, 0.0329018, 0.0456939, 0.077386, 0.159528, 0.375928, 0.930921", "0.0344625, 0.039807, 0.0521218, 0.08259, 0.162551, 0.377189, 0.932051", "0.0508956, 0.0568381, 0.0690911, 0.0974546, 0.171748, 0.379981, 0.932683");
+                    values("0.0223208, 0.0278645, 0.0410403, 0.0735583, 0.157266, 0.375319, 0.930886", "0.0223184, 0.027871, 0.0410398, 0.0735537, 0.157301, 0.375493, 0.931154", "0.0226547, 0.0281551, 0.0412313, 0.0736448, 0.157322, 0.375583, 0.931228", "0.0240621, 0.0295134, 0.0424772, 0.0746176, 0.157736, 0.375565, 0.930966", "0.0274755, 0.0328985, 0.0457021, 0.0773441, 0.159443, 0.375986, 0.930944", "0.0344625, 0.039807, 0.0521212, 0.0825959, 0.162563, 0.377182, 0.932018", "0.0508956, 0.0568381, 0.0690911, 0.0974547, 0.171749, 0.37998, 0.932691");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349133, 0.0495241, 0.086776, 0.18127, 0.420241, 1.02389, 2.54886", "0.0349155, 0.0495234, 0.0867746, 0.181263, 0.420233, 1.0239, 2.54896", "0.0351498, 0.0497163, 0.0868726, 0.181266, 0.420212, 1.02391, 2.54902", "0.0359471, 0.0503294, 0.0872686, 0.181431, 0.420257, 1.02389, 2.54896", "0.038225, 0.0520651, 0.0884083, 0.181994, 0.420708, 1.02392, 2.54876", "0.0443456, 0.0569451, 0.0914528, 0.183211, 0.42144, 1.02461, 2.54886", "0.0577253, 0.0685539, 0.0990361, 0.185729, 0.421184, 1.02588, 2.54991");
+                    values("0.0349132, 0.04952, 0.0867731, 0.181265, 0.420231, 1.02389, 2.54902", "0.0349157, 0.0495251, 0.0867722, 0.181261, 0.420232, 1.02389, 2.54896", "0.0351505, 0.0497181, 0.0868722, 0.181269, 0.420219, 1.0239, 2.54897", "0.0359468, 0.0503288, 0.0872698, 0.181434, 0.420264, 1.02387, 2.54897", "0.038225, 0.0520651, 0.0884089, 0.181988, 0.420691, 1.02392, 2.54896", "0.0443456, 0.0569451, 0.0914527, 0.18321, 0.421436, 1.02464, 2.54898", "0.0577252, 0.0685539, 0.0990361, 0.185729, 0.421186, 1.02587, 2.54982");
                 }
             }
         }

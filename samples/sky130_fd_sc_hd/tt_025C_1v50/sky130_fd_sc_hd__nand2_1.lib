@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019959565;
-            rise_capacitance : 0.0020092911;
-            fall_capacitance : 0.0019826219;
+            capacitance : 0.0019957995;
+            rise_capacitance : 0.0020090203;
+            fall_capacitance : 0.0019825787;
             max_transition : 1.5000000000;
         }
         pin ("B") {
@@ -140,9 +140,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0020938269;
-            rise_capacitance : 0.0021964226;
-            fall_capacitance : 0.0019912312;
+            capacitance : 0.0020939060;
+            rise_capacitance : 0.0021964782;
+            fall_capacitance : 0.0019913338;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -150,7 +150,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941183400;
+            max_capacitance : 0.0941199443;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -159,22 +159,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0315765, 0.03778, 0.0537852, 0.0954672, 0.204776, 0.492395, 1.24966", "0.0385482, 0.0449864, 0.0611275, 0.102845, 0.212183, 0.499837, 1.25709", "0.0521345, 0.0596585, 0.0774013, 0.120349, 0.229688, 0.517109, 1.27437", "0.0739179, 0.0851333, 0.10839, 0.157199, 0.270304, 0.557429, 1.3145", "0.104165, 0.121733, 0.157142, 0.223778, 0.355558, 0.650713, 1.40828", "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852206, 1.62574", "0.191713, 0.233746, 0.319363, 0.479971, 0.757587, 1.2308, 2.11674");
+                    values("0.0315763, 0.0377793, 0.0537846, 0.0954682, 0.20478, 0.492399, 1.24965", "0.038548, 0.0449864, 0.0611278, 0.102845, 0.21218, 0.499831, 1.25707", "0.0521344, 0.0596585, 0.0774018, 0.12035, 0.229687, 0.517102, 1.27436", "0.0739179, 0.0851332, 0.108391, 0.1572, 0.270308, 0.557434, 1.3145", "0.104165, 0.121733, 0.157142, 0.223776, 0.355556, 0.650731, 1.40826", "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852201, 1.62574", "0.191713, 0.233746, 0.319363, 0.479971, 0.757587, 1.2308, 2.11674");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0431691, 0.0529056, 0.077524, 0.140799, 0.305684, 0.738787, 1.87889", "0.0509696, 0.0606676, 0.0855132, 0.149124, 0.314411, 0.747708, 1.88786", "0.0675187, 0.0783626, 0.104508, 0.169196, 0.334386, 0.768026, 1.90836", "0.099891, 0.113221, 0.143734, 0.213412, 0.382022, 0.814799, 1.95544", "0.160274, 0.178152, 0.217785, 0.30186, 0.48673, 0.924529, 2.06504", "0.272555, 0.300305, 0.356679, 0.467996, 0.690518, 1.17232, 2.32064", "0.473587, 0.521719, 0.616163, 0.781641, 1.07787, 1.65852, 2.90361");
+                    values("0.0431691, 0.0529046, 0.0775241, 0.1408, 0.305684, 0.738785, 1.87884", "0.0509705, 0.0606674, 0.085515, 0.149126, 0.314406, 0.747698, 1.88789", "0.0675191, 0.078363, 0.10451, 0.169196, 0.334381, 0.768022, 1.90839", "0.0998907, 0.113221, 0.143733, 0.213409, 0.38202, 0.814802, 1.95542", "0.160274, 0.178152, 0.217785, 0.301859, 0.48673, 0.924521, 2.06502", "0.272554, 0.300305, 0.35668, 0.467997, 0.690518, 1.17232, 2.32065", "0.473587, 0.521718, 0.616162, 0.781641, 1.07787, 1.65852, 2.90361");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232113, 0.0311427, 0.0519954, 0.106846, 0.251204, 0.631265, 1.63194", "0.0241703, 0.0317601, 0.0521498, 0.106636, 0.251129, 0.631248, 1.63195", "0.0285882, 0.0359248, 0.0554751, 0.108317, 0.251011, 0.631205, 1.63196", "0.042044, 0.049868, 0.0687842, 0.118594, 0.254013, 0.631065, 1.63166", "0.0684163, 0.0796784, 0.102894, 0.153164, 0.281308, 0.63584, 1.63081", "0.109663, 0.127561, 0.166353, 0.233535, 0.365419, 0.695634, 1.64191", "0.189099, 0.213553, 0.265923, 0.371653, 0.556751, 0.894577, 1.77063");
+                    values("0.0232123, 0.0311439, 0.0519944, 0.106837, 0.251188, 0.631302, 1.63197", "0.0241721, 0.0317625, 0.0521591, 0.106653, 0.251144, 0.631298, 1.63199", "0.0285883, 0.0359262, 0.0554824, 0.108328, 0.251027, 0.63122, 1.63206", "0.0420426, 0.0498675, 0.0687815, 0.118604, 0.254059, 0.631076, 1.63177", "0.0684164, 0.0796789, 0.102897, 0.153163, 0.28134, 0.635914, 1.63075", "0.109662, 0.127561, 0.166353, 0.233535, 0.365414, 0.695638, 1.64192", "0.189099, 0.213553, 0.265923, 0.371653, 0.556752, 0.894576, 1.77063");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0355202, 0.0482003, 0.0815842, 0.169486, 0.40094, 1.01038, 2.615", "0.036272, 0.0485097, 0.0814659, 0.169266, 0.400933, 1.01032, 2.61497", "0.0412916, 0.053336, 0.0849481, 0.169988, 0.400408, 1.0103, 2.61499", "0.0524344, 0.0652846, 0.097091, 0.179313, 0.401558, 1.00991, 2.61465", "0.0746419, 0.0889269, 0.124528, 0.209805, 0.425539, 1.00992, 2.61344", "0.124309, 0.140492, 0.178514, 0.272189, 0.498677, 1.06021, 2.61768", "0.224401, 0.247685, 0.296341, 0.400637, 0.642185, 1.23934, 2.71963");
+                    values("0.0355199, 0.0481987, 0.0815799, 0.169482, 0.400946, 1.01039, 2.61512", "0.0362712, 0.048507, 0.0814633, 0.169257, 0.400945, 1.01038, 2.615", "0.0412916, 0.0533354, 0.0849479, 0.169988, 0.400425, 1.01034, 2.61493", "0.0524346, 0.065285, 0.0970914, 0.179317, 0.401612, 1.00989, 2.61465", "0.0746419, 0.0889222, 0.124525, 0.209802, 0.425518, 1.00995, 2.61346", "0.124309, 0.140493, 0.178514, 0.27219, 0.498676, 1.06021, 2.61747", "0.224401, 0.247685, 0.296341, 0.400637, 0.642185, 1.23934, 2.71963");
                 }
             }
             timing () {
@@ -184,22 +184,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.036478, 0.0426019, 0.0585134, 0.100127, 0.209404, 0.49702, 1.25426", "0.0434276, 0.0496862, 0.0657045, 0.10736, 0.216665, 0.504288, 1.26156", "0.0569093, 0.0636901, 0.0805529, 0.122972, 0.232403, 0.519918, 1.27722", "0.0806777, 0.0897417, 0.109876, 0.15578, 0.267459, 0.555258, 1.31249", "0.117574, 0.131562, 0.160548, 0.218921, 0.342734, 0.635494, 1.39393", "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810707, 1.58086", "0.243609, 0.279541, 0.353408, 0.493365, 0.736033, 1.15971, 2.00308");
+                    values("0.0364779, 0.0426016, 0.0585132, 0.100127, 0.209405, 0.497012, 1.25426", "0.043428, 0.0496866, 0.0657048, 0.107361, 0.216669, 0.504294, 1.26155", "0.0569097, 0.0636907, 0.0805534, 0.122972, 0.232404, 0.519925, 1.2772", "0.0806772, 0.0897416, 0.109876, 0.155779, 0.267459, 0.555255, 1.31248", "0.117574, 0.131562, 0.160547, 0.218924, 0.342739, 0.635489, 1.39395", "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810708, 1.58085", "0.243609, 0.279541, 0.353408, 0.493365, 0.736033, 1.15971, 2.00308");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0552304, 0.0646701, 0.0890345, 0.152244, 0.317325, 0.750734, 1.89105", "0.0633769, 0.0728513, 0.0973245, 0.160699, 0.325955, 0.759439, 1.89979", "0.0819258, 0.0920817, 0.117198, 0.181021, 0.346071, 0.779737, 1.92019", "0.118262, 0.130234, 0.158814, 0.226569, 0.394119, 0.826758, 1.9673", "0.185685, 0.201177, 0.237615, 0.318354, 0.500137, 0.936931, 2.07704", "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33291", "0.544393, 0.581871, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
+                    values("0.0552305, 0.0646696, 0.0890339, 0.152244, 0.317326, 0.750739, 1.89108", "0.0633765, 0.0728515, 0.0973247, 0.160699, 0.325957, 0.759446, 1.89982", "0.0819255, 0.0920819, 0.117198, 0.181022, 0.346074, 0.779738, 1.92018", "0.118262, 0.130234, 0.158814, 0.22657, 0.394122, 0.826755, 1.96727", "0.185686, 0.201177, 0.237615, 0.318353, 0.500138, 0.936938, 2.07702", "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33288", "0.544393, 0.581872, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232204, 0.0311483, 0.0519965, 0.10684, 0.251182, 0.631239, 1.63202", "0.0236352, 0.0314172, 0.0520575, 0.106754, 0.251179, 0.631288, 1.6319", "0.0258678, 0.0334711, 0.053671, 0.1076, 0.25115, 0.631288, 1.63201", "0.0345413, 0.0421139, 0.0613533, 0.112789, 0.252586, 0.631192, 1.63192", "0.0548565, 0.0639993, 0.0848688, 0.134584, 0.267265, 0.633676, 1.63143", "0.0894031, 0.103744, 0.135296, 0.194225, 0.323043, 0.665157, 1.63665", "0.155333, 0.174186, 0.216595, 0.304931, 0.468132, 0.795914, 1.70786");
+                    values("0.0232206, 0.0311445, 0.0519964, 0.10685, 0.251212, 0.631345, 1.63217", "0.0236351, 0.0314178, 0.0520629, 0.106765, 0.251203, 0.631335, 1.63207", "0.025868, 0.0334729, 0.0536735, 0.107605, 0.251154, 0.631264, 1.63208", "0.0345418, 0.042111, 0.0613487, 0.11279, 0.252582, 0.631098, 1.63192", "0.0548572, 0.0639999, 0.0848714, 0.134593, 0.267271, 0.633698, 1.63147", "0.089403, 0.103743, 0.135296, 0.194221, 0.323042, 0.665168, 1.63668", "0.155333, 0.174186, 0.216594, 0.304931, 0.468132, 0.795915, 1.70786");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0449175, 0.0576991, 0.091263, 0.179445, 0.411269, 1.02111, 2.62632", "0.0450969, 0.0576441, 0.0911133, 0.179341, 0.411279, 1.02113, 2.62613", "0.0492848, 0.0616082, 0.093707, 0.179824, 0.410871, 1.02111, 2.62615", "0.0597708, 0.0726747, 0.104892, 0.188101, 0.411836, 1.0207, 2.62601", "0.0804453, 0.0954819, 0.131651, 0.217705, 0.434195, 1.02083, 2.62485", "0.125662, 0.142754, 0.183015, 0.279002, 0.507247, 1.06956, 2.62874", "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.7298");
+                    values("0.0449178, 0.057696, 0.0912595, 0.179446, 0.411274, 1.0211, 2.62626", "0.0451001, 0.057648, 0.0911133, 0.179342, 0.41128, 1.02111, 2.62621", "0.0492869, 0.0616109, 0.0937064, 0.179817, 0.410859, 1.02108, 2.62611", "0.0597703, 0.0726735, 0.104891, 0.188091, 0.411833, 1.0207, 2.62582", "0.0804453, 0.0954819, 0.131652, 0.217707, 0.434196, 1.02076, 2.62485", "0.125662, 0.142754, 0.183015, 0.279002, 0.507246, 1.06957, 2.62868", "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.72981");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C; checks by bisection to 1 ps against a 10% clock-to-Q pushout (26571 transients); worst vector of each table (surveyed at the centre node): CLK/CLK/min_pulse_width/fall D&SCD&SCE; CLK/CLK/min_pulse_width/rise D&SCD&SCE; D/CLK/hold_rising/fall SCD&!SCE; D/CLK/hold_rising/rise SCD&!SCE; D/CLK/setup_rising/fall SCD&!SCE; D/CLK/setup_rising/rise SCD&!SCE; Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; RESET_B/CLK/recovery_rising/rise D&SCD&SCE; RESET_B/CLK/removal_rising/rise D&SCD&SCE; RESET_B/RESET_B/min_pulse_width/fall D&SCD&SCE; SCD/CLK/hold_rising/fall !D&SCE; SCD/CLK/hold_rising/rise D&SCE; SCD/CLK/setup_rising/fall D&SCE; SCD/CLK/setup_rising/rise !D&SCE; SCE/CLK/hold_rising/fall !D&SCD; SCE/CLK/hold_rising/rise D&!SCD; SCE/CLK/setup_rising/fall !D&SCD; SCE/CLK/setup_rising/rise D&!SCD; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C (29382 transients); checks by bisection to 1 ps against a 10% clock-to-Q pushout with Q loaded by 0.5 fF (the grid's smallest load, the strictest under a percentage pushout), each check table the entrywise largest over every vector that sensitises it (a pulse width: both captured values), measured after a running history (a real clock pulse, then the constrained pin from its opposite level); the vector that sets each entry: CLK->CLK min_pulse_width rise_constraint: [0] D&!SCD&!SCE, [1] D&!SCD&SCE, [2] D&SCD&SCE = 0 1 2; CLK->CLK min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->D setup_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 1 1 0 1 1 0 1 1; CLK->D setup_rising fall_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 1 1 0 1 0 0 0; CLK->D hold_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 0 1 0 0 1 0 1; CLK->D hold_rising fall_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 1 0 1 0 0 0 1 1; CLK->RESET_B recovery_rising rise_constraint: [0] D&!SCD&!SCE, [1] !D&SCD&SCE, [2] D&SCD&!SCE, [3] D&SCD&SCE = 0 1 0 0 1 0 2 1 3; CLK->RESET_B removal_rising rise_constraint: [0] !D&SCD&SCE = 0 0 0 0 0 0 0 0 0; RESET_B->RESET_B min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->SCD setup_rising rise_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD setup_rising fall_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising rise_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising fall_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCE setup_rising rise_constraint: [0] D&!SCD, [1] !D&SCD = 0 0 0 0 0 0 0 0 1; CLK->SCE setup_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising rise_constraint: [0] D&!SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; the slowest vector of each delay table without when (surveyed at the centre node): Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -146,11 +146,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.367504, 0.833333, 2.5");
+                    values("0.481367, 0.833333, 2.5");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.23666, 0.833333, 2.5");
+                    values("0.232687, 0.833391, 2.5");
                 }
             }
         }
@@ -173,12 +173,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.539106, 0.758455, 1.22672", "0.357093, 0.578374, 1.04993", "0.176205, 0.398375, 0.872366");
+                    values("0.542609, 0.761915, 1.2302", "0.360073, 0.581135, 1.05319", "0.178106, 0.400487, 0.874747");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.22277, 0.416117, 0.688731", "0.0862624, 0.277819, 0.540913", "0.00585834, 0.195132, 0.445151");
+                    values("0.234215, 0.429108, 0.701367", "0.0909872, 0.282609, 0.54708", "0.00886412, 0.198382, 0.448674");
                 }
             }
             timing () {
@@ -188,12 +188,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.184469, -0.405122, -0.779084", "-0.101162, -0.322531, -0.745903", "0.0239807, -0.199871, -0.648036");
+                    values("-0.16107, -0.379902, -0.736011", "-0.0810904, -0.303414, -0.709976", "0.0377622, -0.186361, -0.63186");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.122807, -0.309796, -0.538969", "-0.0341017, -0.221897, -0.456802", "0.0379622, -0.147636, -0.382126");
+                    values("-0.121506, -0.308359, -0.53599", "-0.0331667, -0.221191, -0.455077", "0.039364, -0.14705, -0.381129");
                 }
             }
         }
@@ -211,7 +211,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.466264, 0.477187, 0.49894, 0.540012, 0.621758, 0.806048, 1.28024", "0.47193, 0.482933, 0.504662, 0.545629, 0.627371, 0.811748, 1.28589", "0.485229, 0.496239, 0.517945, 0.558889, 0.640599, 0.824973, 1.29908", "0.515628, 0.526603, 0.548307, 0.589284, 0.671007, 0.855287, 1.32942", "0.577078, 0.588034, 0.609793, 0.650871, 0.732652, 0.916851, 1.39109", "0.684597, 0.695586, 0.717248, 0.758244, 0.840117, 1.02442, 1.49808", "0.853045, 0.864024, 0.885767, 0.926761, 1.00849, 1.19277, 1.66624");
+                    values("0.466266, 0.477192, 0.498957, 0.540028, 0.621758, 0.806052, 1.28024", "0.471934, 0.482937, 0.504667, 0.545637, 0.627379, 0.811753, 1.2859", "0.485233, 0.496242, 0.51795, 0.558895, 0.640608, 0.824979, 1.29909", "0.515632, 0.526608, 0.548312, 0.589289, 0.671012, 0.855292, 1.32943", "0.577084, 0.588038, 0.609797, 0.650875, 0.732658, 0.916859, 1.3911", "0.684602, 0.695591, 0.717253, 0.758249, 0.840123, 1.02442, 1.4981", "0.853051, 0.86403, 0.885773, 0.926767, 1.0085, 1.19278, 1.66625");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -221,7 +221,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0417199, 0.0481835, 0.0627516, 0.0954606, 0.176054, 0.393903, 1.01359", "0.0416433, 0.0482307, 0.0628303, 0.0954747, 0.176013, 0.393825, 1.01354", "0.0416334, 0.0480952, 0.0626512, 0.095428, 0.176039, 0.393938, 1.01363", "0.0417359, 0.0480559, 0.0626948, 0.0955128, 0.175942, 0.39396, 1.01368", "0.0418349, 0.0480921, 0.0629543, 0.0956919, 0.175675, 0.393909, 1.01364", "0.0415532, 0.0479393, 0.0628399, 0.0957307, 0.175595, 0.394001, 1.01373", "0.0417681, 0.0481084, 0.0627901, 0.0955576, 0.175827, 0.393958, 1.01354");
+                    values("0.041717, 0.0481781, 0.0627587, 0.0954743, 0.176051, 0.393886, 1.01358", "0.0416522, 0.0482306, 0.0628271, 0.0954733, 0.176014, 0.393825, 1.01355", "0.041636, 0.0480982, 0.062638, 0.0954073, 0.176038, 0.39394, 1.01363", "0.041738, 0.0480586, 0.0626812, 0.0954962, 0.175942, 0.393966, 1.01367", "0.0418349, 0.0480925, 0.0629548, 0.0956906, 0.175675, 0.393912, 1.01363", "0.0415535, 0.0479395, 0.0628415, 0.0957325, 0.175597, 0.394008, 1.01374", "0.0417684, 0.0481088, 0.0627906, 0.0955582, 0.175827, 0.39396, 1.01354");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -236,12 +236,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.245973, 0.257379, 0.280656, 0.32591, 0.411742, 0.592536, 1.06529", "0.251375, 0.262736, 0.286037, 0.331379, 0.417201, 0.597963, 1.07066", "0.265274, 0.276595, 0.299868, 0.345194, 0.431073, 0.611859, 1.08455", "0.300304, 0.311632, 0.334903, 0.380193, 0.466083, 0.64692, 1.11962", "0.386456, 0.397879, 0.421165, 0.466378, 0.552152, 0.733013, 1.20552", "0.581793, 0.593511, 0.617045, 0.662612, 0.749296, 0.930115, 1.40191", "0.987833, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
+                    values("0.245969, 0.257377, 0.280656, 0.325912, 0.411743, 0.592535, 1.06529", "0.251376, 0.262735, 0.286036, 0.331383, 0.417214, 0.597962, 1.07064", "0.265275, 0.276595, 0.299867, 0.345187, 0.431063, 0.61186, 1.08455", "0.300304, 0.311632, 0.334903, 0.380182, 0.466057, 0.646921, 1.11962", "0.386455, 0.397879, 0.421165, 0.466383, 0.552165, 0.733012, 1.20551", "0.581777, 0.593511, 0.617046, 0.662605, 0.749286, 0.930115, 1.40191", "0.987835, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0433398, 0.0517292, 0.0683776, 0.102006, 0.179673, 0.386855, 1.00915", "0.0434633, 0.0514632, 0.0682599, 0.102112, 0.179599, 0.386817, 1.00915", "0.0435652, 0.0509776, 0.0678938, 0.102361, 0.179652, 0.386927, 1.00916", "0.0435264, 0.0509925, 0.0677248, 0.102387, 0.17984, 0.386995, 1.00916", "0.0433987, 0.0518109, 0.068114, 0.102038, 0.180071, 0.386929, 1.00915", "0.045414, 0.0522057, 0.0687597, 0.103006, 0.179331, 0.38684, 1.00922", "0.0629573, 0.0697878, 0.0870339, 0.118645, 0.18766, 0.386155, 1.00863");
+                    values("0.0433312, 0.0517342, 0.068385, 0.102009, 0.17967, 0.386857, 1.00915", "0.0434465, 0.0514611, 0.0682531, 0.102092, 0.17957, 0.386818, 1.00917", "0.0435612, 0.0509759, 0.0678926, 0.102381, 0.179697, 0.386925, 1.00916", "0.0435269, 0.0509956, 0.0677312, 0.102414, 0.179903, 0.386989, 1.00915", "0.0434109, 0.0518259, 0.0681242, 0.102026, 0.180044, 0.386923, 1.00915", "0.0454826, 0.0522097, 0.0687316, 0.103007, 0.179337, 0.386842, 1.00923", "0.0629751, 0.06979, 0.0870329, 0.118647, 0.18766, 0.386154, 1.00861");
                 }
             }
         }
@@ -263,7 +263,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.284898, -0.122872, 0.284353", "-0.481763, -0.327129, 0.0440274", "-0.704493, -0.560458, -0.215682");
+                    values("-0.275468, -0.103735, 0.312077", "-0.472122, -0.309847, 0.0628457", "-0.700861, -0.546571, -0.207061");
                 }
             }
             timing () {
@@ -273,7 +273,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.400444, 0.568816, 0.97162", "0.575885, 0.744582, 1.14351", "0.777455, 0.945124, 1.33762");
+                    values("0.426114, 0.591346, 0.998283", "0.600432, 0.765385, 1.16961", "0.801327, 0.966132, 1.36393");
                 }
             }
             timing () {
@@ -283,7 +283,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.2689, 0.856001, 2.5");
+                    values("0.271665, 0.833333, 2.5");
                 }
             }
         }
@@ -306,12 +306,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.708953, 0.929635, 1.37384", "0.528855, 0.750642, 1.19759", "0.346633, 0.569173, 1.02076");
+                    values("0.710097, 0.928635, 1.37308", "0.528685, 0.749763, 1.19601", "0.346468, 0.56663, 1.01912");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.404149, 0.562833, 0.821736", "0.255661, 0.413762, 0.670186", "0.169423, 0.329707, 0.584967");
+                    values("0.416782, 0.574852, 0.833463", "0.260486, 0.417792, 0.674608", "0.170829, 0.330727, 0.585529");
                 }
             }
             timing () {
@@ -321,12 +321,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.259618, -0.481944, -0.878673", "-0.198099, -0.420381, -0.842987", "-0.114855, -0.335278, -0.772411");
+                    values("-0.226992, -0.448101, -0.83288", "-0.17058, -0.390946, -0.807248", "-0.0962712, -0.315961, -0.750772");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.244023, -0.398067, -0.627835", "-0.170936, -0.328016, -0.563498", "-0.10949, -0.267674, -0.51348");
+                    values("-0.242365, -0.395605, -0.625414", "-0.169934, -0.326483, -0.562695", "-0.108014, -0.266841, -0.512721");
                 }
             }
         }
@@ -349,12 +349,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.563955, 0.76815, 1.19317", "0.38223, 0.588309, 1.0167", "0.19952, 0.406322, 0.837382");
+                    values("0.567986, 0.77265, 1.19739", "0.385929, 0.591993, 1.02016", "0.202433, 0.40853, 0.840041");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.668477, 0.822427, 0.975783", "0.487361, 0.643122, 0.798293", "0.304502, 0.461861, 0.61848");
+                    values("0.637818, 0.808393, 0.972299", "0.456286, 0.628689, 0.794678", "0.273426, 0.447334, 0.655126");
                 }
             }
             timing () {
@@ -364,12 +364,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.213005, -0.420468, -0.786084", "-0.125604, -0.332297, -0.726525", "-0.00155238, -0.209, -0.619652");
+                    values("-0.18773, -0.393372, -0.74545", "-0.103806, -0.310005, -0.694875", "0.0122514, -0.193403, -0.601285");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.227571, -0.398824, -0.586182", "-0.172183, -0.339527, -0.518909", "-0.0797052, -0.248039, -0.413353");
+                    values("-0.174033, -0.354923, -0.550441", "-0.122885, -0.297821, -0.487759", "-0.044828, -0.221062, -0.394061");
                 }
             }
         }

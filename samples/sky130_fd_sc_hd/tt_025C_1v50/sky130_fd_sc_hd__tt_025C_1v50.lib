@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
     comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1260 transients in 1 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (2160 transients in 2 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1080 transients in 1 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C; checks by bisection to 1 ps against a 10% clock-to-Q pushout (26571 transients); worst vector of each table (surveyed at the centre node): CLK/CLK/min_pulse_width/fall D&SCD&SCE; CLK/CLK/min_pulse_width/rise D&SCD&SCE; D/CLK/hold_rising/fall SCD&!SCE; D/CLK/hold_rising/rise SCD&!SCE; D/CLK/setup_rising/fall SCD&!SCE; D/CLK/setup_rising/rise SCD&!SCE; Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; RESET_B/CLK/recovery_rising/rise D&SCD&SCE; RESET_B/CLK/removal_rising/rise D&SCD&SCE; RESET_B/RESET_B/min_pulse_width/fall D&SCD&SCE; SCD/CLK/hold_rising/fall !D&SCE; SCD/CLK/hold_rising/rise D&SCE; SCD/CLK/setup_rising/fall D&SCE; SCD/CLK/setup_rising/rise !D&SCE; SCE/CLK/hold_rising/fall !D&SCD; SCE/CLK/hold_rising/rise D&!SCD; SCE/CLK/setup_rising/fall !D&SCD; SCE/CLK/setup_rising/rise D&!SCD; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C (29382 transients); checks by bisection to 1 ps against a 10% clock-to-Q pushout with Q loaded by 0.5 fF (the grid's smallest load, the strictest under a percentage pushout), each check table the entrywise largest over every vector that sensitises it (a pulse width: both captured values), measured after a running history (a real clock pulse, then the constrained pin from its opposite level); the vector that sets each entry: CLK->CLK min_pulse_width rise_constraint: [0] D&!SCD&!SCE, [1] D&!SCD&SCE, [2] D&SCD&SCE = 0 1 2; CLK->CLK min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->D setup_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 1 1 0 1 1 0 1 1; CLK->D setup_rising fall_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 1 1 0 1 0 0 0; CLK->D hold_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 0 1 0 0 1 0 1; CLK->D hold_rising fall_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 1 0 1 0 0 0 1 1; CLK->RESET_B recovery_rising rise_constraint: [0] D&!SCD&!SCE, [1] !D&SCD&SCE, [2] D&SCD&!SCE, [3] D&SCD&SCE = 0 1 0 0 1 0 2 1 3; CLK->RESET_B removal_rising rise_constraint: [0] !D&SCD&SCE = 0 0 0 0 0 0 0 0 0; RESET_B->RESET_B min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->SCD setup_rising rise_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD setup_rising fall_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising rise_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising fall_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCE setup_rising rise_constraint: [0] D&!SCD, [1] !D&SCD = 0 0 0 0 0 0 0 0 1; CLK->SCE setup_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising rise_constraint: [0] D&!SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; the slowest vector of each delay table without when (surveyed at the centre node): Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019308230;
-            rise_capacitance : 0.0021291188;
-            fall_capacitance : 0.0017325273;
+            capacitance : 0.0019307238;
+            rise_capacitance : 0.0021290537;
+            fall_capacitance : 0.0017323939;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -145,7 +145,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759871929;
+            max_capacitance : 0.0759846201;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -154,46 +154,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.103285, 0.110183, 0.124287, 0.153808, 0.221176, 0.386502, 0.804314", \
-                        "0.110806, 0.11769, 0.131795, 0.161332, 0.228718, 0.394058, 0.811816", \
-                        "0.129808, 0.136721, 0.150891, 0.180508, 0.247948, 0.413296, 0.831063", \
-                        "0.169009, 0.176132, 0.190657, 0.220706, 0.288532, 0.454002, 0.871758", \
-                        "0.242625, 0.250376, 0.265891, 0.297109, 0.365953, 0.531703, 0.949438", \
-                        "0.380507, 0.389467, 0.406761, 0.440005, 0.510491, 0.676703, 1.09479", \
-                        "0.630944, 0.642959, 0.665172, 0.703872, 0.77878, 0.946336, 1.36413");
+                    values("0.103285, 0.110183, 0.124286, 0.153809, 0.221182, 0.386503, 0.804277", \
+                        "0.110806, 0.11769, 0.131795, 0.161333, 0.228714, 0.39406, 0.811858", \
+                        "0.129808, 0.136721, 0.15089, 0.180509, 0.247948, 0.413298, 0.831103", \
+                        "0.169009, 0.176132, 0.190656, 0.220707, 0.288543, 0.454015, 0.871719", \
+                        "0.242625, 0.250376, 0.265891, 0.29711, 0.365955, 0.531715, 0.949359", \
+                        "0.380507, 0.389467, 0.40676, 0.440004, 0.51049, 0.6767, 1.0948", \
+                        "0.630943, 0.642959, 0.665172, 0.703871, 0.77878, 0.946335, 1.36411");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0773694, 0.0891501, 0.117364, 0.186037, 0.356644, 0.786373, 1.87201", \
-                        "0.0853031, 0.0969991, 0.1252, 0.194002, 0.364815, 0.794574, 1.88018", \
-                        "0.101947, 0.113555, 0.141698, 0.210619, 0.38176, 0.811697, 1.89731", \
-                        "0.132723, 0.144313, 0.172421, 0.241434, 0.412959, 0.843238, 1.92897", \
-                        "0.181024, 0.192823, 0.221076, 0.290145, 0.461921, 0.892632, 1.97859", \
-                        "0.252971, 0.265576, 0.294387, 0.363572, 0.535261, 0.966413, 2.05259", \
-                        "0.358521, 0.37335, 0.40383, 0.473707, 0.644295, 1.07553, 2.16229");
+                    values("0.0773691, 0.089149, 0.117363, 0.186038, 0.356648, 0.786379, 1.87196", \
+                        "0.0853028, 0.0969991, 0.1252, 0.194001, 0.364817, 0.794562, 1.88015", \
+                        "0.101946, 0.113555, 0.141698, 0.210616, 0.381758, 0.811692, 1.89731", \
+                        "0.132723, 0.144313, 0.172421, 0.241431, 0.412956, 0.84325, 1.92896", \
+                        "0.181024, 0.192823, 0.221076, 0.290148, 0.461931, 0.892642, 1.97851", \
+                        "0.252971, 0.265576, 0.294387, 0.363572, 0.535259, 0.96641, 2.0526", \
+                        "0.358521, 0.37335, 0.40383, 0.473706, 0.644295, 1.07553, 2.1623");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223214, 0.0278622, 0.041035, 0.0735548, 0.157306, 0.375497, 0.930916", \
-                        "0.0223223, 0.0278651, 0.0410462, 0.0735689, 0.157328, 0.375535, 0.93095", \
-                        "0.0226564, 0.0281531, 0.041234, 0.0736505, 0.157328, 0.375569, 0.931097", \
-                        "0.0240618, 0.0295105, 0.0424754, 0.0746383, 0.157747, 0.375565, 0.930949", \
-                        "0.0274751, 0.0329018, 0.0456939, 0.077386, 0.159528, 0.375928, 0.930921", \
-                        "0.0344625, 0.039807, 0.0521218, 0.08259, 0.162551, 0.377189, 0.932051", \
-                        "0.0508956, 0.0568381, 0.0690911, 0.0974546, 0.171748, 0.379981, 0.932683");
+                    values("0.0223208, 0.0278645, 0.0410403, 0.0735583, 0.157266, 0.375319, 0.930886", \
+                        "0.0223184, 0.027871, 0.0410398, 0.0735537, 0.157301, 0.375493, 0.931154", \
+                        "0.0226547, 0.0281551, 0.0412313, 0.0736448, 0.157322, 0.375583, 0.931228", \
+                        "0.0240621, 0.0295134, 0.0424772, 0.0746176, 0.157736, 0.375565, 0.930966", \
+                        "0.0274755, 0.0328985, 0.0457021, 0.0773441, 0.159443, 0.375986, 0.930944", \
+                        "0.0344625, 0.039807, 0.0521212, 0.0825959, 0.162563, 0.377182, 0.932018", \
+                        "0.0508956, 0.0568381, 0.0690911, 0.0974547, 0.171749, 0.37998, 0.932691");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349133, 0.0495241, 0.086776, 0.18127, 0.420241, 1.02389, 2.54886", \
-                        "0.0349155, 0.0495234, 0.0867746, 0.181263, 0.420233, 1.0239, 2.54896", \
-                        "0.0351498, 0.0497163, 0.0868726, 0.181266, 0.420212, 1.02391, 2.54902", \
-                        "0.0359471, 0.0503294, 0.0872686, 0.181431, 0.420257, 1.02389, 2.54896", \
-                        "0.038225, 0.0520651, 0.0884083, 0.181994, 0.420708, 1.02392, 2.54876", \
-                        "0.0443456, 0.0569451, 0.0914528, 0.183211, 0.42144, 1.02461, 2.54886", \
-                        "0.0577253, 0.0685539, 0.0990361, 0.185729, 0.421184, 1.02588, 2.54991");
+                    values("0.0349132, 0.04952, 0.0867731, 0.181265, 0.420231, 1.02389, 2.54902", \
+                        "0.0349157, 0.0495251, 0.0867722, 0.181261, 0.420232, 1.02389, 2.54896", \
+                        "0.0351505, 0.0497181, 0.0868722, 0.181269, 0.420219, 1.0239, 2.54897", \
+                        "0.0359468, 0.0503288, 0.0872698, 0.181434, 0.420264, 1.02387, 2.54897", \
+                        "0.038225, 0.0520651, 0.0884089, 0.181988, 0.420691, 1.02392, 2.54896", \
+                        "0.0443456, 0.0569451, 0.0914527, 0.18321, 0.421436, 1.02464, 2.54898", \
+                        "0.0577252, 0.0685539, 0.0990361, 0.185729, 0.421186, 1.02587, 2.54982");
                 }
             }
         }
@@ -319,9 +319,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019959565;
-            rise_capacitance : 0.0020092911;
-            fall_capacitance : 0.0019826219;
+            capacitance : 0.0019957995;
+            rise_capacitance : 0.0020090203;
+            fall_capacitance : 0.0019825787;
             max_transition : 1.5000000000;
         }
         pin ("B") {
@@ -330,9 +330,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0020938269;
-            rise_capacitance : 0.0021964226;
-            fall_capacitance : 0.0019912312;
+            capacitance : 0.0020939060;
+            rise_capacitance : 0.0021964782;
+            fall_capacitance : 0.0019913338;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -340,7 +340,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941183400;
+            max_capacitance : 0.0941199443;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -349,45 +349,45 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0315765, 0.03778, 0.0537852, 0.0954672, 0.204776, 0.492395, 1.24966", \
-                        "0.0385482, 0.0449864, 0.0611275, 0.102845, 0.212183, 0.499837, 1.25709", \
-                        "0.0521345, 0.0596585, 0.0774013, 0.120349, 0.229688, 0.517109, 1.27437", \
-                        "0.0739179, 0.0851333, 0.10839, 0.157199, 0.270304, 0.557429, 1.3145", \
-                        "0.104165, 0.121733, 0.157142, 0.223778, 0.355558, 0.650713, 1.40828", \
-                        "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852206, 1.62574", \
+                    values("0.0315763, 0.0377793, 0.0537846, 0.0954682, 0.20478, 0.492399, 1.24965", \
+                        "0.038548, 0.0449864, 0.0611278, 0.102845, 0.21218, 0.499831, 1.25707", \
+                        "0.0521344, 0.0596585, 0.0774018, 0.12035, 0.229687, 0.517102, 1.27436", \
+                        "0.0739179, 0.0851332, 0.108391, 0.1572, 0.270308, 0.557434, 1.3145", \
+                        "0.104165, 0.121733, 0.157142, 0.223776, 0.355556, 0.650731, 1.40826", \
+                        "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852201, 1.62574", \
                         "0.191713, 0.233746, 0.319363, 0.479971, 0.757587, 1.2308, 2.11674");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0431691, 0.0529056, 0.077524, 0.140799, 0.305684, 0.738787, 1.87889", \
-                        "0.0509696, 0.0606676, 0.0855132, 0.149124, 0.314411, 0.747708, 1.88786", \
-                        "0.0675187, 0.0783626, 0.104508, 0.169196, 0.334386, 0.768026, 1.90836", \
-                        "0.099891, 0.113221, 0.143734, 0.213412, 0.382022, 0.814799, 1.95544", \
-                        "0.160274, 0.178152, 0.217785, 0.30186, 0.48673, 0.924529, 2.06504", \
-                        "0.272555, 0.300305, 0.356679, 0.467996, 0.690518, 1.17232, 2.32064", \
-                        "0.473587, 0.521719, 0.616163, 0.781641, 1.07787, 1.65852, 2.90361");
+                    values("0.0431691, 0.0529046, 0.0775241, 0.1408, 0.305684, 0.738785, 1.87884", \
+                        "0.0509705, 0.0606674, 0.085515, 0.149126, 0.314406, 0.747698, 1.88789", \
+                        "0.0675191, 0.078363, 0.10451, 0.169196, 0.334381, 0.768022, 1.90839", \
+                        "0.0998907, 0.113221, 0.143733, 0.213409, 0.38202, 0.814802, 1.95542", \
+                        "0.160274, 0.178152, 0.217785, 0.301859, 0.48673, 0.924521, 2.06502", \
+                        "0.272554, 0.300305, 0.35668, 0.467997, 0.690518, 1.17232, 2.32065", \
+                        "0.473587, 0.521718, 0.616162, 0.781641, 1.07787, 1.65852, 2.90361");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232113, 0.0311427, 0.0519954, 0.106846, 0.251204, 0.631265, 1.63194", \
-                        "0.0241703, 0.0317601, 0.0521498, 0.106636, 0.251129, 0.631248, 1.63195", \
-                        "0.0285882, 0.0359248, 0.0554751, 0.108317, 0.251011, 0.631205, 1.63196", \
-                        "0.042044, 0.049868, 0.0687842, 0.118594, 0.254013, 0.631065, 1.63166", \
-                        "0.0684163, 0.0796784, 0.102894, 0.153164, 0.281308, 0.63584, 1.63081", \
-                        "0.109663, 0.127561, 0.166353, 0.233535, 0.365419, 0.695634, 1.64191", \
-                        "0.189099, 0.213553, 0.265923, 0.371653, 0.556751, 0.894577, 1.77063");
+                    values("0.0232123, 0.0311439, 0.0519944, 0.106837, 0.251188, 0.631302, 1.63197", \
+                        "0.0241721, 0.0317625, 0.0521591, 0.106653, 0.251144, 0.631298, 1.63199", \
+                        "0.0285883, 0.0359262, 0.0554824, 0.108328, 0.251027, 0.63122, 1.63206", \
+                        "0.0420426, 0.0498675, 0.0687815, 0.118604, 0.254059, 0.631076, 1.63177", \
+                        "0.0684164, 0.0796789, 0.102897, 0.153163, 0.28134, 0.635914, 1.63075", \
+                        "0.109662, 0.127561, 0.166353, 0.233535, 0.365414, 0.695638, 1.64192", \
+                        "0.189099, 0.213553, 0.265923, 0.371653, 0.556752, 0.894576, 1.77063");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0355202, 0.0482003, 0.0815842, 0.169486, 0.40094, 1.01038, 2.615", \
-                        "0.036272, 0.0485097, 0.0814659, 0.169266, 0.400933, 1.01032, 2.61497", \
-                        "0.0412916, 0.053336, 0.0849481, 0.169988, 0.400408, 1.0103, 2.61499", \
-                        "0.0524344, 0.0652846, 0.097091, 0.179313, 0.401558, 1.00991, 2.61465", \
-                        "0.0746419, 0.0889269, 0.124528, 0.209805, 0.425539, 1.00992, 2.61344", \
-                        "0.124309, 0.140492, 0.178514, 0.272189, 0.498677, 1.06021, 2.61768", \
+                    values("0.0355199, 0.0481987, 0.0815799, 0.169482, 0.400946, 1.01039, 2.61512", \
+                        "0.0362712, 0.048507, 0.0814633, 0.169257, 0.400945, 1.01038, 2.615", \
+                        "0.0412916, 0.0533354, 0.0849479, 0.169988, 0.400425, 1.01034, 2.61493", \
+                        "0.0524346, 0.065285, 0.0970914, 0.179317, 0.401612, 1.00989, 2.61465", \
+                        "0.0746419, 0.0889222, 0.124525, 0.209802, 0.425518, 1.00995, 2.61346", \
+                        "0.124309, 0.140493, 0.178514, 0.27219, 0.498676, 1.06021, 2.61747", \
                         "0.224401, 0.247685, 0.296341, 0.400637, 0.642185, 1.23934, 2.71963");
                 }
             }
@@ -398,46 +398,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.036478, 0.0426019, 0.0585134, 0.100127, 0.209404, 0.49702, 1.25426", \
-                        "0.0434276, 0.0496862, 0.0657045, 0.10736, 0.216665, 0.504288, 1.26156", \
-                        "0.0569093, 0.0636901, 0.0805529, 0.122972, 0.232403, 0.519918, 1.27722", \
-                        "0.0806777, 0.0897417, 0.109876, 0.15578, 0.267459, 0.555258, 1.31249", \
-                        "0.117574, 0.131562, 0.160548, 0.218921, 0.342734, 0.635494, 1.39393", \
-                        "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810707, 1.58086", \
+                    values("0.0364779, 0.0426016, 0.0585132, 0.100127, 0.209405, 0.497012, 1.25426", \
+                        "0.043428, 0.0496866, 0.0657048, 0.107361, 0.216669, 0.504294, 1.26155", \
+                        "0.0569097, 0.0636907, 0.0805534, 0.122972, 0.232404, 0.519925, 1.2772", \
+                        "0.0806772, 0.0897416, 0.109876, 0.155779, 0.267459, 0.555255, 1.31248", \
+                        "0.117574, 0.131562, 0.160547, 0.218924, 0.342739, 0.635489, 1.39395", \
+                        "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810708, 1.58085", \
                         "0.243609, 0.279541, 0.353408, 0.493365, 0.736033, 1.15971, 2.00308");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0552304, 0.0646701, 0.0890345, 0.152244, 0.317325, 0.750734, 1.89105", \
-                        "0.0633769, 0.0728513, 0.0973245, 0.160699, 0.325955, 0.759439, 1.89979", \
-                        "0.0819258, 0.0920817, 0.117198, 0.181021, 0.346071, 0.779737, 1.92019", \
-                        "0.118262, 0.130234, 0.158814, 0.226569, 0.394119, 0.826758, 1.9673", \
-                        "0.185685, 0.201177, 0.237615, 0.318354, 0.500137, 0.936931, 2.07704", \
-                        "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33291", \
-                        "0.544393, 0.581871, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
+                    values("0.0552305, 0.0646696, 0.0890339, 0.152244, 0.317326, 0.750739, 1.89108", \
+                        "0.0633765, 0.0728515, 0.0973247, 0.160699, 0.325957, 0.759446, 1.89982", \
+                        "0.0819255, 0.0920819, 0.117198, 0.181022, 0.346074, 0.779738, 1.92018", \
+                        "0.118262, 0.130234, 0.158814, 0.22657, 0.394122, 0.826755, 1.96727", \
+                        "0.185686, 0.201177, 0.237615, 0.318353, 0.500138, 0.936938, 2.07702", \
+                        "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33288", \
+                        "0.544393, 0.581872, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232204, 0.0311483, 0.0519965, 0.10684, 0.251182, 0.631239, 1.63202", \
-                        "0.0236352, 0.0314172, 0.0520575, 0.106754, 0.251179, 0.631288, 1.6319", \
-                        "0.0258678, 0.0334711, 0.053671, 0.1076, 0.25115, 0.631288, 1.63201", \
-                        "0.0345413, 0.0421139, 0.0613533, 0.112789, 0.252586, 0.631192, 1.63192", \
-                        "0.0548565, 0.0639993, 0.0848688, 0.134584, 0.267265, 0.633676, 1.63143", \
-                        "0.0894031, 0.103744, 0.135296, 0.194225, 0.323043, 0.665157, 1.63665", \
-                        "0.155333, 0.174186, 0.216595, 0.304931, 0.468132, 0.795914, 1.70786");
+                    values("0.0232206, 0.0311445, 0.0519964, 0.10685, 0.251212, 0.631345, 1.63217", \
+                        "0.0236351, 0.0314178, 0.0520629, 0.106765, 0.251203, 0.631335, 1.63207", \
+                        "0.025868, 0.0334729, 0.0536735, 0.107605, 0.251154, 0.631264, 1.63208", \
+                        "0.0345418, 0.042111, 0.0613487, 0.11279, 0.252582, 0.631098, 1.63192", \
+                        "0.0548572, 0.0639999, 0.0848714, 0.134593, 0.267271, 0.633698, 1.63147", \
+                        "0.089403, 0.103743, 0.135296, 0.194221, 0.323042, 0.665168, 1.63668", \
+                        "0.155333, 0.174186, 0.216594, 0.304931, 0.468132, 0.795915, 1.70786");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0449175, 0.0576991, 0.091263, 0.179445, 0.411269, 1.02111, 2.62632", \
-                        "0.0450969, 0.0576441, 0.0911133, 0.179341, 0.411279, 1.02113, 2.62613", \
-                        "0.0492848, 0.0616082, 0.093707, 0.179824, 0.410871, 1.02111, 2.62615", \
-                        "0.0597708, 0.0726747, 0.104892, 0.188101, 0.411836, 1.0207, 2.62601", \
-                        "0.0804453, 0.0954819, 0.131651, 0.217705, 0.434195, 1.02083, 2.62485", \
-                        "0.125662, 0.142754, 0.183015, 0.279002, 0.507247, 1.06956, 2.62874", \
-                        "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.7298");
+                    values("0.0449178, 0.057696, 0.0912595, 0.179446, 0.411274, 1.0211, 2.62626", \
+                        "0.0451001, 0.057648, 0.0911133, 0.179342, 0.41128, 1.02111, 2.62621", \
+                        "0.0492869, 0.0616109, 0.0937064, 0.179817, 0.410859, 1.02108, 2.62611", \
+                        "0.0597703, 0.0726735, 0.104891, 0.188091, 0.411833, 1.0207, 2.62582", \
+                        "0.0804453, 0.0954819, 0.131652, 0.217707, 0.434196, 1.02076, 2.62485", \
+                        "0.125662, 0.142754, 0.183015, 0.279002, 0.507246, 1.06957, 2.62868", \
+                        "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.72981");
                 }
             }
         }
@@ -488,11 +488,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.367504, 0.833333, 2.5");
+                    values("0.481367, 0.833333, 2.5");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.23666, 0.833333, 2.5");
+                    values("0.232687, 0.833391, 2.5");
                 }
             }
         }
@@ -515,16 +515,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.539106, 0.758455, 1.22672", \
-                        "0.357093, 0.578374, 1.04993", \
-                        "0.176205, 0.398375, 0.872366");
+                    values("0.542609, 0.761915, 1.2302", \
+                        "0.360073, 0.581135, 1.05319", \
+                        "0.178106, 0.400487, 0.874747");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.22277, 0.416117, 0.688731", \
-                        "0.0862624, 0.277819, 0.540913", \
-                        "0.00585834, 0.195132, 0.445151");
+                    values("0.234215, 0.429108, 0.701367", \
+                        "0.0909872, 0.282609, 0.54708", \
+                        "0.00886412, 0.198382, 0.448674");
                 }
             }
             timing () {
@@ -534,16 +534,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.184469, -0.405122, -0.779084", \
-                        "-0.101162, -0.322531, -0.745903", \
-                        "0.0239807, -0.199871, -0.648036");
+                    values("-0.16107, -0.379902, -0.736011", \
+                        "-0.0810904, -0.303414, -0.709976", \
+                        "0.0377622, -0.186361, -0.63186");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.122807, -0.309796, -0.538969", \
-                        "-0.0341017, -0.221897, -0.456802", \
-                        "0.0379622, -0.147636, -0.382126");
+                    values("-0.121506, -0.308359, -0.53599", \
+                        "-0.0331667, -0.221191, -0.455077", \
+                        "0.039364, -0.14705, -0.381129");
                 }
             }
         }
@@ -561,13 +561,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.466264, 0.477187, 0.49894, 0.540012, 0.621758, 0.806048, 1.28024", \
-                        "0.47193, 0.482933, 0.504662, 0.545629, 0.627371, 0.811748, 1.28589", \
-                        "0.485229, 0.496239, 0.517945, 0.558889, 0.640599, 0.824973, 1.29908", \
-                        "0.515628, 0.526603, 0.548307, 0.589284, 0.671007, 0.855287, 1.32942", \
-                        "0.577078, 0.588034, 0.609793, 0.650871, 0.732652, 0.916851, 1.39109", \
-                        "0.684597, 0.695586, 0.717248, 0.758244, 0.840117, 1.02442, 1.49808", \
-                        "0.853045, 0.864024, 0.885767, 0.926761, 1.00849, 1.19277, 1.66624");
+                    values("0.466266, 0.477192, 0.498957, 0.540028, 0.621758, 0.806052, 1.28024", \
+                        "0.471934, 0.482937, 0.504667, 0.545637, 0.627379, 0.811753, 1.2859", \
+                        "0.485233, 0.496242, 0.51795, 0.558895, 0.640608, 0.824979, 1.29909", \
+                        "0.515632, 0.526608, 0.548312, 0.589289, 0.671012, 0.855292, 1.32943", \
+                        "0.577084, 0.588038, 0.609797, 0.650875, 0.732658, 0.916859, 1.3911", \
+                        "0.684602, 0.695591, 0.717253, 0.758249, 0.840123, 1.02442, 1.4981", \
+                        "0.853051, 0.86403, 0.885773, 0.926767, 1.0085, 1.19278, 1.66625");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -583,13 +583,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0417199, 0.0481835, 0.0627516, 0.0954606, 0.176054, 0.393903, 1.01359", \
-                        "0.0416433, 0.0482307, 0.0628303, 0.0954747, 0.176013, 0.393825, 1.01354", \
-                        "0.0416334, 0.0480952, 0.0626512, 0.095428, 0.176039, 0.393938, 1.01363", \
-                        "0.0417359, 0.0480559, 0.0626948, 0.0955128, 0.175942, 0.39396, 1.01368", \
-                        "0.0418349, 0.0480921, 0.0629543, 0.0956919, 0.175675, 0.393909, 1.01364", \
-                        "0.0415532, 0.0479393, 0.0628399, 0.0957307, 0.175595, 0.394001, 1.01373", \
-                        "0.0417681, 0.0481084, 0.0627901, 0.0955576, 0.175827, 0.393958, 1.01354");
+                    values("0.041717, 0.0481781, 0.0627587, 0.0954743, 0.176051, 0.393886, 1.01358", \
+                        "0.0416522, 0.0482306, 0.0628271, 0.0954733, 0.176014, 0.393825, 1.01355", \
+                        "0.041636, 0.0480982, 0.062638, 0.0954073, 0.176038, 0.39394, 1.01363", \
+                        "0.041738, 0.0480586, 0.0626812, 0.0954962, 0.175942, 0.393966, 1.01367", \
+                        "0.0418349, 0.0480925, 0.0629548, 0.0956906, 0.175675, 0.393912, 1.01363", \
+                        "0.0415535, 0.0479395, 0.0628415, 0.0957325, 0.175597, 0.394008, 1.01374", \
+                        "0.0417684, 0.0481088, 0.0627906, 0.0955582, 0.175827, 0.39396, 1.01354");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -610,24 +610,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.245973, 0.257379, 0.280656, 0.32591, 0.411742, 0.592536, 1.06529", \
-                        "0.251375, 0.262736, 0.286037, 0.331379, 0.417201, 0.597963, 1.07066", \
-                        "0.265274, 0.276595, 0.299868, 0.345194, 0.431073, 0.611859, 1.08455", \
-                        "0.300304, 0.311632, 0.334903, 0.380193, 0.466083, 0.64692, 1.11962", \
-                        "0.386456, 0.397879, 0.421165, 0.466378, 0.552152, 0.733013, 1.20552", \
-                        "0.581793, 0.593511, 0.617045, 0.662612, 0.749296, 0.930115, 1.40191", \
-                        "0.987833, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
+                    values("0.245969, 0.257377, 0.280656, 0.325912, 0.411743, 0.592535, 1.06529", \
+                        "0.251376, 0.262735, 0.286036, 0.331383, 0.417214, 0.597962, 1.07064", \
+                        "0.265275, 0.276595, 0.299867, 0.345187, 0.431063, 0.61186, 1.08455", \
+                        "0.300304, 0.311632, 0.334903, 0.380182, 0.466057, 0.646921, 1.11962", \
+                        "0.386455, 0.397879, 0.421165, 0.466383, 0.552165, 0.733012, 1.20551", \
+                        "0.581777, 0.593511, 0.617046, 0.662605, 0.749286, 0.930115, 1.40191", \
+                        "0.987835, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0433398, 0.0517292, 0.0683776, 0.102006, 0.179673, 0.386855, 1.00915", \
-                        "0.0434633, 0.0514632, 0.0682599, 0.102112, 0.179599, 0.386817, 1.00915", \
-                        "0.0435652, 0.0509776, 0.0678938, 0.102361, 0.179652, 0.386927, 1.00916", \
-                        "0.0435264, 0.0509925, 0.0677248, 0.102387, 0.17984, 0.386995, 1.00916", \
-                        "0.0433987, 0.0518109, 0.068114, 0.102038, 0.180071, 0.386929, 1.00915", \
-                        "0.045414, 0.0522057, 0.0687597, 0.103006, 0.179331, 0.38684, 1.00922", \
-                        "0.0629573, 0.0697878, 0.0870339, 0.118645, 0.18766, 0.386155, 1.00863");
+                    values("0.0433312, 0.0517342, 0.068385, 0.102009, 0.17967, 0.386857, 1.00915", \
+                        "0.0434465, 0.0514611, 0.0682531, 0.102092, 0.17957, 0.386818, 1.00917", \
+                        "0.0435612, 0.0509759, 0.0678926, 0.102381, 0.179697, 0.386925, 1.00916", \
+                        "0.0435269, 0.0509956, 0.0677312, 0.102414, 0.179903, 0.386989, 1.00915", \
+                        "0.0434109, 0.0518259, 0.0681242, 0.102026, 0.180044, 0.386923, 1.00915", \
+                        "0.0454826, 0.0522097, 0.0687316, 0.103007, 0.179337, 0.386842, 1.00923", \
+                        "0.0629751, 0.06979, 0.0870329, 0.118647, 0.18766, 0.386154, 1.00861");
                 }
             }
         }
@@ -649,9 +649,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.284898, -0.122872, 0.284353", \
-                        "-0.481763, -0.327129, 0.0440274", \
-                        "-0.704493, -0.560458, -0.215682");
+                    values("-0.275468, -0.103735, 0.312077", \
+                        "-0.472122, -0.309847, 0.0628457", \
+                        "-0.700861, -0.546571, -0.207061");
                 }
             }
             timing () {
@@ -661,9 +661,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.400444, 0.568816, 0.97162", \
-                        "0.575885, 0.744582, 1.14351", \
-                        "0.777455, 0.945124, 1.33762");
+                    values("0.426114, 0.591346, 0.998283", \
+                        "0.600432, 0.765385, 1.16961", \
+                        "0.801327, 0.966132, 1.36393");
                 }
             }
             timing () {
@@ -673,7 +673,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.2689, 0.856001, 2.5");
+                    values("0.271665, 0.833333, 2.5");
                 }
             }
         }
@@ -696,16 +696,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.708953, 0.929635, 1.37384", \
-                        "0.528855, 0.750642, 1.19759", \
-                        "0.346633, 0.569173, 1.02076");
+                    values("0.710097, 0.928635, 1.37308", \
+                        "0.528685, 0.749763, 1.19601", \
+                        "0.346468, 0.56663, 1.01912");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.404149, 0.562833, 0.821736", \
-                        "0.255661, 0.413762, 0.670186", \
-                        "0.169423, 0.329707, 0.584967");
+                    values("0.416782, 0.574852, 0.833463", \
+                        "0.260486, 0.417792, 0.674608", \
+                        "0.170829, 0.330727, 0.585529");
                 }
             }
             timing () {
@@ -715,16 +715,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.259618, -0.481944, -0.878673", \
-                        "-0.198099, -0.420381, -0.842987", \
-                        "-0.114855, -0.335278, -0.772411");
+                    values("-0.226992, -0.448101, -0.83288", \
+                        "-0.17058, -0.390946, -0.807248", \
+                        "-0.0962712, -0.315961, -0.750772");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.244023, -0.398067, -0.627835", \
-                        "-0.170936, -0.328016, -0.563498", \
-                        "-0.10949, -0.267674, -0.51348");
+                    values("-0.242365, -0.395605, -0.625414", \
+                        "-0.169934, -0.326483, -0.562695", \
+                        "-0.108014, -0.266841, -0.512721");
                 }
             }
         }
@@ -747,16 +747,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.563955, 0.76815, 1.19317", \
-                        "0.38223, 0.588309, 1.0167", \
-                        "0.19952, 0.406322, 0.837382");
+                    values("0.567986, 0.77265, 1.19739", \
+                        "0.385929, 0.591993, 1.02016", \
+                        "0.202433, 0.40853, 0.840041");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.668477, 0.822427, 0.975783", \
-                        "0.487361, 0.643122, 0.798293", \
-                        "0.304502, 0.461861, 0.61848");
+                    values("0.637818, 0.808393, 0.972299", \
+                        "0.456286, 0.628689, 0.794678", \
+                        "0.273426, 0.447334, 0.655126");
                 }
             }
             timing () {
@@ -766,16 +766,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.213005, -0.420468, -0.786084", \
-                        "-0.125604, -0.332297, -0.726525", \
-                        "-0.00155238, -0.209, -0.619652");
+                    values("-0.18773, -0.393372, -0.74545", \
+                        "-0.103806, -0.310005, -0.694875", \
+                        "0.0122514, -0.193403, -0.601285");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.227571, -0.398824, -0.586182", \
-                        "-0.172183, -0.339527, -0.518909", \
-                        "-0.0797052, -0.248039, -0.413353");
+                    values("-0.174033, -0.354923, -0.550441", \
+                        "-0.122885, -0.297821, -0.487759", \
+                        "-0.044828, -0.221062, -0.394061");
                 }
             }
         }

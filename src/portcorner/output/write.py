@@ -100,9 +100,8 @@ def flop_comment(fs, fm) -> str:
 
     delays = "; ".join(f"{k} {v}" for k, v in sorted(fm.chosen.items()) if isinstance(v, str))
     load = next(iter(fm.checks.values()))[1].first.scale_source["load_pf"] if fm.checks else None
-    c_unit = fs.header.capacitance_unit / 1e-12
     checks = (f"checks by bisection to {RESOLUTION * 1e12:g} ps against a {PUSHOUT:.0%} "
-              f"clock-to-Q pushout with Q loaded by {load / c_unit:.4g} (the grid's smallest load, "
+              f"clock-to-Q pushout with Q loaded by {load * 1000:.4g} fF (the grid's smallest load, "
               f"the strictest under a percentage pushout), each check table the entrywise largest "
               f"over every vector that sensitises it (a pulse width: both captured values), "
               f"measured after a running history (a real clock pulse, then the constrained pin "

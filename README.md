@@ -321,7 +321,14 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
 - **Q load of a check**: the section's smallest delay-grid load (0.5 fF in hd tt, 0.5 fF
   in hdll tt), stated in every check model and in the written file's `comment`. Under a
   percentage pushout the smallest load is the strictest: its relaxed clock-to-Q is the
-  shortest, so 10 % of it allows the least extra delay. Q_LOAD_EFFECT
+  shortest, so 10 % of it allows the least extra delay. Measured at tt_060C_1v52
+  (`reports/matrix.md`, direct ngspice under every vector, the smallest load minus the
+  grid's middle load, 7.8-9.6 fF, used before): setup +4.5 ps (hd) and +4.1 ps (hdll) on
+  average, larger at every entry; hold +13.2 and +14.8 ps (up to +41.8 ps); recovery
+  +13.4 and +12.7 ps, larger at every entry; removal +0.9 ps. A pulse width is not
+  always strictest there: 7 of 9 entries are no larger at the smallest load (the
+  middle load's larger by up to 6.0 ps in hd, 35.0 ps in hdll); this is stated here and
+  left as it is.
 - **Worst vector** (Liberty's convention for a group without `when`; the file says
   `default_constraint_arc_mode : "worst"`): every check table is sampled under every
   vector of the data pins that sensitises it (a pulse width: every vector, so both
@@ -573,15 +580,29 @@ extracted 17.6-22.3 %, hdll 10.9-19.4 %), where direct ngspice is as far from th
 as the model is (hd ff_100C_1v65 unate 22.4 % direct against 22.3 % ours). Whole path
 through all six twins: STA within +4.6 % (hd) and +3.3 % (hdll) of ngspice.
 
-Measured for sdfrtp_1 under linear ramps (`reports/matrix.md`, its own section: every table of hd and hdll,
-tt, extracted, 55,705 transients, 4.28 ngspice core-hours; ff and ss not yet run), held
-out at the three (V, T) on every reference grid: CLK->Q within 3.7 % (hd) and 3.9 %
-(hdll), 0 misses; clear 0 misses in hd, 82 of 4,704 in hdll (its 16 `when` groups as
-ratios, worst 8.1 %); removal within 1.4 %; the other checks miss at a few entries near the
-cold, low-supply corner (hd setup 3 of 162, hold 10 of 162 (worst 40 ps), recovery 2 of
-27, min_pulse_width 1 of 27; hdll setup 20 of 162, hold 9 of 162); pin capacitance within
-2.3 %. Against the kit at the shipped tt corners, the class medians are 1.2-9.4 % except
-hd recovery (13.3 % at tt_100C_1v80, direct ngspice 13.1 %) and hdll setup (10.7 %).
+Measured for sdfrtp_1 under linear ramps, every check table under every vector after a
+running history with Q at the smallest load (`reports/matrix.md`, its own section, `portcorner
+matrix --part flop --sections tt` at the commit it names: every table of hd and hdll, tt, extracted, 60,022
+transients, 3.34 ngspice core-hours; ff and ss not yet run), held out at the three (V,
+T) on every reference grid against direct ngspice under every vector: CLK->Q within
+3.7 % (hd) and 3.9 % (hdll), 0 misses; clear 0 misses in hd, 83 of 4,704 in hdll (its 16
+`when` groups as ratios, worst 8.1 %); removal within 1.2 %; the other checks miss at a
+few entries near the cold, low-supply corner (hd setup 3 of 162, hold 12 of 162 (worst
+43 ps), recovery 2 of 27, min_pulse_width 2 of 27; hdll setup 23 of 162, hold 10 of 162,
+recovery 2 of 27, min_pulse_width 1 of 27); pin capacitance within 2.3 %. The check
+model minus direct ngspice, signed, over the same entries: setup +16.9 ps (hd) and +38.6
+ps (hdll) on average, min_pulse_width +16.5 and +16.6 ps, recovery +4.8 and -0.5 ps,
+removal -1.2 and -1.7 ps, hold -2.6 and -3.0 ps (most optimistic -43.3 ps): hold and
+removal lean to the optimistic side, and a test at 1.22 V, -35 C that asks every class's
+signed mean to be at least -1 ps stands on the unmet list. Transients per check point
+(the relaxed runs included): 7.8 (setup, hold: SCE's two Q edges each need a lead), 5.0
+(recovery, removal), 4.7-5.0 (min_pulse_width); 6.6 over every hd check point, 5.8 (hd)
+and 5.2 (hdll) over CI's check tables, against about 16 for the whole-range bisection
+before. Against the kit at the shipped tt corners, the class medians are 1.2-9.4 %
+except hd hold (12.2 % at tt_025C_1v80), hd recovery (16.7 % at tt_100C_1v80), hdll
+setup (11.7 %) and hdll recovery (13.8 %), where direct ngspice is as far from the kit
+(CI: hd recovery 17.1 % at tt_100C_1v80): the running history, the smallest Q load and
+the worst vector at every entry move our checks away from the kit's convention.
 Each missed figure is a row of `tests/unmet.toml`.
 
 ## Packages

@@ -20,22 +20,22 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 | held out | max(5 %, 2 ps) | transition 0.01729 ns +2.01 ps (2 ps > 5 %) | fail | fail |
 | held out | max(5 %, 2 ps) | transition 0.01729 ns -1.99 ps (2 ps > 5 %) | pass | pass |
 | held out | max(5 %, 2 ps) | transition 0.01729 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.539 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.0341 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.6887 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.005858 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns -2.01 ps (2 ps > 5 %) | fail | fail |
 | pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.049 | pass | pass |
 | pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.051 | fail | fail |
 | pin capacitance | 5 % | rise_capacitance 0.01792 pF x0.951 | pass | pass |

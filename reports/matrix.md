@@ -1,4 +1,4 @@
-Stimulus and commit: the twins' sections measured at commit 5d729c8 and sdfrtp_1's at commit 1348fd0, every table under linear input ramps (before the driver waveform of char/stimulus.py); not re-run since.
+Stimulus and commit: the twins' sections measured at commit 5d729c8 under linear input ramps (before the driver waveform of char/stimulus.py), not re-run since; sdfrtp_1's section re-measured at commit f45a1cd (`portcorner matrix --part flop --sections tt`), its decks still under linear input ramps, every check table under every vector after a running history.
 
 # Matrix: every arc of the six combinational and three-state twins, hd and hdll
 
@@ -92,24 +92,54 @@ SDC: set_input_transition 0.1 [all_inputs], set_load 0.01 [all_outputs], no cloc
 
 ## sdfrtp_1: every timing group, hd and hdll
 
-Sections: tt; measured by `make matrix` (`portcorner matrix --part flop` rewrites this section alone). Fits: 2 (library, section) runs, 55705 transients, 4.28 ngspice core-hours (the fits ran over two tries; decks already run were reused).
+Sections: tt; measured by `make matrix` (`portcorner matrix --part flop` rewrites this section alone) at commit f45a1cd, the flop's decks under linear input ramps (not yet the driver waveform). Fits: 2 (library, section) runs, 60022 transients, 3.34 ngspice core-hours, 0.2 min wall (decks already run are reused).
 Held out at 1.22 V -35 C, 1.56 V 50 C, 1.93 V 120 C on the reference grids (bound max(5 %, 2 ps); capacitance 5 %). Kit: the class's median relative error at the shipped corner where it is worst (bound 10.0 %); check entries whose kit value is under 20 ps are compared in ps and shown apart. Histograms: `matrix_flop_held_out.png`, `matrix_flop_kit.png`.
 
 | lib | netlist | class | held-out worst % | worst ps | misses | kit median (corner) | near zero |
 |---|---|---|---|---|---|---|---|
 | hd | extracted | clk->Q | 3.7 | 56.2 | 0 of 588 | 8.4 % (tt_025C_1v80) | - |
-| hd | extracted | clear | 3.4 | 34.6 | 0 of 294 | 3.9 % (tt_100C_1v80) | - |
-| hd | extracted | setup | 26.3 | 116.7 | 3 of 162 | 5.5 % (tt_100C_1v80) | - |
-| hd | extracted | hold | 168.1 | 40.2 | 10 of 162 | 8.4 % (tt_025C_1v80) | - |
-| hd | extracted | recovery | 19.9 | 31.3 | 2 of 27 | 13.3 % (tt_100C_1v80) (over) | - |
-| hd | extracted | removal | 1.4 | 19.8 | 0 of 27 | 4.0 % (tt_100C_1v80) | - |
-| hd | extracted | min_pulse_width | 10.5 | 94.3 | 1 of 27 | 1.2 % (tt_100C_1v80) | - |
+| hd | extracted | clear | 3.4 | 34.6 | 0 of 294 | 3.8 % (tt_100C_1v80) | - |
+| hd | extracted | setup | 39.8 | 122.2 | 3 of 162 | 5.8 % (tt_025C_1v80) | - |
+| hd | extracted | hold | 256.5 | 43.3 | 12 of 162 | 12.2 % (tt_025C_1v80) (over) | - |
+| hd | extracted | recovery | 10.9 | 49.4 | 2 of 27 | 16.7 % (tt_100C_1v80) (over) | - |
+| hd | extracted | removal | 1.2 | 16.4 | 0 of 27 | 2.2 % (tt_025C_1v80) | - |
+| hd | extracted | min_pulse_width | 10.1 | 156.7 | 2 of 27 | 1.5 % (tt_025C_1v80) | - |
 | hd | extracted | pin capacitance | 2.3 | 0.0 | 0 of 30 | - | - |
 | hdll | extracted | clk->Q | 3.9 | 71.9 | 0 of 2352 | 9.4 % (tt_025C_1v80) | - |
-| hdll | extracted | clear | 8.1 | 57.9 | 82 of 4704 | 3.1 % (tt_025C_1v80) | - |
-| hdll | extracted | setup | 7.5 | 226.6 | 20 of 162 | 10.7 % (tt_025C_1v80) (over) | - |
-| hdll | extracted | hold | 371.7 | 40.4 | 9 of 162 | 2.9 % (tt_025C_1v80) | - |
-| hdll | extracted | recovery | 2.7 | 23.6 | 0 of 27 | 8.0 % (tt_025C_1v80) | - |
-| hdll | extracted | removal | 0.9 | 16.8 | 0 of 27 | 1.8 % (tt_025C_1v80) | - |
-| hdll | extracted | min_pulse_width | 3.3 | 30.5 | 0 of 27 | 1.6 % (tt_025C_1v80) | - |
+| hdll | extracted | clear | 8.1 | 57.9 | 83 of 4704 | 3.1 % (tt_025C_1v80) | - |
+| hdll | extracted | setup | 8.2 | 230.7 | 23 of 162 | 11.7 % (tt_025C_1v80) (over) | - |
+| hdll | extracted | hold | 67.8 | 39.6 | 10 of 162 | 6.1 % (tt_025C_1v80) | - |
+| hdll | extracted | recovery | 9.2 | 13.4 | 2 of 27 | 13.8 % (tt_025C_1v80) (over) | - |
+| hdll | extracted | removal | 0.9 | 15.1 | 0 of 27 | 1.8 % (tt_025C_1v80) | - |
+| hdll | extracted | min_pulse_width | 5.3 | 140.2 | 1 of 27 | 1.2 % (tt_025C_1v80) | - |
 | hdll | extracted | pin capacitance | 0.8 | 0.0 | 0 of 30 | - | - |
+
+Check model minus direct ngspice at the same held-out (V, T), signed (a negative value is optimistic: the file allows less margin than the flop needs); both sides are the worst over every vector. Transients per check point: a table entry at a sample node under one vector, the relaxed runs included (`char/bracket.py`).
+
+| lib | netlist | class | entries | signed mean ps | most optimistic ps | most pessimistic ps | optimistic entries | transients per check point |
+|---|---|---|---|---|---|---|---|---|
+| hd | extracted | setup | 162 | +16.9 | -7.8 | +122.2 | 85 | 7.78 (1296 points) |
+| hd | extracted | hold | 162 | -2.6 | -43.3 | +33.3 | 85 | 7.74 (1296 points) |
+| hd | extracted | recovery | 27 | +4.8 | -15.7 | +49.4 | 9 | 5.09 (432 points) |
+| hd | extracted | removal | 27 | -1.2 | -16.4 | +10.2 | 13 | 4.98 (432 points) |
+| hd | extracted | min_pulse_width | 27 | +16.5 | -1.5 | +156.7 | 8 | 4.68 (864 points) |
+| hdll | extracted | setup | 162 | +38.6 | -5.6 | +230.7 | 87 | 7.75 (1296 points) |
+| hdll | extracted | hold | 162 | -3.0 | -39.6 | +27.8 | 99 | 7.46 (1296 points) |
+| hdll | extracted | recovery | 27 | -0.5 | -13.4 | +12.6 | 12 | 5.03 (432 points) |
+| hdll | extracted | removal | 27 | -1.7 | -15.1 | +13.6 | 20 | 4.93 (432 points) |
+| hdll | extracted | min_pulse_width | 27 | +16.6 | -18.8 | +140.2 | 6 | 4.99 (864 points) |
+
+Q load of the checks: direct ngspice at tt_060C_1v52 (every table, every vector), the written load (the grid's smallest) against the grid's middle load (the load used before): the smallest minus the middle, per class.
+
+| lib | class | entries | mean ps | min ps | max ps | entries larger at the smallest load |
+|---|---|---|---|---|---|---|
+| hd | min_pulse_width | 9 | -0.2 | -6.0 | +3.6 | 2 |
+| hd | setup | 54 | +4.5 | +1.5 | +14.1 | 54 |
+| hd | hold | 54 | +13.2 | -0.2 | +41.8 | 52 |
+| hd | recovery | 9 | +13.4 | +7.5 | +26.8 | 9 |
+| hd | removal | 9 | +0.9 | -0.4 | +2.4 | 8 |
+| hdll | min_pulse_width | 9 | -3.4 | -35.0 | +6.7 | 2 |
+| hdll | setup | 54 | +4.1 | +1.0 | +12.6 | 54 |
+| hdll | hold | 54 | +14.8 | -0.2 | +32.6 | 53 |
+| hdll | recovery | 9 | +12.7 | +10.1 | +19.7 | 9 |
+| hdll | removal | 9 | +0.9 | -0.8 | +3.0 | 7 |
