@@ -36,8 +36,9 @@ PART ?= all
 matrix: install
 	$(PYTHON) -m portcorner.cli matrix --work $(WORK) --models build/models-matrix --sections $(SECTIONS) --part $(PART) --out reports/matrix.md
 
-# The ring bench (reference 000): hd and hdll inv_8 rings of 3, 5, 7, 13 stages at four
-# supplies and two temperatures against OpenSTA on our scaled Liberty, the planted fault,
+# The ring bench ("Homogeneous Ring Oscillator with Staggered Layout for Delay Variability
+# Characterization", sections 2.1-2.3): hd and hdll inv_8 rings of 3, 5, 7, 13 stages at
+# four supplies and two temperatures against OpenSTA on our scaled Liberty, the planted fault,
 # the threshold sensitivities of the homogeneous and NAND-gated 7-stage rings; measured
 # afresh into reports/ring.md and its plots (the models are fitted where missing).
 ring: install

@@ -6,6 +6,7 @@ import pytest
 
 from portcorner.layout.extract import (
     LayoutError,
+    canonical_parasitics,
     cell_netlist,
     extract_cell,
     plain_netlist,
@@ -93,3 +94,17 @@ def test_failed_magic_run_names_cell_and_log(tmp_path, monkeypatch):
     log = tmp_path / HD / f"{INV8}.magic.log"
     assert f"cell {INV8} not found" in log.read_text()
     assert not (tmp_path / HD / f"{INV8}.spice").exists()
+
+
+def test_parasitics_are_written_in_one_order_whatever_order_magic_chose():
+    """Two extractions that list the same capacitors in different orders and numbers give
+    one text: capacitors sorted by their nodes and value, numbered in that order; devices
+    and every other line untouched; each subckt of a hierarchical file on its own."""
+    head = ".subckt c1 A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    one = head + "C0 Y VGND 0.2f\nC1 A Y 0.1f\nC2 A VGND 0\n.ends\n"
+    two = head + "C0 A VGND 0\nC1 Y VGND 0.2f\nC2 A Y 0.1f\n.ends\n"
+    want = head + "C0 A VGND 0\nC1 A Y 0.1f\nC2 Y VGND 0.2f\n.ends\n"
+    assert canonical_parasitics(one) == canonical_parasitics(two) == want
+    child = ".subckt k B Z\nC0 Z B 1f\nC1 B Z 2f\n.ends\n"
+    assert canonical_parasitics(child + two) == \
+        ".subckt k B Z\nC0 B Z 2f\nC1 Z B 1f\n.ends\n" + want

@@ -1,5 +1,6 @@
-"""The ring bench of reference 000: rings of inv_8 against OpenSTA on our scaled
-Liberty, the threshold sensitivities, the planted fault.
+"""The ring bench of "Homogeneous Ring Oscillator with Staggered Layout for Delay
+Variability Characterization" (sections 2.1-2.3): rings of inv_8 against OpenSTA on our
+scaled Liberty, the threshold sensitivities, the planted fault.
 
 CI's fixed part (`proof.CI`): hd and hdll homogeneous rings of 3, 5 and 7 stages at
 1.42 V, 10 C (no sample node), against OpenSTA; the planted fault in both at that point

@@ -215,8 +215,9 @@ def matrix(work, models, out, sections, part):
               help="everything, or CI's fixed part")
 @one_line_errors
 def ring(work, models, out, results, plan):
-    """The ring bench of reference 000: homogeneous inv_8 rings against OpenSTA on our scaled
-    Liberty, threshold sensitivities, the planted fault; writes OUT and its plots."""
+    """The ring bench of "Homogeneous Ring Oscillator with Staggered Layout for Delay
+    Variability Characterization" (section 2): homogeneous inv_8 rings against OpenSTA on
+    our scaled Liberty, threshold sensitivities, the planted fault; writes OUT and its plots."""
     from .bench import proof
     from .bench.report import ring_report
 

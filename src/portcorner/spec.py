@@ -17,8 +17,9 @@ MAX_CELL_FILE_BYTES = 50 * 1024
 #: The (supply, temperature) box a fit must serve.
 SUPPLY_BOX = (1.20, 1.95)  # V
 TEMPERATURE_BOX = (-40.0, 125.0)  # C
-#: The ring bench (reference 000): period against N straight to R^2 >= RING_R2; OpenSTA's
-#: rise plus fall of one stage within RING_STA_REL of the ring's slope; dT/dVth spread per
+#: The ring bench ("Homogeneous Ring Oscillator with Staggered Layout for Delay Variability
+#: Characterization", sections 2.1-2.3): period against N straight to R^2 >= RING_R2;
+#: OpenSTA's rise plus fall of one stage within RING_STA_REL of the ring's slope; dT/dVth spread per
 #: polarity over the stages <= HOMOGENEOUS_SPREAD (the paper's figure 7) for the
 #: homogeneous ring and >= NAND_SPREAD (figure 3 shows 37 %) for the NAND-gated one; the
 #: virtual rail's mean while oscillating within RAIL_MARGIN of VDD (the header's sizing).

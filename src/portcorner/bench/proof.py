@@ -1,4 +1,5 @@
-"""`portcorner ring`: the proof bench of reference 000 on our scaled Liberty.
+"""`portcorner ring`: the proof bench of "Homogeneous Ring Oscillator with Staggered Layout
+for Delay Variability Characterization" (sections 2.1-2.3) on our scaled Liberty.
 
 For each library: Liberty written by `scale` at (V, T) points no sample holds; OpenSTA
 times the ring broken open (`chain`); ngspice runs the homogeneous rings of N stages

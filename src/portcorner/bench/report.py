@@ -161,7 +161,8 @@ def ring_report(result: proof.BenchResult, out: Path) -> str:
     fault = [p for p in result.points if p.variant == "fault"]
     lines = [
         stimulus_line(), "",
-        "# The ring bench: our scaled Liberty against transistor-level rings (reference 000)",
+        "# The ring bench: our scaled Liberty against transistor-level rings (Homogeneous Ring "
+        "Oscillator with Staggered Layout for Delay Variability Characterization, sections 2.1-2.3)",
         "",
         f"Measured by `portcorner ring` (`make ring`): {result.transients} ngspice transients, "
         f"{result.ngspice_seconds / 3600:.2f} ngspice core-hours (each deck's own run): "

@@ -1,5 +1,6 @@
-"""The rings of reference 000: which cell sits where, what each stage drives, how the ring
-is gated.
+"""The rings of "Homogeneous Ring Oscillator with Staggered Layout for Delay Variability
+Characterization" (sections 2.2-2.3): which cell sits where, what each stage drives, how the
+ring is gated.
 
 - Homogeneous (figure 4): N stages of one cell on a virtual rail behind a pMOS header;
   the enable switches the header, no other gate is in the ring.  Every stage drives the

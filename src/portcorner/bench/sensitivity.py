@@ -1,4 +1,6 @@
-"""dT/dVth of every ring transistor (reference 000, eq. 1) by central differences.
+"""dT/dVth of every ring transistor (equation 1 of "Homogeneous Ring Oscillator with
+Staggered Layout for Delay Variability Characterization", section 2.1) by central
+differences.
 
 Each transistor's threshold moves by +step and by -step (a DC source in series with its
 gates, `netlist.gate_shifted`), one transient each; dT/dVth = (T+ - T-) / (2 step).  The

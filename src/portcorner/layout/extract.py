@@ -143,6 +143,35 @@ def _atomic_write(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
+_CAPACITOR = re.compile(r"^[Cc]\S*\s+(.*)$")
+
+
+def canonical_parasitics(text: str) -> str:
+    """Each subckt's capacitors sorted by (node, node, value) and renamed C0..Cn in that
+    order, in place of the first one.  Magic writes the same capacitors in an order (and
+    with numbers) that changes from run to run, and ngspice's result moves with element
+    order in the last digits, so a deck's text, its cache key and every value measured
+    through it would otherwise depend on the run that extracted the cell."""
+    out: list[str] = []
+    caps: list[str] = []
+    first = None
+    for line in text.splitlines(keepends=True):
+        m = _CAPACITOR.match(line)
+        if m and not line.startswith("+"):
+            if first is None:
+                first = len(out)
+                out.append("")
+            caps.append(m.group(1).rstrip())
+            continue
+        if _ENDS.match(line) and first is not None:
+            out[first] = "".join(f"C{i} {c}\n" for i, c in enumerate(sorted(caps, key=str.split)))
+            caps, first = [], None
+        out.append(line)
+    if first is not None:
+        out[first] = "".join(f"C{i} {c}\n" for i, c in enumerate(sorted(caps, key=str.split)))
+    return "".join(out)
+
+
 def extract_cell(library: str, cell: str, workdir: Path) -> Path:
     """Extracted subckt for `cell`, ports in kit order; cached as workdir/<library>/<cell>.spice."""
     workdir = Path(workdir)
@@ -177,7 +206,7 @@ def extract_cell(library: str, cell: str, workdir: Path) -> Path:
     if rc != 0 or not raw.exists():
         raise LayoutError(f"Magic extraction of {library}/{cell} failed (exit {rc}); see {log}")
     text = raw.read_text(encoding="utf-8")
-    _atomic_write(out, reorder_ports(text, cell, ports, raw))
+    _atomic_write(out, canonical_parasitics(reorder_ports(text, cell, ports, raw)))
     return out
 
 

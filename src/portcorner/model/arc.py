@@ -1,7 +1,8 @@
 """One timing arc's model over (input transition, load, supply, temperature).
 
-Each output edge has an EKV time scale tau_e(V, T) (reference 000, eq. 2; `ekv`),
-fitted to that edge's load-dominated transition at the sampled (V, T) nodes.  Every
+Each output edge has an EKV time scale tau_e(V, T) (equation 2 of "Homogeneous Ring
+Oscillator with Staggered Layout for Delay Variability Characterization", section 2.1;
+`ekv`), fitted to that edge's load-dominated transition at the sampled (V, T) nodes.  Every
 table value divided by its edge's tau is nearly flat in (V, T): what is left is the
 shape that the drive current does not explain (threshold-to-supply ratio, the slew
 term).  That normalised value is measured on a tensor sample (transition positions x

@@ -5,7 +5,8 @@ path and the clock path inside the flop, made of the same devices as its clock-t
 path and started by the same clock ramp.  So each table value is divided by the flop's
 own delay on that race's Q edge at the same related-pin transition and Q load (CLK -> Q
 `rising_edge`, or `clear` for the clear pin's pulse; its own EKV-scaled model,
-`model.arc`, reference 000 eq. 2):
+`model.arc`, equation 2 of "Homogeneous Ring Oscillator with Staggered Layout for Delay
+Variability Characterization", section 2.1):
 
     c(V, T, s_r, s_c) = z(V, T, s_r, s_c) * d_Q(V, T, s_r)
 

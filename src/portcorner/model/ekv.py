@@ -1,4 +1,5 @@
-"""The EKV drive current of reference 000, equation 2, with temperature in it:
+"""The EKV drive current of "Homogeneous Ring Oscillator with Staggered Layout for Delay
+Variability Characterization", section 2.1, equation 2, with temperature in it:
 
     I(V, T) = k(T) * ln^alpha(1 + exp((V - Vth(T)) / (alpha * n * V_T)))
 

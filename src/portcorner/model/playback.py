@@ -3,7 +3,8 @@ back against the transistor netlist.
 
 The subcircuit's parameters are the point (input transition `x_s` in ns, load `x_c` in
 pF, supply `x_v` in V, temperature `x_t` in C).  Its `.param`s evaluate the model exactly as the
-Python does: the EKV time scale of reference 000's eq. 2 per edge, the Lagrange
+Python does: the EKV time scale of equation 2 of "Homogeneous Ring Oscillator with Staggered
+Layout for Delay Variability Characterization" (section 2.1) per edge, the Lagrange
 polynomial through the (V, T) nodes, and the modified Akima cubic (scipy's `makima`) over
 the transition and load positions, centre surface plus departure.  From each output
 edge's delay and transition it makes a behavioural output: two timers (B-sources into

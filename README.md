@@ -19,6 +19,14 @@ Install, then run the tests. `.ci/run` runs exactly this.
 
     make test
 
+CI's time on 2 pinned cores (`bench/ci_time.sh`: a clean clone, an empty HOME, its own
+virtual environment, `taskset`): 6,580 s at commit 71c98a5 (720 passed, 65 xfailed), over
+the specification's 60 minutes; 4,462 s at c14bfde before the flop's checks were simulated
+under every vector. The slowest set-ups at 71c98a5: the flop sample 2,855 s, the twins
+sample 1,061 s, the saved-models scale 438 s, the corners held-out 396 s; on 6 cores the
+same commit took 3,512 s. A sample redesign is what brings this down; until then CI's time
+stands over the limit, stated here.
+
 Both commands need the kits under `$PDK_ROOT` and ngspice, Magic, OpenSTA (`sta`) and
 Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`).
 The dependencies are pinned in `pyproject.toml`: `lark`, `lark-cython`, `numpy`, `scipy`,
@@ -142,7 +150,12 @@ liberty-parser's (`reports/liberty.md`).
    `libs.tech/combined/sky130.lib.spice`. Nothing is typed in. An unknown kit or a missing
    `$PDK_ROOT` raises an error that says `nokit`.
 2. **Layout** (`portcorner.layout`). Magic extracts each cell from the kit GDS: C-only
-   parasitics, `cthresh 0`, keeping `ad/as/pd/ps`, ports in the kit's order.
+   parasitics, `cthresh 0`, keeping `ad/as/pd/ps`, ports in the kit's order. Magic lists
+   the same capacitors in an order that changes from run to run, and ngspice's values move
+   with element order in their last digits (two clean clones of commit 71c98a5, run on 2
+   and on 6 cores, gave held-out figures up to 1.0 ps apart on a flop check and 4.6 points
+   apart on a three-state disable), so the capacitors are written sorted by their nodes and
+   value: one cell, one netlist text, one result.
    `--netlist plain` uses the kit's schematic netlist instead (hd only: hdll ships a CDL).
 3. **Arcs** (`portcorner.char.arcs`). Every `timing` group of the shipped cell gets one in
    ours with the same `related_pin`, `timing_type`, `timing_sense`, `when` (and
@@ -216,7 +229,8 @@ liberty-parser's (`reports/liberty.md`).
      to lower on a fall), divided by that voltage step. The window is the edge's own, so
      the Miller charge the output's settling pulls after it is not counted.
 5. **Model** (`portcorner.model`). Each output edge of an arc gets an EKV time scale
-   tau(V, T) = V / I(V, T), with I the drive current of reference 000's eq. 2,
+   tau(V, T) = V / I(V, T), with I the drive current of equation 2 of "Homogeneous Ring
+   Oscillator with Staggered Layout for Delay Variability Characterization" (section 2.1),
    k(T) ln^alpha(1 + exp((V - Vth(T)) / (alpha n V_T))), V_T = kT/q, a threshold linear
    in T and a drive factor falling as (T/T0)^-mu; it is fitted to the edge's
    load-dominated transition at the sampled nodes, one per edge, so rise and fall may
@@ -348,8 +362,9 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   each input pin's capacitance (the flop cleared, data capturing 0, so no pin moves Q;
   the slew-window charge over the voltage step) at every transition position.
 - **Model** (`model/check.py`). Delay arcs: the `ArcModel` of a combinational arc (EKV
-  time scale per Q edge, reference 000 eq. 2; Lagrange through the nodes; modified Akima
-  over transition and load). A `when` group: the base's tables times its measured ratio
+  time scale per Q edge, equation 2 of "Homogeneous Ring Oscillator with Staggered Layout
+  for Delay Variability Characterization", section 2.1; Lagrange through the nodes; modified
+  Akima over transition and load). A `when` group: the base's tables times its measured ratio
   to the base (Lagrange through the nodes, bilinear in log transition and log load).
   A check is a race inside the flop started by the same clock ramp as its clock-to-Q
   path, so it is divided by the flop's own delay on that Q edge at the same clock
@@ -378,11 +393,12 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   a buffer. OpenSTA (`sta/register_checks.tcl`) then reports the worst setup and hold
   check at a flop's D, whose library times are our own tables' lookups.
 
-## The ring bench (reference 000)
+## The ring bench
 
 `make ring` (`portcorner ring`, `portcorner/bench/`, decks `decks/ring_tran.sp` and
 `decks/stage_repeat.sp`) ties our scaled Liberty to transistor-level behaviour with the
-homogeneous ring of reference 000 and writes `reports/ring.md` with its plots
+homogeneous ring of "Homogeneous Ring Oscillator with Staggered Layout for Delay Variability
+Characterization" (sections 2.1-2.3) and writes `reports/ring.md` with its plots
 (`reports/ring_period.png`, `reports/ring_sensitivity.png`):
 
 - **Rings**: N = 3, 5, 7 and 13 stages of `inv_8`, hd and hdll, extracted netlists, tt.

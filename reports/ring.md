@@ -1,6 +1,6 @@
 Stimulus and commit: measured at commit 78fa557, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
 
-# The ring bench: our scaled Liberty against transistor-level rings (reference 000)
+# The ring bench: our scaled Liberty against transistor-level rings (Homogeneous Ring Oscillator with Staggered Layout for Delay Variability Characterization, sections 2.1-2.3)
 
 Measured by `portcorner ring` (`make ring`): 920 ngspice transients, 2.42 ngspice core-hours (each deck's own run): libraries sky130_fd_sc_hd, sky130_fd_sc_hdll; N = 3, 5, 7, 13 at 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C, 1.2 V -40 C, 1.95 V -40 C, 1.2 V 125 C, 1.95 V 125 C; the planted fault at N = 3, 5, 7, 13, 1.26 V 10 C, 1.42 V 10 C, 1.58 V 10 C, 1.88 V 10 C, 1.26 V 105 C, 1.42 V 105 C, 1.58 V 105 C, 1.88 V 105 C; sensitivities (7 stages) in sky130_fd_sc_hd, sky130_fd_sc_hdll at 1.26 V 10 C, 1.88 V 10 C.
 
