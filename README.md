@@ -617,7 +617,7 @@ and 5.2 (hdll) over CI's check tables, against about 16 for the whole-range bise
 before. Against the kit at the shipped tt corners, the class medians are 1.2-9.4 %
 except hd hold (12.2 % at tt_025C_1v80), hd recovery (16.7 % at tt_100C_1v80), hdll
 setup (11.7 %) and hdll recovery (13.8 %), where direct ngspice is as far from the kit
-(CI: hd recovery 17.1 % at tt_100C_1v80): the running history, the smallest Q load and
+(CI: hd recovery 17.2 % at tt_100C_1v80): the running history, the smallest Q load and
 the worst vector at every entry move our checks away from the kit's convention.
 Each missed figure is a row of `tests/unmet.toml`.
 
