@@ -153,22 +153,25 @@ def canonical_parasitics(text: str) -> str:
     order in the last digits, so a deck's text, its cache key and every value measured
     through it would otherwise depend on the run that extracted the cell."""
     out: list[str] = []
-    caps: list[str] = []
+    caps: list[str] = []  # this subckt's capacitors; out[first] stands for all of them
+
+    def place() -> None:
+        out[first] = "".join(f"C{i} {c}\n" for i, c in enumerate(sorted(caps, key=str.split)))
+
     first = None
     for line in text.splitlines(keepends=True):
-        m = _CAPACITOR.match(line)
-        if m and not line.startswith("+"):
+        if m := _CAPACITOR.match(line):
             if first is None:
                 first = len(out)
                 out.append("")
             caps.append(m.group(1).rstrip())
             continue
         if _ENDS.match(line) and first is not None:
-            out[first] = "".join(f"C{i} {c}\n" for i, c in enumerate(sorted(caps, key=str.split)))
+            place()
             caps, first = [], None
         out.append(line)
     if first is not None:
-        out[first] = "".join(f"C{i} {c}\n" for i, c in enumerate(sorted(caps, key=str.split)))
+        place()
     return "".join(out)
 
 
