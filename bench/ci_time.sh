@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
 # CI's time on pinned cores: `.ci/run` on a clean clone of a commit, with an empty HOME and
 # a virtual environment of its own (so that its editable install never rebinds another
-# checkout's), pinned with taskset.  Prints the wall time, pytest's summary line and the
-# slowest set-ups and calls (pytest's --durations table).
+# checkout's), pinned with taskset.  Prints the wall time, pytest's summary line, the five
+# slowest set-ups and the slowest calls (pytest's --durations table), and what ngspice
+# did: runs, core-seconds, and every deck text that ran more than once (an ngspice first
+# on PATH logs each run's deck, its text's hash with the folders taken out of quoted
+# paths, and its wall time; the product is not changed).
 #
 #     bench/ci_time.sh [COMMIT] [CORES]        # defaults: HEAD, 0,1
 #
@@ -15,15 +18,35 @@ run="$(mktemp -d /tmp/ci-time.XXXXXX)"
 git clone -q "$repo" "$run/clone"
 git -C "$run/clone" checkout -q "$commit"
 python3 -m venv "$run/venv"
-mkdir "$run/home"
+mkdir "$run/home" "$run/bin"
+real="$(command -v ngspice)"
+cat > "$run/bin/ngspice" <<WRAP
+#!/usr/bin/env bash
+if [ "\${1:-}" != "-b" ]; then exec "$real" "\$@"; fi
+start=\$(date +%s.%N)
+"$real" "\$@"; rc=\$?
+end=\$(date +%s.%N)
+hash=\$(sed -E 's#"[^"]*/([^/"]+)"#"\1"#g' "\$2" | sha256sum | cut -c1-16)
+echo "\$hash \$(echo "\$end - \$start" | bc) \$rc \$PWD/\$2" >> "$run/ngspice.runs"
+exit \$rc
+WRAP
+chmod +x "$run/bin/ngspice"
 start=$(date +%s)
 set +e
-(cd "$run/clone" && env HOME="$run/home" PATH="$run/venv/bin:$PATH" \
+(cd "$run/clone" && env HOME="$run/home" PATH="$run/bin:$run/venv/bin:$PATH" \
     taskset -c "$cores" .ci/run) > "$run/ci.log" 2>&1
 rc=$?
 set -e
 elapsed=$(( $(date +%s) - start ))
 echo "commit ${commit:0:7} on cores $cores: $elapsed s (exit $rc); log $run/ci.log"
 grep -E '^[0-9]+ (passed|failed)|^=+ .*(passed|failed).* =+$' "$run/ci.log" | tail -n 1 || true
-sed -n '/slowest .*durations/,/^=/p' "$run/ci.log" | grep -E '^[0-9.]+s (setup|call)' | head -n 12 || true
+durations() { sed -n '/slowest .*durations/,/^=/p' "$run/ci.log" | grep -E "^[0-9.]+s $1" || true; }
+echo "slowest set-ups:"; durations setup | head -n 5
+echo "slowest calls:"; durations call | head -n 5
+if [ -f "$run/ngspice.runs" ]; then
+    awk '{n++; s+=$2} END {printf "ngspice: %d runs, %.0f core-seconds\n", n, s}' "$run/ngspice.runs"
+    twice=$(awk '{c[$1]++; p[$1]=$4} END {for (h in c) if (c[h] > 1) print c[h] "x " p[h]}' "$run/ngspice.runs")
+    echo "deck texts run more than once: $(printf '%s' "$twice" | grep -c . || true)"
+    printf '%s\n' "$twice" | grep . | head -n 20 || true
+fi
 exit $rc

@@ -19,7 +19,7 @@ from portcorner.flow import SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES
 from portcorner.kit import Corner, find_kit, read_header
 from portcorner.liberty import parse_file
 from portcorner.validate import CAPACITANCE_CLASS
-from portcorner.validate_flop import (FLOP_CLASSES, NEAR_ZERO_NS, both_ways, direct, held_out,
+from portcorner.validate_flop import (CLASS_OF, FLOP_CLASSES, NEAR_ZERO_NS, both_ways, direct, held_out,
                                       kit_comparison, margin_ns, signed_check_errors)
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
@@ -224,8 +224,10 @@ def test_flop_kit_median_per_class(library, corner, arc_class, flop_fits, workdi
     near = k.near_zero_ps.get(arc_class)
     note = f"; {near[1]} entries under {NEAR_ZERO_NS * 1000:g} ps compared in ps: median {near[0]:.1f} ps" if near else ""
     if median > bound:
-        # is it the model, or the kit against ngspice itself?
-        d = direct(fs, workdir)
+        # is it the model, or the kit against ngspice itself?  (direct ngspice of this
+        # class's tables alone)
+        keys = frozenset(k for k in fs.cells[0].checks if CLASS_OF[k.split("/")[2]] == arc_class)
+        d = direct(fs, workdir, only=keys) if keys else direct(fs, workdir)
         theirs = kit_comparison(fs, {c: v["tables"] for c, v in d.items()})
         note += f"; direct ngspice there against the kit {theirs.per_class.get(arc_class, 0.0):.1%}"
     unmet.figure(request.node.name, median <= bound,
@@ -239,7 +241,10 @@ def test_fixed_entries_are_no_smaller_than_the_worst_direct_value(flop_fits, wor
     fs = _scale(HD, FIXED, workdir, models)
     ns = fs.header.time_unit / 1e-9
     written = _written(fs)[fs.cells[0].cell]
-    truth = direct(fs, workdir, only_checks=True)[fs.cells[0].cell]
+    # direct ngspice of the two tables alone (the clock is the related pin of both)
+    only = frozenset(f"{pin}/CLK/{timing_type}/{table.split('_')[0]}"
+                     for pin, timing_type, table, _, _ in FIXED_ENTRIES)
+    truth = direct(fs, workdir, only=only)[fs.cells[0].cell]
     shipped = fs.header.cell(fs.cells[0].cell)
     misses, seen = [], []
     for pin, timing_type, table, s1, s2 in FIXED_ENTRIES:
@@ -444,3 +449,60 @@ def test_register_design_maps_onto_the_written_flop_and_is_checked(flop_files, f
         timing = next(t for t in flop.pin("D").timings() if t.timing_type == group)
         values = np.concatenate([np.ravel(t.values) for t in timing.tables()])
         assert values.min() - 1e-4 <= c.library_ns <= values.max() + 1e-4, (kind, c)
+
+
+# ------------------------------------------------------------ the history once per node
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_a_run_from_the_saved_history_equals_the_run_through_it(library, workdir, tmp_path):
+    """Every check type at the cold, low-supply node, one vector each, at the range's safe
+    end and a quarter of it: the verdict, and Q's delay where the run passes, from a
+    transient that starts at the history's end (`constraint.state_lines`) against one that simulates the history
+    itself, in two decks (the second with no `.ic`)."""
+    from portcorner.char.constraint import (CheckPoint, after_history, case, point_lines, state_lines,
+                                            _run)
+    from portcorner.char.flop_job import CHECK, DELAY, _deck
+    from portcorner.char.job import cached_deck
+    from portcorner.flop_flow import _ctx, _job, flop_spec
+
+    spec_ = flop_spec(library, f"{library}__sdfrtp_1", "tt", "extracted", workdir)
+    ctx = _ctx(library, "tt", "extracted", workdir, spec_)
+    th = ctx[4]
+    p = CheckPoint(1.18, -45.0, 0.5e-9, 0.5e-9)
+    load = spec_.check_load * 1e-12
+    runs = []
+    for key, arcs in spec_.candidates.items():
+        if key.split("/")[2] in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                 "min_pulse_width") and key.split("/")[2] not in {r[0] for r in runs}:
+            runs.append((key.split("/")[2], arcs[0]))
+    assert len(runs) == 5
+    full_lines, start_lines, tags = [], [], []
+    for n, (kind, arc) in enumerate(runs):
+        c = case(spec_.flop, arc, p, th, 1.8)
+        s = after_history(c)
+        for m, off in enumerate((c.hi, c.hi / 4)):
+            tag = f"t{n}_{m}"
+            tags.append((kind, off, tag))
+            common = [f"let lim = {1e9:g}", f"let window = {c.timing.settle * 3:.9g}", f"let xo = {off:.9g}",
+                      f"let {tag}_dq = -1e30", f"let {tag}_pass = 0"]
+            full_lines += point_lines(p, c.plan, load) + common + _run(c, p, th, "xo", tag)
+            full_lines += [f"let edq = {tag}_dq", f"let eok = {tag}_pass", f"echo PCRES {tag} $&edq $&eok"]
+            start_lines += state_lines(p, c, constraint.internal_nets(spec_.netlist.read_text()), load)
+            start_lines += point_lines(p, s.plan, load) + common + _run(s, p, th, "xo", tag)
+            start_lines += [f"let edq = {tag}_dq", f"let eok = {tag}_pass", f"echo PCRES {tag} $&edq $&eok"]
+    job = _job(CHECK, spec_, runs[0][1], [p], ctx, "history.start")
+    plain = _job(DELAY, spec_, runs[0][1], [p], ctx, "history.full")
+    got_full, _ = cached_deck(_deck(plain, "\n".join(full_lines), "through the history", [p]),
+                              tmp_path / "full", "full")
+    got_start, _ = cached_deck(_deck(job, "\n".join(start_lines), "from the history's end", [p]),
+                               tmp_path / "start", "start")
+    for kind, off, tag in tags:
+        (dq_f, ok_f), (dq_s, ok_s) = ([float(x) for x in got[tag]] for got in (got_full, got_start))
+        assert ok_f == ok_s, (kind, off)
+        # Q's delay where it measures a passing run (a removal that fails moves Q late, near
+        # the boundary, where a run amplifies any difference)
+        if ok_f > 0.5 and dq_f > 0:
+            # the integration's own noise: a step bound changed from 0.22 to 0.88 ns moved
+            # search values by up to 1 ps
+            assert abs(dq_s - dq_f) <= max(constraint.RESOLUTION, 1e-3 * dq_f), (kind, off, dq_f, dq_s)

@@ -179,3 +179,55 @@ def test_a_follower_is_centred_on_its_lead_shifted_by_the_last_difference():
     # a removal (no relaxed delay): no relaxed run shared or rescaled
     plan = bracket.plan(pts, True, False)
     assert all(g.relaxed_from is None and g.rescale is None for g in plan)
+
+
+# ------------------------------------------------------------ the history once per node
+
+
+_NETLIST = """* a made-up cell
+.subckt cell A CLK Q VGND VNB VPB VPWR
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15
+X1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X2 Q n1 n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 n2 VGND 0.1f
+C1 CLK n3 0.2f
+.ends
+"""
+
+
+def test_inside_nets_are_every_net_no_port_names_in_netlist_order():
+    assert constraint.internal_nets(_NETLIST) == ["n1", "n2", "n3"]
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_after_history_starts_at_t_ready_with_the_levels_there(library):
+    """Every check type: the shifted plan starts at the history's levels, keeps every
+    edge from t_ready on, moved earlier by t_ready, and the same moving and trigger
+    edges; the history alone has nothing at or after t_ready."""
+    flop, groups, th = _flop(library)
+    seen = set()
+    for g in groups:
+        if g.timing_type not in CHECK_TYPES:
+            continue
+        for arc in candidates(g, flop)[:2]:
+            c = constraint.case(flop, arc, constraint.CheckPoint(1.32, -45.0, 0.5e-9, 0.2e-9), th, 1.8)
+            t = c.plan.t_ready
+            s = constraint.after_history(c)
+            hist = constraint.history_only(c.plan)
+            assert all(e.t50 < t for e in hist.edges) and hist.moving is None
+            for pin in c.plan.initial:
+                level = c.plan.initial[pin]
+                for e in sorted(c.plan.edges, key=lambda e: e.t50):
+                    if e.t50 < t and e.pin == pin:
+                        level = e.level
+                assert s.plan.initial[pin] == level, (arc.name, pin)
+            later = sorted(e.t50 - t for e in c.plan.edges if e.t50 >= t)
+            assert sorted(e.t50 for e in s.plan.edges) == pytest.approx(later)
+            assert s.plan.moving.t50 == pytest.approx(c.plan.moving.t50 - t)
+            assert s.plan.trigger.t50 == pytest.approx(c.plan.trigger.t50 - t)
+            assert (s.plan.moving is s.plan.trigger) == (c.plan.moving is c.plan.trigger)
+            # every offset of the range moves its edge after the new start
+            for off in (c.lo, c.hi):
+                assert s.plan.moving_times(off)[0] > 0, (arc.name, off)
+            seen.add(g.timing_type)
+    assert seen == set(CHECK_TYPES)

@@ -83,9 +83,11 @@ def cell_options(func):
 def fit(library, cells, section, netlist_kind, work, models):
     """Sample every arc of CELLS over supply x temperature x grid in one model section,
     fit each arc's model and save it as JSON."""
+    from .char.pool import show_progress
     from .flop_flow import fit_flops, partition
     from .flow import fit as run_fit
 
+    show_progress()
     t0 = time.time()
     plain, flops = partition(library, section, _cells(cells))
     total, loads = 0, 0
@@ -122,8 +124,10 @@ def scale(library, cells, target, netlist_kind, work, models, out, fit_missing):
     from .flow import check_box, load_models, parse_target
     from .output.write import write_run
 
+    from .char.pool import show_progress
     from .flop_flow import load_flops, partition
 
+    show_progress()
     t0 = time.time()
     corner = parse_target(target)
     plain, flops = partition(library, corner.section, _cells(cells))

@@ -43,11 +43,16 @@ from .model.arc import ArcModel, Box, build
 #: corner is a held-out check; input transitions and loads geometric over every grid the
 #: section's shipped corners use, as few as keep neighbours within TRANSITION_STEP and
 #: LOAD_STEP of each other (measured: a load step of 5.8 left ss points 7 % off at a
-#: node, 4.6 held tt within the bound).
-SAMPLE_SUPPLIES = (1.18, 1.32, 1.48, 1.64, 1.81, 1.98)
-SAMPLE_TEMPERATURES = (-45.0, -3.0, 40.0, 85.0, 130.0)
+#: node, 4.6 held tt within the bound).  Five supplies by four temperatures, chosen by
+#: `bench/sample.py` (reports/sample.md): on hd inv_8, nand2_1 and a21oi_2 at 14
+#: held-out (V, T) no design node holds, no point outside the bound, where the earlier
+#: 6 x 5 nodes left 4 (tt) and every cheaper design tried left more.
+SAMPLE_SUPPLIES = (1.18, 1.32, 1.64, 1.81, 1.98)
+SAMPLE_TEMPERATURES = (-45.0, -3.0, 40.0, 130.0)
 TRANSITION_STEP = 2.75
 LOAD_STEP = 4.0
+#: The transition x load interpolant (`model.arc.surface`).
+INTERPOLANT = "spline"
 #: Where the pin capacitance is taken: at the input transition the driver itself gives at
 #: the written corner (`DriverModel.own_transition`: the field's gate-typical edge, which
 #: grows as the supply falls, as the edges a pin sees in a path do) and at the load of
@@ -243,6 +248,14 @@ def sample_points(spec_: CellSpec) -> list[Point]:
             for i in range(s.size) for j in range(c.size)]
 
 
+def centre_node(supplies, temperatures) -> tuple[float, float]:
+    """The node nearest the middle of the sampled supplies and temperatures (the first
+    of two as near)."""
+    v, t = np.asarray(supplies, float), np.asarray(temperatures, float)
+    return (float(v[int(np.argmin(np.abs(v - np.median(v))))]),
+            float(t[int(np.argmin(np.abs(t - np.median(t))))]))
+
+
 def _window(library: str, section: str, cell: CellSpec) -> delay.Window:
     headers = section_headers(library, section, (cell.name,))
     max_tr = max(h.default_max_transition * h.time_unit for _, h in headers)
@@ -268,13 +281,12 @@ def _build_one(args) -> tuple[ArcModel, float]:
     keys = [q.key for q in arc.quantities()]
     values = {q: np.array(result["tables"][q]).reshape(shape) / 1e-9 for q in keys}
     caps = np.array(result["capacitance"]).reshape(shape + (2,)) / 1e-12
-    iv = int(np.argmin(np.abs(np.array(SAMPLE_SUPPLIES) - np.median(SAMPLE_SUPPLIES))))
-    it = int(np.argmin(np.abs(np.array(SAMPLE_TEMPERATURES) - np.median(SAMPLE_TEMPERATURES))))
+    centre = centre_node(SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES)
+    iv, it = SAMPLE_SUPPLIES.index(centre[0]), SAMPLE_TEMPERATURES.index(centre[1])
     model = build(arc.timing_sense, sample_box(s, c), SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES,
-                  (SAMPLE_SUPPLIES[iv], SAMPLE_TEMPERATURES[it]), s, c, np.arange(s.size),
-                  np.arange(c.size),
+                  centre, s, c, np.arange(s.size), np.arange(c.size),
                   {q: values[q][iv, it] for q in keys}, values,
-                  {"rise": caps[..., 0], "fall": caps[..., 1]})
+                  {"rise": caps[..., 0], "fall": caps[..., 1]}, INTERPOLANT)
     return model, time.process_time() - t0
 
 
@@ -348,6 +360,8 @@ def _save(run: FitRun, jobs: list[DeckJob], results: list[dict], built, models_d
     kit = find_kit(run.library)
     design = {"supplies_v": list(SAMPLE_SUPPLIES), "temperatures_c": list(SAMPLE_TEMPERATURES),
               "transition_step": TRANSITION_STEP, "load_step": LOAD_STEP,
+              "centre": list(centre_node(SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES)),
+              "interpolant": INTERPOLANT,
               "spacing": "geometric over the section's grids",
               "capacitance": "input charge over each edge's slew window / its voltage step at "
                              "every sample point",
@@ -381,7 +395,8 @@ def fit_many(requests, workdir: Path, models_dir: Path = MODEL_DIR) -> list[FitR
     plans = [_plan(library, cells, section, kind, workdir, models_dir)
              for library, cells, section, kind in requests]
     pairs = [(run, j) for run, js in plans for j in js]
-    results = run_all(run_job, [j for _, j in pairs])
+    results = run_all(run_job, [j for _, j in pairs],
+                      progress=lambda j: f"sampled {j.name} ({j.transients} transients)")
     built = run_all(_build_one, [(j.arc, run.cells[j.arc.cell], j.points, r)
                                  for (run, j), r in zip(pairs, results)])
     k = 0

@@ -45,7 +45,7 @@ def _jobs_ctx(fs: FlopScale, fm, workdir: Path, kind: str):
 
 
 def direct(fs: FlopScale, workdir: Path, kind: str | None = None, only_checks: bool = False,
-           check_load_pf: float | None = None) -> dict:
+           check_load_pf: float | None = None, only: frozenset[str] | None = None) -> dict:
     """Direct ngspice of every table the run writes at its target, on the reference grids:
     {cell: {"tables": {group: {table: values}}, "capacitance": {pin: (rise, fall)},
     "vectors": {group: {table: {vector: values}}}, "unsafe": {group: {table: values}}} in
@@ -53,8 +53,11 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None, only_checks: b
     table the largest over every vector that sensitises it (each vector's own under
     "vectors"; under "unsafe" the largest offset at which some vector was seen to fail,
     the unsafe end of its final bracket, -inf where a pulse works at its own ramp), Q
-    loaded as the model states (`check_load_pf`: another load, in pF)."""
+    loaded as the model states (`check_load_pf`: another load, in pF).  `only`: just these
+    check tables (keys `pin/related_pin/timing_type/edge`), no delay or capacitance: a
+    check of a few tables pays for those alone."""
     workdir = Path(workdir).resolve()
+    only_checks = only_checks or only is not None
     kind = kind or fs.netlist_kind
     h = fs.header
     t_unit, c_unit = h.time_unit, h.capacitance_unit
@@ -84,7 +87,7 @@ def direct(fs: FlopScale, workdir: Path, kind: str | None = None, only_checks: b
                                                                  timing_type=g.timing_type))
             for edge in g.tables_edges():
                 key = f"{g.pin}/{g.related_pin}/{g.timing_type}/{edge}"
-                if key not in fm.checks:
+                if key not in fm.checks or (only is not None and key not in only):
                     continue
                 ref = timing.table(f"{edge}_constraint")
                 r1 = np.asarray(ref.index_1) * t_unit

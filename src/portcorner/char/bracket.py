@@ -43,12 +43,14 @@ from dataclasses import dataclass
 #: guesses miss by a median 14-74 ps, so its bracket starts wide (replayed on the hd
 #: lead decks of D setup, D hold and removal: 8.9-9.6 transients a point against
 #: 9.6-10.2 with a 2 ps floor); a follower's miss by under a ps, so its bracket starts
-#: at the resolution's width.
+#: at the resolution's width, where both ends holding ends the search with no bisection
+#: (replayed on hd's D setup rise follower, 108 points: 321 transients against 374 at
+#: twice that width; values within 1.5 ps, the mean 0.08 ps higher).
 PARALLELOGRAM = (0.05, 8e-12)
 SCALED = (0.1, 16e-12)
 NEAREST = (0.15, 10e-12)
 FOLLOWER_FIRST = (0.01, 4e-12)
-FOLLOWER = (0.0, 1e-12)
+FOLLOWER = (0.0, 0.5e-12)
 
 
 @dataclass(frozen=True)

@@ -30,7 +30,7 @@ transients; each point echoes how many it took.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit.thresholds import Thresholds
@@ -232,14 +232,15 @@ def case(flop: Flop, arc: FlopArc, p: CheckPoint, th: Thresholds, vdd_nominal: f
     raise SimulationError(f"{arc.name}: {tt} is not a check")
 
 
-def point_lines(p, plan: Plan, load: float | None) -> list[str]:
+def point_lines(p, plan: Plan, load: float | None, every_pin: bool = False) -> list[str]:
     """A point's temperature, supply, load (None: left as it is) and every pin's PWL but
-    the moving edge's, which each run sets itself."""
+    the moving edge's, which each run sets itself (`every_pin`: that one too, a plan
+    with no moving edge)."""
     lines = [f"option temp = {p.temperature:.6g}", f"alter vpwr dc = {p.vdd:.6g}"]
     if load is not None:
         lines.append(f"alter cload = {load:.6g}")
     for pin in sorted(plan.initial):
-        if plan.moving is None or pin != plan.moving.pin:
+        if every_pin or plan.moving is None or pin != plan.moving.pin:
             lines.append(_pwl_line(source_name(pin), plan.pwl(pin, p.vdd)))
     return lines
 
@@ -256,6 +257,103 @@ def sources(flop: Flop) -> str:
     """One PWL source per input pin (timed per point with `alter`)."""
     pins = [flop.clock] + ([flop.clear] if flop.clear else []) + list(flop.data)
     return "\n".join(f"{source_name(p)} {node_of(p)} 0 pwl(0 0 1 0)" for p in pins)
+
+
+# ------------------------------------------------------------------ the history, once per node
+#
+# Every search point at one (V, T) node runs the same history (`case`: fast edges, waits
+# set by the supply), which is over at `t_ready`, before any offset of the range moves an
+# edge.  So the history runs once per node: its end state (every node voltage of the
+# flop, Q included) becomes the `.ic` of each later transient, which starts at t_ready
+# with every time shifted by it.  A node voltage is the whole state of a quiescent MOS
+# circuit (its charges are functions of its voltages), and the waits leave the flop
+# quiescent.  Three quarters of a full transient's time points were the history's (hd
+# sdfrtp_1, D setup at 1.18 V, -45 C: 911 points, 700 before t_ready).
+
+
+def internal_nets(netlist_text: str) -> list[str]:
+    """The nets of a cell's subcircuit that none of its ports names, in netlist order
+    (transistors' four nodes, two-terminal elements' two)."""
+    ports: set[str] = set()
+    nets: list[str] = []
+    inside = False
+    for line in netlist_text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        head = t[0].lower()
+        if head == ".subckt":
+            ports, inside = set(t[2:]), True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head.startswith(("*", "+", ".")):
+            continue
+        if head[0] == "x":
+            # nodes, then the subcircuit's name, then name=value parameters
+            k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+            nodes = t[1:k - 1]
+        elif head[0] == "m":
+            nodes = t[1:5]
+        elif head[0] in "crl":
+            nodes = t[1:3]
+        else:
+            continue
+        for n in nodes:
+            if n not in ports and n != "0" and n not in nets:
+                nets.append(n)
+    return nets
+
+
+def initial_conditions(nets: list[str], q_node: str) -> str:
+    """The deck's `.param`s and `.ic` for the history's end state (set per node)."""
+    names = [f"xdut.{n}" for n in nets] + [q_node]
+    params = "\n".join(f".param ic{k} = 0" for k in range(len(names)))
+    return params + "\n.ic " + " ".join(f"v({n})={{ic{k}}}" for k, n in enumerate(names))
+
+
+def history_only(plan: Plan) -> Plan:
+    """The plan's history alone: no edge at or after t_ready."""
+    return Plan(dict(plan.initial), [e for e in plan.edges if e.t50 < plan.t_ready],
+                t_ready=plan.t_ready)
+
+
+def after_history(c: Case) -> Case:
+    """The case as a transient that starts at the history's end: the levels there, every
+    later edge moved earlier by t_ready."""
+    t = c.plan.t_ready
+    levels = dict(c.plan.initial)
+    for e in sorted(c.plan.edges, key=lambda e: e.t50):
+        if e.t50 < t:
+            levels[e.pin] = e.level
+    moved = {id(e): replace(e, t50=e.t50 - t) for e in c.plan.edges + [c.plan.moving, c.plan.trigger]
+             if e is not None}
+    plan = Plan(levels, [moved[id(e)] for e in c.plan.edges if e.t50 >= t],
+                moved.get(id(c.plan.moving)), c.plan.sign, moved.get(id(c.plan.trigger)),
+                c.plan.q_edge, c.plan.q_before, 0.0)
+    return replace(c, plan=plan)
+
+
+def state_lines(p: CheckPoint, c: Case, nets: list[str], load: float | None) -> list[str]:
+    """Run the history once at p's node and make its end the `.ic` of the runs after:
+    the operating point at the history's start (stale `.ic`s are refreshed first, since a
+    transient's first operating point holds them), the history, then its last values."""
+    names = [f"xdut.{n}" for n in nets] + [c.q_node]
+    history = history_only(c.plan)
+    setup = point_lines(p, history, load, every_pin=True)
+    t = c.plan.t_ready
+    tmax = c.timing.settle / 20
+
+    def keep(values: str) -> list[str]:
+        out = [f"let st{k} = {values.format(n)}" for k, n in enumerate(names)]
+        out += [f"alterparam ic{k} = $&st{k}" for k in range(len(names))]
+        return out + ["destroy all", "reset"]
+
+    lines = [f"* the history at vdd={p.vdd:g} temp={p.temperature:g}, once: its end is every run's start"]
+    lines += setup + ["op"] + keep("v({})")
+    lines += setup + [f"tran {tmax:.4g} {t:.9g} 0 {tmax:.4g}"] + keep("v({})[length(time) - 1]")
+    return lines
 
 
 def _run(c: Case, p: CheckPoint, th: Thresholds, off: str, tag: str) -> list[str]:
@@ -332,18 +430,25 @@ def _guess_lines(g: Guess, c: Case) -> list[str]:
 
 
 def body(flop: Flop, arc: FlopArc, points: list[CheckPoint], th: Thresholds, vdd_nominal: float,
-         load: float, lead=None) -> str:
-    """Every point's search, in `bracket.plan`'s order: the relaxed run at the range's safe
-    end (or the one it shares), the predicted bracket's two ends, each moved out while it
-    does not hold, then bisection to RESOLUTION.  Each point echoes `PCRES c<k> relaxed
-    relaxed_pass safe_pass at_floor unsafe_end safe_end transients`."""
-    cases = [case(flop, arc, p, th, vdd_nominal) for p in points]
+         load: float, nets: list[str], lead=None) -> str:
+    """Every point's search, in `bracket.plan`'s order: the history once per node
+    (`state_lines`), then per point the relaxed run at the range's safe end (or the one
+    it shares), the predicted bracket's two ends, each moved out while it does not hold,
+    then bisection to RESOLUTION, every run starting from the history's end.  Each point
+    echoes `PCRES c<k> relaxed relaxed_pass safe_pass at_floor unsafe_end safe_end
+    transients` (the history's run not counted)."""
+    full = [case(flop, arc, p, th, vdd_nominal) for p in points]
+    cases = [after_history(c) for c in full]
     moves = cases[0].plan.q_edge is not None if cases else True
     guesses = bracket.plan(points, shares_relaxed=arc.timing_type != MIN_PULSE_WIDTH,
                            has_relaxed=moves, lead=lead)
     lines = []
+    node = None
     for g in guesses:
         k, p, c = g.k, points[g.k], cases[g.k]
+        if (p.vdd, p.temperature) != node:
+            node = (p.vdd, p.temperature)
+            lines += state_lines(p, full[k], nets, load)
         plan = c.plan
         how = ("whole range" if g.full else " + ".join(
             [f"{w:.3g} v{j}" for w, j in g.terms] + ([f"{g.const:.4g}"] if g.const is not None else []))
@@ -437,14 +542,20 @@ def collect(results: dict, deck: Path | str, arc: FlopArc, points: list[CheckPoi
 
 
 def probe_body(flop: Flop, arc: FlopArc, points: list[CheckPoint], values: list[float],
-               margins: list[float], th: Thresholds, vdd_nominal: float, load: float) -> str:
+               margins: list[float], th: Thresholds, vdd_nominal: float, load: float,
+               nets: list[str]) -> str:
     """Each point run at its written value moved by its margin to the safe side, then to
     the unsafe side, after the relaxed run that sets the pushout limit (values and
     margins in seconds); each echoes `PCRES c<k> relaxed relaxed_pass safe_pass unsafe_pass`."""
     lines = []
+    node = None
     for k, (p, value, margin) in enumerate(zip(points, values, margins)):
-        c = case(flop, arc, p, th, vdd_nominal)
+        full = case(flop, arc, p, th, vdd_nominal)
+        c = after_history(full)
         plan = c.plan
+        if (p.vdd, p.temperature) != node:
+            node = (p.vdd, p.temperature)
+            lines += state_lines(p, full, nets, load)
         lines.append(f"* probe {k}: vdd={p.vdd:g} temp={p.temperature:g} related={p.related:.6g} "
                      f"constrained={p.constrained:.6g}; value {value:.6g} s, margin {margin:.3g} s")
         lines += point_lines(p, plan, load)

@@ -64,6 +64,10 @@ class FlopJob:
         body, what = self.body()
         return _deck(self, body, what, list(self.points))
 
+    def nets(self) -> list[str]:
+        """The flop's inside nets, whose voltages carry the history's end state."""
+        return constraint.internal_nets(Path(self.netlist).read_text())
+
     def body(self) -> tuple[str, str]:
         points = list(self.points)
         if self.kind == DELAY:
@@ -71,11 +75,11 @@ class FlopJob:
         elif self.kind == PROBE:
             body = constraint.probe_body(self.flop, self.arc, points, [v for v, _ in self.probes],
                                          [m for _, m in self.probes], self.thresholds,
-                                         self.window.vdd_nominal, self.load)
+                                         self.window.vdd_nominal, self.load, self.nets())
             what = "check probed both ways"
         elif self.kind == CHECK:
             body = constraint.body(self.flop, self.arc, points, self.thresholds,
-                                   self.window.vdd_nominal, self.load, self.lead or None)
+                                   self.window.vdd_nominal, self.load, self.nets(), self.lead or None)
             what = (f"check, bisection to {constraint.RESOLUTION * 1e12:g} ps"
                     + (", bracket from the lead vector" if self.lead else ""))
         else:
@@ -95,7 +99,10 @@ def _deck(job, body: str, what: str, points: list) -> str:
         temperature=f"{points[0].temperature:g}", vdd0=f"{points[0].vdd:g}",
         sources=constraint.sources(job.flop),
         ports=" ".join(node_of(p) for p in job.ports), out_node=node_of(job.flop.output),
-        reltol=f"{CHECK_RELTOL if job.kind in (CHECK, PROBE) else DELAY_RELTOL:g}", body=body)
+        reltol=f"{CHECK_RELTOL if job.kind in (CHECK, PROBE) else DELAY_RELTOL:g}",
+        initial_conditions=(constraint.initial_conditions(job.nets(), node_of(job.flop.output))
+                            if job.kind in (CHECK, PROBE) else "* (no initial conditions)"),
+        body=body)
 
 
 @dataclass(frozen=True)

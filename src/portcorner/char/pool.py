@@ -2,8 +2,18 @@
 from __future__ import annotations
 
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from typing import Callable, Iterable
+
+
+#: Whether `run_all` prints its progress (the command line turns it on; a library caller
+#: and the tests keep stderr for errors).
+_SHOW = {"progress": False}
+
+
+def show_progress(on: bool = True) -> None:
+    _SHOW["progress"] = on
 
 
 def cores() -> int:
@@ -14,11 +24,29 @@ def cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run_all(func: Callable, jobs: Iterable, workers: int | None = None) -> list:
-    """func(job) for every job, in order; the first failure is raised as is."""
+def run_all(func: Callable, jobs: Iterable, workers: int | None = None,
+            progress: Callable | None = None) -> list:
+    """func(job) for every job, results in order; the first failure is raised as is.
+    `progress(job)`: a few words on a job, printed to stderr as `[done/total] words`
+    when it ends (a long sample shows how far it has come)."""
     jobs = list(jobs)
     workers = min(workers or cores(), len(jobs)) or 1
+
+    def tell(done: int, job) -> None:
+        if progress is not None and _SHOW["progress"]:
+            print(f"[{done}/{len(jobs)}] {progress(job)}", file=sys.stderr, flush=True)
+
     if workers == 1:
-        return [func(j) for j in jobs]
+        out = []
+        for n, j in enumerate(jobs, 1):
+            out.append(func(j))
+            tell(n, j)
+        return out
     with ProcessPoolExecutor(max_workers=workers) as ex:
-        return list(ex.map(func, jobs))
+        futures = {ex.submit(func, j): k for k, j in enumerate(jobs)}
+        out: list = [None] * len(jobs)
+        for n, f in enumerate(as_completed(futures), 1):
+            k = futures[f]
+            out[k] = f.result()
+            tell(n, jobs[k])
+        return out

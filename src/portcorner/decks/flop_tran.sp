@@ -11,6 +11,7 @@ Vgnd vgnd 0 dc 0
 ${sources}
 Xdut ${ports} ${cell}
 Cload ${out_node} 0 1f
+${initial_conditions}
 
 .control
 set num_threads=1

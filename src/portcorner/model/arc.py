@@ -120,6 +120,7 @@ class ArcModel:
     at_centre: dict[str, np.ndarray]  # quantity -> z (n1, n2) at the centre
     at_nodes: dict[str, np.ndarray]  # quantity -> z (nV, nT, nc1, nc2)
     capacitance: dict[str, np.ndarray] = field(default_factory=dict)  # rise/fall -> (nV, nT, nc1, nc2), pF
+    interpolant: str = "makima"  # over transition x load positions: one of INTERPOLANTS
 
     def _at_vt(self, array: np.ndarray, vdd: float, temperature: float) -> np.ndarray:
         """Polynomial through the (V, T) nodes of `array` (nV, nT, ...) at one (V, T)."""
@@ -127,15 +128,9 @@ class ArcModel:
         wt = lagrange_weights(self.temperatures, temperature)
         return np.einsum("a,b,ab...->...", wv, wt, array)
 
-    @staticmethod
-    def _on(x1, x2, z, index_1, index_2) -> np.ndarray:
-        """z on positions x1 x x2 interpolated onto index_1 x index_2: modified Akima
-        (local, no overshoot at the knee where input slew and load trade places) on linear
-        axes, as delays and transitions are near affine in load and in input transition.
-        Measured on hd tt at three held-out (V, T): 0 of 1,764 grid points outside
-        max(5 %, 2 ps), where PCHIP left 5 and log axes 60."""
-        rows = Akima1DInterpolator(x2, z, axis=1, method="makima")(index_2)
-        return Akima1DInterpolator(x1, rows, axis=0, method="makima")(index_1)
+    def _on(self, x1, x2, z, index_1, index_2) -> np.ndarray:
+        """z on positions x1 x x2 interpolated onto index_1 x index_2 (`surface`)."""
+        return surface(self.interpolant, x1, x2, z, index_1, index_2)
 
     def normalised(self, q: str, index_1, index_2, vdd: float, temperature: float) -> np.ndarray:
         c1, c2 = self.transitions[self.coarse_1], self.loads[self.coarse_2]
@@ -175,9 +170,67 @@ class ArcModel:
                                     np.array([transition]), np.array([load]))[0, 0]) for e in EDGES)
 
 
+#: Interpolants over the transition x load positions (`surface`).
+INTERPOLANTS = ("makima", "spline")
+
+
+def axis_transforms(interpolant: str):
+    """(transition axis, load axis) maps the interpolant works on."""
+    if interpolant == "spline":
+        return np.log, np.sqrt
+    return (lambda x: np.asarray(x, float)), (lambda x: np.asarray(x, float))
+
+
+def cardinal(x, interpolant: str) -> list:
+    """For a linear interpolant, the weight functions w_k (piecewise cubics) with
+    value(at) = sum_k y_k w_k(at): a not-a-knot cubic spline is linear in its data, so
+    its playback and its derivatives need only these."""
+    from scipy.interpolate import CubicSpline
+
+    x = np.asarray(x, float)
+    return [CubicSpline(x, np.eye(x.size)[k], bc_type="not-a-knot") for k in range(x.size)]
+
+
+def surface(interpolant: str, x1, x2, z, index_1, index_2) -> np.ndarray:
+    """z (n1, n2) on positions x1 x x2 interpolated onto index_1 x index_2, first along
+    the load, then along the transition.
+
+    - "makima": modified Akima on linear axes (local, no overshoot at the knee where input
+      slew and load trade places).  Measured on hd tt at three held-out (V, T): 0 of 1,764
+      grid points outside max(5 %, 2 ps) on 6 x 7 positions, where PCHIP left 5.
+    - "spline": a not-a-knot cubic spline on (log transition, square root of load): on
+      those axes a delay's surface is close to a low cubic, so fewer positions carry it
+      (`bench/sample.py`, reports/sample.md); two positions on an axis: a straight line.
+    """
+    if interpolant not in INTERPOLANTS:
+        raise ValueError(f"unknown interpolant {interpolant!r} (one of {', '.join(INTERPOLANTS)})")
+    z = np.asarray(z, float)
+    if interpolant == "makima":
+        rows = Akima1DInterpolator(x2, z, axis=1, method="makima")(index_2)
+        return Akima1DInterpolator(x1, rows, axis=0, method="makima")(index_1)
+    from scipy.interpolate import CubicSpline
+
+    f1, f2 = axis_transforms(interpolant)
+
+    def along(x, values, at, axis, f):
+        x, at = f(np.asarray(x, float)), f(np.asarray(at, float))
+        if x.size == 1:
+            return np.repeat(np.take(values, [0], axis=axis), at.size, axis=axis)
+        if x.size == 2:
+            w = (at - x[0]) / (x[1] - x[0])
+            a, b = np.take(values, [0], axis=axis), np.take(values, [1], axis=axis)
+            shape = [1] * values.ndim
+            shape[axis] = at.size
+            w = w.reshape(shape)
+            return a * (1 - w) + b * w
+        return CubicSpline(x, values, axis=axis, bc_type="not-a-knot")(at)
+
+    return along(x1, along(x2, z, index_2, 1, f2), index_1, 0, f1)
+
+
 def build(timing_sense: str, box: Box, supplies, temperatures, centre, transitions, loads,
           coarse_1, coarse_2, at_centre: dict[str, np.ndarray], at_nodes: dict[str, np.ndarray],
-          capacitance: dict[str, np.ndarray]) -> ArcModel:
+          capacitance: dict[str, np.ndarray], interpolant: str = "makima") -> ArcModel:
     """`at_centre[q]`: (n1, n2) ngspice values in ns at the centre node; `at_nodes[q]`:
     (nV, nT, nc1, nc2) on the coarse positions at every node (q: every quantity of the
     arc, `QUANTITIES` for a combinational one); `capacitance[e]`: the same positions' pin
@@ -208,4 +261,5 @@ def build(timing_sense: str, box: Box, supplies, temperatures, centre, transitio
         z_nodes[q][iv, it] = z_centre[q][np.ix_(coarse_1, coarse_2)]
     return ArcModel(timing_sense, box, supplies, temperatures, (float(supplies[iv]), float(temperatures[it])),
                     np.asarray(transitions, float), np.asarray(loads, float), coarse_1, coarse_2,
-                    scales, z_centre, z_nodes, {e: np.asarray(capacitance[e], float) for e in EDGES})
+                    scales, z_centre, z_nodes, {e: np.asarray(capacitance[e], float) for e in EDGES},
+                    interpolant)

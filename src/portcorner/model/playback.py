@@ -21,7 +21,7 @@ import numpy as np
 
 from ..char.arcs import COMBINATIONAL, Arc
 from ..kit.thresholds import Thresholds
-from .arc import ArcModel, scale_name
+from .arc import ArcModel, cardinal, scale_name
 from .ekv import BOLTZMANN_OVER_Q, T_REF
 
 #: Where the timers start: this fraction of the supply into the input's ramp (rise) or
@@ -103,9 +103,37 @@ def _makima(p: _Params, x, y: list[str], at: str) -> str:
     return p.add(expr)
 
 
-def _surface(p: _Params, x1, x2, z: list[list[str]]) -> str:
-    """Akima over x2 (loads) at `c` for every row, then over x1 (transitions) at `s`, as
-    `ArcModel._on` does."""
+def _spline(p: _Params, x, y: list[str], at: str, transform: str) -> str:
+    """The not-a-knot cubic spline through (transform(x), y) at transform(`at`): a sum of
+    the data times the spline's cardinal weights (`model.arc.cardinal`), piece by piece."""
+    f = np.log if transform == "ln" else np.sqrt
+    xt = f(np.asarray(x, float))
+    u = p.add(f"{transform}({at})")
+    if xt.size == 1:
+        return y[0]
+    if xt.size == 2:
+        return p.add(f"{y[0]}+({y[1]}-{y[0]})*({u}-{_f(xt[0])})/{_f(xt[1] - xt[0])}")
+    weights = cardinal(xt, "spline")
+    pieces = []
+    for i in range(xt.size - 1):
+        q = f"({u}-{_f(xt[i])})"
+        coeff = []
+        for power in range(4):  # scipy's c[0] multiplies q^3
+            terms = [f"{_f(w.c[power, i])}*{y[k]}" for k, w in enumerate(weights) if w.c[power, i] != 0.0]
+            coeff.append(p.add("+".join(terms) or "0"))
+        pieces.append(p.add(f"(({coeff[0]}*{q}+{coeff[1]})*{q}+{coeff[2]})*{q}+{coeff[3]}"))
+    expr = pieces[-1]
+    for i in range(xt.size - 2, 0, -1):
+        expr = f"({u} < {_f(xt[i])} ? {pieces[i - 1]} : {expr})"
+    return p.add(expr)
+
+
+def _surface(p: _Params, x1, x2, z: list[list[str]], interpolant: str = "makima") -> str:
+    """Along x2 (loads) at `c` for every row, then along x1 (transitions) at `s`, as
+    `model.arc.surface` does."""
+    if interpolant == "spline":
+        rows = [_spline(p, x2, row, "x_c", "sqrt") for row in z]
+        return _spline(p, x1, rows, "x_s", "ln")
     rows = [_makima(p, x2, row, "x_c") for row in z]
     return _makima(p, x1, rows, "x_s")
 
@@ -127,7 +155,7 @@ def _quantity(p: _Params, model: ArcModel, q: str, wv: list[str], wt: list[str],
     c2 = model.coarse_2
     centre = model.at_centre[q]
     z_centre = [[_f(centre[i, j]) for j in range(centre.shape[1])] for i in range(centre.shape[0])]
-    a = _surface(p, model.transitions, model.loads, z_centre)
+    a = _surface(p, model.transitions, model.loads, z_centre, model.interpolant)
     departure = np.asarray(model.at_nodes[q]) - centre[np.ix_(c1, c2)]
     z_dep = []
     for i in range(len(c1)):
@@ -137,7 +165,7 @@ def _quantity(p: _Params, model: ArcModel, q: str, wv: list[str], wt: list[str],
                      for ia in range(len(wv)) for ib in range(len(wt))]
             row.append(p.add("+".join(terms)))
         z_dep.append(row)
-    b = _surface(p, model.transitions[c1], model.loads[c2], z_dep)
+    b = _surface(p, model.transitions[c1], model.loads[c2], z_dep, model.interpolant)
     return p.add(f"({a}+{b})*{tau}")
 
 

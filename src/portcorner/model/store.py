@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .arc import ArcModel, Box, EDGES
+from .arc import INTERPOLANTS, ArcModel, Box, EDGES
 from .arc import scale_name
 from .ekv import TimeScale
 
@@ -43,7 +43,8 @@ def to_dict(model: ArcModel, arc: dict, provenance: dict) -> dict:
                    "centre": list(model.centre),
                    "transitions_ns": _list(model.transitions), "loads_pf": _list(model.loads),
                    "coarse_1": [int(i) for i in model.coarse_1],
-                   "coarse_2": [int(i) for i in model.coarse_2]},
+                   "coarse_2": [int(i) for i in model.coarse_2],
+                   "interpolant": model.interpolant},
         "time_scales": {k: v.as_dict() for k, v in model.time_scales.items()},
         "at_centre": {q: _list(model.at_centre[q]) for q in model.quantities},
         "at_nodes": {q: _list(model.at_nodes[q]) for q in model.quantities},
@@ -64,7 +65,10 @@ def from_dict(d: dict) -> ArcModel:
         {q: np.array(v) for q, v in d["at_centre"].items()},
         {q: np.array(d["at_nodes"][q]) for q in d["at_centre"]},
         {e: np.array(d["capacitance_pf"][e]) for e in EDGES},
+        s.get("interpolant", "makima"),
     )
+    if model.interpolant not in INTERPOLANTS:
+        raise ValueError(f"interpolant {model.interpolant!r}")
     nodes = (model.supplies.size, model.temperatures.size, model.coarse_1.size, model.coarse_2.size)
     centre = (model.transitions.size, model.loads.size)
     for q in model.quantities:
