@@ -112,3 +112,23 @@ def test_missing_result_line_names_deck():
         numbers({}, "p0", "d.sp", 6)
     with pytest.raises(SimulationError, match="measurement 1 of point p0 failed"):
         numbers({"p0": ["1e-12", "failed"]}, "p0", "d.sp", 2)
+
+
+def _square(x):
+    return x * x
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pool_prints_done_over_total_when_asked_and_keeps_order(workers, capsys):
+    from portcorner.char import pool
+
+    assert pool.run_all(_square, [3, 1, 2], workers, progress=lambda j: f"job {j}") == [9, 1, 4]
+    assert capsys.readouterr().err == ""  # a library caller's stderr stays for errors
+    pool.show_progress(True)
+    try:
+        assert pool.run_all(_square, [3, 1, 2], workers, progress=lambda j: f"job {j}") == [9, 1, 4]
+    finally:
+        pool.show_progress(False)
+    lines = capsys.readouterr().err.splitlines()
+    assert [l.split("]")[0] for l in lines] == ["[1/3", "[2/3", "[3/3"]
+    assert sorted(l.split("] ")[1] for l in lines) == ["job 1", "job 2", "job 3"]

@@ -122,6 +122,7 @@ def test_unsupported_flop_kind_is_one_line_exit_2(tmp_path):
                            "--work", str(tmp_path)], capture_output=True, text=True)
     assert proc.returncode == 2
     assert proc.stderr.count("\n") == 1 and "preset" in proc.stderr and "Traceback" not in proc.stderr
+    assert not (tmp_path / "runs").exists()  # refused before any deck (the driver's too)
 
 
 def test_unknown_check_table_is_one_line_exit_2(tmp_path):
@@ -294,15 +295,17 @@ def test_check_points_take_at_most_6_transients(library, flop_fits, request):
     f = flop_fits[library]
     import json
 
-    per = []
+    per, histories = [], 0
     for key, path in f.paths.items():
         if key in f.vectors:
             prov = json.loads(path.read_text())["provenance"]
             per += [n for runs in prov["transients_per_vector"].values() for n in runs]
-    mean = sum(per) / len(per)
+            histories += sum(prov["history_transients"].values())
+    mean = (sum(per) + histories) / len(per)
     unmet.figure(request.node.name, mean <= 6.0,
-                 f"{mean:.2f} transients per check point over {len(per)} points "
-                 f"({library}, CI's check tables, every vector)", "at most 6")
+                 f"{mean:.2f} transients per check point over {len(per)} points, the history's "
+                 f"{histories} runs (one per node and deck) included ({library}, CI's check "
+                 "tables, every vector)", "at most 6")
 
 
 @pytest.fixture(scope="session")

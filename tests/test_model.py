@@ -125,3 +125,47 @@ def test_held_out_gate_bites_just_past_each_side(truth, factor, ok):
     from portcorner import spec
 
     assert spec.within_held_out(truth * factor, truth) is ok
+
+
+def test_spline_is_exact_for_a_cubic_in_its_axes_off_the_grid_and_in_the_last_interval():
+    """The sample's interpolant: a not-a-knot cubic spline on (log transition, sqrt load)
+    reproduces a table that is a cubic on those axes, with every corner different, at
+    points off the grid on both axes, the last interval included; the modified Akima
+    cubic on linear axes does not."""
+    from portcorner.model.arc import surface
+
+    s = np.geomspace(0.01, 1.5, 6)
+    c = np.geomspace(0.0005, 0.2, 7)
+
+    def f(x, y):
+        u, w = np.log(np.asarray(x))[:, None], np.sqrt(np.asarray(y))[None, :]
+        return 0.3 + 0.2 * u + 0.05 * u ** 2 + 0.01 * u ** 3 + 2.0 * w - 1.5 * w ** 2 + 4.0 * w ** 3 + 0.1 * u * w
+
+    z = f(s, c)
+    assert len({z[0, 0], z[0, -1], z[-1, 0], z[-1, -1]}) == 4
+    at_s = np.array([0.013, 0.3, 1.2])  # the last value in the last interval
+    at_c = np.array([0.0007, 0.02, 0.15])
+    want = f(at_s, at_c)
+    got = surface("spline", s, c, z, at_s, at_c)
+    assert np.allclose(got, want, rtol=1e-9, atol=1e-12)
+    assert not np.allclose(surface("makima", s, c, z, at_s, at_c), want, rtol=1e-4)
+    # on the grid it returns the sample itself
+    assert np.allclose(surface("spline", s, c, z, s, c), z, rtol=1e-12)
+    with pytest.raises(ValueError, match="unknown interpolant"):
+        surface("linear", s, c, z, at_s, at_c)
+
+
+def test_saved_model_keeps_its_interpolant(model, tmp_path):
+    model = model[0]
+    model.interpolant = "spline"
+    path = store.save(tmp_path / "m.json", model, {"cell": "x"}, {})
+    back, _ = store.load(path)
+    assert back.interpolant == "spline"
+    idx = np.array([0.05, 0.7]), np.array([0.001, 0.1])
+    for q in model.quantities:
+        assert np.allclose(back.tables(*idx, 1.5, 20.0)[q], model.tables(*idx, 1.5, 20.0)[q], rtol=1e-6)
+    record = json.loads(path.read_text())
+    record["sample"]["interpolant"] = "cubic"
+    path.write_text(json.dumps(record))
+    with pytest.raises(store.ModelFileError):
+        store.load(path)

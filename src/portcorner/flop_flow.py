@@ -32,7 +32,7 @@ from .char.arcs import Point, TimingGroup, liberty_interface
 from .char.deck import Process
 from .char.flop import (CLEAR, MIN_PULSE_WIDTH, RISING_EDGE, Flop, FlopArc, FlopError,
                         candidates)
-from .char.constraint import CheckPoint
+from .char.constraint import CheckPoint, history_runs
 from .char.flop_job import (CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch,
                              run_flop_jobs)
 from .char.pool import run_all
@@ -409,14 +409,15 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
     from .flow import driver_model
 
     workdir = Path(workdir).resolve()
-    for library, section, kind in dict.fromkeys((r[0], r[2], r[3]) for r in requests):
-        driver_model(library, section, kind, workdir, models_dir, fit_missing=True)
     fits, ctxs = [], []
     for library, request, section, kind in requests:
         name, picks = split_flop_request(library, request)
         sp = flop_spec(library, name, section, kind, workdir, picks)
         fits.append(FlopFit(library, section, kind, sp))
         ctxs.append(_ctx(library, section, kind, workdir, sp))
+    # after every request is checked: no calibration for a refused one
+    for library, section, kind in dict.fromkeys((r[0], r[2], r[3]) for r in requests):
+        driver_model(library, section, kind, workdir, models_dir, fit_missing=True)
     # 1. survey
     survey = [(f, key, arc, job) for f, ctx in zip(fits, ctxs)
               for key, arc, job in _survey_jobs(f.spec, ctx)]
@@ -474,13 +475,18 @@ def fit_flops(requests, workdir: Path, models_dir: Path) -> list[FlopFit]:
     return fits
 
 
+def _check_transients(job: FlopJob, result: dict) -> int:
+    """A check deck's transients: every point's search and the history once per node."""
+    return sum(result["transients"]) + history_runs(job.points)
+
+
 def _provenance(f: FlopFit, job: FlopJob, result: dict) -> dict:
     kit = find_kit(f.library)
     return {"portcorner": __version__, "kit": f.library, "kit_root": str(kit.root),
             "model_file": str(kit.model_lib), "section": f.section, "netlist_kind": f.netlist_kind,
             "netlist": str(f.spec.netlist), "netlist_sha256": sha256_of(f.spec.netlist),
             "ngspice": ngspice_version(),
-            "transients": sum(result["transients"]) if job.kind == CHECK else job.transients,
+            "transients": _check_transients(job, result) if job.kind == CHECK else job.transients,
             "ngspice_seconds": result["ngspice_seconds"], "decks": deck_hashes(),
             "check_nodes": {"supplies_v": list(FLOP_SUPPLIES), "temperatures_c": list(FLOP_TEMPERATURES)},
             "shipped_corners": [c.name for c in kit.corners(f.section)]}
@@ -493,7 +499,7 @@ def _save(f: FlopFit, items, models_dir: Path) -> None:
     base_files: dict[str, str] = {}
     tables = {t.key: t for t in sp.tables}
     for key, job, r in items:
-        f.transients += sum(r["transients"]) if job.kind == CHECK else job.transients
+        f.transients += _check_transients(job, r) if job.kind == CHECK else job.transients
         f.ngspice_seconds += r["ngspice_seconds"] or 0.0
         if job.kind == DELAY and tables[key].index == 0:
             model = delay_model(job.arc, sp, r)
@@ -524,7 +530,8 @@ def _save(f: FlopFit, items, models_dir: Path) -> None:
         worst = WorstCheck([job.arc.vector for job, _ in runs], models)
         job0 = runs[0][0]
         prov = {**_provenance(f, job0, runs[0][1]),
-                "transients": sum(sum(r["transients"]) for _, r in runs),
+                "transients": sum(_check_transients(job, r) for job, r in runs),
+                "history_transients": {job.arc.vector: history_runs(job.points) for job, _ in runs},
                 "ngspice_seconds": sum(r["ngspice_seconds"] or 0.0 for _, r in runs),
                 "transients_per_vector": {job.arc.vector: r["transients"] for job, r in runs},
                 "relaxed_ns": {job.arc.vector: [None if d is None else d / 1e-9 for d in r["relaxed"]]

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1080 transients in 1 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 130 C (720 transients in 1 model loads), joined by a not-a-knot cubic spline on log transition and square root of load; inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1461 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -63,13 +63,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+        values("0, 0.000523794, 0.00137695, 0.00258032, 0.00367189, 0.0047177, 0.00572416, 0.00669405, 0.00764058, 0.00857823, 0.00953125, 0.0105488, 0.0116845, 0.0129343, 0.0144339, 0.0163317, 0.0182005, 0.0197177, 0.0214242, 0.0237766, 0.0277252, 0.0323752, 0.0388576", "0, 0.0523794, 0.137695, 0.258032, 0.367189, 0.47177, 0.572416, 0.669405, 0.764058, 0.857823, 0.953125, 1.05488, 1.16845, 1.29343, 1.44339, 1.63317, 1.82005, 1.97177, 2.14242, 2.37766, 2.77252, 3.23752, 3.88576");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+        values("0, 0.00117241, 0.00304142, 0.00550912, 0.00759609, 0.00945052, 0.0111055, 0.0125736, 0.0139094, 0.0151578, 0.0163476, 0.0174971, 0.0186182, 0.0197246, 0.0208364, 0.0219718, 0.0231549, 0.0244505, 0.0260372, 0.0283568, 0.033299, 0.0396056, 0.0469007", "0, 0.117241, 0.304142, 0.550912, 0.759609, 0.945052, 1.11055, 1.25736, 1.39094, 1.51578, 1.63476, 1.74971, 1.86182, 1.97246, 2.08364, 2.19718, 2.31549, 2.44505, 2.60372, 2.83568, 3.3299, 3.96056, 4.69007");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "ramp";
@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019307238;
-            rise_capacitance : 0.0021290537;
-            fall_capacitance : 0.0017323939;
+            capacitance : 0.0019576737;
+            rise_capacitance : 0.0021776057;
+            fall_capacitance : 0.0017377417;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -139,7 +139,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(A)";
-            max_capacitance : 0.0759846201;
+            max_capacitance : 0.0759227510;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -148,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.103285, 0.110183, 0.124286, 0.153809, 0.221182, 0.386503, 0.804277", "0.110806, 0.11769, 0.131795, 0.161333, 0.228714, 0.39406, 0.811858", "0.129808, 0.136721, 0.15089, 0.180509, 0.247948, 0.413298, 0.831103", "0.169009, 0.176132, 0.190656, 0.220707, 0.288543, 0.454015, 0.871719", "0.242625, 0.250376, 0.265891, 0.29711, 0.365955, 0.531715, 0.949359", "0.380507, 0.389467, 0.40676, 0.440004, 0.51049, 0.6767, 1.0948", "0.630943, 0.642959, 0.665172, 0.703871, 0.77878, 0.946335, 1.36411");
+                    values("0.103153, 0.110035, 0.124153, 0.153763, 0.220939, 0.386222, 0.804438", "0.110521, 0.117398, 0.131535, 0.161182, 0.22839, 0.393713, 0.811862", "0.129759, 0.136629, 0.150811, 0.180504, 0.247675, 0.412957, 0.831143", "0.168779, 0.175898, 0.19054, 0.220866, 0.288577, 0.453956, 0.872062", "0.242911, 0.250591, 0.266051, 0.29739, 0.365966, 0.53149, 0.949774", "0.382503, 0.391454, 0.40877, 0.44224, 0.512363, 0.678098, 1.09692", "0.630372, 0.642373, 0.664696, 0.70417, 0.778591, 0.94508, 1.36393");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0773691, 0.089149, 0.117363, 0.186038, 0.356648, 0.786379, 1.87196", "0.0853028, 0.0969991, 0.1252, 0.194001, 0.364817, 0.794562, 1.88015", "0.101946, 0.113555, 0.141698, 0.210616, 0.381758, 0.811692, 1.89731", "0.132723, 0.144313, 0.172421, 0.241431, 0.412956, 0.84325, 1.92896", "0.181024, 0.192823, 0.221076, 0.290148, 0.461931, 0.892642, 1.97851", "0.252971, 0.265576, 0.294387, 0.363572, 0.535259, 0.96641, 2.0526", "0.358521, 0.37335, 0.40383, 0.473706, 0.644295, 1.07553, 2.1623");
+                    values("0.0774087, 0.0892066, 0.117441, 0.186147, 0.356877, 0.787157, 1.87397", "0.08532, 0.0970405, 0.125282, 0.194127, 0.365029, 0.795271, 1.88212", "0.10174, 0.113347, 0.1415, 0.210458, 0.381734, 0.812129, 1.89899", "0.133024, 0.144614, 0.172758, 0.241864, 0.413532, 0.844202, 1.93119", "0.182996, 0.194763, 0.222938, 0.292083, 0.464103, 0.895203, 1.98234", "0.255726, 0.268325, 0.296929, 0.366027, 0.538069, 0.969729, 2.05705", "0.358144, 0.373194, 0.403737, 0.473153, 0.644178, 1.07631, 2.16413");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223208, 0.0278645, 0.0410403, 0.0735583, 0.157266, 0.375319, 0.930886", "0.0223184, 0.027871, 0.0410398, 0.0735537, 0.157301, 0.375493, 0.931154", "0.0226547, 0.0281551, 0.0412313, 0.0736448, 0.157322, 0.375583, 0.931228", "0.0240621, 0.0295134, 0.0424772, 0.0746176, 0.157736, 0.375565, 0.930966", "0.0274755, 0.0328985, 0.0457021, 0.0773441, 0.159443, 0.375986, 0.930944", "0.0344625, 0.039807, 0.0521212, 0.0825959, 0.162563, 0.377182, 0.932018", "0.0508956, 0.0568381, 0.0690911, 0.0974547, 0.171749, 0.37998, 0.932691");
+                    values("0.0223037, 0.0278567, 0.0410467, 0.0735326, 0.157304, 0.375973, 0.931519", "0.0223529, 0.0279153, 0.0411009, 0.0735772, 0.15734, 0.375927, 0.931211", "0.022531, 0.0280481, 0.0411522, 0.0734858, 0.157137, 0.375961, 0.931472", "0.0240896, 0.0296091, 0.0426887, 0.0748011, 0.157905, 0.37618, 0.931309", "0.0273451, 0.0327749, 0.0455968, 0.0771773, 0.159417, 0.376608, 0.931449", "0.0345382, 0.039875, 0.0521766, 0.0824784, 0.162653, 0.377772, 0.932526", "0.0513943, 0.0572697, 0.0695271, 0.0973843, 0.171638, 0.380933, 0.93334");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349132, 0.04952, 0.0867731, 0.181265, 0.420231, 1.02389, 2.54902", "0.0349157, 0.0495251, 0.0867722, 0.181261, 0.420232, 1.02389, 2.54896", "0.0351505, 0.0497181, 0.0868722, 0.181269, 0.420219, 1.0239, 2.54897", "0.0359468, 0.0503288, 0.0872698, 0.181434, 0.420264, 1.02387, 2.54897", "0.038225, 0.0520651, 0.0884089, 0.181988, 0.420691, 1.02392, 2.54896", "0.0443456, 0.0569451, 0.0914527, 0.18321, 0.421436, 1.02464, 2.54898", "0.0577252, 0.0685539, 0.0990361, 0.185729, 0.421186, 1.02587, 2.54982");
+                    values("0.0349413, 0.0495583, 0.0868593, 0.181445, 0.420575, 1.02473, 2.55102", "0.034927, 0.0495524, 0.0868643, 0.181465, 0.420603, 1.02472, 2.55109", "0.0351866, 0.0497411, 0.0869377, 0.181437, 0.420573, 1.02474, 2.55103", "0.0359425, 0.0503435, 0.0873719, 0.181686, 0.420631, 1.02472, 2.55101", "0.0382184, 0.0520425, 0.0884419, 0.182363, 0.421209, 1.02478, 2.55095", "0.0444574, 0.0570365, 0.0914799, 0.183737, 0.422325, 1.02537, 2.55107", "0.0581822, 0.0690683, 0.0992353, 0.186426, 0.423161, 1.02716, 2.55223");
                 }
             }
         }

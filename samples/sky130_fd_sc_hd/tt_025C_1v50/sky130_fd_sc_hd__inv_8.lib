@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (1260 transients in 1 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x7 transition x load positions at supplies 1.18, 1.32, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 130 C (840 transients in 1 model loads), joined by a not-a-knot cubic spline on log transition and square root of load; inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1461 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -63,13 +63,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+        values("0, 0.000523794, 0.00137695, 0.00258032, 0.00367189, 0.0047177, 0.00572416, 0.00669405, 0.00764058, 0.00857823, 0.00953125, 0.0105488, 0.0116845, 0.0129343, 0.0144339, 0.0163317, 0.0182005, 0.0197177, 0.0214242, 0.0237766, 0.0277252, 0.0323752, 0.0388576", "0, 0.0523794, 0.137695, 0.258032, 0.367189, 0.47177, 0.572416, 0.669405, 0.764058, 0.857823, 0.953125, 1.05488, 1.16845, 1.29343, 1.44339, 1.63317, 1.82005, 1.97177, 2.14242, 2.37766, 2.77252, 3.23752, 3.88576");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+        values("0, 0.00117241, 0.00304142, 0.00550912, 0.00759609, 0.00945052, 0.0111055, 0.0125736, 0.0139094, 0.0151578, 0.0163476, 0.0174971, 0.0186182, 0.0197246, 0.0208364, 0.0219718, 0.0231549, 0.0244505, 0.0260372, 0.0283568, 0.033299, 0.0396056, 0.0469007", "0, 0.117241, 0.304142, 0.550912, 0.759609, 0.945052, 1.11055, 1.25736, 1.39094, 1.51578, 1.63476, 1.74971, 1.86182, 1.97246, 2.08364, 2.19718, 2.31549, 2.44505, 2.60372, 2.83568, 3.3299, 3.96056, 4.69007");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "ramp";
@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0164999606;
-            rise_capacitance : 0.0179165626;
-            fall_capacitance : 0.0150833587;
+            capacitance : 0.0167202400;
+            rise_capacitance : 0.0183125909;
+            fall_capacitance : 0.0151278890;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -139,7 +139,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A)";
-            max_capacitance : 0.7643309423;
+            max_capacitance : 0.7637557543;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -148,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0153635, 0.0161921, 0.0189227, 0.0276986, 0.0579923, 0.165537, 0.549281", "0.0213977, 0.0224332, 0.0257577, 0.0356528, 0.0662023, 0.173731, 0.557465", "0.0306815, 0.0323791, 0.0375809, 0.0506968, 0.0847739, 0.192751, 0.576466", "0.0435871, 0.0462566, 0.0544731, 0.0753624, 0.121173, 0.236396, 0.621047", "0.0607332, 0.0647271, 0.0774958, 0.111369, 0.182403, 0.326991, 0.725372", "0.0830559, 0.0897433, 0.110152, 0.16179, 0.27693, 0.490899, 0.954387", "0.0945581, 0.106479, 0.142562, 0.231338, 0.410843, 0.761849, 1.39561");
+                    values("0.0153717, 0.016201, 0.0189133, 0.0277087, 0.0580148, 0.165594, 0.549439", "0.0212766, 0.0222882, 0.0255754, 0.0355481, 0.0661882, 0.174041, 0.55793", "0.0308846, 0.0325792, 0.0377789, 0.0506221, 0.0847323, 0.192484, 0.576058", "0.0438462, 0.0464888, 0.0547573, 0.0759915, 0.12135, 0.236748, 0.619037", "0.0621462, 0.0662592, 0.0791262, 0.112981, 0.184307, 0.328342, 0.720679", "0.0825935, 0.0894721, 0.110491, 0.163242, 0.279861, 0.494173, 0.947062", "0.0928072, 0.104709, 0.141088, 0.230595, 0.411047, 0.762622, 1.38843");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0278418, 0.0299768, 0.0372252, 0.0612953, 0.143162, 0.431613, 1.45965", "0.035478, 0.0377377, 0.0451971, 0.069144, 0.151356, 0.440237, 1.46853", "0.0501156, 0.0527099, 0.0613169, 0.0878338, 0.170978, 0.460233, 1.48886", "0.0778171, 0.081261, 0.0924442, 0.124959, 0.215935, 0.506826, 1.53602", "0.128744, 0.133995, 0.15018, 0.193781, 0.306607, 0.614101, 1.64653", "0.220293, 0.229234, 0.256202, 0.323664, 0.4735, 0.843047, 1.90286", "0.381348, 0.397239, 0.445024, 0.561305, 0.793474, 1.26719, 2.47779");
+                    values("0.027845, 0.0299856, 0.0372403, 0.0613393, 0.143301, 0.432061, 1.46112", "0.0355505, 0.0377648, 0.0451958, 0.0690153, 0.151753, 0.440857, 1.46995", "0.0499007, 0.0524805, 0.0610466, 0.0879796, 0.170582, 0.460514, 1.49034", "0.0780292, 0.0814301, 0.0923668, 0.124692, 0.216755, 0.506764, 1.53597", "0.129077, 0.134329, 0.150569, 0.193907, 0.305831, 0.614935, 1.64166", "0.220304, 0.229379, 0.256851, 0.325051, 0.475019, 0.844084, 1.8998", "0.377717, 0.393608, 0.441534, 0.558703, 0.79162, 1.26511, 2.45776");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.00653453, 0.00734491, 0.0103115, 0.0212847, 0.0611452, 0.203441, 0.711761", "0.00836145, 0.0092294, 0.0122347, 0.0227978, 0.0612623, 0.203452, 0.711814", "0.0137868, 0.014797, 0.0180721, 0.0282978, 0.0648653, 0.203875, 0.711838", "0.023405, 0.0250618, 0.0301428, 0.043407, 0.0790676, 0.208873, 0.71195", "0.0393955, 0.0420727, 0.0503769, 0.072711, 0.116709, 0.239222, 0.716665", "0.0712315, 0.0750004, 0.0865635, 0.118853, 0.193637, 0.328126, 0.771109", "0.134793, 0.141088, 0.15955, 0.205692, 0.312026, 0.530616, 0.979548");
+                    values("0.00650078, 0.00734777, 0.010317, 0.0212967, 0.0611645, 0.203781, 0.712339", "0.00816663, 0.00899267, 0.0121768, 0.0228713, 0.0613305, 0.203828, 0.712873", "0.0140258, 0.0149982, 0.018091, 0.0278832, 0.0648526, 0.203462, 0.712152", "0.0234122, 0.0251266, 0.0304329, 0.0441626, 0.0787069, 0.209608, 0.712267", "0.039669, 0.0423639, 0.0507436, 0.0727275, 0.117584, 0.239652, 0.715076", "0.0721103, 0.0759937, 0.0875532, 0.120154, 0.194769, 0.329759, 0.766563", "0.13395, 0.140421, 0.159484, 0.207195, 0.313972, 0.530515, 0.971392");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0172854, 0.0197757, 0.0286842, 0.0604816, 0.174023, 0.579296, 2.02633", "0.0193995, 0.0217387, 0.0299358, 0.0605826, 0.173996, 0.579305, 2.02627", "0.0234592, 0.0260418, 0.0348413, 0.0650961, 0.174573, 0.579323, 2.02622", "0.0323707, 0.0352942, 0.0452431, 0.0773533, 0.183335, 0.579802, 2.02562", "0.052501, 0.0558028, 0.0668085, 0.102326, 0.214503, 0.592101, 2.02436", "0.0946237, 0.0993943, 0.114042, 0.154713, 0.277067, 0.661666, 2.03728", "0.178253, 0.185897, 0.208885, 0.266646, 0.404519, 0.822844, 2.17004");
+                    values("0.0173468, 0.019796, 0.0286846, 0.0605334, 0.17416, 0.579744, 2.02783", "0.0194661, 0.0216874, 0.0298481, 0.0604598, 0.174615, 0.579587, 2.02754", "0.0232951, 0.0258991, 0.035142, 0.0652974, 0.173908, 0.580084, 2.02875", "0.0322853, 0.0351233, 0.0451258, 0.0773342, 0.184615, 0.578788, 2.02823", "0.0527334, 0.0559939, 0.0668623, 0.101821, 0.213993, 0.594906, 2.0217", "0.0958505, 0.100682, 0.115266, 0.15569, 0.277244, 0.664193, 2.04199", "0.176514, 0.184752, 0.20915, 0.268393, 0.405415, 0.822665, 2.17218");
                 }
             }
         }

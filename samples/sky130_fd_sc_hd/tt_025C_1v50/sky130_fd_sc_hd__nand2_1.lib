@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 85, 130 C (2160 transients in 2 model loads); inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1346 and the grid's middle load; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sample 6x6 transition x load positions at supplies 1.18, 1.32, 1.64, 1.81, 1.98 V and temperatures -45, -3, 40, 130 C (1440 transients in 2 model loads), joined by a not-a-knot cubic spline on log transition and square root of load; inputs driven by the edge of a chain of sky130_fd_sc_hd__inv_1 at fanout 4 (input of stage 4 of 6) (normalized_driver_waveform), pin capacitance at its own transition 0.1461 and the grid's middle load; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -63,13 +63,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+        values("0, 0.000523794, 0.00137695, 0.00258032, 0.00367189, 0.0047177, 0.00572416, 0.00669405, 0.00764058, 0.00857823, 0.00953125, 0.0105488, 0.0116845, 0.0129343, 0.0144339, 0.0163317, 0.0182005, 0.0197177, 0.0214242, 0.0237766, 0.0277252, 0.0323752, 0.0388576", "0, 0.0523794, 0.137695, 0.258032, 0.367189, 0.47177, 0.572416, 0.669405, 0.764058, 0.857823, 0.953125, 1.05488, 1.16845, 1.29343, 1.44339, 1.63317, 1.82005, 1.97177, 2.14242, 2.37766, 2.77252, 3.23752, 3.88576");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+        values("0, 0.00117241, 0.00304142, 0.00550912, 0.00759609, 0.00945052, 0.0111055, 0.0125736, 0.0139094, 0.0151578, 0.0163476, 0.0174971, 0.0186182, 0.0197246, 0.0208364, 0.0219718, 0.0231549, 0.0244505, 0.0260372, 0.0283568, 0.033299, 0.0396056, 0.0469007", "0, 0.117241, 0.304142, 0.550912, 0.759609, 0.945052, 1.11055, 1.25736, 1.39094, 1.51578, 1.63476, 1.74971, 1.86182, 1.97246, 2.08364, 2.19718, 2.31549, 2.44505, 2.60372, 2.83568, 3.3299, 3.96056, 4.69007");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "ramp";
@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019957995;
-            rise_capacitance : 0.0020090203;
-            fall_capacitance : 0.0019825787;
+            capacitance : 0.0019904933;
+            rise_capacitance : 0.0019988993;
+            fall_capacitance : 0.0019820873;
             max_transition : 1.5000000000;
         }
         pin ("B") {
@@ -140,9 +140,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0020939060;
-            rise_capacitance : 0.0021964782;
-            fall_capacitance : 0.0019913338;
+            capacitance : 0.0020929506;
+            rise_capacitance : 0.0021943891;
+            fall_capacitance : 0.0019915121;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -150,7 +150,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0941199443;
+            max_capacitance : 0.0940465494;
             max_transition : 1.5000000000;
             timing () {
                 related_pin : "A";
@@ -159,22 +159,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0315763, 0.0377793, 0.0537846, 0.0954682, 0.20478, 0.492399, 1.24965", "0.038548, 0.0449864, 0.0611278, 0.102845, 0.21218, 0.499831, 1.25707", "0.0521344, 0.0596585, 0.0774018, 0.12035, 0.229687, 0.517102, 1.27436", "0.0739179, 0.0851332, 0.108391, 0.1572, 0.270308, 0.557434, 1.3145", "0.104165, 0.121733, 0.157142, 0.223776, 0.355556, 0.650731, 1.40826", "0.144586, 0.170417, 0.226121, 0.330173, 0.509419, 0.852201, 1.62574", "0.191713, 0.233746, 0.319363, 0.479971, 0.757587, 1.2308, 2.11674");
+                    values("0.0315885, 0.0377984, 0.0538042, 0.0954956, 0.204855, 0.492619, 1.25019", "0.0383575, 0.0448986, 0.0610664, 0.102874, 0.212513, 0.50007, 1.25781", "0.0521393, 0.0595324, 0.0772334, 0.120091, 0.229144, 0.517541, 1.27491", "0.0744747, 0.0857466, 0.108855, 0.157502, 0.269806, 0.556407, 1.31482", "0.105978, 0.12342, 0.159041, 0.226785, 0.357685, 0.649275, 1.40425", "0.145477, 0.171646, 0.22857, 0.335267, 0.517641, 0.853119, 1.62145", "0.190363, 0.232655, 0.318588, 0.483183, 0.768619, 1.23597, 2.09956");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0431691, 0.0529046, 0.0775241, 0.1408, 0.305684, 0.738785, 1.87884", "0.0509705, 0.0606674, 0.085515, 0.149126, 0.314406, 0.747698, 1.88789", "0.0675191, 0.078363, 0.10451, 0.169196, 0.334381, 0.768022, 1.90839", "0.0998907, 0.113221, 0.143733, 0.213409, 0.38202, 0.814802, 1.95542", "0.160274, 0.178152, 0.217785, 0.301859, 0.48673, 0.924521, 2.06502", "0.272554, 0.300305, 0.35668, 0.467997, 0.690518, 1.17232, 2.32065", "0.473587, 0.521718, 0.616162, 0.781641, 1.07787, 1.65852, 2.90361");
+                    values("0.0431909, 0.0529426, 0.0775785, 0.140891, 0.305917, 0.73951, 1.88079", "0.0508987, 0.0606189, 0.0854567, 0.149375, 0.315098, 0.748368, 1.88991", "0.0672855, 0.0784415, 0.104585, 0.168695, 0.333713, 0.76903, 1.91013", "0.0997178, 0.112985, 0.143502, 0.213614, 0.382199, 0.813837, 1.95692", "0.160686, 0.178349, 0.217414, 0.301436, 0.485598, 0.922814, 2.06167", "0.273469, 0.301466, 0.358318, 0.470404, 0.693132, 1.17208, 2.31921", "0.470523, 0.518739, 0.613797, 0.783978, 1.08145, 1.65788, 2.89266");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232123, 0.0311439, 0.0519944, 0.106837, 0.251188, 0.631302, 1.63197", "0.0241721, 0.0317625, 0.0521591, 0.106653, 0.251144, 0.631298, 1.63199", "0.0285883, 0.0359262, 0.0554824, 0.108328, 0.251027, 0.63122, 1.63206", "0.0420426, 0.0498675, 0.0687815, 0.118604, 0.254059, 0.631076, 1.63177", "0.0684164, 0.0796789, 0.102897, 0.153163, 0.28134, 0.635914, 1.63075", "0.109662, 0.127561, 0.166353, 0.233535, 0.365414, 0.695638, 1.64192", "0.189099, 0.213553, 0.265923, 0.371653, 0.556752, 0.894576, 1.77063");
+                    values("0.023195, 0.0311475, 0.0520181, 0.106881, 0.25127, 0.631472, 1.63256", "0.0243209, 0.0319198, 0.0522579, 0.106876, 0.251592, 0.631208, 1.63257", "0.0282579, 0.0356125, 0.0553388, 0.108222, 0.250689, 0.632148, 1.63281", "0.042809, 0.0506606, 0.068944, 0.11778, 0.254689, 0.631092, 1.63391", "0.0684483, 0.0797121, 0.103436, 0.153941, 0.279827, 0.637128, 1.62947", "0.110905, 0.128973, 0.167992, 0.236374, 0.364252, 0.694884, 1.64552", "0.190199, 0.21515, 0.267543, 0.374913, 0.565046, 0.883776, 1.75797");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0355199, 0.0481987, 0.0815799, 0.169482, 0.400946, 1.01039, 2.61512", "0.0362712, 0.048507, 0.0814633, 0.169257, 0.400945, 1.01038, 2.615", "0.0412916, 0.0533354, 0.0849479, 0.169988, 0.400425, 1.01034, 2.61493", "0.0524346, 0.065285, 0.0970914, 0.179317, 0.401612, 1.00989, 2.61465", "0.0746419, 0.0889222, 0.124525, 0.209802, 0.425518, 1.00995, 2.61346", "0.124309, 0.140493, 0.178514, 0.27219, 0.498676, 1.06021, 2.61747", "0.224401, 0.247685, 0.296341, 0.400637, 0.642185, 1.23934, 2.71963");
+                    values("0.0355522, 0.0482371, 0.0816482, 0.169628, 0.401263, 1.01114, 2.61712", "0.0359907, 0.0482206, 0.0816617, 0.169935, 0.401365, 1.01099, 2.61726", "0.0416995, 0.05384, 0.084587, 0.169444, 0.401046, 1.01154, 2.61669", "0.0523261, 0.0650988, 0.0976268, 0.180308, 0.401975, 1.01117, 2.61911", "0.0748106, 0.0885888, 0.124043, 0.209667, 0.426135, 1.01228, 2.61265", "0.125334, 0.141621, 0.179146, 0.272883, 0.500869, 1.05793, 2.61923", "0.225031, 0.249119, 0.298148, 0.401219, 0.640302, 1.24102, 2.72121");
                 }
             }
             timing () {
@@ -184,22 +184,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0364779, 0.0426016, 0.0585132, 0.100127, 0.209405, 0.497012, 1.25426", "0.043428, 0.0496866, 0.0657048, 0.107361, 0.216669, 0.504294, 1.26155", "0.0569097, 0.0636907, 0.0805534, 0.122972, 0.232404, 0.519925, 1.2772", "0.0806772, 0.0897416, 0.109876, 0.155779, 0.267459, 0.555255, 1.31248", "0.117574, 0.131562, 0.160547, 0.218924, 0.342739, 0.635489, 1.39395", "0.170409, 0.191896, 0.239024, 0.327505, 0.487318, 0.810708, 1.58085", "0.243609, 0.279541, 0.353408, 0.493365, 0.736033, 1.15971, 2.00308");
+                    values("0.0364951, 0.0426223, 0.0585403, 0.100165, 0.209491, 0.497236, 1.25482", "0.0434251, 0.0497638, 0.0657955, 0.107478, 0.216942, 0.504684, 1.26233", "0.0567819, 0.0634799, 0.0803606, 0.12282, 0.232174, 0.520087, 1.27758", "0.0812503, 0.0903525, 0.110274, 0.155779, 0.267062, 0.555018, 1.31312", "0.119246, 0.133107, 0.1623, 0.221027, 0.343902, 0.634397, 1.39137", "0.172297, 0.194142, 0.241804, 0.332267, 0.493327, 0.811389, 1.57879", "0.243029, 0.279286, 0.353578, 0.496831, 0.746594, 1.16323, 1.99026");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0552305, 0.0646696, 0.0890339, 0.152244, 0.317326, 0.750739, 1.89108", "0.0633765, 0.0728515, 0.0973247, 0.160699, 0.325957, 0.759446, 1.89982", "0.0819255, 0.0920819, 0.117198, 0.181022, 0.346074, 0.779738, 1.92018", "0.118262, 0.130234, 0.158814, 0.22657, 0.394122, 0.826755, 1.96727", "0.185686, 0.201177, 0.237615, 0.318353, 0.500138, 0.936938, 2.07702", "0.312536, 0.335211, 0.384768, 0.489781, 0.707958, 1.18572, 2.33288", "0.544393, 0.581872, 0.661711, 0.814012, 1.10083, 1.67593, 2.91646");
+                    values("0.0552599, 0.0647102, 0.0890981, 0.152365, 0.317598, 0.751464, 1.89301", "0.0632892, 0.0727169, 0.0973202, 0.161043, 0.326592, 0.760153, 1.90191", "0.0820531, 0.0922263, 0.117227, 0.180584, 0.345623, 0.780705, 1.92194", "0.118051, 0.129887, 0.15878, 0.227133, 0.394191, 0.826113, 1.96908", "0.185834, 0.201083, 0.237199, 0.317901, 0.49903, 0.935551, 2.07409", "0.314102, 0.336759, 0.386422, 0.491727, 0.710584, 1.18548, 2.33176", "0.542256, 0.579741, 0.659927, 0.815044, 1.10347, 1.67558, 2.90691");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0232206, 0.0311445, 0.0519964, 0.10685, 0.251212, 0.631345, 1.63217", "0.0236351, 0.0314178, 0.0520629, 0.106765, 0.251203, 0.631335, 1.63207", "0.025868, 0.0334729, 0.0536735, 0.107605, 0.251154, 0.631264, 1.63208", "0.0345418, 0.042111, 0.0613487, 0.11279, 0.252582, 0.631098, 1.63192", "0.0548572, 0.0639999, 0.0848714, 0.134593, 0.267271, 0.633698, 1.63147", "0.089403, 0.103743, 0.135296, 0.194221, 0.323042, 0.665168, 1.63668", "0.155333, 0.174186, 0.216594, 0.304931, 0.468132, 0.795915, 1.70786");
+                    values("0.023225, 0.0311535, 0.0520081, 0.106867, 0.251275, 0.631569, 1.63263", "0.023871, 0.0315546, 0.0521114, 0.106849, 0.251438, 0.631548, 1.63251", "0.0254946, 0.0332258, 0.0536796, 0.107667, 0.250994, 0.631709, 1.63259", "0.0351065, 0.0425183, 0.0611161, 0.112166, 0.253132, 0.631584, 1.63328", "0.0548876, 0.0641903, 0.085342, 0.135211, 0.266391, 0.634064, 1.63126", "0.0904506, 0.104935, 0.136671, 0.195973, 0.321395, 0.666858, 1.63991", "0.156786, 0.175605, 0.218098, 0.307313, 0.472678, 0.787195, 1.6985");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0449178, 0.057696, 0.0912595, 0.179446, 0.411274, 1.0211, 2.62626", "0.0451001, 0.057648, 0.0911133, 0.179342, 0.41128, 1.02111, 2.62621", "0.0492869, 0.0616109, 0.0937064, 0.179817, 0.410859, 1.02108, 2.62611", "0.0597703, 0.0726735, 0.104891, 0.188091, 0.411833, 1.0207, 2.62582", "0.0804453, 0.0954819, 0.131652, 0.217707, 0.434196, 1.02076, 2.62485", "0.125662, 0.142754, 0.183015, 0.279002, 0.507246, 1.06957, 2.62868", "0.220513, 0.244969, 0.296046, 0.403646, 0.648906, 1.24827, 2.72981");
+                    values("0.0449439, 0.0577327, 0.0913213, 0.179582, 0.41159, 1.02185, 2.62832", "0.0448482, 0.0575725, 0.09144, 0.179962, 0.411623, 1.02185, 2.62844", "0.0497423, 0.0618227, 0.0931783, 0.17917, 0.411538, 1.02221, 2.62794", "0.0596633, 0.0727665, 0.105644, 0.189002, 0.411932, 1.02196, 2.63035", "0.0800871, 0.0948474, 0.131089, 0.217432, 0.435155, 1.02284, 2.62391", "0.126497, 0.143506, 0.183168, 0.279659, 0.509105, 1.06741, 2.63033", "0.222196, 0.246591, 0.297495, 0.40427, 0.647272, 1.24956, 2.73099");
                 }
             }
         }

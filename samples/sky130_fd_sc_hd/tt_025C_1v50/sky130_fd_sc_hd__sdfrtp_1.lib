@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v50") {
-    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C (29382 transients); checks by bisection to 1 ps against a 10% clock-to-Q pushout with Q loaded by 0.5 fF (the grid's smallest load, the strictest under a percentage pushout), each check table the entrywise largest over every vector that sensitises it (a pulse width: both captured values), measured after a running history (a real clock pulse, then the constrained pin from its opposite level); the vector that sets each entry: CLK->CLK min_pulse_width rise_constraint: [0] D&!SCD&!SCE, [1] D&!SCD&SCE, [2] D&SCD&SCE = 0 1 2; CLK->CLK min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->D setup_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 1 1 0 1 1 0 1 1; CLK->D setup_rising fall_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 1 1 0 1 0 0 0; CLK->D hold_rising rise_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 0 0 1 0 0 1 0 1; CLK->D hold_rising fall_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 1 0 1 0 0 0 1 1; CLK->RESET_B recovery_rising rise_constraint: [0] D&!SCD&!SCE, [1] !D&SCD&SCE, [2] D&SCD&!SCE, [3] D&SCD&SCE = 0 1 0 0 1 0 2 1 3; CLK->RESET_B removal_rising rise_constraint: [0] !D&SCD&SCE = 0 0 0 0 0 0 0 0 0; RESET_B->RESET_B min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->SCD setup_rising rise_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD setup_rising fall_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising rise_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising fall_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCE setup_rising rise_constraint: [0] D&!SCD, [1] !D&SCD = 0 0 0 0 0 0 0 0 1; CLK->SCE setup_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising rise_constraint: [0] D&!SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; the slowest vector of each delay table without when (surveyed at the centre node): Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; ngspice-45 : Circuit level simulation program";
+    comment : "portcorner 0.1.0: every number from our ngspice runs, written from saved models with no new run; model section tt with netlist extracted, parasitics Magic C-only extraction; grids, thresholds and max_transition from the shipped tt_025C_1v80; sampled at supplies 1.18, 1.32, 1.64, 1.98 V and temperatures -45, 40, 130 C (28905 transients); checks by bisection to 1 ps against a 10% clock-to-Q pushout with Q loaded by 0.5 fF (the grid's smallest load, the strictest under a percentage pushout), each check table the entrywise largest over every vector that sensitises it (a pulse width: both captured values), measured after a running history (a real clock pulse, then the constrained pin from its opposite level), run once per (V, T) node, each search run starting from its end state; the vector that sets each entry: CLK->CLK min_pulse_width rise_constraint: [0] D&!SCD&!SCE, [1] D&!SCD&SCE, [2] D&SCD&SCE = 0 1 2; CLK->CLK min_pulse_width fall_constraint: [0] !D&SCD&!SCE, [1] D&SCD&SCE = 0 1 1; CLK->D setup_rising rise_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 0 0 0 0 0 1 1 0; CLK->D setup_rising fall_constraint: [0] SCD&!SCE, [1] !SCD&!SCE = 0 1 1 1 0 0 1 0 1; CLK->D hold_rising rise_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 0 1 0 1 1 0 0 1; CLK->D hold_rising fall_constraint: [0] !SCD&!SCE, [1] SCD&!SCE = 0 0 0 0 1 0 1 1 1; CLK->RESET_B recovery_rising rise_constraint: [0] D&SCD&SCE, [1] !D&SCD&SCE, [2] D&SCD&!SCE = 0 1 2 0 0 0 1 1 0; CLK->RESET_B removal_rising rise_constraint: [0] !D&SCD&SCE, [1] D&SCD&!SCE, [2] D&!SCD&!SCE, [3] D&SCD&SCE = 0 1 2 0 0 0 0 0 3; RESET_B->RESET_B min_pulse_width fall_constraint: [0] D&!SCD&SCE, [1] D&SCD&SCE = 0 1 1; CLK->SCD setup_rising rise_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD setup_rising fall_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising rise_constraint: [0] D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCD hold_rising fall_constraint: [0] !D&SCE = 0 0 0 0 0 0 0 0 0; CLK->SCE setup_rising rise_constraint: [0] D&!SCD, [1] !D&SCD = 0 0 0 0 0 0 0 0 1; CLK->SCE setup_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising rise_constraint: [0] D&!SCD = 0 0 0 0 0 0 0 0 0; CLK->SCE hold_rising fall_constraint: [0] !D&SCD = 0 0 0 0 0 0 0 0 0; the slowest vector of each delay table without when (surveyed at the centre node): Q/CLK/rising_edge/0 !SCD&!SCE; Q/RESET_B/clear/0 D&SCD&!SCE; ngspice-45 : Circuit level simulation program";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -63,13 +63,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_rise";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.000522942, 0.00137867, 0.00258627, 0.00368168, 0.00473009, 0.00574082, 0.0067154, 0.00766678, 0.00860631, 0.00955212, 0.01055, 0.0116854, 0.0129514, 0.0144458, 0.0164143, 0.0183031, 0.0197301, 0.0214451, 0.0238082, 0.0277905, 0.0325001, 0.0390456", "0, 0.0522942, 0.137867, 0.258627, 0.368168, 0.473009, 0.574082, 0.67154, 0.766678, 0.860631, 0.955212, 1.055, 1.16854, 1.29514, 1.44458, 1.64143, 1.83031, 1.97301, 2.14451, 2.38082, 2.77905, 3.25001, 3.90456");
+        values("0, 0.000523794, 0.00137695, 0.00258032, 0.00367189, 0.0047177, 0.00572416, 0.00669405, 0.00764058, 0.00857823, 0.00953125, 0.0105488, 0.0116845, 0.0129343, 0.0144339, 0.0163317, 0.0182005, 0.0197177, 0.0214242, 0.0237766, 0.0277252, 0.0323752, 0.0388576", "0, 0.0523794, 0.137695, 0.258032, 0.367189, 0.47177, 0.572416, 0.669405, 0.764058, 0.857823, 0.953125, 1.05488, 1.16845, 1.29343, 1.44339, 1.63317, 1.82005, 1.97177, 2.14242, 2.37766, 2.77252, 3.23752, 3.88576");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "sky130_fd_sc_hd__inv_1_fo4_fall";
         index_1("0.015, 1.5");
         index_2("0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 1");
-        values("0, 0.00114495, 0.00297525, 0.00541034, 0.00747324, 0.00930918, 0.0109485, 0.0124064, 0.0137375, 0.014984, 0.0161749, 0.0173255, 0.0184472, 0.0195523, 0.0206654, 0.0218085, 0.0230044, 0.0243092, 0.0259093, 0.0282705, 0.0335894, 0.0395309, 0.0469272", "0, 0.114495, 0.297525, 0.541034, 0.747324, 0.930918, 1.09485, 1.24064, 1.37375, 1.4984, 1.61749, 1.73255, 1.84472, 1.95523, 2.06654, 2.18085, 2.30044, 2.43092, 2.59093, 2.82705, 3.35894, 3.95309, 4.69272");
+        values("0, 0.00117241, 0.00304142, 0.00550912, 0.00759609, 0.00945052, 0.0111055, 0.0125736, 0.0139094, 0.0151578, 0.0163476, 0.0174971, 0.0186182, 0.0197246, 0.0208364, 0.0219718, 0.0231549, 0.0244505, 0.0260372, 0.0283568, 0.033299, 0.0396056, 0.0469007", "0, 0.117241, 0.304142, 0.550912, 0.759609, 0.945052, 1.11055, 1.25736, 1.39094, 1.51578, 1.63476, 1.74971, 1.86182, 1.97246, 2.08364, 2.19718, 2.31549, 2.44505, 2.60372, 2.83568, 3.3299, 3.96056, 4.69007");
     }
     normalized_driver_waveform ("driver_waveform_template") {
         driver_waveform_name : "ramp";
@@ -146,11 +146,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.481367, 0.833333, 2.5");
+                    values("0.482154, 0.833333, 2.5");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.232687, 0.833391, 2.5");
+                    values("0.232447, 0.833388, 2.5");
                 }
             }
         }
@@ -173,12 +173,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.542609, 0.761915, 1.2302", "0.360073, 0.581135, 1.05319", "0.178106, 0.400487, 0.874747");
+                    values("0.542646, 0.761769, 1.23049", "0.360586, 0.581121, 1.05309", "0.178043, 0.400702, 0.874363");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.234215, 0.429108, 0.701367", "0.0909872, 0.282609, 0.54708", "0.00886412, 0.198382, 0.448674");
+                    values("0.23475, 0.429162, 0.701889", "0.0903948, 0.28302, 0.547668", "0.00909713, 0.197242, 0.449086");
                 }
             }
             timing () {
@@ -188,12 +188,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.16107, -0.379902, -0.736011", "-0.0810904, -0.303414, -0.709976", "0.0377622, -0.186361, -0.63186");
+                    values("-0.160834, -0.379437, -0.73648", "-0.0815887, -0.303852, -0.711639", "0.0375037, -0.186472, -0.631821");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.121506, -0.308359, -0.53599", "-0.0331667, -0.221191, -0.455077", "0.039364, -0.14705, -0.381129");
+                    values("-0.121417, -0.307653, -0.53573", "-0.0335338, -0.220898, -0.455064", "0.0390301, -0.146338, -0.381276");
                 }
             }
         }
@@ -211,7 +211,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.466266, 0.477192, 0.498957, 0.540028, 0.621758, 0.806052, 1.28024", "0.471934, 0.482937, 0.504667, 0.545637, 0.627379, 0.811753, 1.2859", "0.485233, 0.496242, 0.51795, 0.558895, 0.640608, 0.824979, 1.29909", "0.515632, 0.526608, 0.548312, 0.589289, 0.671012, 0.855292, 1.32943", "0.577084, 0.588038, 0.609797, 0.650875, 0.732658, 0.916859, 1.3911", "0.684602, 0.695591, 0.717253, 0.758249, 0.840123, 1.02442, 1.4981", "0.853051, 0.86403, 0.885773, 0.926767, 1.0085, 1.19278, 1.66625");
+                    values("0.466261, 0.477184, 0.498939, 0.540011, 0.621756, 0.806045, 1.28023", "0.471929, 0.48293, 0.504659, 0.545628, 0.627371, 0.811745, 1.28589", "0.48523, 0.496236, 0.517942, 0.558887, 0.640598, 0.82497, 1.29908", "0.515628, 0.526602, 0.548304, 0.58928, 0.671005, 0.855283, 1.32942", "0.577075, 0.588031, 0.609792, 0.650869, 0.73265, 0.916849, 1.39108", "0.684595, 0.695584, 0.717246, 0.758242, 0.840115, 1.02441, 1.49808", "0.853043, 0.864021, 0.885764, 0.926758, 1.00849, 1.19276, 1.66623");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -221,7 +221,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.041717, 0.0481781, 0.0627587, 0.0954743, 0.176051, 0.393886, 1.01358", "0.0416522, 0.0482306, 0.0628271, 0.0954733, 0.176014, 0.393825, 1.01355", "0.041636, 0.0480982, 0.062638, 0.0954073, 0.176038, 0.39394, 1.01363", "0.041738, 0.0480586, 0.0626812, 0.0954962, 0.175942, 0.393966, 1.01367", "0.0418349, 0.0480925, 0.0629548, 0.0956906, 0.175675, 0.393912, 1.01363", "0.0415535, 0.0479395, 0.0628415, 0.0957325, 0.175597, 0.394008, 1.01374", "0.0417684, 0.0481088, 0.0627906, 0.0955582, 0.175827, 0.39396, 1.01354");
+                    values("0.0417132, 0.0481762, 0.0627513, 0.0954546, 0.176052, 0.393925, 1.01356", "0.0416482, 0.0482297, 0.0628238, 0.0954687, 0.176015, 0.393826, 1.01354", "0.0416347, 0.0480999, 0.062641, 0.0954146, 0.17604, 0.393938, 1.01363", "0.0417385, 0.0480574, 0.062686, 0.0955038, 0.175942, 0.393958, 1.01367", "0.0418345, 0.0480918, 0.0629546, 0.0956914, 0.175674, 0.393908, 1.01363", "0.0415531, 0.0479392, 0.0628403, 0.0957299, 0.175593, 0.394001, 1.01373", "0.0417679, 0.0481082, 0.0627899, 0.0955573, 0.175826, 0.393959, 1.01354");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -236,12 +236,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.245969, 0.257377, 0.280656, 0.325912, 0.411743, 0.592535, 1.06529", "0.251376, 0.262735, 0.286036, 0.331383, 0.417214, 0.597962, 1.07064", "0.265275, 0.276595, 0.299867, 0.345187, 0.431063, 0.61186, 1.08455", "0.300304, 0.311632, 0.334903, 0.380182, 0.466057, 0.646921, 1.11962", "0.386455, 0.397879, 0.421165, 0.466383, 0.552165, 0.733012, 1.20551", "0.581777, 0.593511, 0.617046, 0.662605, 0.749286, 0.930115, 1.40191", "0.987835, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
+                    values("0.245954, 0.257373, 0.280656, 0.325909, 0.41174, 0.592535, 1.06529", "0.251371, 0.262734, 0.286039, 0.331384, 0.417211, 0.597961, 1.07065", "0.265276, 0.276595, 0.299867, 0.345196, 0.43108, 0.611857, 1.08455", "0.300305, 0.311632, 0.334901, 0.38019, 0.46608, 0.646919, 1.11962", "0.38645, 0.397878, 0.421166, 0.466377, 0.552151, 0.733012, 1.20551", "0.581734, 0.593505, 0.617048, 0.662605, 0.749295, 0.930114, 1.40191", "0.987834, 1.00271, 1.03165, 1.08394, 1.17497, 1.35603, 1.82787");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values("0.0433312, 0.0517342, 0.068385, 0.102009, 0.17967, 0.386857, 1.00915", "0.0434465, 0.0514611, 0.0682531, 0.102092, 0.17957, 0.386818, 1.00917", "0.0435612, 0.0509759, 0.0678926, 0.102381, 0.179697, 0.386925, 1.00916", "0.0435269, 0.0509956, 0.0677312, 0.102414, 0.179903, 0.386989, 1.00915", "0.0434109, 0.0518259, 0.0681242, 0.102026, 0.180044, 0.386923, 1.00915", "0.0454826, 0.0522097, 0.0687316, 0.103007, 0.179337, 0.386842, 1.00923", "0.0629751, 0.06979, 0.0870329, 0.118647, 0.18766, 0.386154, 1.00861");
+                    values("0.0433037, 0.0517157, 0.0683747, 0.102002, 0.179663, 0.386856, 1.00916", "0.0434282, 0.0514621, 0.0682591, 0.10209, 0.179574, 0.386816, 1.00915", "0.0435584, 0.0509765, 0.067899, 0.10236, 0.179639, 0.386927, 1.00916", "0.0435285, 0.0509996, 0.0677373, 0.102389, 0.179837, 0.386994, 1.00915", "0.043415, 0.0518399, 0.0681354, 0.102025, 0.180074, 0.386926, 1.00915", "0.0454854, 0.0522028, 0.0687249, 0.103006, 0.179328, 0.38684, 1.00922", "0.0629744, 0.0697901, 0.087033, 0.118647, 0.18766, 0.386154, 1.00862");
                 }
             }
         }
@@ -263,7 +263,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.275468, -0.103735, 0.312077", "-0.472122, -0.309847, 0.0628457", "-0.700861, -0.546571, -0.207061");
+                    values("-0.275823, -0.104088, 0.311827", "-0.472244, -0.309745, 0.065192", "-0.701567, -0.546816, -0.207758");
                 }
             }
             timing () {
@@ -273,7 +273,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.426114, 0.591346, 0.998283", "0.600432, 0.765385, 1.16961", "0.801327, 0.966132, 1.36393");
+                    values("0.426089, 0.590969, 0.998519", "0.600617, 0.764783, 1.16973", "0.801022, 0.966337, 1.36414");
                 }
             }
             timing () {
@@ -283,7 +283,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.01, 0.5, 1.5");
-                    values("0.271665, 0.833333, 2.5");
+                    values("0.271989, 0.833333, 2.5");
                 }
             }
         }
@@ -306,12 +306,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.710097, 0.928635, 1.37308", "0.528685, 0.749763, 1.19601", "0.346468, 0.56663, 1.01912");
+                    values("0.710401, 0.929327, 1.37256", "0.529196, 0.749842, 1.19618", "0.346352, 0.567323, 1.01982");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.416782, 0.574852, 0.833463", "0.260486, 0.417792, 0.674608", "0.170829, 0.330727, 0.585529");
+                    values("0.416689, 0.574658, 0.833331", "0.260114, 0.417898, 0.674949", "0.170793, 0.330046, 0.585519");
                 }
             }
             timing () {
@@ -321,12 +321,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.226992, -0.448101, -0.83288", "-0.17058, -0.390946, -0.807248", "-0.0962712, -0.315961, -0.750772");
+                    values("-0.228358, -0.448743, -0.833856", "-0.17097, -0.391089, -0.807167", "-0.0959415, -0.316023, -0.750836");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.242365, -0.395605, -0.625414", "-0.169934, -0.326483, -0.562695", "-0.108014, -0.266841, -0.512721");
+                    values("-0.242157, -0.39586, -0.624763", "-0.170283, -0.3267, -0.563092", "-0.108647, -0.266992, -0.513105");
                 }
             }
         }
@@ -349,12 +349,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.567986, 0.77265, 1.19739", "0.385929, 0.591993, 1.02016", "0.202433, 0.40853, 0.840041");
+                    values("0.568348, 0.772897, 1.19713", "0.385912, 0.591731, 1.01996", "0.202224, 0.408095, 0.840238");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.637818, 0.808393, 0.972299", "0.456286, 0.628689, 0.794678", "0.273426, 0.447334, 0.655126");
+                    values("0.637667, 0.808807, 0.972625", "0.456249, 0.628471, 0.794299", "0.273491, 0.447425, 0.65535");
                 }
             }
             timing () {
@@ -364,12 +364,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.18773, -0.393372, -0.74545", "-0.103806, -0.310005, -0.694875", "0.0122514, -0.193403, -0.601285");
+                    values("-0.187709, -0.393463, -0.745889", "-0.104026, -0.310189, -0.695122", "0.0129582, -0.193139, -0.601698");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.174033, -0.354923, -0.550441", "-0.122885, -0.297821, -0.487759", "-0.044828, -0.221062, -0.394061");
+                    values("-0.17476, -0.355264, -0.550385", "-0.123532, -0.30006, -0.488255", "-0.0452439, -0.221138, -0.394464");
                 }
             }
         }

@@ -313,6 +313,11 @@ def initial_conditions(nets: list[str], q_node: str) -> str:
     return params + "\n.ic " + " ".join(f"v({n})={{ic{k}}}" for k, n in enumerate(names))
 
 
+def history_runs(points) -> int:
+    """Transients a check deck spends on histories: one per (V, T) node."""
+    return len({(p.vdd, p.temperature) for p in points})
+
+
 def history_only(plan: Plan) -> Plan:
     """The plan's history alone: no edge at or after t_ready."""
     return Plan(dict(plan.initial), [e for e in plan.edges if e.t50 < plan.t_ready],

@@ -7,8 +7,9 @@ table value divided by its edge's tau is nearly flat in (V, T): what is left is 
 shape that the drive current does not explain (threshold-to-supply ratio, the slew
 term).  That normalised value is measured on a tensor sample (transition positions x
 load positions x supply nodes x temperature nodes) and interpolated: a polynomial
-through the nodes in supply and in temperature, then a modified Akima cubic in
-transition and in load over the positions.  At a sample point
+through the nodes in supply and in temperature, then (`surface`) a cubic over the
+transition and load positions: the sample's not-a-knot spline on (log transition,
+square root of load), or the modified Akima cubic of models saved before it.  At a sample point
 the model returns the measured value exactly; anywhere else it interpolates, and
 outside the sampled box it refuses.
 """

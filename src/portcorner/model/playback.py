@@ -5,8 +5,9 @@ The subcircuit's parameters are the point (input transition `x_s` in ns, load `x
 pF, supply `x_v` in V, temperature `x_t` in C).  Its `.param`s evaluate the model exactly as the
 Python does: the EKV time scale of equation 2 of "Homogeneous Ring Oscillator with Staggered
 Layout for Delay Variability Characterization" (section 2.1) per edge, the Lagrange
-polynomial through the (V, T) nodes, and the modified Akima cubic (scipy's `makima`) over
-the transition and load positions, centre surface plus departure.  From each output
+polynomial through the (V, T) nodes, and the model's cubic over the transition and load
+positions (the not-a-knot spline on log transition and square root of load, or scipy's
+`makima`), centre surface plus departure.  From each output
 edge's delay and transition it makes a behavioural output: two timers (B-sources into
 1 F, in ns) count from the moment the input leaves its start rail on its rise, and
 leaves the far rail on its fall; each output edge is linear between the slew thresholds

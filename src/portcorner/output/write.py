@@ -4,8 +4,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import __version__, spec
-from ..flow import (SAMPLE_SUPPLIES, SAMPLE_TEMPERATURES, ScaleRun, capacitance_at,
-                    capacitance_transition, cell_tables, group_tables)
+from ..flow import (ScaleRun, capacitance_at, capacitance_transition, cell_tables,
+                    group_tables)
 from ..kit import find_kit
 from ..kit.lef import cell_area
 from ..liberty import Library, merge, parse_file, write_file, write_files
@@ -28,17 +28,24 @@ def run_comment(run: ScaleRun, cell: str) -> str:
     first = mine[0]
     parasitics = "Magic C-only extraction" if run.netlist_kind == "extracted" else "none (schematic)"
     transients = sum(p["transients"] for p in mine)
+    design = first["sample"]
     return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
             f"models with no new run; model section {run.corner.section} with netlist "
             f"{run.netlist_kind}, parasitics {parasitics}; grids, thresholds and max_transition "
             f"from the shipped {run.reference.name}; sample {first['positions'][0]}x"
             f"{first['positions'][1]} transition x load positions at supplies "
-            f"{', '.join(f'{v:g}' for v in SAMPLE_SUPPLIES)} V and temperatures "
-            f"{', '.join(f'{t:g}' for t in SAMPLE_TEMPERATURES)} C ({transients} transients in "
-            f"{len(mine)} model loads); inputs driven by {run.driver.describe()} "
+            f"{', '.join(f'{v:g}' for v in design['supplies_v'])} V and temperatures "
+            f"{', '.join(f'{t:g}' for t in design['temperatures_c'])} C ({transients} transients in "
+            f"{len(mine)} model loads), {INTERPOLANT_WORDS[design.get('interpolant', 'makima')]}; "
+            f"inputs driven by {run.driver.describe()} "
             f"(normalized_driver_waveform), pin capacitance at its own transition "
             f"{capacitance_transition(run) / run.header.time_unit:.4g} and the grid's middle "
             f"load; {first['ngspice']}")
+
+
+#: How a file's comment names the interpolant its models were saved with.
+INTERPOLANT_WORDS = {"spline": "joined by a not-a-knot cubic spline on log transition and square root of load",
+                     "makima": "joined by a modified Akima cubic on transition and load"}
 
 
 def worst_vectors(run: ScaleRun, cell: str) -> list[tuple]:
@@ -105,7 +112,8 @@ def flop_comment(fs, fm) -> str:
               f"the strictest under a percentage pushout), each check table the entrywise largest "
               f"over every vector that sensitises it (a pulse width: both captured values), "
               f"measured after a running history (a real clock pulse, then the constrained pin "
-              f"from its opposite level); the vector that sets each entry: {check_vectors(fs, fm)}; "
+              f"from its opposite level), run once per (V, T) node, each search run starting from "
+              f"its end state; the vector that sets each entry: {check_vectors(fs, fm)}; "
               if fm.checks else "")
     return (f"portcorner {__version__}: every number from our ngspice runs, written from saved "
             f"models with no new run; model section {fs.corner.section} with netlist "

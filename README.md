@@ -173,13 +173,17 @@ liberty-parser's (`reports/liberty.md`).
    supply, load and input edges and `option temp` the temperature between points. The sample is
    fixed by count: input transitions and loads geometric over every grid of the section's
    shipped corners (ss runs slews to 10 ns), neighbours at most x2.75 (transition) and x4
-   (load) apart (6 to 8 positions each), at supplies 1.18, 1.32, 1.48, 1.64, 1.81, 1.98 V
-   and temperatures -45, -3, 40, 85, 130 C: 1,080 to 1,920 transients per arc and section
-   (`reports/corners.md` lists each). That is well over the issue's aim of 100: sparser
-   designs were measured and missed the held-out bound (a load step of x5.8 left 7 % errors
-   at a sampled node; 4 temperature nodes left 8 %; a correction measured on 3x3 or 4x4
-   positions at most nodes left hundreds of misses). One sample serves every corner in the
-   box, where a direct 7x7 characterisation costs 49 transients per arc and corner.
+   (load) apart (6 to 8 positions each), at supplies 1.18, 1.32, 1.64, 1.81, 1.98 V and
+   temperatures -45, -3, 40, 130 C: 720 to 1,280 transients per arc and section (hd inv_8
+   tt: 840). The design was chosen by `bench/sample.py` (`reports/sample.md`): every
+   candidate built from one superset sample (the earlier 6 x 5 nodes) and judged against
+   direct ngspice at 14 held-out (V, T), hd inv_8, nand2_1 and a21oi_2. In tt these nodes
+   leave no held-out point outside max(5 %, 2 ps) (worst 0.90 of the bound), where the
+   earlier 6 x 5 left 4; in ss (which misses already, `make corners`) they leave 37 where
+   6 x 5 left 31. Nothing cheaper passed: fewer positions (6 x 6 of 6 x 7: 1 miss in tt;
+   5 x 5: 201), fewer positions away from the centre node (hundreds), 4 x 4 or 5 x 3
+   nodes (19-23). One sample serves every corner in the box, where a direct 7x7
+   characterisation costs 49 transients per arc and corner.
    No sample point lies at a shipped corner's (V, T), so every shipped corner is a
    held-out check. Each transient gives both output edges and the input pin's charge.
    Settling is checked, never
@@ -238,7 +242,9 @@ liberty-parser's (`reports/liberty.md`).
    edge; a disable, which has no transition, is fitted to its delay, or borrows the
    enable's scale where that delay is not positive at every node). Every sampled value divided by its edge's tau
    is then interpolated: a polynomial through the supply and temperature nodes, then a
-   modified Akima cubic over the transitions and loads. The saved model (JSON, one per
+   not-a-knot cubic spline over log transition and square root of load (on those axes a
+   table is near a low cubic: on 5 x 4 nodes, 37 held-out misses in ss against 57 with
+   the modified Akima cubic on linear axes used before, the same 0 in tt). The saved model (JSON, one per
    arc) holds the time scales, the normalised sample, the box it is valid in, and its
    provenance (kit, model file, section, netlist kind and hash, ngspice version, sample
    design, deck hashes, transient count, fit CPU time).
@@ -305,6 +311,19 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
     the previous data captured by a rising clock left high, the data to the vector, then
     the clock's fall and rise; a RESET_B pulse: a pulse capturing a 1, the data to the
     vector, then RESET_B's fall and rise.
+  - **Once per node** (`constraint.state_lines`): the history is the same for every
+    point of a deck at one (V, T) node (fast edges, waits set by the supply) and is over
+    before any offset of the search moves an edge. So it runs once per node: an
+    operating point at its start, the history's transient, and its end voltages (every
+    net of the flop and Q) become the `.ic` of every later transient of that node, which
+    starts there with its times moved earlier by the history's length. A node voltage is
+    the whole state of a quiescent MOS circuit, and the waits leave the flop quiescent.
+    About three quarters of a full transient's time points were the history's. Measured
+    on hd's CI check tables (every vector, 108 or 36 points each, against full-history
+    runs of commit 298dc38): mean difference -0.09 to +0.11 ps, rms 0.2-0.8 ps, largest
+    3.8 ps (a recovery entry at -32.5 ps); 2.0-3.3 times faster per deck. A test runs
+    each check type through its history and from its saved end (verdicts equal, Q's
+    delay within 1 ps or 0.1 %).
 - **Checks** (`char/constraint.py`, `char/bracket.py`): a search on the constrained
   edge's offset in ngspice's own control language (one model load per table and
   vector). Each point runs the range's safe end once (it must pass; it gives the relaxed
@@ -319,7 +338,9 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   each time and guessed from the points already found (a parallelogram of neighbours,
   or the previous node's value scaled by the ratio of relaxed delays), and every other
   vector (a follower) starts from the lead's value at the same point shifted by the
-  difference the two showed at the point before. Offsets run between input-threshold
+  difference the two showed at the point before, in a bracket 1 ps wide (the
+  resolution: when both ends hold, no halving is needed; hd's D setup follower took 321
+  transients for 108 points against 374 in a 2 ps bracket). Offsets run between input-threshold
   crossings: setup = clock - data, hold = data - clock, recovery = clock - release,
   removal = release - clock, a pulse width from its first edge to its second.
   **Criterion**: where the case makes Q change (setup, hold, recovery, every pulse), Q
@@ -363,8 +384,9 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   the slew-window charge over the voltage step) at every transition position.
 - **Model** (`model/check.py`). Delay arcs: the `ArcModel` of a combinational arc (EKV
   time scale per Q edge, equation 2 of "Homogeneous Ring Oscillator with Staggered Layout
-  for Delay Variability Characterization", section 2.1; Lagrange through the nodes; modified
-  Akima over transition and load). A `when` group: the base's tables times its measured ratio
+  for Delay Variability Characterization", section 2.1; Lagrange through the nodes; the
+  modified Akima cubic over transition and load on these 4 x 3 nodes, as measured when
+  the flop was added; the combinational sample's spline is not yet measured here). A `when` group: the base's tables times its measured ratio
   to the base (Lagrange through the nodes, bilinear in log transition and log load).
   A check is a race inside the flop started by the same clock ramp as its clock-to-Q
   path, so it is divided by the flop's own delay on that Q edge at the same clock
@@ -545,7 +567,7 @@ virtual rail within 1 % of VDD, CI within 60 minutes on 2 cores.
 - **Playback** (`portcorner.model.playback`, `decks/playback.sp`): each combinational
   arc's saved model becomes an ngspice subcircuit whose `.param`s carry the model's own
   equations (EKV time scales, the Lagrange polynomial in supply and temperature, the
-  modified Akima cubic in transition and load) and whose output is timed from the input
+  spline in log transition and square root of load, as a sum of its cardinal cubics) and whose output is timed from the input
   (timers from the input's 1 % crossings; each edge linear between the slew thresholds,
   steep outside). Played back under the characterisation's own input edges (the driver's,
   the timers' lead from the edge's own shape) and loads at seeded

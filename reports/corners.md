@@ -1,4 +1,4 @@
-Stimulus and commit: measured at commit 39213c9, every table under linear input ramps (before the driver waveform of char/stimulus.py); not re-run since.
+Stimulus and commit: measured at commit 39213c9, every table under linear input ramps (before the driver waveform of char/stimulus.py); not re-run since. Its models are of the sample before reports/sample.md's (6 x 5 (V, T) nodes, the modified Akima cubic; flop checks through a full history in every run): not re-run on the 5 x 4 sample of commit 40f8399.
 
 # Corners: one fit per (cell, model section) serves every corner in the box
 

@@ -4,42 +4,42 @@ Written by `portcorner gates` from `portcorner/gates.py`; each case is run by th
 
 | gate | limit | case | must | result |
 |---|---|---|---|---|
-| held out | max(5 %, 2 ps) | delay 2.478 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 2.478 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 2.478 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 2.478 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 0.02784 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 0.02784 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | delay 0.02784 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | delay 0.02784 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 2.17 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 2.17 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 2.17 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 2.17 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 0.01729 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 0.01729 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | transition 0.01729 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | transition 0.01729 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.536 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03317 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x1.049 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x1.051 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x0.951 (5 % > 2 ps) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7014 ns x0.949 (5 % > 2 ps) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns +1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns +2.01 ps (2 ps > 5 %) | fail | fail |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns -1.99 ps (2 ps > 5 %) | pass | pass |
-| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.008864 ns -2.01 ps (2 ps > 5 %) | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.049 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01792 pF x1.051 | fail | fail |
-| pin capacitance | 5 % | rise_capacitance 0.01792 pF x0.951 | pass | pass |
-| pin capacitance | 5 % | rise_capacitance 0.01792 pF x0.949 | fail | fail |
+| held out | max(5 %, 2 ps) | delay 2.458 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.458 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 2.458 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 2.458 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02785 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02785 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | delay 0.02785 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | delay 0.02785 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.172 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.172 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 2.172 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 2.172 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01735 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01735 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | transition 0.01735 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | transition 0.01735 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.5357 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.5357 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.5357 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.5357 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03353 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03353 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03353 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | hold_rising rise_constraint -0.03353 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7019 ns x1.049 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7019 ns x1.051 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7019 ns x0.951 (5 % > 2 ps) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.7019 ns x0.949 (5 % > 2 ps) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.009097 ns +1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.009097 ns +2.01 ps (2 ps > 5 %) | fail | fail |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.009097 ns -1.99 ps (2 ps > 5 %) | pass | pass |
+| held out | max(5 %, 2 ps) | setup_rising rise_constraint 0.009097 ns -2.01 ps (2 ps > 5 %) | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01831 pF x1.049 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01831 pF x1.051 | fail | fail |
+| pin capacitance | 5 % | rise_capacitance 0.01831 pF x0.951 | pass | pass |
+| pin capacitance | 5 % | rise_capacitance 0.01831 pF x0.949 | fail | fail |
 | kit median, extracted | 10 % | every table x1.0999 | pass | pass |
 | kit median, extracted | 10 % | every table x1.1001 | fail | fail |
 | kit median, extracted | 10 % | every table x0.9001 | pass | pass |

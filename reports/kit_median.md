@@ -1,6 +1,6 @@
 # Kit median of CI's sample arcs at the shipped tt corners, before and after the driver waveform
 
-Measured by `python3 bench/kit_median.py --before <checkout of c14bfde>` at commit dc08aa0: each checkout fits CI's sample arcs (tests/test_twins.py's CI_CELLS: hd a21oi_2 B1, mux2i_1 S, ebufn_2 TE_B, inv_8; hdll xnor2_1 A, mux2i_1 S, ebufn_2 TE_B, inv_8; tt, Magic-extracted) and compares its tables with the shipped ones (median relative error per arc class; bound 10 % extracted (portcorner/spec.py)). Before: linear ramps, pin capacitance at the grid's middle transition. After: the library's driver waveform (char/stimulus.py), pin capacitance at the driver's own transition. The hd kit states `driver_model : "ramp"` (its tables were made under linear ramps), hdll `"snps_predriver"`.
+Measured by `python3 bench/kit_median.py --before <checkout of c14bfde>` at commit dc08aa0: each checkout fits CI's sample arcs (tests/test_twins.py's CI_CELLS: hd a21oi_2 B1, mux2i_1 S, ebufn_2 TE_B, inv_8; hdll xnor2_1 A, mux2i_1 S, ebufn_2 TE_B, inv_8; tt, Magic-extracted) and compares its tables with the shipped ones (median relative error per arc class; bound 10 % extracted (portcorner/spec.py)). Before: linear ramps, pin capacitance at the grid's middle transition. After: the library's driver waveform (char/stimulus.py), pin capacitance at the driver's own transition. The hd kit states `driver_model : "ramp"` (its tables were made under linear ramps), hdll `"snps_predriver"`. Its models are of the sample before reports/sample.md's (6 x 5 (V, T) nodes, the modified Akima cubic; flop checks through a full history in every run): not re-run on the 5 x 4 sample of commit 40f8399.
 
 | lib | corner | class | before: linear ramp (c14bfde) | after: driver waveform (dc08aa0) | points |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Stimulus and commit: the twins' sections measured at commit 5d729c8 under linear input ramps (before the driver waveform of char/stimulus.py), not re-run since; sdfrtp_1's section re-measured at commit f45a1cd (`portcorner matrix --part flop --sections tt`), its decks still under linear input ramps, every check table under every vector after a running history.
+Stimulus and commit: the twins' sections measured at commit 5d729c8 under linear input ramps (before the driver waveform of char/stimulus.py), not re-run since; sdfrtp_1's section re-measured at commit f45a1cd (`portcorner matrix --part flop --sections tt`), its decks still under linear input ramps, every check table under every vector after a running history. Its models are of the sample before reports/sample.md's (6 x 5 (V, T) nodes, the modified Akima cubic; flop checks through a full history in every run): not re-run on the 5 x 4 sample of commit 40f8399.
 
 # Matrix: every arc of the six combinational and three-state twins, hd and hdll
 

@@ -1,4 +1,4 @@
-Stimulus and commit: measured at commit 78fa557, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps.
+Stimulus and commit: measured at commit 78fa557, combinational and three-state tables and pin capacitances under the library's driver waveform (char/stimulus.py), sdfrtp_1's under linear ramps. Its models are of the sample before reports/sample.md's (6 x 5 (V, T) nodes, the modified Akima cubic; flop checks through a full history in every run): not re-run on the 5 x 4 sample of commit 40f8399.
 
 # The ring bench: our scaled Liberty against transistor-level rings (Homogeneous Ring Oscillator with Staggered Layout for Delay Variability Characterization, sections 2.1-2.3)
 

@@ -1,0 +1,82 @@
+# The sample: designs compared, the one chosen, and CI's time
+
+## Combinational sample
+
+Command: `python bench/sample.py --work W --models M` (commit 40f8399; the node and
+position sets with `--set nodes` and `--set positions`, the latter in tt only). Every
+design is built from one superset sample (the 6 x 5 nodes and every transition x load
+position of the design before this one, sampled by ngspice once) and compared with direct
+ngspice at 14 held-out (V, T) no design's node holds: the specification's three (1.22 V
+-35 C, 1.56 V 50 C, 1.93 V 120 C), 1.30 V 0 C, 1.75 V 100 C, 1.45 V 110 C, and eight
+drawn with seed 2026 (1.334 V 65.6 C, 1.55 V 21.1 C, 1.466 V 90.4 C, 1.879 V -10.7 C,
+1.69 V 9.2 C; in the cold, low-supply quadrant 1.442 V 15.2 C, 1.359 V 5.2 C, 1.329 V
+9.6 C). Cells: hd inv_8, nand2_1 and a21oi_2 (every arc), extracted. Misses: points
+outside max(5 %, 2 ps) (pin capacitance 5 %); worst: the largest error over its own bound.
+Transients: per arc and section, the largest over the cells (inv_8).
+
+| design | transients tt / ss | tt misses (worst) | ss misses (worst) |
+|---|---|---|---|
+| 6 x 5 nodes, every position, modified Akima (before) | 1,260 / 1,920 | 4 (1.29) | 31 (2.56) |
+| **5 x 4 nodes, every position, spline (chosen)** | **840 / 1,280** | **0 (0.90)** | **37 (4.06)** |
+| 5 x 4 nodes, every position, modified Akima | 840 / 1,280 | 0 (0.94) | 57 (4.57) |
+| 5 x 4, 6 x 6 of the 6 x 7 positions, spline | 720 / - | 1 (2.02) | not run |
+| 5 x 4, 6 x 5 positions, spline | 600 / - | 52 (3.33) | not run |
+| 5 x 4, 5 x 6 positions, spline | 600 / - | 136 (2.02) | not run |
+| 5 x 4, 5 x 5 positions, spline | 500 / - | 201 (4.11) | not run |
+| 5 x 4, 5 x 5 positions, modified Akima | 500 / - | 473 (3.63) | not run |
+| 5 x 4, every position at the centre node, 6 x 5 elsewhere, spline | 612 / - | 38 (6.99) | not run |
+| 5 x 4, every position at the centre node, 4 x 4 elsewhere, spline | 346 / 368 | 767 (5.11) | 4,961 (43.1) |
+| 5 x 4, every position at the centre node, 3 x 3 elsewhere, spline | 213 / 235 | 3,086 (12.3) | 9,005 (157) |
+| 5 x 4, every position at the centre node, 4 x 4 elsewhere, modified Akima | 346 / 368 | 202 (4.73) | 881 (19.3) |
+| 4 x 4 nodes (1.18, 1.32, 1.64, 1.98 V), every position, spline | 672 / - | 23 (3.45) | not run |
+| 5 x 3 nodes (-45, 40, 130 C), every position, spline | 630 / - | 19 (2.33) | not run |
+| 6 x 5 nodes, every position at the centre node, 3 x 3 elsewhere, spline | 303 / 325 | 2,855 (10.3) | 8,067 (161) |
+
+Chosen: supplies 1.18, 1.32, 1.64, 1.81, 1.98 V x temperatures -45, -3, 40, 130 C, every
+position, the not-a-knot cubic spline on (log transition, square root of load): a third
+fewer transients, no held-out miss in tt (the design before missed 4 points at 1.879 V,
+-10.7 C, a pair drawn here). In ss it misses 37 points against 31 before, worst 4.06 of
+the bound against 2.56 (ss already misses the bound with any design, `make corners`;
+issue 19 takes it up). The issue's goal of at most 300 transients per arc and section is
+not reached: every design under 600 left hundreds of misses, with both interpolants and
+with the time scale as it is. A lever not tried: a richer time scale.
+
+## Flip-flop sample
+
+Nodes and positions. Command: `python bench/flop_sample.py /tmp/r16/cC/build/work` (commit
+40f8399), re-fitting CI's partial sdfrtp_1 in Python from subsets of the cached CI run of
+298dc38 (no ngspice), against direct ngspice at 1.22 V -35 C and at the kit's tt corners.
+No candidate cheaper than today's 4 x 3 nodes and full check grid keeps every class that
+passes today passing: 3 supplies put 44-145 clk->Q entries outside the bound, 2
+temperatures 43-44, the check grid's corners alone (linear between) 548 ps on a low
+clock pulse. Only removal could be thinned (about 290 s of CI on 2 cores); it is left as
+it is.
+
+The cost per check point. Two changes, measured on hd's CI check tables (every vector)
+against the cached full-history runs of 298dc38:
+
+| table (hd) | vectors | transients before / after | ngspice s before / after | value difference, ps: mean, rms, largest |
+|---|---|---|---|---|
+| D setup rise | lead, follower | 986, 374 / 987, 318 | 247, 113 / 74, 32 | -0.05..+0.07, 0.44-0.49, 1.60 |
+| D hold fall | lead, follower | 1008, 388 / 1009, 333 | 166, 66 / 81, 30 | -0.08..-0.06, 0.69-0.72, 2.41 |
+| RESET_B recovery | lead, 3 followers | 969, 417, 415, 401 / 971, 388, 385, 364 | 178, 90, 89, 94 / 85, 34, 36, 34 | -0.05..+0.04, 0.62-0.80, 3.80 |
+| RESET_B removal | lead, 3 followers | 1037, 379, 378, 358 / 1037, 337, 338, 302 | 198, 91, 89, 91 / 98, 36, 34, 32 | -0.09..+0.03, 0.42-0.54, 1.73 |
+| CLK high pulse | 8 | 126-210 / 119-210 | 22-39 / 15-25 | -0.04..+0.11, 0.20-0.35, 0.86 |
+
+(`/tmp` replay of each table's decks with the code of 40f8399 into a fresh folder, 2
+ngspice processes per table, four tables at once on 8 cores; the "before" seconds are
+the cached run's, 8 at once.)
+
+- The history once per (V, T) node: its end voltages are the `.ic` of every later run of
+  the node (README, **Flip-flops**, "Once per node").
+- A follower's bracket 1 ps wide, the resolution: when both ends hold, no halving.
+
+## CI on 2 pinned cores
+
+Command: `bench/ci_time.sh <commit> 0,1` (a clean clone, an empty HOME, its own virtual
+environment, `taskset -c 0,1`).
+
+| commit | time | tests | slowest set-ups |
+|---|---|---|---|
+| 71c98a5 (before) | 6,580 s | 720 passed, 65 xfailed | flop sample 2,855 s; twins 1,061 s; saved-models scale 438 s; corners held-out 396 s; ring 112 s |
+| PENDING | | | |
