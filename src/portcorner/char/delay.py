@@ -27,6 +27,10 @@ SETTLE_TRIES = 3
 SETTLE_STRETCH = 4.0
 
 
+#: The step bound is at least the run over this many steps (`Pulse.at`).
+RUN_STEPS = 2000
+
+
 @dataclass(frozen=True)
 class Window:
     """How long the output may take to settle: a first guess that is checked, never assumed
@@ -97,9 +101,15 @@ class Pulse:
         w = window.settle(max(r_up, r_dn), p)
         t1 = 0.05e-9
         t2 = t1 + r_up + w
-        # the step resolves the output's edge (40 steps); the edge's corners are breakpoints
-        tmax = max(0.1e-12, window.output_edge(p) / 40)
-        return cls(t1, t2, t2 + r_dn + w, r_up, r_dn, tmax, slew, shapes["rise"], shapes["fall"])
+        # the step resolves the output's edge (40 steps) and the edge's corners are
+        # breakpoints; the step control, not this bound, follows the output through its
+        # switching, so the bound need not be finer than a 2000th of the run: measured on
+        # hd inv_8's 840 tt sample points against the edge's 40th alone, 2.2 times faster,
+        # delays and transitions within 0.74 % (0.66 ps; 99 % of them within 0.2 %), the
+        # input charge within 0.05 % (a 800th: 1.5 %, 1.6 ps)
+        t3 = t2 + r_dn + w
+        tmax = max(0.1e-12, window.output_edge(p) / 40, (t3 + 10e-12) / RUN_STEPS)
+        return cls(t1, t2, t3, r_up, r_dn, tmax, slew, shapes["rise"], shapes["fall"])
 
     def edge_time(self, edge: str, fraction: float) -> float:
         """When the input's `edge` has done `fraction` of its swing (s)."""
