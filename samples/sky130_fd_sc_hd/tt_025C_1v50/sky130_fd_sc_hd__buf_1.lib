@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019576737;
-            rise_capacitance : 0.0021776057;
-            fall_capacitance : 0.0017377417;
+            capacitance : 0.0019576803;
+            rise_capacitance : 0.0021776405;
+            fall_capacitance : 0.0017377201;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -148,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.103153, 0.110035, 0.124153, 0.153763, 0.220939, 0.386222, 0.804438", "0.110521, 0.117398, 0.131535, 0.161182, 0.22839, 0.393713, 0.811862", "0.129759, 0.136629, 0.150811, 0.180504, 0.247675, 0.412957, 0.831143", "0.168779, 0.175898, 0.19054, 0.220866, 0.288577, 0.453956, 0.872062", "0.242911, 0.250591, 0.266051, 0.29739, 0.365966, 0.53149, 0.949774", "0.382503, 0.391454, 0.40877, 0.44224, 0.512363, 0.678098, 1.09692", "0.630372, 0.642373, 0.664696, 0.70417, 0.778591, 0.94508, 1.36393");
+                    values("0.103153, 0.110035, 0.124153, 0.153763, 0.220939, 0.386222, 0.804438", "0.110521, 0.117398, 0.131535, 0.161182, 0.228391, 0.393713, 0.811862", "0.129758, 0.136629, 0.150811, 0.180504, 0.247675, 0.412957, 0.831143", "0.168778, 0.175898, 0.19054, 0.220866, 0.288579, 0.453955, 0.872062", "0.242904, 0.250588, 0.266051, 0.297389, 0.365961, 0.531492, 0.949774", "0.382474, 0.391433, 0.408764, 0.442246, 0.512369, 0.678096, 1.09692", "0.63031, 0.642294, 0.664647, 0.704219, 0.778711, 0.945031, 1.36392");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0774087, 0.0892066, 0.117441, 0.186147, 0.356877, 0.787157, 1.87397", "0.08532, 0.0970405, 0.125282, 0.194127, 0.365029, 0.795271, 1.88212", "0.10174, 0.113347, 0.1415, 0.210458, 0.381734, 0.812129, 1.89899", "0.133024, 0.144614, 0.172758, 0.241864, 0.413532, 0.844202, 1.93119", "0.182996, 0.194763, 0.222938, 0.292083, 0.464103, 0.895203, 1.98234", "0.255726, 0.268325, 0.296929, 0.366027, 0.538069, 0.969729, 2.05705", "0.358144, 0.373194, 0.403737, 0.473153, 0.644178, 1.07631, 2.16413");
+                    values("0.0774083, 0.0892066, 0.117441, 0.186147, 0.356877, 0.787157, 1.87397", "0.0853206, 0.0970415, 0.125283, 0.194127, 0.365029, 0.795271, 1.88212", "0.101739, 0.113346, 0.141499, 0.210458, 0.381734, 0.812129, 1.89899", "0.133034, 0.144614, 0.172757, 0.241867, 0.413531, 0.844204, 1.93119", "0.183023, 0.194784, 0.222944, 0.292078, 0.464106, 0.895201, 1.98234", "0.255757, 0.268374, 0.296961, 0.366027, 0.53807, 0.969728, 2.05705", "0.358143, 0.373225, 0.403846, 0.473251, 0.64411, 1.07636, 2.16413");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223037, 0.0278567, 0.0410467, 0.0735326, 0.157304, 0.375973, 0.931519", "0.0223529, 0.0279153, 0.0411009, 0.0735772, 0.15734, 0.375927, 0.931211", "0.022531, 0.0280481, 0.0411522, 0.0734858, 0.157137, 0.375961, 0.931472", "0.0240896, 0.0296091, 0.0426887, 0.0748011, 0.157905, 0.37618, 0.931309", "0.0273451, 0.0327749, 0.0455968, 0.0771773, 0.159417, 0.376608, 0.931449", "0.0345382, 0.039875, 0.0521766, 0.0824784, 0.162653, 0.377772, 0.932526", "0.0513943, 0.0572697, 0.0695271, 0.0973843, 0.171638, 0.380933, 0.93334");
+                    values("0.022303, 0.0278567, 0.0410469, 0.0735325, 0.157304, 0.375973, 0.931519", "0.0223485, 0.0279163, 0.0411012, 0.0735752, 0.157342, 0.375926, 0.931211", "0.0225405, 0.028048, 0.0411529, 0.0734893, 0.157133, 0.375964, 0.931473", "0.0241193, 0.0296133, 0.0426774, 0.0747952, 0.157914, 0.376175, 0.931308", "0.0274187, 0.0328567, 0.0456362, 0.0771625, 0.15941, 0.376608, 0.931448", "0.0347091, 0.0401081, 0.0523915, 0.0825657, 0.162611, 0.377807, 0.932531", "0.0517322, 0.0575767, 0.070001, 0.0978826, 0.171693, 0.380999, 0.933351");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349413, 0.0495583, 0.0868593, 0.181445, 0.420575, 1.02473, 2.55102", "0.034927, 0.0495524, 0.0868643, 0.181465, 0.420603, 1.02472, 2.55109", "0.0351866, 0.0497411, 0.0869377, 0.181437, 0.420573, 1.02474, 2.55103", "0.0359425, 0.0503435, 0.0873719, 0.181686, 0.420631, 1.02472, 2.55101", "0.0382184, 0.0520425, 0.0884419, 0.182363, 0.421209, 1.02478, 2.55095", "0.0444574, 0.0570365, 0.0914799, 0.183737, 0.422325, 1.02537, 2.55107", "0.0581822, 0.0690683, 0.0992353, 0.186426, 0.423161, 1.02716, 2.55223");
+                    values("0.0349416, 0.0495582, 0.0868592, 0.181445, 0.420575, 1.02473, 2.55102", "0.0349238, 0.0495518, 0.0868647, 0.181465, 0.420603, 1.02472, 2.55109", "0.0351885, 0.049743, 0.0869381, 0.181436, 0.420573, 1.02474, 2.55103", "0.0359284, 0.050342, 0.0873742, 0.181686, 0.420633, 1.02472, 2.55101", "0.0383207, 0.0521094, 0.0884524, 0.182342, 0.421218, 1.02477, 2.55095", "0.0448709, 0.0573409, 0.0916151, 0.183739, 0.422331, 1.02537, 2.55107", "0.0588585, 0.069816, 0.0998614, 0.1867, 0.423105, 1.02722, 2.55224");
                 }
             }
         }

@@ -129,9 +129,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0167202400;
-            rise_capacitance : 0.0183125909;
-            fall_capacitance : 0.0151278890;
+            capacitance : 0.0167200861;
+            rise_capacitance : 0.0183124454;
+            fall_capacitance : 0.0151277268;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -148,22 +148,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0153717, 0.016201, 0.0189133, 0.0277087, 0.0580148, 0.165594, 0.549439", "0.0212766, 0.0222882, 0.0255754, 0.0355481, 0.0661882, 0.174041, 0.55793", "0.0308846, 0.0325792, 0.0377789, 0.0506221, 0.0847323, 0.192484, 0.576058", "0.0438462, 0.0464888, 0.0547573, 0.0759915, 0.12135, 0.236748, 0.619037", "0.0621462, 0.0662592, 0.0791262, 0.112981, 0.184307, 0.328342, 0.720679", "0.0825935, 0.0894721, 0.110491, 0.163242, 0.279861, 0.494173, 0.947062", "0.0928072, 0.104709, 0.141088, 0.230595, 0.411047, 0.762622, 1.38843");
+                    values("0.015372, 0.0162007, 0.0189134, 0.0277087, 0.0580147, 0.165594, 0.549439", "0.0212767, 0.0222876, 0.0255749, 0.0355481, 0.0661881, 0.174041, 0.55793", "0.0308838, 0.0325795, 0.0377801, 0.0506222, 0.0847325, 0.192484, 0.576057", "0.0438412, 0.0464837, 0.0547544, 0.075991, 0.121349, 0.236748, 0.619038", "0.0621359, 0.0662477, 0.0791153, 0.112976, 0.184309, 0.328342, 0.720677", "0.0825766, 0.089451, 0.110464, 0.163219, 0.279858, 0.494173, 0.947059", "0.0927741, 0.104651, 0.141016, 0.230527, 0.410986, 0.762618, 1.38844");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.027845, 0.0299856, 0.0372403, 0.0613393, 0.143301, 0.432061, 1.46112", "0.0355505, 0.0377648, 0.0451958, 0.0690153, 0.151753, 0.440857, 1.46995", "0.0499007, 0.0524805, 0.0610466, 0.0879796, 0.170582, 0.460514, 1.49034", "0.0780292, 0.0814301, 0.0923668, 0.124692, 0.216755, 0.506764, 1.53597", "0.129077, 0.134329, 0.150569, 0.193907, 0.305831, 0.614935, 1.64166", "0.220304, 0.229379, 0.256851, 0.325051, 0.475019, 0.844084, 1.8998", "0.377717, 0.393608, 0.441534, 0.558703, 0.79162, 1.26511, 2.45776");
+                    values("0.0278465, 0.0299865, 0.0372406, 0.0613393, 0.143301, 0.432061, 1.46112", "0.0355507, 0.0377661, 0.0451958, 0.0690152, 0.151753, 0.440857, 1.46995", "0.0498997, 0.0524805, 0.0610466, 0.0879797, 0.170582, 0.460514, 1.49034", "0.0780257, 0.0814252, 0.0923648, 0.124692, 0.216755, 0.506764, 1.53597", "0.129065, 0.134315, 0.150558, 0.193903, 0.305832, 0.614935, 1.64166", "0.220271, 0.229347, 0.25682, 0.325028, 0.475014, 0.844084, 1.8998", "0.377643, 0.393542, 0.441471, 0.558625, 0.791569, 1.26511, 2.45776");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.00650078, 0.00734777, 0.010317, 0.0212967, 0.0611645, 0.203781, 0.712339", "0.00816663, 0.00899267, 0.0121768, 0.0228713, 0.0613305, 0.203828, 0.712873", "0.0140258, 0.0149982, 0.018091, 0.0278832, 0.0648526, 0.203462, 0.712152", "0.0234122, 0.0251266, 0.0304329, 0.0441626, 0.0787069, 0.209608, 0.712267", "0.039669, 0.0423639, 0.0507436, 0.0727275, 0.117584, 0.239652, 0.715076", "0.0721103, 0.0759937, 0.0875532, 0.120154, 0.194769, 0.329759, 0.766563", "0.13395, 0.140421, 0.159484, 0.207195, 0.313972, 0.530515, 0.971392");
+                    values("0.00650082, 0.0073508, 0.0103167, 0.0212967, 0.0611646, 0.203781, 0.71234", "0.00817661, 0.00899626, 0.0121735, 0.0228707, 0.0613307, 0.203828, 0.712874", "0.0140328, 0.0150027, 0.0180905, 0.0278848, 0.0648525, 0.203462, 0.712154", "0.0234293, 0.0251428, 0.0304435, 0.0441614, 0.0787077, 0.209608, 0.712265", "0.0397044, 0.0423987, 0.0507703, 0.072735, 0.117581, 0.239652, 0.715077", "0.0721875, 0.0760835, 0.0876207, 0.120209, 0.194777, 0.329757, 0.766575", "0.134167, 0.140688, 0.159673, 0.207354, 0.314062, 0.53051, 0.971398");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0173468, 0.019796, 0.0286846, 0.0605334, 0.17416, 0.579744, 2.02783", "0.0194661, 0.0216874, 0.0298481, 0.0604598, 0.174615, 0.579587, 2.02754", "0.0232951, 0.0258991, 0.035142, 0.0652974, 0.173908, 0.580084, 2.02875", "0.0322853, 0.0351233, 0.0451258, 0.0773342, 0.184615, 0.578788, 2.02823", "0.0527334, 0.0559939, 0.0668623, 0.101821, 0.213993, 0.594906, 2.0217", "0.0958505, 0.100682, 0.115266, 0.15569, 0.277244, 0.664193, 2.04199", "0.176514, 0.184752, 0.20915, 0.268393, 0.405415, 0.822665, 2.17218");
+                    values("0.0173519, 0.0197915, 0.028684, 0.0605334, 0.17416, 0.579744, 2.02783", "0.0194692, 0.0216858, 0.0298486, 0.0604589, 0.174616, 0.579588, 2.02753", "0.0233018, 0.0258985, 0.0351379, 0.0652997, 0.173907, 0.580084, 2.02875", "0.0323177, 0.0351467, 0.0451307, 0.07733, 0.184618, 0.578788, 2.02823", "0.0527886, 0.0560432, 0.0668943, 0.101836, 0.213984, 0.594905, 2.02171", "0.0959389, 0.10076, 0.115345, 0.155776, 0.277251, 0.664189, 2.04201", "0.176752, 0.18494, 0.209313, 0.268557, 0.40562, 0.822663, 2.17213");
                 }
             }
         }

@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019576737;
-            rise_capacitance : 0.0021776057;
-            fall_capacitance : 0.0017377417;
+            capacitance : 0.0019576803;
+            rise_capacitance : 0.0021776405;
+            fall_capacitance : 0.0017377201;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -155,45 +155,45 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
                     values("0.103153, 0.110035, 0.124153, 0.153763, 0.220939, 0.386222, 0.804438", \
-                        "0.110521, 0.117398, 0.131535, 0.161182, 0.22839, 0.393713, 0.811862", \
-                        "0.129759, 0.136629, 0.150811, 0.180504, 0.247675, 0.412957, 0.831143", \
-                        "0.168779, 0.175898, 0.19054, 0.220866, 0.288577, 0.453956, 0.872062", \
-                        "0.242911, 0.250591, 0.266051, 0.29739, 0.365966, 0.53149, 0.949774", \
-                        "0.382503, 0.391454, 0.40877, 0.44224, 0.512363, 0.678098, 1.09692", \
-                        "0.630372, 0.642373, 0.664696, 0.70417, 0.778591, 0.94508, 1.36393");
+                        "0.110521, 0.117398, 0.131535, 0.161182, 0.228391, 0.393713, 0.811862", \
+                        "0.129758, 0.136629, 0.150811, 0.180504, 0.247675, 0.412957, 0.831143", \
+                        "0.168778, 0.175898, 0.19054, 0.220866, 0.288579, 0.453955, 0.872062", \
+                        "0.242904, 0.250588, 0.266051, 0.297389, 0.365961, 0.531492, 0.949774", \
+                        "0.382474, 0.391433, 0.408764, 0.442246, 0.512369, 0.678096, 1.09692", \
+                        "0.63031, 0.642294, 0.664647, 0.704219, 0.778711, 0.945031, 1.36392");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0774087, 0.0892066, 0.117441, 0.186147, 0.356877, 0.787157, 1.87397", \
-                        "0.08532, 0.0970405, 0.125282, 0.194127, 0.365029, 0.795271, 1.88212", \
-                        "0.10174, 0.113347, 0.1415, 0.210458, 0.381734, 0.812129, 1.89899", \
-                        "0.133024, 0.144614, 0.172758, 0.241864, 0.413532, 0.844202, 1.93119", \
-                        "0.182996, 0.194763, 0.222938, 0.292083, 0.464103, 0.895203, 1.98234", \
-                        "0.255726, 0.268325, 0.296929, 0.366027, 0.538069, 0.969729, 2.05705", \
-                        "0.358144, 0.373194, 0.403737, 0.473153, 0.644178, 1.07631, 2.16413");
+                    values("0.0774083, 0.0892066, 0.117441, 0.186147, 0.356877, 0.787157, 1.87397", \
+                        "0.0853206, 0.0970415, 0.125283, 0.194127, 0.365029, 0.795271, 1.88212", \
+                        "0.101739, 0.113346, 0.141499, 0.210458, 0.381734, 0.812129, 1.89899", \
+                        "0.133034, 0.144614, 0.172757, 0.241867, 0.413531, 0.844204, 1.93119", \
+                        "0.183023, 0.194784, 0.222944, 0.292078, 0.464106, 0.895201, 1.98234", \
+                        "0.255757, 0.268374, 0.296961, 0.366027, 0.53807, 0.969728, 2.05705", \
+                        "0.358143, 0.373225, 0.403846, 0.473251, 0.64411, 1.07636, 2.16413");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0223037, 0.0278567, 0.0410467, 0.0735326, 0.157304, 0.375973, 0.931519", \
-                        "0.0223529, 0.0279153, 0.0411009, 0.0735772, 0.15734, 0.375927, 0.931211", \
-                        "0.022531, 0.0280481, 0.0411522, 0.0734858, 0.157137, 0.375961, 0.931472", \
-                        "0.0240896, 0.0296091, 0.0426887, 0.0748011, 0.157905, 0.37618, 0.931309", \
-                        "0.0273451, 0.0327749, 0.0455968, 0.0771773, 0.159417, 0.376608, 0.931449", \
-                        "0.0345382, 0.039875, 0.0521766, 0.0824784, 0.162653, 0.377772, 0.932526", \
-                        "0.0513943, 0.0572697, 0.0695271, 0.0973843, 0.171638, 0.380933, 0.93334");
+                    values("0.022303, 0.0278567, 0.0410469, 0.0735325, 0.157304, 0.375973, 0.931519", \
+                        "0.0223485, 0.0279163, 0.0411012, 0.0735752, 0.157342, 0.375926, 0.931211", \
+                        "0.0225405, 0.028048, 0.0411529, 0.0734893, 0.157133, 0.375964, 0.931473", \
+                        "0.0241193, 0.0296133, 0.0426774, 0.0747952, 0.157914, 0.376175, 0.931308", \
+                        "0.0274187, 0.0328567, 0.0456362, 0.0771625, 0.15941, 0.376608, 0.931448", \
+                        "0.0347091, 0.0401081, 0.0523915, 0.0825657, 0.162611, 0.377807, 0.932531", \
+                        "0.0517322, 0.0575767, 0.070001, 0.0978826, 0.171693, 0.380999, 0.933351");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00126321, 0.00319137, 0.00806272, 0.0203697, 0.0514623, 0.130015");
-                    values("0.0349413, 0.0495583, 0.0868593, 0.181445, 0.420575, 1.02473, 2.55102", \
-                        "0.034927, 0.0495524, 0.0868643, 0.181465, 0.420603, 1.02472, 2.55109", \
-                        "0.0351866, 0.0497411, 0.0869377, 0.181437, 0.420573, 1.02474, 2.55103", \
-                        "0.0359425, 0.0503435, 0.0873719, 0.181686, 0.420631, 1.02472, 2.55101", \
-                        "0.0382184, 0.0520425, 0.0884419, 0.182363, 0.421209, 1.02478, 2.55095", \
-                        "0.0444574, 0.0570365, 0.0914799, 0.183737, 0.422325, 1.02537, 2.55107", \
-                        "0.0581822, 0.0690683, 0.0992353, 0.186426, 0.423161, 1.02716, 2.55223");
+                    values("0.0349416, 0.0495582, 0.0868592, 0.181445, 0.420575, 1.02473, 2.55102", \
+                        "0.0349238, 0.0495518, 0.0868647, 0.181465, 0.420603, 1.02472, 2.55109", \
+                        "0.0351885, 0.049743, 0.0869381, 0.181436, 0.420573, 1.02474, 2.55103", \
+                        "0.0359284, 0.050342, 0.0873742, 0.181686, 0.420633, 1.02472, 2.55101", \
+                        "0.0383207, 0.0521094, 0.0884524, 0.182342, 0.421218, 1.02477, 2.55095", \
+                        "0.0448709, 0.0573409, 0.0916151, 0.183739, 0.422331, 1.02537, 2.55107", \
+                        "0.0588585, 0.069816, 0.0998614, 0.1867, 0.423105, 1.02722, 2.55224");
                 }
             }
         }
@@ -227,9 +227,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0167202400;
-            rise_capacitance : 0.0183125909;
-            fall_capacitance : 0.0151278890;
+            capacitance : 0.0167200861;
+            rise_capacitance : 0.0183124454;
+            fall_capacitance : 0.0151277268;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -246,46 +246,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0153717, 0.016201, 0.0189133, 0.0277087, 0.0580148, 0.165594, 0.549439", \
-                        "0.0212766, 0.0222882, 0.0255754, 0.0355481, 0.0661882, 0.174041, 0.55793", \
-                        "0.0308846, 0.0325792, 0.0377789, 0.0506221, 0.0847323, 0.192484, 0.576058", \
-                        "0.0438462, 0.0464888, 0.0547573, 0.0759915, 0.12135, 0.236748, 0.619037", \
-                        "0.0621462, 0.0662592, 0.0791262, 0.112981, 0.184307, 0.328342, 0.720679", \
-                        "0.0825935, 0.0894721, 0.110491, 0.163242, 0.279861, 0.494173, 0.947062", \
-                        "0.0928072, 0.104709, 0.141088, 0.230595, 0.411047, 0.762622, 1.38843");
+                    values("0.015372, 0.0162007, 0.0189134, 0.0277087, 0.0580147, 0.165594, 0.549439", \
+                        "0.0212767, 0.0222876, 0.0255749, 0.0355481, 0.0661881, 0.174041, 0.55793", \
+                        "0.0308838, 0.0325795, 0.0377801, 0.0506222, 0.0847325, 0.192484, 0.576057", \
+                        "0.0438412, 0.0464837, 0.0547544, 0.075991, 0.121349, 0.236748, 0.619038", \
+                        "0.0621359, 0.0662477, 0.0791153, 0.112976, 0.184309, 0.328342, 0.720677", \
+                        "0.0825766, 0.089451, 0.110464, 0.163219, 0.279858, 0.494173, 0.947059", \
+                        "0.0927741, 0.104651, 0.141016, 0.230527, 0.410986, 0.762618, 1.38844");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.027845, 0.0299856, 0.0372403, 0.0613393, 0.143301, 0.432061, 1.46112", \
-                        "0.0355505, 0.0377648, 0.0451958, 0.0690153, 0.151753, 0.440857, 1.46995", \
-                        "0.0499007, 0.0524805, 0.0610466, 0.0879796, 0.170582, 0.460514, 1.49034", \
-                        "0.0780292, 0.0814301, 0.0923668, 0.124692, 0.216755, 0.506764, 1.53597", \
-                        "0.129077, 0.134329, 0.150569, 0.193907, 0.305831, 0.614935, 1.64166", \
-                        "0.220304, 0.229379, 0.256851, 0.325051, 0.475019, 0.844084, 1.8998", \
-                        "0.377717, 0.393608, 0.441534, 0.558703, 0.79162, 1.26511, 2.45776");
+                    values("0.0278465, 0.0299865, 0.0372406, 0.0613393, 0.143301, 0.432061, 1.46112", \
+                        "0.0355507, 0.0377661, 0.0451958, 0.0690152, 0.151753, 0.440857, 1.46995", \
+                        "0.0498997, 0.0524805, 0.0610466, 0.0879797, 0.170582, 0.460514, 1.49034", \
+                        "0.0780257, 0.0814252, 0.0923648, 0.124692, 0.216755, 0.506764, 1.53597", \
+                        "0.129065, 0.134315, 0.150558, 0.193903, 0.305832, 0.614935, 1.64166", \
+                        "0.220271, 0.229347, 0.25682, 0.325028, 0.475014, 0.844084, 1.8998", \
+                        "0.377643, 0.393542, 0.441471, 0.558625, 0.791569, 1.26511, 2.45776");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.00650078, 0.00734777, 0.010317, 0.0212967, 0.0611645, 0.203781, 0.712339", \
-                        "0.00816663, 0.00899267, 0.0121768, 0.0228713, 0.0613305, 0.203828, 0.712873", \
-                        "0.0140258, 0.0149982, 0.018091, 0.0278832, 0.0648526, 0.203462, 0.712152", \
-                        "0.0234122, 0.0251266, 0.0304329, 0.0441626, 0.0787069, 0.209608, 0.712267", \
-                        "0.039669, 0.0423639, 0.0507436, 0.0727275, 0.117584, 0.239652, 0.715076", \
-                        "0.0721103, 0.0759937, 0.0875532, 0.120154, 0.194769, 0.329759, 0.766563", \
-                        "0.13395, 0.140421, 0.159484, 0.207195, 0.313972, 0.530515, 0.971392");
+                    values("0.00650082, 0.0073508, 0.0103167, 0.0212967, 0.0611646, 0.203781, 0.71234", \
+                        "0.00817661, 0.00899626, 0.0121735, 0.0228707, 0.0613307, 0.203828, 0.712874", \
+                        "0.0140328, 0.0150027, 0.0180905, 0.0278848, 0.0648525, 0.203462, 0.712154", \
+                        "0.0234293, 0.0251428, 0.0304435, 0.0441614, 0.0787077, 0.209608, 0.712265", \
+                        "0.0397044, 0.0423987, 0.0507703, 0.072735, 0.117581, 0.239652, 0.715077", \
+                        "0.0721875, 0.0760835, 0.0876207, 0.120209, 0.194777, 0.329757, 0.766575", \
+                        "0.134167, 0.140688, 0.159673, 0.207354, 0.314062, 0.53051, 0.971398");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values("0.0173468, 0.019796, 0.0286846, 0.0605334, 0.17416, 0.579744, 2.02783", \
-                        "0.0194661, 0.0216874, 0.0298481, 0.0604598, 0.174615, 0.579587, 2.02754", \
-                        "0.0232951, 0.0258991, 0.035142, 0.0652974, 0.173908, 0.580084, 2.02875", \
-                        "0.0322853, 0.0351233, 0.0451258, 0.0773342, 0.184615, 0.578788, 2.02823", \
-                        "0.0527334, 0.0559939, 0.0668623, 0.101821, 0.213993, 0.594906, 2.0217", \
-                        "0.0958505, 0.100682, 0.115266, 0.15569, 0.277244, 0.664193, 2.04199", \
-                        "0.176514, 0.184752, 0.20915, 0.268393, 0.405415, 0.822665, 2.17218");
+                    values("0.0173519, 0.0197915, 0.028684, 0.0605334, 0.17416, 0.579744, 2.02783", \
+                        "0.0194692, 0.0216858, 0.0298486, 0.0604589, 0.174616, 0.579588, 2.02753", \
+                        "0.0233018, 0.0258985, 0.0351379, 0.0652997, 0.173907, 0.580084, 2.02875", \
+                        "0.0323177, 0.0351467, 0.0451307, 0.07733, 0.184618, 0.578788, 2.02823", \
+                        "0.0527886, 0.0560432, 0.0668943, 0.101836, 0.213984, 0.594905, 2.02171", \
+                        "0.0959389, 0.10076, 0.115345, 0.155776, 0.277251, 0.664189, 2.04201", \
+                        "0.176752, 0.18494, 0.209313, 0.268557, 0.40562, 0.822663, 2.17213");
                 }
             }
         }
@@ -319,9 +319,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0019904933;
-            rise_capacitance : 0.0019988993;
-            fall_capacitance : 0.0019820873;
+            capacitance : 0.0019905301;
+            rise_capacitance : 0.0019990203;
+            fall_capacitance : 0.0019820399;
             max_transition : 1.5000000000;
         }
         pin ("B") {
@@ -330,9 +330,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
             related_power_pin : "VPWR";
             driver_waveform_rise : "sky130_fd_sc_hd__inv_1_fo4_rise";
             driver_waveform_fall : "sky130_fd_sc_hd__inv_1_fo4_fall";
-            capacitance : 0.0020929506;
-            rise_capacitance : 0.0021943891;
-            fall_capacitance : 0.0019915121;
+            capacitance : 0.0020931174;
+            rise_capacitance : 0.0021946380;
+            fall_capacitance : 0.0019915968;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -349,46 +349,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0315885, 0.0377984, 0.0538042, 0.0954956, 0.204855, 0.492619, 1.25019", \
-                        "0.0383575, 0.0448986, 0.0610664, 0.102874, 0.212513, 0.50007, 1.25781", \
-                        "0.0521393, 0.0595324, 0.0772334, 0.120091, 0.229144, 0.517541, 1.27491", \
-                        "0.0744747, 0.0857466, 0.108855, 0.157502, 0.269806, 0.556407, 1.31482", \
-                        "0.105978, 0.12342, 0.159041, 0.226785, 0.357685, 0.649275, 1.40425", \
-                        "0.145477, 0.171646, 0.22857, 0.335267, 0.517641, 0.853119, 1.62145", \
-                        "0.190363, 0.232655, 0.318588, 0.483183, 0.768619, 1.23597, 2.09956");
+                    values("0.0315883, 0.0377984, 0.0538042, 0.0954956, 0.204855, 0.492619, 1.25019", \
+                        "0.0383572, 0.0448984, 0.0610665, 0.102874, 0.212513, 0.500071, 1.25781", \
+                        "0.0521395, 0.0595328, 0.0772332, 0.120091, 0.229145, 0.517541, 1.27491", \
+                        "0.0744695, 0.0857441, 0.108857, 0.157504, 0.269804, 0.556408, 1.31482", \
+                        "0.105968, 0.123409, 0.159036, 0.226787, 0.357686, 0.649275, 1.40425", \
+                        "0.145457, 0.171618, 0.228544, 0.335255, 0.517644, 0.853116, 1.62144", \
+                        "0.190293, 0.232584, 0.318522, 0.483132, 0.768588, 1.23597, 2.09956");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0431909, 0.0529426, 0.0775785, 0.140891, 0.305917, 0.73951, 1.88079", \
-                        "0.0508987, 0.0606189, 0.0854567, 0.149375, 0.315098, 0.748368, 1.88991", \
-                        "0.0672855, 0.0784415, 0.104585, 0.168695, 0.333713, 0.76903, 1.91013", \
-                        "0.0997178, 0.112985, 0.143502, 0.213614, 0.382199, 0.813837, 1.95692", \
-                        "0.160686, 0.178349, 0.217414, 0.301436, 0.485598, 0.922814, 2.06167", \
-                        "0.273469, 0.301466, 0.358318, 0.470404, 0.693132, 1.17208, 2.31921", \
-                        "0.470523, 0.518739, 0.613797, 0.783978, 1.08145, 1.65788, 2.89266");
+                    values("0.0431908, 0.0529427, 0.0775786, 0.140891, 0.305917, 0.73951, 1.88079", \
+                        "0.0508977, 0.0606193, 0.0854573, 0.149375, 0.315098, 0.748368, 1.88991", \
+                        "0.0672844, 0.0784412, 0.104585, 0.168694, 0.333714, 0.76903, 1.91013", \
+                        "0.0997151, 0.112983, 0.143503, 0.213615, 0.382198, 0.813838, 1.95693", \
+                        "0.160674, 0.178343, 0.217411, 0.301436, 0.485601, 0.922813, 2.06167", \
+                        "0.273438, 0.301445, 0.358301, 0.470393, 0.693137, 1.17207, 2.31921", \
+                        "0.470471, 0.518695, 0.613754, 0.783936, 1.08142, 1.65788, 2.89266");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.023195, 0.0311475, 0.0520181, 0.106881, 0.25127, 0.631472, 1.63256", \
-                        "0.0243209, 0.0319198, 0.0522579, 0.106876, 0.251592, 0.631208, 1.63257", \
-                        "0.0282579, 0.0356125, 0.0553388, 0.108222, 0.250689, 0.632148, 1.63281", \
-                        "0.042809, 0.0506606, 0.068944, 0.11778, 0.254689, 0.631092, 1.63391", \
-                        "0.0684483, 0.0797121, 0.103436, 0.153941, 0.279827, 0.637128, 1.62947", \
-                        "0.110905, 0.128973, 0.167992, 0.236374, 0.364252, 0.694884, 1.64552", \
-                        "0.190199, 0.21515, 0.267543, 0.374913, 0.565046, 0.883776, 1.75797");
+                    values("0.0231947, 0.0311476, 0.0520182, 0.106881, 0.25127, 0.631472, 1.63256", \
+                        "0.0243184, 0.0319202, 0.0522583, 0.106875, 0.251593, 0.631207, 1.63256", \
+                        "0.0282652, 0.0356097, 0.0553365, 0.108225, 0.250686, 0.63215, 1.63281", \
+                        "0.0428297, 0.0506692, 0.0689424, 0.117777, 0.254693, 0.63109, 1.6339", \
+                        "0.068488, 0.0797365, 0.103447, 0.153943, 0.279821, 0.637131, 1.62947", \
+                        "0.110974, 0.129033, 0.168046, 0.236405, 0.364236, 0.694895, 1.64553", \
+                        "0.190306, 0.215345, 0.267696, 0.374972, 0.565126, 0.883749, 1.75794");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0355522, 0.0482371, 0.0816482, 0.169628, 0.401263, 1.01114, 2.61712", \
-                        "0.0359907, 0.0482206, 0.0816617, 0.169935, 0.401365, 1.01099, 2.61726", \
-                        "0.0416995, 0.05384, 0.084587, 0.169444, 0.401046, 1.01154, 2.61669", \
-                        "0.0523261, 0.0650988, 0.0976268, 0.180308, 0.401975, 1.01117, 2.61911", \
-                        "0.0748106, 0.0885888, 0.124043, 0.209667, 0.426135, 1.01228, 2.61265", \
-                        "0.125334, 0.141621, 0.179146, 0.272883, 0.500869, 1.05793, 2.61923", \
-                        "0.225031, 0.249119, 0.298148, 0.401219, 0.640302, 1.24102, 2.72121");
+                    values("0.0355526, 0.0482375, 0.0816484, 0.169628, 0.401263, 1.01114, 2.61712", \
+                        "0.0359942, 0.0482193, 0.0816599, 0.169936, 0.401365, 1.01099, 2.61726", \
+                        "0.0417028, 0.0538387, 0.0845862, 0.169446, 0.401045, 1.01154, 2.61669", \
+                        "0.0523404, 0.0651055, 0.097626, 0.180306, 0.401978, 1.01117, 2.61911", \
+                        "0.0748534, 0.088626, 0.12406, 0.209663, 0.426131, 1.01228, 2.61265", \
+                        "0.125441, 0.141724, 0.179219, 0.272904, 0.500855, 1.05794, 2.61924", \
+                        "0.225277, 0.249324, 0.298317, 0.401343, 0.640352, 1.24104, 2.72122");
                 }
             }
             timing () {
@@ -398,46 +398,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v50") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0364951, 0.0426223, 0.0585403, 0.100165, 0.209491, 0.497236, 1.25482", \
-                        "0.0434251, 0.0497638, 0.0657955, 0.107478, 0.216942, 0.504684, 1.26233", \
-                        "0.0567819, 0.0634799, 0.0803606, 0.12282, 0.232174, 0.520087, 1.27758", \
-                        "0.0812503, 0.0903525, 0.110274, 0.155779, 0.267062, 0.555018, 1.31312", \
-                        "0.119246, 0.133107, 0.1623, 0.221027, 0.343902, 0.634397, 1.39137", \
-                        "0.172297, 0.194142, 0.241804, 0.332267, 0.493327, 0.811389, 1.57879", \
-                        "0.243029, 0.279286, 0.353578, 0.496831, 0.746594, 1.16323, 1.99026");
+                    values("0.0364951, 0.0426223, 0.0585403, 0.100164, 0.209491, 0.497236, 1.25482", \
+                        "0.0434251, 0.0497637, 0.0657957, 0.107478, 0.216942, 0.504684, 1.26233", \
+                        "0.0567823, 0.0634804, 0.0803604, 0.122819, 0.232175, 0.520086, 1.27758", \
+                        "0.0812465, 0.0903497, 0.110275, 0.155781, 0.267059, 0.555019, 1.31312", \
+                        "0.119228, 0.133092, 0.162293, 0.221028, 0.343905, 0.634396, 1.39137", \
+                        "0.172248, 0.194095, 0.241765, 0.332247, 0.493334, 0.811383, 1.57878", \
+                        "0.242919, 0.279162, 0.353474, 0.496763, 0.74654, 1.16325, 1.99027");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0552599, 0.0647102, 0.0890981, 0.152365, 0.317598, 0.751464, 1.89301", \
-                        "0.0632892, 0.0727169, 0.0973202, 0.161043, 0.326592, 0.760153, 1.90191", \
-                        "0.0820531, 0.0922263, 0.117227, 0.180584, 0.345623, 0.780705, 1.92194", \
-                        "0.118051, 0.129887, 0.15878, 0.227133, 0.394191, 0.826113, 1.96908", \
-                        "0.185834, 0.201083, 0.237199, 0.317901, 0.49903, 0.935551, 2.07409", \
-                        "0.314102, 0.336759, 0.386422, 0.491727, 0.710584, 1.18548, 2.33176", \
-                        "0.542256, 0.579741, 0.659927, 0.815044, 1.10347, 1.67558, 2.90691");
+                    values("0.0552604, 0.0647102, 0.089098, 0.152365, 0.317598, 0.751464, 1.89301", \
+                        "0.0632897, 0.072716, 0.0973196, 0.161043, 0.326592, 0.760153, 1.90191", \
+                        "0.0820521, 0.0922285, 0.117228, 0.180583, 0.345624, 0.780704, 1.92194", \
+                        "0.118043, 0.129881, 0.158778, 0.227134, 0.394189, 0.826114, 1.96908", \
+                        "0.185823, 0.201077, 0.237197, 0.317902, 0.499031, 0.935551, 2.07409", \
+                        "0.314077, 0.336738, 0.386404, 0.491717, 0.710587, 1.18548, 2.33175", \
+                        "0.542124, 0.579581, 0.659808, 0.815, 1.10344, 1.67559, 2.90691");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.023225, 0.0311535, 0.0520081, 0.106867, 0.251275, 0.631569, 1.63263", \
-                        "0.023871, 0.0315546, 0.0521114, 0.106849, 0.251438, 0.631548, 1.63251", \
-                        "0.0254946, 0.0332258, 0.0536796, 0.107667, 0.250994, 0.631709, 1.63259", \
-                        "0.0351065, 0.0425183, 0.0611161, 0.112166, 0.253132, 0.631584, 1.63328", \
-                        "0.0548876, 0.0641903, 0.085342, 0.135211, 0.266391, 0.634064, 1.63126", \
-                        "0.0904506, 0.104935, 0.136671, 0.195973, 0.321395, 0.666858, 1.63991", \
-                        "0.156786, 0.175605, 0.218098, 0.307313, 0.472678, 0.787195, 1.6985");
+                    values("0.0232236, 0.0311534, 0.0520083, 0.106866, 0.251275, 0.631569, 1.63263", \
+                        "0.02387, 0.0315521, 0.0521102, 0.10685, 0.251438, 0.631548, 1.63251", \
+                        "0.0255025, 0.03323, 0.0536802, 0.107666, 0.250994, 0.63171, 1.63259", \
+                        "0.0351224, 0.0425294, 0.0611198, 0.112166, 0.253136, 0.631582, 1.63328", \
+                        "0.0549249, 0.0642302, 0.0853674, 0.135211, 0.266382, 0.634068, 1.63126", \
+                        "0.0905433, 0.105036, 0.13676, 0.196015, 0.321381, 0.66687, 1.63992", \
+                        "0.156972, 0.175763, 0.218303, 0.307552, 0.472781, 0.787184, 1.6985");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values("0.0449439, 0.0577327, 0.0913213, 0.179582, 0.41159, 1.02185, 2.62832", \
-                        "0.0448482, 0.0575725, 0.09144, 0.179962, 0.411623, 1.02185, 2.62844", \
-                        "0.0497423, 0.0618227, 0.0931783, 0.17917, 0.411538, 1.02221, 2.62794", \
-                        "0.0596633, 0.0727665, 0.105644, 0.189002, 0.411932, 1.02196, 2.63035", \
-                        "0.0800871, 0.0948474, 0.131089, 0.217432, 0.435155, 1.02284, 2.62391", \
-                        "0.126497, 0.143506, 0.183168, 0.279659, 0.509105, 1.06741, 2.63033", \
-                        "0.222196, 0.246591, 0.297495, 0.40427, 0.647272, 1.24956, 2.73099");
+                    values("0.0449418, 0.0577329, 0.0913218, 0.179581, 0.41159, 1.02185, 2.62832", \
+                        "0.0448476, 0.0575732, 0.0914406, 0.179962, 0.411624, 1.02185, 2.62844", \
+                        "0.0497418, 0.061824, 0.0931788, 0.179169, 0.411538, 1.02221, 2.62794", \
+                        "0.059687, 0.0727725, 0.105644, 0.189005, 0.411933, 1.02196, 2.63035", \
+                        "0.0801463, 0.0948722, 0.131101, 0.217442, 0.435145, 1.02285, 2.62392", \
+                        "0.126605, 0.143596, 0.183243, 0.279704, 0.509096, 1.06742, 2.63034", \
+                        "0.222425, 0.24685, 0.297743, 0.404455, 0.647361, 1.24954, 2.73098");
                 }
             }
         }

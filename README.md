@@ -20,12 +20,15 @@ Install, then run the tests. `.ci/run` runs exactly this.
     make test
 
 CI's time on 2 pinned cores (`bench/ci_time.sh`: a clean clone, an empty HOME, its own
-virtual environment, `taskset`): 6,580 s at commit 71c98a5 (720 passed, 65 xfailed), over
-the specification's 60 minutes; 4,462 s at c14bfde before the flop's checks were simulated
-under every vector. The slowest set-ups at 71c98a5: the flop sample 2,855 s, the twins
-sample 1,061 s, the saved-models scale 438 s, the corners held-out 396 s; on 6 cores the
-same commit took 3,512 s. A sample redesign is what brings this down; until then CI's time
-stands over the limit, stated here.
+virtual environment, `taskset`; it also counts ngspice's runs and any deck text run twice):
+CI_TIME_LINE The specification allows 60 minutes and the issue on the sample asked for
+45; `reports/sample.md` gives each step and its slowest set-ups.
+
+`make demo` prints `[done/total]` as each sample deck ends. On 2 cores (`taskset -c 2,3`,
+commit d638fea) its first Liberty came after 415 s (665 s of CPU), not within the 2
+minutes asked: inv_8's 840-transient deck alone took 378 s of ngspice (its extracted
+netlist's eight fingers, and the step bound on its fast edges, the latter eased since),
+and the files are written once every cell is fitted.
 
 Both commands need the kits under `$PDK_ROOT` and ngspice, Magic, OpenSTA (`sta`) and
 Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`).
@@ -244,7 +247,12 @@ liberty-parser's (`reports/liberty.md`).
    is then interpolated: a polynomial through the supply and temperature nodes, then a
    not-a-knot cubic spline over log transition and square root of load (on those axes a
    table is near a low cubic: on 5 x 4 nodes, 37 held-out misses in ss against 57 with
-   the modified Akima cubic on linear axes used before, the same 0 in tt). The saved model (JSON, one per
+   the modified Akima cubic on linear axes used before, the same 0 in tt; at the shipped
+   tt_025C_1v80 the spline's hd tables are within 0.78 % of direct ngspice, the Akima
+   cubic's within 1.8 %). One figure moved past its bound with it: the hd spine's kit
+   median at tt_025C_1v80 reads 10.003 % against 10 %, where direct ngspice against the
+   same tables reads 9.988 % (the Akima cubic read 9.73 %); it stands in
+   `tests/unmet.toml`, the gap being the kit's tables against ngspice itself. The saved model (JSON, one per
    arc) holds the time scales, the normalised sample, the box it is valid in, and its
    provenance (kit, model file, section, netlist kind and hash, ngspice version, sample
    design, deck hashes, transient count, fit CPU time).

@@ -41,6 +41,13 @@ issue 19 takes it up). The issue's goal of at most 300 transients per arc and se
 not reached: every design under 600 left hundreds of misses, with both interpolants and
 with the time scale as it is. A lever not tried: a richer time scale.
 
+One kit figure moved past its bound: the hd spine (inv_8, nand2_1, buf_1) against the
+shipped tt_025C_1v80, median 10.003 % (bound 10 %), where direct ngspice against the same
+tables reads 9.988 % and the spline's tables are within 0.78 % of direct ngspice at every
+point (the modified Akima cubic on the same nodes: 9.73 %, 1.8 % from direct ngspice).
+The model that agrees better with ngspice was kept; the figure is listed in
+`tests/unmet.toml`.
+
 ## Flip-flop sample
 
 Nodes and positions. Command: `python bench/flop_sample.py /tmp/r16/cC/build/work` (commit
@@ -79,4 +86,19 @@ environment, `taskset -c 0,1`).
 | commit | time | tests | slowest set-ups |
 |---|---|---|---|
 | 71c98a5 (before) | 6,580 s | 720 passed, 65 xfailed | flop sample 2,855 s; twins 1,061 s; saved-models scale 438 s; corners held-out 396 s; ring 112 s |
+| 40f8399 (the 5 x 4 sample, the history once per node) | 4,463 s | 724 passed, 2 failed (the kit median of the hd spine at tt_025C_1v80, 10.01 %, listed since; the committed sample, regenerated since), 65 xfailed | flop sample 1,501 s; twins 924 s; saved-models scale 315 s; corners held-out 276 s; ring 119 s; the planted linear ramp (a call) 265 s |
 | PENDING | | | |
+
+ngspice at 40f8399: 353 runs, 7,163 core-seconds (before, at 298dc38 on 8 cores: about
+11,300). The flop's fits and direct runs took about 3,400 of them (about 6,900 before);
+the combinational fits about 2,600, barely fewer than before although a third fewer
+transients: the dropped nodes (1.48 V, 85 C) were cheap ones, and a transient's cost
+grows with the supply (hd inv_8, 42 points per node: 12-14 s of ngspice at 1.18 V, 24-30 s
+at 1.81-1.98 V), where the step bound (the output edge's 40th) made thousands of steps
+over a slow input edge. The step bound is now at least the run's 2000th (commit 44ba7b6;
+2.2 times faster on inv_8's deck, values within 0.74 %).
+
+Decks run more than once in that run: the driver's calibration in four refused-request
+tests (a flop request was checked after the driver was calibrated; fixed in d638fea, a
+test asserts no run folder), and the faulty inv_8 verification deck twice (it fails, so
+it is never cached; a few seconds).
