@@ -24,11 +24,12 @@ virtual environment, `taskset`; it also counts ngspice's runs and any deck text 
 CI_TIME_LINE The specification allows 60 minutes and the issue on the sample asked for
 45; `reports/sample.md` gives each step and its slowest set-ups.
 
-`make demo` prints `[done/total]` as each sample deck ends. On 2 cores (`taskset -c 2,3`,
-commit d638fea) its first Liberty came after 415 s (665 s of CPU), not within the 2
-minutes asked: inv_8's 840-transient deck alone took 378 s of ngspice (its extracted
-netlist's eight fingers, and the step bound on its fast edges, the latter eased since),
-and the files are written once every cell is fitted.
+`make demo` prints `[done/total]` as each sample deck ends. On 2 cores (`taskset -c 4,5`,
+commit 585348f, while two CI runs held four other cores) its Liberty came after 192 s
+of wall time (321 s of CPU), not within the 2 minutes asked: the driver's calibration
+takes 17 s and inv_8's 840-transient deck 157 s on its own (its extracted netlist has
+eight fingers), and the files are written once every cell is fitted. At d638fea, before
+the step bound was eased, it took 415 s.
 
 Both commands need the kits under `$PDK_ROOT` and ngspice, Magic, OpenSTA (`sta`) and
 Yosys on `PATH`. All of these are on a `chip` machine. Python is 3.11 (`python3`).
