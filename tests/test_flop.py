@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ import pytest
 import unmet
 from portcorner import spec
 from portcorner.char import constraint
-from portcorner.char.arcs import liberty_interface
+from portcorner.char.arcs import Point, liberty_interface
 from portcorner.char.flop import CHECK_TYPES, Flop, candidates
 from portcorner.flop_flow import (FLOP_SUPPLIES, FLOP_TEMPERATURES, SURVEY_NODE, fit_flops,
                                   flop_tables, load_flops)
@@ -465,7 +466,7 @@ def test_a_run_from_the_saved_history_equals_the_run_through_it(library, workdir
     itself, in two decks (the second with no `.ic`)."""
     from portcorner.char.constraint import (CheckPoint, after_history, case, point_lines, state_lines,
                                             _run)
-    from portcorner.char.flop_job import CHECK, DELAY, _deck
+    from portcorner.char.flop_job import CAPACITANCE, CHECK, _deck
     from portcorner.char.job import cached_deck
     from portcorner.flop_flow import _ctx, _job, flop_spec
 
@@ -495,7 +496,7 @@ def test_a_run_from_the_saved_history_equals_the_run_through_it(library, workdir
             start_lines += point_lines(p, s.plan, load) + common + _run(s, p, th, "xo", tag)
             start_lines += [f"let edq = {tag}_dq", f"let eok = {tag}_pass", f"echo PCRES {tag} $&edq $&eok"]
     job = _job(CHECK, spec_, runs[0][1], [p], ctx, "history.start")
-    plain = _job(DELAY, spec_, runs[0][1], [p], ctx, "history.full")
+    plain = _job(CAPACITANCE, spec_, runs[0][1], [p], ctx, "history.full")  # a deck with no .ic
     got_full, _ = cached_deck(_deck(plain, "\n".join(full_lines), "through the history", [p]),
                               tmp_path / "full", "full")
     got_start, _ = cached_deck(_deck(job, "\n".join(start_lines), "from the history's end", [p]),
@@ -509,3 +510,46 @@ def test_a_run_from_the_saved_history_equals_the_run_through_it(library, workdir
             # the integration's own noise: a step bound changed from 0.22 to 0.88 ns moved
             # search values by up to 1 ps
             assert abs(dq_s - dq_f) <= max(constraint.RESOLUTION, 1e-3 * dq_f), (kind, off, dq_f, dq_s)
+
+
+#: A delay deck's run from its node's preamble against one through the preamble: the
+#: integration's own noise (the two take different steps), measured over CI's whole hd
+#: and hdll delay samples (1,632 points, commit of this test): delays within 0.31 %,
+#: transitions within 2.42 % (2.9 ps).
+RESTART_DELAY_BOUND, RESTART_TRANSITION_BOUND = 0.005, 0.03
+
+
+@pytest.mark.parametrize("library", LIBS, ids=("hd", "hdll"))
+def test_a_delay_run_from_the_preamble_end_equals_the_run_through_it(library, workdir, tmp_path):
+    """CLK -> Q (both Q edges) and the clear at the cold, low-supply node, the grid's
+    first and last transition and load: the delay deck as `fit` writes it (the preamble
+    once, every point from its end) against each point's own transient through the whole
+    preamble, in a deck with no `.ic`."""
+    from portcorner.char import clock_edge
+    from portcorner.char.flop_job import CAPACITANCE, DELAY, _deck
+    from portcorner.char.job import cached_deck
+    from portcorner.flop_flow import _ctx, _job, flop_spec, load_positions, transition_positions
+
+    spec_ = flop_spec(library, f"{library}__sdfrtp_1", "tt", "extracted", workdir)
+    ctx = _ctx(library, "tt", "extracted", workdir, spec_)
+    th, window = ctx[4], ctx[5]
+    s, c = transition_positions(spec_), load_positions(spec_)
+    pts = [Point(1.18, i, j, float(s[i]) * 1e-9, float(c[j]) * 1e-12, -45.0)
+           for i in (0, s.size - 1) for j in (0, c.size - 1)]
+    arcs = [a for key, arcs in spec_.candidates.items()
+            for a in arcs[:1] if key.split("/")[2] in ("rising_edge", "clear") and key.endswith("/0")]
+    assert {a.timing_type for a in arcs} == {"rising_edge", "clear"}
+    for arc in arcs:
+        job = replace(_job(DELAY, spec_, arc, pts, ctx, "restart"), run_dir=tmp_path / arc.stem)
+        got, _ = cached_deck(job.text(), job.run_dir, job.name)
+        lines = []
+        for k, p in enumerate(pts):
+            lines += clock_edge.point_run(spec_.flop, arc, k, p, clock_edge.plan(spec_.flop, arc, p, th, window), th)
+        plain = _job(CAPACITANCE, spec_, arc, pts, ctx, "through")
+        full, deck = cached_deck(_deck(plain, "\n".join(lines), "through the preamble", pts),
+                                 tmp_path / f"{arc.stem}.through", "through")
+        for n, q in enumerate(arc.quantities()):
+            bound = RESTART_TRANSITION_BOUND if q.key.endswith("transition") else RESTART_DELAY_BOUND
+            for k, p in enumerate(pts):
+                a, b = float(got[f"p{k}"][n]), float(full[f"p{k}"][n])
+                assert b > 0 and abs(a / b - 1) <= bound, (arc.name, q.key, p, a, b)

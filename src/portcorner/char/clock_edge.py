@@ -8,14 +8,19 @@ by the preamble, then the clear pin falls with the point's transition and Q fall
 Delay from the related pin's input threshold to Q's output threshold, transition
 between the slew thresholds, as for a combinational arc; the same settle probes and
 retries (`delay.unsettled`, `job.run_job`) guard every point.
+
+The preamble (everything before the first measured edge) ends in one state at a (V, T)
+node whatever the point's transition and load: it runs once per node, and its end is
+the `.ic` every point's transient starts from, as a check's history does
+(`constraint.history_lines`).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..kit.thresholds import Thresholds
 from .arcs import Point, node_of
-from .constraint import DELAY_GUESS, point_lines, slowdown
+from .constraint import DELAY_GUESS, history_lines, point_lines, restarted, slowdown
 from .delay import Window
 from .flop import CLEAR, RISING_EDGE, Edge, Flop, FlopArc, Timing, preamble
 from .ngspice import MISSING
@@ -29,6 +34,17 @@ class EdgePlan:
     probe_mid: float  # Q settled after the first measured edge
     t_end: float
     tmax: float
+
+    def after(self, cut: float) -> "EdgePlan":
+        """The same transient started at `cut` (the preamble's end): every time moved
+        earlier by it."""
+        return EdgePlan(restarted(replace(self.plan, t_ready=cut)), self.first - cut,
+                        self.second - cut, self.probe_mid - cut, self.t_end - cut, self.tmax)
+
+
+#: Where a point's transient starts after its node's preamble: this long before its
+#: first measured edge (the inputs are quiet and the flop settled there).
+RESTART_LEAD = 20e-12
 
 
 def plan(flop: Flop, arc: FlopArc, p: Point, th: Thresholds, window: Window) -> EdgePlan:
@@ -99,35 +115,52 @@ def _slew(tag, q, edge, th, vdd, td):
             f"targ v({q}) val={b:.6g} {edge}=1 td={td:.9g}")
 
 
-def body(flop: Flop, arc: FlopArc, points: list[Point], th: Thresholds, window: Window) -> str:
-    """Every point: `PCRES p<k> <quantities in arc.quantities() order> v_mid v_end`."""
+def body(flop: Flop, arc: FlopArc, points: list[Point], th: Thresholds, window: Window,
+         nets: list[str]) -> str:
+    """Every point: `PCRES p<k> <quantities in arc.quantities() order> v_mid v_end`; the
+    preamble once per (V, T) node (that of the node's point whose first measured edge
+    comes last: its waits are the most generous), every point's transient from its end."""
     q = node_of(flop.output)
+    plans = [plan(flop, arc, p, th, window) for p in points]
     lines = []
+    node = None
     for k, p in enumerate(points):
-        ep = plan(flop, arc, p, th, window)
-        pre = ep.plan
-        lines.append(f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
-                     f"transition={p.transition:.6g} load={p.load:.6g}")
-        lines += point_lines(p, pre, p.load)
-        lines.append(f"tran {ep.tmax:.4g} {ep.t_end + 10e-12:.9g} 0 {ep.tmax:.4g}")
-        tags = {qq.key: "m_" + qq.key for qq in arc.quantities()}
-        lines += [f"let {t} = {MISSING:g}" for t in list(tags.values()) + ["v_mid", "v_end"]]
-        vin_r, vin_f = th.input_rise * p.vdd, th.input_fall * p.vdd
-        vq_r, vq_f = th.output_rise * p.vdd, th.output_fall * p.vdd
-        td1, td2 = ep.first - 1e-12, ep.second - 1e-12
-        if arc.timing_type == RISING_EDGE:
-            lines += [_meas(tags["cell_rise"], flop.clock, "rise", q, "rise", vin_r, vq_r, td1),
-                      _meas(tags["cell_fall"], flop.clock, "rise", q, "fall", vin_r, vq_f, td2),
-                      _slew(tags["rise_transition"], q, "rise", th, p.vdd, td1),
-                      _slew(tags["fall_transition"], q, "fall", th, p.vdd, td2)]
-        else:
-            edge = "fall" if flop.clear_active == 0 else "rise"
-            vin = vin_f if edge == "fall" else vin_r
-            lines += [_meas(tags["cell_fall"], flop.clear, edge, q, "fall", vin, vq_f, td1),
-                      _slew(tags["fall_transition"], q, "fall", th, p.vdd, td1)]
-        lines += [f"meas tran v_mid find v({q}) at={ep.probe_mid:.9g}",
-                  f"meas tran v_end find v({q}) at={ep.t_end:.9g}"]
-        order = [tags[qq.key] for qq in arc.quantities()] + ["v_mid", "v_end"]
-        lines.append(f"echo PCRES p{k} " + " ".join(f"$&{t}" for t in order))
-        lines.append("destroy all")
+        if (p.vdd, p.temperature) != node:
+            node = (p.vdd, p.temperature)
+            h = max((j for j, x in enumerate(points) if (x.vdd, x.temperature) == node),
+                    key=lambda j: plans[j].first)
+            hp = plans[h]
+            lines += history_lines(points[h], replace(hp.plan, t_ready=hp.first - RESTART_LEAD),
+                                   nets, q, points[h].load, hp.tmax)
+        lines += point_run(flop, arc, k, p, plans[k].after(plans[k].first - RESTART_LEAD), th)
     return "\n".join(lines)
+
+
+def point_run(flop: Flop, arc: FlopArc, k: int, p: Point, ep: EdgePlan, th: Thresholds) -> list[str]:
+    """Point k's transient of plan `ep` and its measures, echoed as `PCRES p<k>`."""
+    q = node_of(flop.output)
+    lines = [f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
+             f"transition={p.transition:.6g} load={p.load:.6g}"]
+    lines += point_lines(p, ep.plan, p.load)
+    lines.append(f"tran {ep.tmax:.4g} {ep.t_end + 10e-12:.9g} 0 {ep.tmax:.4g}")
+    tags = {qq.key: "m_" + qq.key for qq in arc.quantities()}
+    lines += [f"let {t} = {MISSING:g}" for t in list(tags.values()) + ["v_mid", "v_end"]]
+    vin_r, vin_f = th.input_rise * p.vdd, th.input_fall * p.vdd
+    vq_r, vq_f = th.output_rise * p.vdd, th.output_fall * p.vdd
+    td1, td2 = ep.first - 1e-12, ep.second - 1e-12
+    if arc.timing_type == RISING_EDGE:
+        lines += [_meas(tags["cell_rise"], flop.clock, "rise", q, "rise", vin_r, vq_r, td1),
+                  _meas(tags["cell_fall"], flop.clock, "rise", q, "fall", vin_r, vq_f, td2),
+                  _slew(tags["rise_transition"], q, "rise", th, p.vdd, td1),
+                  _slew(tags["fall_transition"], q, "fall", th, p.vdd, td2)]
+    else:
+        edge = "fall" if flop.clear_active == 0 else "rise"
+        vin = vin_f if edge == "fall" else vin_r
+        lines += [_meas(tags["cell_fall"], flop.clear, edge, q, "fall", vin, vq_f, td1),
+                  _slew(tags["fall_transition"], q, "fall", th, p.vdd, td1)]
+    lines += [f"meas tran v_mid find v({q}) at={ep.probe_mid:.9g}",
+              f"meas tran v_end find v({q}) at={ep.t_end:.9g}"]
+    order = [tags[qq.key] for qq in arc.quantities()] + ["v_mid", "v_end"]
+    lines.append(f"echo PCRES p{k} " + " ".join(f"$&{t}" for t in order))
+    lines.append("destroy all")
+    return lines

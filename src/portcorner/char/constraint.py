@@ -324,31 +324,34 @@ def history_only(plan: Plan) -> Plan:
                 t_ready=plan.t_ready)
 
 
-def after_history(c: Case) -> Case:
-    """The case as a transient that starts at the history's end: the levels there, every
-    later edge moved earlier by t_ready."""
-    t = c.plan.t_ready
-    levels = dict(c.plan.initial)
-    for e in sorted(c.plan.edges, key=lambda e: e.t50):
+def restarted(plan: Plan) -> Plan:
+    """The plan as a transient that starts at its history's end (t_ready): the levels
+    there, every later edge (the moving and trigger edges too) moved earlier by t_ready."""
+    t = plan.t_ready
+    levels = dict(plan.initial)
+    for e in sorted(plan.edges, key=lambda e: e.t50):
         if e.t50 < t:
             levels[e.pin] = e.level
-    moved = {id(e): replace(e, t50=e.t50 - t) for e in c.plan.edges + [c.plan.moving, c.plan.trigger]
+    moved = {id(e): replace(e, t50=e.t50 - t) for e in plan.edges + [plan.moving, plan.trigger]
              if e is not None}
-    plan = Plan(levels, [moved[id(e)] for e in c.plan.edges if e.t50 >= t],
-                moved.get(id(c.plan.moving)), c.plan.sign, moved.get(id(c.plan.trigger)),
-                c.plan.q_edge, c.plan.q_before, 0.0)
-    return replace(c, plan=plan)
+    return Plan(levels, [moved[id(e)] for e in plan.edges if e.t50 >= t],
+                moved.get(id(plan.moving)), plan.sign, moved.get(id(plan.trigger)),
+                plan.q_edge, plan.q_before, 0.0)
 
 
-def state_lines(p: CheckPoint, c: Case, nets: list[str], load: float | None) -> list[str]:
-    """Run the history once at p's node and make its end the `.ic` of the runs after:
-    the operating point at the history's start (stale `.ic`s are refreshed first, since a
-    transient's first operating point holds them), the history, then its last values."""
-    names = [f"xdut.{n}" for n in nets] + [c.q_node]
-    history = history_only(c.plan)
-    setup = point_lines(p, history, load, every_pin=True)
-    t = c.plan.t_ready
-    tmax = c.timing.settle / 20
+def after_history(c: Case) -> Case:
+    """The case as a transient that starts at the history's end (`restarted`)."""
+    return replace(c, plan=restarted(c.plan))
+
+
+def history_lines(p, plan: Plan, nets: list[str], q_node: str, load: float | None,
+                  tmax: float) -> list[str]:
+    """Run the plan's history (every edge before t_ready) once at p's node and make its
+    end the `.ic` of the runs after: the operating point at the history's start (stale
+    `.ic`s are refreshed first, since a transient's first operating point holds them),
+    the history, then its last values."""
+    names = [f"xdut.{n}" for n in nets] + [q_node]
+    setup = point_lines(p, history_only(plan), load, every_pin=True)
 
     def keep(values: str) -> list[str]:
         out = [f"let st{k} = {values.format(n)}" for k, n in enumerate(names)]
@@ -357,8 +360,13 @@ def state_lines(p: CheckPoint, c: Case, nets: list[str], load: float | None) -> 
 
     lines = [f"* the history at vdd={p.vdd:g} temp={p.temperature:g}, once: its end is every run's start"]
     lines += setup + ["op"] + keep("v({})")
-    lines += setup + [f"tran {tmax:.4g} {t:.9g} 0 {tmax:.4g}"] + keep("v({})[length(time) - 1]")
+    lines += setup + [f"tran {tmax:.4g} {plan.t_ready:.9g} 0 {tmax:.4g}"] + keep("v({})[length(time) - 1]")
     return lines
+
+
+def state_lines(p: CheckPoint, c: Case, nets: list[str], load: float | None) -> list[str]:
+    """A check's history once at p's node (`history_lines`)."""
+    return history_lines(p, c.plan, nets, c.q_node, load, c.timing.settle / 20)
 
 
 def _run(c: Case, p: CheckPoint, th: Thresholds, off: str, tag: str) -> list[str]:

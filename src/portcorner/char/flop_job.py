@@ -71,7 +71,8 @@ class FlopJob:
     def body(self) -> tuple[str, str]:
         points = list(self.points)
         if self.kind == DELAY:
-            body, what = clock_edge.body(self.flop, self.arc, points, self.thresholds, self.window), "delay"
+            body, what = clock_edge.body(self.flop, self.arc, points, self.thresholds, self.window,
+                                         self.nets()), "delay"
         elif self.kind == PROBE:
             body = constraint.probe_body(self.flop, self.arc, points, [v for v, _ in self.probes],
                                          [m for _, m in self.probes], self.thresholds,
@@ -101,7 +102,7 @@ def _deck(job, body: str, what: str, points: list) -> str:
         ports=" ".join(node_of(p) for p in job.ports), out_node=node_of(job.flop.output),
         reltol=f"{CHECK_RELTOL if job.kind in (CHECK, PROBE) else DELAY_RELTOL:g}",
         initial_conditions=(constraint.initial_conditions(job.nets(), node_of(job.flop.output))
-                            if job.kind in (CHECK, PROBE) else "* (no initial conditions)"),
+                            if job.kind in (CHECK, PROBE, DELAY) else "* (no initial conditions)"),
         body=body)
 
 
