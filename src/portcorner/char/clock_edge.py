@@ -9,10 +9,11 @@ Delay from the related pin's input threshold to Q's output threshold, transition
 between the slew thresholds, as for a combinational arc; the same settle probes and
 retries (`delay.unsettled`, `job.run_job`) guard every point.
 
-The preamble (everything before the first measured edge) ends in one state at a (V, T)
-node whatever the point's transition and load: it runs once per node, and its end is
-the `.ic` every point's transient starts from, as a check's history does
-(`constraint.history_lines`).
+What comes before a measured edge ends in one state at a (V, T) node whatever the
+point's transition and load (the waits settle the flop): it runs once per node, and its
+end is the `.ic` every point's transient starts from, as a check's history does
+(`constraint.history_lines`).  rising_edge runs in two such parts (`PARTS`): Q's rise
+from the cleared flop, Q's fall from the flop holding a 1 with the clock low.
 """
 from __future__ import annotations
 
@@ -115,52 +116,84 @@ def _slew(tag, q, edge, th, vdd, td):
             f"targ v({q}) val={b:.6g} {edge}=1 td={td:.9g}")
 
 
+#: A measured part of a point: the plan time its transient starts from (`first` or
+#: `second`, less RESTART_LEAD), the time it ends at, and what it measures.
+@dataclass(frozen=True)
+class Part:
+    start: str
+    end: str
+    measures: tuple[str, ...]  # quantity keys and the settle probes v_mid, v_end
+
+
+#: rising_edge in two parts, each from a saved state: Q's rise from the cleared flop,
+#: and Q's fall from the flop holding a 1 with the new data and the clock low (the low
+#: phase's four guesses, about half a run's time points, simulated once per node, not
+#: per point); clear in one.
+PARTS = {RISING_EDGE: (Part("first", "probe_mid", ("cell_rise", "rise_transition", "v_mid")),
+                       Part("second", "t_end", ("cell_fall", "fall_transition", "v_end"))),
+         CLEAR: (Part("first", "t_end", ("cell_fall", "fall_transition", "v_mid", "v_end")),)}
+
+
 def body(flop: Flop, arc: FlopArc, points: list[Point], th: Thresholds, window: Window,
          nets: list[str]) -> str:
-    """Every point: `PCRES p<k> <quantities in arc.quantities() order> v_mid v_end`; the
-    preamble once per (V, T) node (that of the node's point whose first measured edge
-    comes last: its waits are the most generous), every point's transient from its end."""
-    q = node_of(flop.output)
+    """Every point: `PCRES p<k> <quantities in arc.quantities() order> v_mid v_end`.  Per
+    (V, T) node and part (`PARTS`): the plan up to the part's start runs once (that of the
+    node's point whose part starts last: its waits are the most generous), and every
+    point's transient of the part starts from its end; a part's results wait in the
+    `const` plot for the point's last part, which echoes them all."""
     plans = [plan(flop, arc, p, th, window) for p in points]
-    lines = []
-    node = None
+    nodes: dict[tuple, list[int]] = {}
     for k, p in enumerate(points):
-        if (p.vdd, p.temperature) != node:
-            node = (p.vdd, p.temperature)
-            h = max((j for j, x in enumerate(points) if (x.vdd, x.temperature) == node),
-                    key=lambda j: plans[j].first)
+        nodes.setdefault((p.vdd, p.temperature), []).append(k)
+    parts = PARTS[arc.timing_type]
+    lines = []
+    for ks in nodes.values():
+        for n, part in enumerate(parts):
+            h = max(ks, key=lambda j: getattr(plans[j], part.start))
             hp = plans[h]
-            lines += history_lines(points[h], replace(hp.plan, t_ready=hp.first - RESTART_LEAD),
-                                   nets, q, points[h].load, hp.tmax)
-        lines += point_run(flop, arc, k, p, plans[k].after(plans[k].first - RESTART_LEAD), th)
+            cut = getattr(hp, part.start) - RESTART_LEAD
+            lines += history_lines(points[h], replace(hp.plan, t_ready=cut), nets,
+                                   node_of(flop.output), points[h].load, hp.tmax)
+            for k in ks:
+                ep = plans[k].after(getattr(plans[k], part.start) - RESTART_LEAD)
+                lines += point_run(flop, arc, k, points[k], ep, th, part, last=n == len(parts) - 1)
     return "\n".join(lines)
 
 
-def point_run(flop: Flop, arc: FlopArc, k: int, p: Point, ep: EdgePlan, th: Thresholds) -> list[str]:
-    """Point k's transient of plan `ep` and its measures, echoed as `PCRES p<k>`."""
+def point_run(flop: Flop, arc: FlopArc, k: int, p: Point, ep: EdgePlan, th: Thresholds,
+              part: Part | None = None, last: bool = True) -> list[str]:
+    """Point k's transient of plan `ep` for one part (None: the whole plan, every
+    measure), ending at the part's end; the measures of earlier parts wait in the
+    `const` plot; every part saves its own there, and the last echoes `PCRES p<k>`."""
     q = node_of(flop.output)
+    part = part or Part("first", "t_end", tuple(qq.key for qq in arc.quantities()) + ("v_mid", "v_end"))
     lines = [f"* point {k}: vdd={p.vdd:g} temp={p.temperature:g} "
              f"transition={p.transition:.6g} load={p.load:.6g}"]
+    # the `const` plot (current after `destroy all`) takes only vectors made while current
+    lines += [f"let p{k}_{m} = {MISSING:g}" for m in part.measures]
     lines += point_lines(p, ep.plan, p.load)
-    lines.append(f"tran {ep.tmax:.4g} {ep.t_end + 10e-12:.9g} 0 {ep.tmax:.4g}")
-    tags = {qq.key: "m_" + qq.key for qq in arc.quantities()}
-    lines += [f"let {t} = {MISSING:g}" for t in list(tags.values()) + ["v_mid", "v_end"]]
+    lines.append(f"tran {ep.tmax:.4g} {getattr(ep, part.end) + 10e-12:.9g} 0 {ep.tmax:.4g}")
+    lines += [f"let m_{m} = {MISSING:g}" for m in part.measures]
     vin_r, vin_f = th.input_rise * p.vdd, th.input_fall * p.vdd
     vq_r, vq_f = th.output_rise * p.vdd, th.output_fall * p.vdd
     td1, td2 = ep.first - 1e-12, ep.second - 1e-12
     if arc.timing_type == RISING_EDGE:
-        lines += [_meas(tags["cell_rise"], flop.clock, "rise", q, "rise", vin_r, vq_r, td1),
-                  _meas(tags["cell_fall"], flop.clock, "rise", q, "fall", vin_r, vq_f, td2),
-                  _slew(tags["rise_transition"], q, "rise", th, p.vdd, td1),
-                  _slew(tags["fall_transition"], q, "fall", th, p.vdd, td2)]
+        meas = {"cell_rise": _meas("m_cell_rise", flop.clock, "rise", q, "rise", vin_r, vq_r, td1),
+                "cell_fall": _meas("m_cell_fall", flop.clock, "rise", q, "fall", vin_r, vq_f, td2),
+                "rise_transition": _slew("m_rise_transition", q, "rise", th, p.vdd, td1),
+                "fall_transition": _slew("m_fall_transition", q, "fall", th, p.vdd, td2)}
     else:
         edge = "fall" if flop.clear_active == 0 else "rise"
         vin = vin_f if edge == "fall" else vin_r
-        lines += [_meas(tags["cell_fall"], flop.clear, edge, q, "fall", vin, vq_f, td1),
-                  _slew(tags["fall_transition"], q, "fall", th, p.vdd, td1)]
-    lines += [f"meas tran v_mid find v({q}) at={ep.probe_mid:.9g}",
-              f"meas tran v_end find v({q}) at={ep.t_end:.9g}"]
-    order = [tags[qq.key] for qq in arc.quantities()] + ["v_mid", "v_end"]
-    lines.append(f"echo PCRES p{k} " + " ".join(f"$&{t}" for t in order))
+        meas = {"cell_fall": _meas("m_cell_fall", flop.clear, edge, q, "fall", vin, vq_f, td1),
+                "fall_transition": _slew("m_fall_transition", q, "fall", th, p.vdd, td1)}
+    meas["v_mid"] = f"meas tran m_v_mid find v({q}) at={ep.probe_mid:.9g}"
+    meas["v_end"] = f"meas tran m_v_end find v({q}) at={ep.t_end:.9g}"
+    lines += [meas[m] for m in part.measures]
+    # into the `const` plot, which outlives `destroy all`
+    lines += [f"let const.p{k}_{m} = m_{m}" for m in part.measures]
     lines.append("destroy all")
+    if last:
+        order = [qq.key for qq in arc.quantities()] + ["v_mid", "v_end"]
+        lines.append(f"echo PCRES p{k} " + " ".join(f"$&p{k}_{m}" for m in order))
     return lines
