@@ -54,4 +54,4 @@ merge:
 	    $(filter-out $(OUT)/$(LIBRARY)__$(CORNER).lib,$(wildcard $(OUT)/$(LIBRARY)__*.lib))
 
 test: install
-	$(PYTHON) -m pytest -q -rxs --durations=12
+	$(PYTHON) -m pytest -q -rxs --durations=30

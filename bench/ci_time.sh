@@ -5,7 +5,8 @@
 # slowest set-ups and the slowest calls (pytest's --durations table), and what ngspice
 # did: runs, core-seconds, and every deck text that ran more than once (an ngspice first
 # on PATH logs each run's deck, its text's hash with the folders taken out of quoted
-# paths, and its wall time; the product is not changed).
+# paths, and its wall time; the product is not changed), and how busy the pinned cores
+# were (their share of time not idle, from /proc/stat at the start and the end).
 #
 #     bench/ci_time.sh [COMMIT] [CORES]        # defaults: HEAD, 0,1
 #
@@ -31,6 +32,17 @@ echo "\$hash \$(echo "\$end - \$start" | bc) \$rc \$PWD/\$2" >> "$run/ngspice.ru
 exit \$rc
 WRAP
 chmod +x "$run/bin/ngspice"
+busy() {  # non-idle and total jiffies summed over the pinned cores
+    local list=",$cores," sum_busy=0 sum_all=0
+    while read -r name user nice sys idle iowait irq softirq steal rest; do
+        case "$name" in cpu[0-9]*) ;; *) continue ;; esac
+        case "$list" in *",${name#cpu},"*) ;; *) continue ;; esac
+        sum_busy=$(( sum_busy + user + nice + sys + irq + softirq + steal ))
+        sum_all=$(( sum_all + user + nice + sys + idle + iowait + irq + softirq + steal ))
+    done < /proc/stat
+    echo "$sum_busy $sum_all"
+}
+before=$(busy)
 start=$(date +%s)
 set +e
 (cd "$run/clone" && env HOME="$run/home" PATH="$run/bin:$run/venv/bin:$PATH" \
@@ -38,7 +50,10 @@ set +e
 rc=$?
 set -e
 elapsed=$(( $(date +%s) - start ))
+after=$(busy)
 echo "commit ${commit:0:7} on cores $cores: $elapsed s (exit $rc); log $run/ci.log"
+read -r b0 a0 <<< "$before"; read -r b1 a1 <<< "$after"
+echo "pinned cores busy: $(( 100 * (b1 - b0) / (a1 - a0) )) % of the run (any process on them)"
 grep -E '^[0-9]+ (passed|failed)|^=+ .*(passed|failed).* =+$' "$run/ci.log" | tail -n 1 || true
 durations() { sed -n '/slowest .*durations/,/^=/p' "$run/ci.log" | grep -E "^[0-9.]+s $1" || true; }
 echo "slowest set-ups:"; durations setup | head -n 5

@@ -512,10 +512,10 @@ def test_a_run_from_the_saved_history_equals_the_run_through_it(library, workdir
             assert abs(dq_s - dq_f) <= max(constraint.RESOLUTION, 1e-3 * dq_f), (kind, off, dq_f, dq_s)
 
 
-#: A delay deck's run from its node's preamble against one through the preamble: the
+#: A delay deck's run from its node's saved states against one through the preamble: the
 #: integration's own noise (the two take different steps), measured over CI's whole hd
-#: and hdll delay samples (1,632 points, commit of this test): delays within 0.31 %,
-#: transitions within 2.42 % (2.9 ps).
+#: and hdll delay samples (1,632 points; `bench/flop_delay_restart.py` at 9a94ac9 against
+#: the cached CI run of afa72dc): delays within 0.31 %, transitions within 2.42 % (2.9 ps).
 RESTART_DELAY_BOUND, RESTART_TRANSITION_BOUND = 0.005, 0.03
 
 

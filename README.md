@@ -333,6 +333,19 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
     3.8 ps (a recovery entry at -32.5 ps); 2.0-3.3 times faster per deck. A test runs
     each check type through its history and from its saved end (verdicts equal, Q's
     delay within 1 ps or 0.1 %).
+- **Delay decks** (`char/clock_edge.py`): what comes before a measured edge runs once per
+  (V, T) node in the same way, and each point's transient starts from its end: the clear
+  from the flop holding a 1 (clocked in, the data moved, the clock at its level); CLK->Q
+  in two parts, Q's rise from the cleared flop with the data set, Q's fall from the flop
+  holding that 1 with the data flipped and the clock low for four guesses of its delay
+  (the wait the master needs at 1.18 V, -45 C), which had been half of every point's time
+  points. Measured on CI's delay decks of sdfrtp_1 (hd and hdll, 1,632 points) against
+  the cached CI run of afa72dc, where every point ran through its own preamble
+  (`python bench/flop_delay_restart.py <that run's build/work> --workers 5`, commit
+  9a94ac9, five decks at once on 6 cores): CLK->Q within 0.31 % (2.8 ps; means -0.26 to
+  +0.20 ps), transitions within 2.4 % (2.9 ps); ngspice 727 core-seconds before, 438
+  after (the clear 2.5 times faster, CLK->Q 1.3 times). A test runs CLK->Q and the clear
+  at 1.18 V, -45 C both ways at the grid's corners (delays within 0.5 %, transitions 3 %).
 - **Checks** (`char/constraint.py`, `char/bracket.py`): a search on the constrained
   edge's offset in ngspice's own control language (one model load per table and
   vector). Each point runs the range's safe end once (it must pass; it gives the relaxed
