@@ -5,7 +5,7 @@
 # slowest set-ups and the slowest calls (pytest's --durations table), and what ngspice
 # did: runs, core-seconds, and every deck text that ran more than once (an ngspice first
 # on PATH logs each run's deck, its text's hash with the folders taken out of quoted
-# paths, and its wall time; the product is not changed), and how busy the pinned cores
+# paths, its wall time and its start; the product is not changed), and how busy the pinned cores
 # were (their share of time not idle, from /proc/stat at the start and the end).
 #
 #     bench/ci_time.sh [COMMIT] [CORES]        # defaults: HEAD, 0,1
@@ -28,7 +28,7 @@ start=\$(date +%s.%N)
 "$real" "\$@"; rc=\$?
 end=\$(date +%s.%N)
 hash=\$(sed -E 's#"[^"]*/([^/"]+)"#"\1"#g' "\$2" | sha256sum | cut -c1-16)
-echo "\$hash \$(echo "\$end - \$start" | bc) \$rc \$PWD/\$2" >> "$run/ngspice.runs"
+echo "\$hash \$(echo "\$end - \$start" | bc) \$rc \$PWD/\$2 \$start" >> "$run/ngspice.runs"
 exit \$rc
 WRAP
 chmod +x "$run/bin/ngspice"
@@ -62,6 +62,15 @@ if [ -f "$run/ngspice.runs" ]; then
     awk '{n++; s+=$2} END {printf "ngspice: %d runs, %.0f core-seconds\n", n, s}' "$run/ngspice.runs"
     twice=$(awk '{c[$1]++; p[$1]=$4} END {for (h in c) if (c[h] > 1) print c[h] "x " p[h]}' "$run/ngspice.runs")
     echo "deck texts run more than once: $(printf '%s' "$twice" | grep -c . || true)"
+    # the time with fewer ngspice runs than pinned cores (from each run's start and length)
+    ncores=$(echo "$cores" | tr ',' '\n' | grep -c .)
+    gawk -v n="$ncores" -v t0="$start" -v t1="$(( start + elapsed ))" '
+        {ev[NR * 2] = $5 " 1"; ev[NR * 2 + 1] = ($5 + $2) " -1"}
+        END {m = asort(ev, s, "@val_num_asc"); k = 0; last = t0; idle = 0
+             for (i = 1; i <= m; i++) {split(s[i], e, " "); if (k < n) idle += (n - k) * (e[1] - last)
+                                        k += e[2]; last = e[1]}
+             idle += n * (t1 - last)
+             printf "core-seconds with no ngspice on them: %.0f of %.0f\n", idle, n * (t1 - t0)}' "$run/ngspice.runs"
     printf '%s\n' "$twice" | grep . | head -n 20 || true
 fi
 exit $rc
