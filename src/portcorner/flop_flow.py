@@ -36,7 +36,7 @@ from .char.constraint import CheckPoint, history_runs
 from .char.flop_job import (CAPACITANCE, CHECK, DELAY, Batch, FlopJob, run_batch,
                              run_flop_jobs)
 from .char.pool import run_all
-from .flow import (CAPACITANCE_POSITION, FlowError,
+from .flow import (CAPACITANCE_POSITION, INTERPOLANT, FlowError,
                    section_thresholds, _window, cell_spec_grids, deck_hashes, full_name,
                    load_positions, ngspice_version, sample_box, section_headers,
                    sha256_of, transition_positions)
@@ -295,6 +295,11 @@ def _ctx(library, section, netlist_kind, workdir, spec_):
     return (library, section, netlist_kind, workdir, th, _window(library, section, shim))
 
 
+#: The delay models' interpolant over transition and load: the combinational sample's
+#: (`flow.INTERPOLANT`); measured on CI's sdfrtp_1 at 1.22 V, -35 C (bench/flop_interpolant.py).
+DELAY_INTERPOLANT = INTERPOLANT
+
+
 def delay_model(arc: FlopArc, spec_: FlopSpec, result: dict) -> ArcModel:
     """The tensor sample's ArcModel (input capacitance comes from its own deck)."""
     s, c = transition_positions(spec_), load_positions(spec_)
@@ -306,7 +311,7 @@ def delay_model(arc: FlopArc, spec_: FlopSpec, result: dict) -> ArcModel:
     return build(arc.timing_sense or "non_unate", sample_box(s, c), FLOP_SUPPLIES,
                  FLOP_TEMPERATURES, SURVEY_NODE, s, c,
                  np.arange(s.size), np.arange(c.size), {q: values[q][iv, it] for q in keys},
-                 values, {"rise": zeros, "fall": zeros})
+                 values, {"rise": zeros, "fall": zeros}, DELAY_INTERPOLANT)
 
 
 def scale_source(arc: FlopArc, flop: Flop) -> dict:

@@ -26,7 +26,8 @@ def cores() -> int:
 
 def run_all(func: Callable, jobs: Iterable, workers: int | None = None,
             progress: Callable | None = None) -> list:
-    """func(job) for every job, results in order; the first failure is raised as is.
+    """func(job) for every job, results in order (run longest first); the first failure
+    is raised as is.
     `progress(job)`: a few words on a job, printed to stderr as `[done/total] words`
     when it ends (a long sample shows how far it has come)."""
     jobs = list(jobs)
@@ -42,8 +43,10 @@ def run_all(func: Callable, jobs: Iterable, workers: int | None = None,
             out.append(func(j))
             tell(n, j)
         return out
+    # the longest first (a job's `transients` where it has them), so the pool's tail is short
+    order = sorted(range(len(jobs)), key=lambda k: -getattr(jobs[k], "transients", 0))
     with ProcessPoolExecutor(max_workers=workers) as ex:
-        futures = {ex.submit(func, j): k for k, j in enumerate(jobs)}
+        futures = {ex.submit(func, jobs[k]): k for k in order}
         out: list = [None] * len(jobs)
         for n, f in enumerate(as_completed(futures), 1):
             k = futures[f]

@@ -406,9 +406,14 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   the slew-window charge over the voltage step) at every transition position.
 - **Model** (`model/check.py`). Delay arcs: the `ArcModel` of a combinational arc (EKV
   time scale per Q edge, equation 2 of "Homogeneous Ring Oscillator with Staggered Layout
-  for Delay Variability Characterization", section 2.1; Lagrange through the nodes; the
-  modified Akima cubic over transition and load on these 4 x 3 nodes, as measured when
-  the flop was added; the combinational sample's spline is not yet measured here). A `when` group: the base's tables times its measured ratio
+  for Delay Variability Characterization", section 2.1; Lagrange through the nodes; over
+  transition and load the combinational sample's not-a-knot spline on (log transition,
+  square root of load). Measured on CI's sdfrtp_1 against direct ngspice at 1.22 V,
+  -35 C (`python bench/flop_interpolant.py <work>`, commit 8f1c0de, decks of 9a94ac9):
+  the modified Akima cubic used before put 2 of hdll's 98 clear entries outside the
+  bound (5.03 %, a fall_transition), the spline none (4.30 %); hd's clear 3.38 % and
+  3.84 %, CLK->Q 3.72/3.90 % and 3.74/3.91 % (hd/hdll), every check class within 0.05 %
+  of itself). A `when` group: the base's tables times its measured ratio
   to the base (Lagrange through the nodes, bilinear in log transition and log load).
   A check is a race inside the flop started by the same clock ramp as its clock-to-Q
   path, so it is divided by the flop's own delay on that Q edge at the same clock
