@@ -409,7 +409,7 @@ hdll states one per `when` (8 and 16), each measured under its own vector.
   for Delay Variability Characterization", section 2.1; Lagrange through the nodes; over
   transition and load the combinational sample's not-a-knot spline on (log transition,
   square root of load). Measured on CI's sdfrtp_1 against direct ngspice at 1.22 V,
-  -35 C (`python bench/flop_interpolant.py <work>`, commit 8f1c0de, decks of 9a94ac9):
+  -35 C (`python bench/flop_interpolant.py <work>`, commit 835f396, decks of 9a94ac9):
   the modified Akima cubic used before put 2 of hdll's 98 clear entries outside the
   bound (5.03 %, a fall_transition), the spline none (4.30 %); hd's clear 3.38 % and
   3.84 %, CLK->Q 3.72/3.90 % and 3.74/3.91 % (hd/hdll), every check class within 0.05 %
