@@ -99,6 +99,9 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
     own = _driver_transition(library, netlist_kind, process, th, vdd, temperature, workdir)
     jobs: dict[Arc, DeckJob] = {}
     checks = []
+    # by what the decks simulate, not the file's name: a file checked again under another
+    # name (a faulty copy) reuses the runs whose deck text is the same
+    folder = Path(workdir) / "verify" / library / corner.name / netlist_kind
     for cell in lib.cells():
         netlist = cell_netlist(library, cell.name, netlist_kind, Path(workdir) / "netlists" / netlist_kind)
         ports = subckt_ports(netlist.read_text())
@@ -124,7 +127,7 @@ def check_liberty(path: Path, netlist_kind: str, workdir: Path,
                     name = f"{arc.stem}.verify"
                     jobs[arc] = DeckJob(arc, tuple(ports), netlist, netlist_kind, process, th, window,
                                         pts + (cap_point,),
-                                        Path(workdir) / "verify" / Path(path).stem / name, name,
+                                        folder / name, name,
                                         stimuli[group.related_pin])
             checks.append((cell, group, timing, pts, arcs, same_sense))
     results = dict(zip(jobs, run_all(run_job, list(jobs.values()))))

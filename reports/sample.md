@@ -78,6 +78,41 @@ the cached run's, 8 at once.)
   the node (README, **Flip-flops**, "Once per node").
 - A follower's bracket 1 ps wide, the resolution: when both ends hold, no halving.
 
+The delay decks (CLK->Q and the clear) on the same footing: what comes before a measured
+edge runs once per node and each point starts from its end; CLK->Q in two parts (Q's rise
+from the cleared flop, Q's fall from the flop holding a 1 with the clock low, whose long
+low phase had been half of each point's time points). Command: `python
+bench/flop_delay_restart.py <build/work of the CI run of afa72dc> --workers 5` (commit
+9a94ac9, five decks at once on 6 cores, against that run's cached decks, where every
+point ran through its own preamble):
+
+| deck (CI's sdfrtp_1) | points | ngspice s before / after | delays, new minus old | transitions |
+|---|---|---|---|---|
+| hd CLK->Q | 432 | 199 / 146 | mean -0.19 / +0.01 ps, largest 2.0 ps (0.26 %) | largest 1.4 ps (1.4 %) |
+| hd clear | 432 | 190 / 74 | mean +0.17 ps, largest 2.5 ps (0.21 %) | largest 1.7 ps (2.4 %) |
+| hdll CLK->Q | 360 | 156 / 122 | mean -0.26 / +0.01 ps, largest 2.8 ps (0.31 %) | largest 1.7 ps (1.2 %) |
+| hdll CLK->Q `when` ratio | 48 | 35 / 36 | largest 2.5 ps (0.28 %) | largest 0.9 ps (1.0 %) |
+| hdll clear | 360 | 148 / 60 | mean +0.20 ps, largest 1.8 ps (0.19 %) | largest 2.9 ps (2.2 %) |
+
+The differences moved one held-out figure across its bound: hdll's clear at 1.22 V, -35 C
+was 4.98 % (31.1 ps, a fall_transition) with the modified Akima cubic over transition
+and load and became 5.03 % (2 of 98 entries outside). The flop's delay models now take
+the combinational sample's spline (`python bench/flop_interpolant.py <work>`, commit
+835f396, on the decks of 9a94ac9): hdll's clear 4.30 %, hd's 3.84 % (3.38 % with the
+Akima cubic), CLK->Q 3.74 % and 3.91 % (3.72 % and 3.90 %), every check class within
+0.05 % of itself.
+
+Tried and dropped (hd D setup rise's lead deck, 108 points, commit 585348f's text run
+alone): a check run's step bound 2 or 4 times coarser saved 13 % and moved values by up
+to 1.7 ps (a follower's by up to 7.9 ps); ngspice's charge tolerance 1e-16 instead of
+1e-18 saved 34 % and moved values by up to 11.6 ps; with abstol 1e-12, vntol 1e-6 and
+chgtol 1e-15, 51 % and up to 90 ps. The tolerances stay.
+
+The committed `samples/` file of sdfrtp_1 was written at 585348f (its full fit, every
+table; `make sample` with the full models) and is not regenerated here: every table of
+sdfrtp_1 takes hours of ngspice (the matrix's flop section, hd and hdll in tt with its
+direct runs, took 3.34 core-hours at f45a1cd).
+
 ## CI on 2 pinned cores
 
 Command: `bench/ci_time.sh <commit> 0,1` (a clean clone, an empty HOME, its own virtual
