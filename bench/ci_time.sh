@@ -64,13 +64,14 @@ if [ -f "$run/ngspice.runs" ]; then
     echo "deck texts run more than once: $(printf '%s' "$twice" | grep -c . || true)"
     # the time with fewer ngspice runs than pinned cores (from each run's start and length)
     ncores=$(echo "$cores" | tr ',' '\n' | grep -c .)
-    gawk -v n="$ncores" -v t0="$start" -v t1="$(( start + elapsed ))" '
-        {ev[NR * 2] = $5 " 1"; ev[NR * 2 + 1] = ($5 + $2) " -1"}
-        END {m = asort(ev, s, "@val_num_asc"); k = 0; last = t0; idle = 0
-             for (i = 1; i <= m; i++) {split(s[i], e, " "); if (k < n) idle += (n - k) * (e[1] - last)
-                                        k += e[2]; last = e[1]}
-             idle += n * (t1 - last)
-             printf "core-seconds with no ngspice on them: %.0f of %.0f\n", idle, n * (t1 - t0)}' "$run/ngspice.runs"
+    awk '{printf "%.3f 1\n%.3f -1\n", $5, $5 + $2}' "$run/ngspice.runs" | sort -n -k1,1 -k2,2 |
+        awk -v n="$ncores" -v t0="$start" -v t1="$(( start + elapsed ))" '
+            BEGIN {k = 0; last = t0; idle = 0; one = 0; none = 0}
+            {if (k < n) idle += (n - k) * ($1 - last)
+             if (k == 0) none += $1 - last; else if (k < n) one += $1 - last
+             k += $2; last = $1}
+            END {idle += n * (t1 - last); none += t1 - last
+                 printf "core-seconds with no ngspice on them: %.0f of %.0f (%.0f s with none running, %.0f s with fewer than %d)\n", idle, n * (t1 - t0), none, one, n}'
     printf '%s\n' "$twice" | grep . | head -n 20 || true
 fi
 exit $rc

@@ -21,8 +21,13 @@ Install, then run the tests. `.ci/run` runs exactly this.
 
 CI's time on 2 pinned cores (`bench/ci_time.sh`: a clean clone, an empty HOME, its own
 virtual environment, `taskset`; it also counts ngspice's runs and any deck text run twice):
-CI_TIME_LINE The specification allows 60 minutes and the issue on the sample asked for
-45; `reports/sample.md` gives each step and its slowest set-ups.
+4,452 s (74 minutes) at commit 56da913 (731 passed, 66 xfailed; ngspice 359 runs, 7,026
+core-seconds, no deck text run twice), against 6,580 s at 71c98a5. That is over the
+specification's 60 minutes and the 45 the issue on the sample asked for: the flop's CI
+sample and its direct runs are 4,100 of the 7,026 ngspice core-seconds (every check
+table under every vector at 4 x 3 nodes, about nine transients a point for a table's
+lead vector). CI on this machine's 8 cores is much shorter. `reports/sample.md` gives
+each step and its slowest set-ups.
 
 `make demo` prints `[done/total]` as each sample deck ends. On 2 cores (`taskset -c 4,5`,
 commit 585348f, while two CI runs held four other cores) its Liberty came after 192 s

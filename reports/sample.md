@@ -122,7 +122,18 @@ environment, `taskset -c 0,1`).
 |---|---|---|---|
 | 71c98a5 (before) | 6,580 s | 720 passed, 65 xfailed | flop sample 2,855 s; twins 1,061 s; saved-models scale 438 s; corners held-out 396 s; ring 112 s |
 | 40f8399 (the 5 x 4 sample, the history once per node) | 4,463 s | 724 passed, 2 failed (the kit median of the hd spine at tt_025C_1v80, 10.01 %, listed since; the committed sample, regenerated since), 65 xfailed | flop sample 1,501 s; twins 924 s; saved-models scale 315 s; corners held-out 276 s; ring 119 s; the planted linear ramp (a call) 265 s |
-| PENDING | | | |
+| afa72dc (the step bound of 44ba7b6; other ngspice work ran on the machine's other six cores meanwhile, which slowed it) | 4,938 s | 729 passed, 66 xfailed | flop sample 2,129 s; twins 868 s; corners held-out 204 s; saved-models scale 187 s; ring 173 s; the planted linear ramp (a call) 160 s |
+| 56da913 (the flop's delay decks from saved states, verify runs by corner, the longest job first) | 4,452 s | 731 passed, 66 xfailed | flop sample 1,855 s; twins 754 s; corners held-out 210 s; saved-models scale 205 s; ring 149 s; the planted linear ramp (a call) 150 s |
+
+ngspice at 56da913: 359 runs, 7,026 core-seconds, no deck text run twice (the inv_8 file
+and its faulty copy now share their verification runs): the flop's fits 2,977, its direct
+runs, probes and checks of the decks 1,124, the combinational fits 1,871 and their direct
+runs 241, the ring and the rest 813. The pinned cores were busy 84 % of the run; between
+the first ngspice start and the last end (4,425 s) they had 1,823 core-seconds with no
+ngspice on them (930 s with one run, 446 s with none: Python, Magic, OpenSTA, Yosys and
+the pool's tails). So even with both cores always on ngspice the run would take about an
+hour: 45 minutes needs the flop's check search itself cheaper (its lead vector's
+bisection, the quiet time before the moving edge in each run), not only the scheduling.
 
 ngspice at 40f8399: 353 runs, 7,163 core-seconds (before, at 298dc38 on 8 cores: about
 11,300). The flop's fits and direct runs took about 3,400 of them (about 6,900 before);
