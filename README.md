@@ -26,7 +26,7 @@ core-seconds, no deck text run twice), against 6,580 s at 71c98a5. That is over 
 specification's 60 minutes and the 45 the issue on the sample asked for: the flop's CI
 sample and its direct runs are 4,100 of the 7,026 ngspice core-seconds (every check
 table under every vector at 4 x 3 nodes, about nine transients a point for a table's
-lead vector). CI on this machine's 8 cores is much shorter. `reports/sample.md` gives
+lead vector); on 8 cores it took 2,934 s at 0fc736e. `reports/sample.md` gives
 each step and its slowest set-ups.
 
 `make demo` prints `[done/total]` as each sample deck ends. On 2 cores (`taskset -c 4,5`,
